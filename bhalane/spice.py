@@ -1,0 +1,174 @@
+"""Corner headers, kit cells, ngspice runs and raw files."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "bhalane.limits.toml"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+KIT_LIBRARY = "asap7sc7p5t_28_L.sp"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def corners(limits=LIMITS):
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name, seed=1, limits=LIMITS):
+    """The same header that signoff writes for a corner."""
+    corner = corners(limits)[name]
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [f"* {name}", f".include {model}", f".option seed={seed}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def corner_values(name, limits=LIMITS):
+    corner = corners(limits)[name]
+    values = {"vdd": corner["vdd"], "temp": corner["temp"]}
+    values.update(corner.get("params", {}))
+    return values
+
+
+def _kit_subcircuits():
+    text = (pdk_root() / "asap7" / "netlist" / KIT_LIBRARY).read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S):
+        blocks[match.group(1)] = match.group(0)
+    return blocks
+
+
+def kit_cells(names):
+    """Kit standard cells with their parasitic subcircuits, devices renamed for the OSDI model."""
+    blocks = _kit_subcircuits()
+    wanted, order = list(names), []
+    while wanted:
+        name = wanted.pop()
+        if name in order:
+            continue
+        if name not in blocks:
+            raise SimulationError(f"kit cell {name} is not in {KIT_LIBRARY}")
+        order.append(name)
+        for line in blocks[name].splitlines():
+            for ref in re.findall(r"(PM_\S+)", line):
+                if ref in blocks and ref not in order:
+                    wanted.append(ref)
+    out = []
+    for name in order:
+        body = re.sub(r"^M(\S+)", r"NM\1", blocks[name], flags=re.M)
+        # BSIM-CMG takes fins, not a width
+        body = re.sub(r"^(NM.*?)\s+W=\S+", r"\1", body, flags=re.M)
+        out.append(body)
+    return "\n".join(out) + "\n"
+
+
+def spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    Path(folder, ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {osdi}\n")
+
+
+def run(deck, folder, name="deck", minutes=30):
+    """Runs ngspice in batch on a deck text; returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        spiceinit(folder)
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran past {minutes} minutes on {path}") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    check_log(text, path)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {log}")
+    return text
+
+
+FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|"
+                   r"simulation\(s\) aborted|no such vector|unknown subckt|"
+                   r"could not find|cannot compute|measure .* failed|"
+                   r"meas\w*\s+.*\s+failed)", re.M)
+
+
+def check_log(text, path="deck"):
+    bad = [line for line in text.splitlines() if FATAL.search(line)]
+    if bad:
+        raise SimulationError(f"ngspice reported a failure on {path}: {bad[0].strip()}")
+
+
+def read_raw(path):
+    """Reads an ngspice binary or ASCII raw file into a dict of arrays (real transient only)."""
+    data = Path(path).read_bytes()
+    header_end = data.find(b"Binary:\n")
+    binary = header_end >= 0
+    if not binary:
+        header_end = data.find(b"Values:\n")
+        if header_end < 0:
+            raise SimulationError(f"{path} is not an ngspice raw file")
+    header = data[:header_end].decode("latin-1").splitlines()
+    fields, names = {}, []
+    reading = False
+    for line in header:
+        if reading:
+            parts = line.split()
+            if len(parts) >= 3:
+                names.append(parts[1])
+            continue
+        if line.startswith("Variables:"):
+            reading = True
+            continue
+        if ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+    count = int(fields.get("no. variables", 0))
+    points = int(fields.get("no. points", 0))
+    if "complex" in fields.get("flags", ""):
+        raise SimulationError(f"{path}: complex raw files are not read here")
+    if count == 0 or len(names) != count:
+        raise SimulationError(f"{path}: garbled variable list")
+    if binary:
+        body = data[header_end + len(b"Binary:\n"):]
+        values = np.frombuffer(body, dtype="<f8", count=count * points)
+        if values.size != count * points:
+            raise SimulationError(f"{path}: truncated, {values.size} of {count * points} values")
+        table = values.reshape(points, count)
+    else:
+        tokens = data[header_end + len(b"Values:\n"):].decode("latin-1").split()
+        numbers = [float(token) for index, token in enumerate(tokens)
+                   if index % (count + 1) != 0]
+        if len(numbers) != count * points:
+            raise SimulationError(f"{path}: truncated ASCII values")
+        table = np.array(numbers).reshape(points, count)
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def cells_text(paths):
+    return "".join(Path(ROOT, path).read_text() + "\n" for path in paths)
