@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -88,8 +89,8 @@ def spiceinit(folder):
         f"osdi {osdi}\n")
 
 
-def run(deck, folder, name="deck", minutes=30):
-    """Runs ngspice in batch on a deck text; returns the log text."""
+def run(deck, folder, name="deck", minutes=30, cpu=False):
+    """Runs ngspice in batch on a deck text; returns the log text (and its CPU seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -99,17 +100,20 @@ def run(deck, folder, name="deck", minutes=30):
         spiceinit(folder)
         env["SPICE_USERINIT_DIR"] = str(folder)
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
                                 capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"ngspice ran past {minutes} minutes on {path}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = result.stdout + result.stderr
     log.write_text(text)
     check_log(text, path)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {log}")
-    return text
+    return (text, seconds) if cpu else text
 
 
 FATAL = re.compile(r"(?i)(^error|\berror:|timestep too small|"
@@ -171,4 +175,12 @@ def read_raw(path):
 
 
 def cells_text(paths):
-    return "".join(Path(ROOT, path).read_text() + "\n" for path in paths)
+    """Cell files pasted into one deck, with their relative includes made absolute."""
+    out = []
+    for path in paths:
+        path = Path(ROOT, path)
+        text = re.sub(r"^(\.include\s+)(?![/$])(\S+)",
+                      lambda match: match.group(1) + str(path.parent / match.group(2).strip("'\"")),
+                      path.read_text(), flags=re.M | re.I)
+        out.append(text + "\n")
+    return "".join(out)

@@ -1,0 +1,24 @@
+* rx_clock_receiver: AC-coupled feedback inverter and restoring inverters
+.subckt rx_clock_receiver pad ck vdd vss
+
+* input coupling and self-bias
+Cac pad x {200f*cap_scale}
+Rfb x y {2.5k*res_scale}
+
+* gain stage
+Np1 y x vdd vdd pmos_lvt l=20n nfin=16
+Nn1 y x vss vss nmos_lvt l=20n nfin=16
+
+* restoring stages
+Np2 z y vdd vdd pmos_lvt l=20n nfin=5
+Nn2 z y vss vss nmos_lvt l=20n nfin=4
+Np3 w z vdd vdd pmos_lvt l=20n nfin=2
+Nn3 w z vss vss nmos_lvt l=20n nfin=2
+Np4 ck w vdd vdd pmos_lvt l=20n nfin=4
+Nn4 ck w vss vss nmos_lvt l=20n nfin=4
+
+Cw_x x vss {0.15f*wire_scale*cap_scale}
+Cw_y y vss {0.15f*wire_scale*cap_scale}
+Cw_z z vss {0.15f*wire_scale*cap_scale}
+Cw_w w vss {0.15f*wire_scale*cap_scale}
+.ends rx_clock_receiver

@@ -1,0 +1,251 @@
+"""Coupled three-line package channel, the NumPy twin of channel/channel.sp."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from bhalane import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "channel" / "line_constants.inc"
+NETLIST = ROOT / "channel" / "channel.sp"
+
+REQUIRED = ("ch_length", "ch_sections", "ch_rdc", "ch_l", "ch_rs1", "ch_ls1", "ch_rs2", "ch_ls2",
+            "ch_lm_adjacent", "ch_lm_outer", "ch_c", "ch_cm_adjacent", "ch_cm_outer",
+            "ch_rd1", "ch_cd1", "ch_rd2", "ch_cd2")
+
+# ports near1 near2 near3 far1 far2 far3 are 0 to 5
+VICTIM, NEIGHBOURS = 1, (0, 2)
+Z_REFERENCE = 50.0
+
+_PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
+
+
+class ChannelTableError(ValueError):
+    pass
+
+
+def load_constants(path=TABLE):
+    """Reads the .param table into a dict of floats; anything else in it is an error."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ChannelTableError(f"cannot read the line constants table {path}: {error}") from error
+
+    constants = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = _PARAM.match(stripped)
+        if not match:
+            raise ChannelTableError(f"{path}:{number}: not a '.param name=value' line: {stripped!r}")
+        name, value = match.group(1).lower(), match.group(2)
+        if name in constants:
+            raise ChannelTableError(f"{path}:{number}: {name} is given twice")
+        try:
+            constants[name] = float(value)
+        except ValueError:
+            raise ChannelTableError(f"{path}:{number}: {name} has no plain number: {value!r}") from None
+        if not np.isfinite(constants[name]) or constants[name] < 0:
+            raise ChannelTableError(f"{path}:{number}: {name} = {value} is not a finite, non-negative value")
+
+    missing = [name for name in REQUIRED if name not in constants]
+    if missing:
+        raise ChannelTableError(f"{path}: missing {', '.join(missing)}")
+    unknown = sorted(set(constants) - set(REQUIRED))
+    if unknown:
+        raise ChannelTableError(f"{path}: unknown {', '.join(unknown)}")
+    sections = constants["ch_sections"]
+    if sections < 1 or sections != int(sections):
+        raise ChannelTableError(f"{path}: ch_sections = {sections} is not a whole number of sections")
+    constants["ch_sections"] = int(sections)
+    for name in REQUIRED:
+        if name not in ("ch_lm_outer", "ch_cm_outer") and constants[name] == 0:
+            raise ChannelTableError(f"{path}: {name} is zero")
+    return constants
+
+
+def _table(constants):
+    return load_constants() if constants is None else constants
+
+
+def _coupling(adjacent, outer):
+    return np.array([[0.0, adjacent, outer], [adjacent, 0.0, adjacent], [outer, adjacent, 0.0]])
+
+
+def per_length(freqs, constants=None):
+    """Series impedance and shunt admittance matrices per metre, shape (F, 3, 3)."""
+    table = _table(constants)
+    omega = 2j * np.pi * np.atleast_1d(np.asarray(freqs, dtype=float))[:, None, None]
+    identity = np.eye(3)
+
+    # series: R, L, two skin branches (R parallel L)
+    skin = sum(table[r] * omega * table[l] / (table[r] + omega * table[l])
+               for r, l in (("ch_rs1", "ch_ls1"), ("ch_rs2", "ch_ls2")))
+    z = (table["ch_rdc"] + omega * table["ch_l"] + skin) * identity
+    z = z + omega * _coupling(table["ch_lm_adjacent"], table["ch_lm_outer"])
+
+    # shunt: C to ground, two dielectric branches (R in series with C), mutual C
+    dielectric = sum(omega * table[c] / (1 + omega * table[r] * table[c])
+                     for r, c in (("ch_rd1", "ch_cd1"), ("ch_rd2", "ch_cd2")))
+    mutual = _coupling(table["ch_cm_adjacent"], table["ch_cm_outer"])
+    y = (omega * table["ch_c"] + dielectric) * identity
+    y = y + omega * (np.diag(mutual.sum(axis=1)) - mutual)
+    return z, y
+
+
+def abcd(freqs, constants=None):
+    """6x6 ABCD matrix of the whole ladder, shape (F, 6, 6).
+
+    We cascade the same lumped sections as channel.sp (series, then shunt) rather than
+    solving the distributed line, so the model and ngspice agree to numerical precision.
+    """
+    table = _table(constants)
+    z, y = per_length(freqs, table)
+    step = table["ch_length"] / table["ch_sections"]
+    z, y = z * step, y * step
+    identity = np.broadcast_to(np.eye(3), z.shape)
+    section = np.block([[identity + z @ y, z], [y, identity]])
+    return np.linalg.matrix_power(section, table["ch_sections"])
+
+
+def admittance(freqs, constants=None):
+    """6-port Y-parameters (near1 near2 near3 far1 far2 far3)."""
+    chain = abcd(freqs, constants)
+    a, b, c, d = chain[:, :3, :3], chain[:, :3, 3:], chain[:, 3:, :3], chain[:, 3:, 3:]
+    b_inverse = np.linalg.inv(b)
+    return np.block([[d @ b_inverse, c - d @ b_inverse @ a], [-b_inverse, b_inverse @ a]])
+
+
+def scattering(freqs, constants=None):
+    """6-port S-parameters at 50 ohm, shape (F, 6, 6)."""
+    return skrf.network.y2s(admittance(freqs, constants), z0=Z_REFERENCE)
+
+
+def network(freqs, constants=None):
+    """The channel as a 6-port skrf.Network referred to 50 ohm."""
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    frequency = skrf.Frequency.from_f(freqs, unit="hz")
+    return skrf.Network(frequency=frequency, s=scattering(freqs, constants), z0=Z_REFERENCE,
+                        name="channel")
+
+
+def _db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def s21_db(f, constants=None):
+    """Victim insertion loss in dB, 50 ohm at all six ports."""
+    return _db(scattering(f, constants)[:, 3 + VICTIM, VICTIM])
+
+
+def fext_db(f, constants=None):
+    """Far-end coupling in dB from each neighbour's near end to the victim's far end."""
+    s = scattering(f, constants)
+    return tuple(_db(s[:, 3 + VICTIM, line]) for line in NEIGHBOURS)
+
+
+def next_db(f, constants=None):
+    """Near-end coupling in dB from each neighbour's near end to the victim's near end."""
+    s = scattering(f, constants)
+    return tuple(_db(s[:, VICTIM, line]) for line in NEIGHBOURS)
+
+
+def z0(f, constants=None):
+    """Victim characteristic impedance with quiet neighbours, sqrt(Z/Y) of its own diagonal."""
+    z, y = per_length(f, constants)
+    return np.sqrt(z[:, VICTIM, VICTIM] / y[:, VICTIM, VICTIM])
+
+
+def group_delay(f, constants=None):
+    """Victim group delay in seconds, from the phase slope of S21 around each frequency."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    step = 1e6
+    s = scattering(np.concatenate([f - step, f + step]), constants)[:, 3 + VICTIM, VICTIM]
+    phase = np.unwrap(np.angle(np.stack([s[:f.size], s[f.size:]])), axis=0)
+    return -(phase[1] - phase[0]) / (2 * np.pi * 2 * step)
+
+
+def transfer(f, source=VICTIM, sink=3 + VICTIM, z_source=Z_REFERENCE, z_load=Z_REFERENCE,
+             c_near=0.0, c_far=0.0, constants=None):
+    """Voltage at port sink over the open-circuit source voltage at port source.
+
+    Every near end sees z_load except the driven one, which sees z_source. Every far end
+    sees z_load. c_near and c_far add pad capacitance at each near and far end.
+    """
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    omega = 2j * np.pi * f
+    nodal = admittance(f, constants).copy()
+    loads = np.empty((f.size, 6), dtype=complex)
+    loads[:, :3] = 1 / z_load + omega[:, None] * c_near
+    loads[:, 3:] = 1 / z_load + omega[:, None] * c_far
+    loads[:, source] += 1 / z_source - 1 / z_load
+    nodal[:, range(6), range(6)] += loads
+    drive = np.zeros((f.size, 6), dtype=complex)
+    drive[:, source] = 1 / z_source
+    return np.linalg.solve(nodal, drive[:, :, None])[:, sink, 0]
+
+
+def pulse_response(ui, samples_per_ui, edge=15e-12, span=64, source=VICTIM, sink=3 + VICTIM,
+                   constants=None, **terminations):
+    """Far-end response to a 1 V trapezoid of 50% width ui from the source, by IFFT.
+
+    The pulse rises from 0 to 100% in edge seconds, starting at t = 0. span is the window in
+    UI and must hold the whole response, because the IFFT wraps. Returns (t, v).
+    """
+    count = int(round(span * samples_per_ui))
+    step = ui / samples_per_ui
+    f = np.fft.rfftfreq(count, step)
+    start = 0.5 * (ui + edge)
+    pulse = ui * np.sinc(f * ui) * np.sinc(f * edge) * np.exp(-2j * np.pi * f * start)
+    h = transfer(f, source, sink, constants=constants, **terminations)
+    v = np.fft.irfft(pulse * h, count) / step
+    return np.arange(count) * step, v
+
+
+def spice_text():
+    """channel.sp with its table .include made absolute, ready to paste into a deck."""
+    def absolute(match):
+        return f'.include "{NETLIST.parent / match.group(1)}"'
+
+    return re.sub(r"^\.include\s+\"?([^\"\s]+)\"?", absolute, NETLIST.read_text(), flags=re.M | re.I)
+
+
+def pulse_bench(line=2, ui=62.5e-12, edge=15e-12, stop=1e-9, delay=20e-12):
+    """Bench lines for one pulse into the near end of a line from a 50 ohm source, with 50 ohm
+    at every other port. An AC run first measures far2 at 8 GHz (S21 or FEXT in dB)."""
+    width = ui - edge
+    loads = [f"Rnear{other} near{other} 0 50" for other in (1, 2, 3) if other != line]
+    loads += [f"Rfar{other} far{other} 0 50" for other in (1, 2, 3)]
+    return "\n".join([
+        f"Vpulse src 0 pulse(0 1 {delay:.6g} {edge:.6g} {edge:.6g} {width:.6g} 1) ac 1",
+        f"Rsource src near{line} 50",
+        *loads,
+        "Xchannel near1 near2 near3 far1 far2 far3 0 channel",
+        ".control",
+        "ac lin 3 7.99e9 8.01e9",
+        "meas ac far_db find vdb(far2) at=8e9",
+        "let far2_8g_db = far_db + 20*log10(2)",
+        "print far2_8g_db",
+        f"tran 0.25p {stop:.6g} 0 0.25p",
+        "write pulse.raw v(src) v(far1) v(far2) v(far3)",
+        ".endc",
+        ".end",
+        ""])
+
+
+def spice_pulse(folder, line=2, corner="tt", ui=62.5e-12, edge=15e-12, stop=1e-9, delay=20e-12):
+    """Runs the pulse bench in ngspice. Returns (t, v(far2), far2 at 8 GHz in dB), with t = 0
+    at the start of the pulse."""
+    deck = ("channel pulse response\n" + spice.corner_header(corner) + spice_text() + "\n"
+            + pulse_bench(line, ui, edge, stop, delay))
+    log = spice.run(deck, folder, name="channel_pulse")
+    match = re.search(r"^far2_8g_db\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise spice.SimulationError(f"no far2_8g_db in the log of {folder}")
+    waves = spice.read_raw(Path(folder) / "pulse.raw")
+    return waves["time"] - delay, waves["v(far2)"], float(match.group(1))

@@ -1,0 +1,85 @@
+"""Bench sources for the TX serializer: the ck8 clock, the divider reset and the word-stage inputs.
+
+Time zero is the first rising edge of the ck8 I source, PULSE(0 vdd 0 ...) with a 125 ps period.
+The reset source falls at RESET_RELEASE, inside the low phase of ck8, so the dividers leave reset
+on the ck8 source edge at FIRST_EDGE. From then on ck4, ck2 and ck1 all rise together every
+eight ck8 periods. Each 500 ps word-stage bit on w0..w3 is captured on a ck2 rising edge and on
+w4..w7 on the following ck2 falling edge, and the eight bits of one group leave tx_mux2 in the
+order w0, w1, ... w7. Bit i of the serial stream is the group i // 8, line w(i % 8).
+"""
+
+CK8_PERIOD = 125e-12
+UNIT_INTERVAL = CK8_PERIOD / 2
+CK8_EDGE = 10e-12
+RESET_RELEASE = 0.95e-9
+FIRST_EDGE = 1.0e-9
+WORD_PERIOD = 4 * CK8_PERIOD
+GROUP = 8
+
+# ck8 source edges from FIRST_EDGE until serial bit 0 is selected in tx_mux2
+FIRST_BIT_EDGES = 5
+# bench clock chain plus tx_mux2 clock-to-q at tt (tx_serializer_tb)
+FIRST_BIT_DELAY = 30e-12
+FIRST_BIT_TIME = FIRST_EDGE + FIRST_BIT_EDGES * CK8_PERIOD + FIRST_BIT_DELAY
+
+# Word-stage inputs change half a word period away from their capturing ck2 edge, which
+# trails its ck8 source edge by about 50 ps (clock chain and two dividers).
+RISE_LINES = (0, 1, 2, 3)
+LINE_EDGE = 20e-12
+CK2_DELAY = 50e-12
+LINE_CHANGE_RISE = FIRST_EDGE + WORD_PERIOD / 2 + CK2_DELAY
+LINE_CHANGE_FALL = LINE_CHANGE_RISE + WORD_PERIOD / 2
+
+
+def _seconds(value):
+    return f"{value * 1e12:.6g}p"
+
+
+def line_breakpoints(levels, first_change, edge=LINE_EDGE):
+    """PWL pairs (time, level) for a line that moves to levels[j] at first_change + (j - 1) word periods."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        start = first_change + (index - 1) * WORD_PERIOD
+        points.append((start, levels[index - 1]))
+        points.append((start + edge, levels[index]))
+    return points
+
+
+def word_stage_sources(bits, vdd="vdd", ground="0", prefix="w", inverter="INVx2_ASAP7_75t_L"):
+    """SPICE text of the PWL sources and kit inverters that drive w0..w7 with bits."""
+    bits = [int(bit) for bit in bits]
+    if not bits or len(bits) % GROUP:
+        raise ValueError(f"need a multiple of {GROUP} bits, got {len(bits)}")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits must be 0 or 1")
+
+    lines = []
+    for line in range(GROUP):
+        group_bits = bits[line::GROUP]
+        first_change = LINE_CHANGE_RISE if line in RISE_LINES else LINE_CHANGE_FALL
+        # the kit inverter flips the source, so the source carries the complement
+        levels = [1 - bit for bit in group_bits]
+        points = line_breakpoints(levels, first_change)
+        pairs = " ".join(f"{_seconds(time)} {'{' + vdd + '}' if level else 0}" for time, level in points)
+        lines.append(f"V{prefix}{line} {prefix}{line}_source {ground} PWL({pairs})")
+        lines.append(f"X{prefix}{line} {ground} {vdd} {prefix}{line}_source {prefix}{line} {inverter}")
+    return "\n".join(lines) + "\n"
+
+
+def ck8_sources(node="ck8", phase=0.0, vdd="vdd", ground="0"):
+    """Complementary ck8 PULSE sources, node_source rising at phase and node_b_source falling there."""
+    width = _seconds(CK8_PERIOD / 2 - CK8_EDGE)
+    edge, period, delay = _seconds(CK8_EDGE), _seconds(CK8_PERIOD), _seconds(phase)
+    return (f"V{node} {node}_source {ground} PULSE(0 {{{vdd}}} {delay} {edge} {edge} {width} {period})\n"
+            f"V{node}b {node}b_source {ground} PULSE({{{vdd}}} 0 {delay} {edge} {edge} {width} {period})\n")
+
+
+def reset_source(node="rst_source", ground="0", vdd="vdd"):
+    """Reset source, high from t = 0 and falling at RESET_RELEASE."""
+    return (f"V{node} {node} {ground} PWL(0 {{{vdd}}} {_seconds(RESET_RELEASE)} {{{vdd}}} "
+            f"{_seconds(RESET_RELEASE + CK8_EDGE)} 0)\n")
+
+
+def bit_centres(count, first_bit_time=FIRST_BIT_TIME):
+    """Times in the middle of serial bits 0..count-1 at tx_mux2 q."""
+    return [first_bit_time + (index + 0.5) * UNIT_INTERVAL for index in range(count)]

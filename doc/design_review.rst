@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+requirements and the plan. They worked concrete cases through it by reading and arithmetic. A
+second review later added four cases (R1 to R4). Each row gives the failing case, its severity,
+the fix taken into the design, and the run that covers it. A run marked *pending* has its row in
+``signoff/pending`` until it exists.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Lane at ss from its DC point. A 1 pF coupling capacitor in the clock receiver starts far
+       from the running clock's mean and settles over 4 to 10 ns, so the first compared bits see
+       moved clock edges.
+     - High
+     - About 200 fF of coupling with about 5 kohm of feedback, a time constant of at most 0.4 ns
+       at ss, and 40 settling bits.
+     - ``benches/blocks/clock_receiver_tb.sp`` prints the time to reach 50 +- 2% duty from the DC
+       point at ss. The lane prints ``rx_duty_start_pct`` and ``rx_duty_end_pct`` over the
+       compared bits.
+   * - 2
+     - Centring at ff. Plain gates give a slow-to-fast step ratio near 2.8, so the line is too
+       short at ff and the error-free run is cut at code 31.
+     - High
+     - Current-starved stages from the bench's corner-independent current, a span of at least
+       one UI at every corner, and training that takes no run touching code 0 or 31.
+     - ``benches/blocks/delay_line_tb.sp`` prints step and span at each corner. The eye-centre
+       code at every corner and the training check are pending (delay bench, model, logic).
+   * - 3
+     - Demux B at ss. Both demuxes capture on the same divider edges but B's bit arrives 62.5 ps
+       later, which leaves negative setup at ss and swaps the A/B interleave.
+     - High
+     - Demux B relaunches its bit on its own clock (ckb) before the shared divider ranks, so both
+       keep at least 15 ps of setup at ss with the same word alignment.
+     - ``benches/blocks/demux_tb.sp`` prints each rank's setup slack at ss and the recovered bit
+       order. The lane compares the interleaved stream bit by bit.
+   * - 4
+     - A divider that powers up in its other state puts every 4:2 capture on a data transition,
+       and the word former's capture edge is untimed.
+     - High
+     - Every divider has a reset to a defined state. The 4:2 inputs come from flip-flops on the
+       TX ck2 (kit cells in this lane). The word former captures on the opposite ck2 edge.
+     - The lane releases both divider chains from reset and compares bit by bit. Forcing each
+       divider's start both ways and the flow's boundary paths are pending (word former, flow).
+   * - 5
+     - An edge-aligned forwarded clock collects far-end crosstalk on its own edges, about 9 ps
+       peak-to-peak at ss.
+     - High
+     - The clock is launched from the Q phase through a dummy 2:1 mux, so crosstalk onto it peaks
+       between its edges. The clock line has its own two neighbour lines.
+     - The lane prints ``clock_pad_spread_ps`` with neighbours switching. The model run with and
+       without clock-line crosstalk is pending (model).
+   * - 6
+     - Comparator at ss with small inputs decides later than its 62.5 ps phase, so the SR latch
+       keeps the previous bit and misleads calibration.
+     - High
+     - Design to resolve 10 mV within 45 ps at ss, SR latch included.
+     - ``benches/blocks/comparator_resolve_tb.sp`` at ss. The lane checks every decision.
+   * - 7
+     - The model has no phase or trim anchor from the transistors, so codes trained on the model
+       land 3 to 4 codes off in the transistor lane.
+     - Medium
+     - The model takes the code-to-sampling-instant map and the mV per code from transistor
+       benches at the same corner.
+     - Pending (model). The lane already prints ``pad_eye_phase_ps`` for the comparison.
+   * - 8
+     - Trim range shrinks below +-60 mV at ff, where the mV per code is lowest.
+     - Medium
+     - The DAC reaches +-60 mV at the corner where it is smallest.
+     - ``benches/blocks/trim_dac_tb.sp`` prints the range at each corner. The offset bench is
+       pending.
+   * - 9
+     - A delay-code change mid-edge shortens a clock half-period below what the dividers take,
+       which corrupts ck1 and the sequencer.
+     - Medium
+     - 31 thermometer-decoded loads behind a code register clocked by the line's own output.
+     - The register is in ``analog/rx_delay_line.sp``. The runt check of line, buffer and
+       dividers stepping 15 to 16 and 31 to 0 at ss and ff is pending.
+   * - 10
+     - Energy read from the shared vddq source counts all 17 drivers, about 2.6 pJ/bit.
+     - Medium
+     - A sense source in each measured driver's branch after the package, the clock lane charged
+       at one sixteenth, and every block group on its own vdd source.
+     - ``benches/blocks/driver_tb.sp`` reads a lone driver sending 1010. The lane prints
+       ``energy_pj_per_bit`` from the sense sources.
+   * - 11
+     - CI CPU time on two cores with faults rerunning rows and the lane repeating block benches.
+     - Medium
+     - Short settling from small time constants and initial conditions, successive approximation
+       inside one ngspice process a seed, and faults aimed at short benches.
+     - The lane prints ``cpu_s`` and ``cpu_s_per_bit``. The whole-run CPU sum is recorded in the
+       README.
+   * - 12
+     - Pad eye at ss with worst-pattern ISI of 130 to 165 mV and the package's start-up ring.
+     - Medium
+     - The budget is restated, the package starts near the drivers' mean current (half the
+       neighbours start high), and the model prints the breakdown.
+     - The lane prints ``pad_eye_height_mv`` and ``pad_eye_width_ui`` at each corner. The model's
+       breakdown is pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The RX word boundary can fall at any of 16 bit positions after reset, and the PRBS checker
+       locks at any shift, so the word pattern arrives as 11 bits of one word and 5 of the next.
+     - High
+     - The word former gets a 4-bit slip across two consecutive words, set from a known word
+       after clock centring, with every one of the 16 starting positions tested.
+     - Not built yet (word former, logic bench). The lane compares a bit stream, so it can't see
+       this case.
+   * - R2
+     - Setting the final delay code after the sweep removes up to 45 ps at once and can pass a
+       runt to ck4, ck2 and ck1.
+     - High
+     - The sequencer moves the delay code one step at a time with a wait between steps, for
+       training, restart and override writes.
+     - Not built yet (sequencer). A transistor run of downward steps with the RX dividers at ss
+       is pending with finding 9.
+   * - R3
+     - The error-free run can straddle both ends of the delay line at a condition between the
+       corners, and neither part may be chosen.
+     - Medium
+     - Centring may use a run that touches an end by placing the hidden edge one UI away, and
+       picks the code farthest from both edges. The logic bench tests every starting phase.
+     - Not built yet (sequencer, logic bench).
+   * - R4
+     - Nothing times the synthesised 8:4 stage into the 4:2 latch mux, so the routed arrival can
+       move about 160 ps against ck4 between ff and ss.
+     - High
+     - The setup and hold window at the 4:2 inputs against ck4 is budgeted from the mux bench,
+       the flow's outputs are constrained to it including clock-tree latency, and the lane is
+       driven with the routed arrival times at each corner.
+     - Not built yet (8:4 stage, flow). The first lane drives the 4:2 inputs from kit flip-flops
+       on the TX ck2.

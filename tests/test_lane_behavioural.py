@@ -1,0 +1,62 @@
+"""The stand-in lane: ideal drivers, pads and the coupled channel in ngspice."""
+
+import numpy as np
+import pytest
+
+from bhalane import channel, lane, measure, prbs
+
+pytestmark = pytest.mark.spice
+
+
+@pytest.fixture(scope="module")
+def quiet(tmp_path_factory):
+    return lane.behavioural_lane(tmp_path_factory.mktemp("quiet"), neighbours=False)
+
+
+@pytest.fixture(scope="module")
+def switching(tmp_path_factory):
+    return lane.behavioural_lane(tmp_path_factory.mktemp("switching"))
+
+
+def superposed_eye(count=200, settle=16):
+    """Eye of the same bits built from the channel's IFFT pulse response at 0.7 V."""
+    samples = 32
+    t, pulse = channel.pulse_response(lane.UI, samples, edge=15e-12, span=64,
+                                      c_near=150e-15, c_far=150e-15)
+    bits = prbs.prbs7(count)
+    wave = np.zeros(count * samples + pulse.size)
+    for index, bit in enumerate(bits):
+        if bit:
+            wave[index * samples:index * samples + pulse.size] += 0.7 * pulse
+    time = np.arange(wave.size) * (lane.UI / samples)
+    keep = time >= settle * lane.UI
+    t0 = measure.find_t0(time[keep], wave[keep], bits, lane.UI, lane.VREF, 0.0, 4 * lane.UI)
+    height, width, _ = measure.pad_eye(time[keep][:count * samples], wave[keep][:count * samples],
+                                       bits, t0, lane.UI, lane.VREF)
+    return height * 1e3, width
+
+
+def test_quiet_lane_is_error_free(quiet):
+    assert quiet["prbs_errors"] == 0
+    assert quiet["prbs_bits"] >= 127
+
+
+def test_eye_matches_pulse_superposition(quiet):
+    height, width = superposed_eye()
+    assert quiet["pad_eye_height_mv"] == pytest.approx(height, rel=0.03)
+    assert quiet["pad_eye_width_ui"] == pytest.approx(width, abs=0.04)
+
+
+def test_channel_delay_near_its_flight_time(quiet):
+    # 65 ps of flight plus the pads' RC and half the 15 ps edge
+    assert 60 < quiet["channel_delay_ps"] < 110
+
+
+def test_neighbours_narrow_the_eye(quiet, switching):
+    assert switching["prbs_errors"] == 0
+    assert switching["pad_eye_width_ui"] <= quiet["pad_eye_width_ui"]
+
+
+def test_inverted_sampler_is_seen(tmp_path):
+    inverted = lane.behavioural_lane(tmp_path, neighbours=False, invert=True)
+    assert inverted["prbs_errors"] > 20
