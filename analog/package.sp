@@ -1,8 +1,9 @@
 * package: shared driver supply from the board to the on-die vddq rail
-.subckt package vddq_board vddq vss
+.subckt package vddq_board vddq vss params: start_current=0
 
 * package path, not scaled
-Lpkg vddq_board pkg 0.1n
+* start_current sets the inductor current when a bench starts without an operating point
+Lpkg vddq_board pkg 0.1n ic={start_current}
 Rpkg pkg vddq 0.1
 
 * on-die decap of 17 lanes, 100 pF a lane

@@ -5,17 +5,17 @@
 Cac pad x {200f*cap_scale}
 Rfb x y {2.5k*res_scale}
 
-* gain stage
-Np1 y x vdd vdd pmos_lvt l=20n nfin=16
-Nn1 y x vss vss nmos_lvt l=20n nfin=16
+* gain stage, biased at its own trip point
+Np1 y x vdd vdd pmos_lvt l=20n nfin=16 $ enough gm to keep gain into Rfb
+Nn1 y x vss vss nmos_lvt l=20n nfin=16 $ matches Np1, trip point near vdd/2
 
 * restoring stages
-Np2 z y vdd vdd pmos_lvt l=20n nfin=5
-Nn2 z y vss vss nmos_lvt l=20n nfin=4
-Np3 w z vdd vdd pmos_lvt l=20n nfin=2
-Nn3 w z vss vss nmos_lvt l=20n nfin=2
-Np4 ck w vdd vdd pmos_lvt l=20n nfin=4
-Nn4 ck w vss vss nmos_lvt l=20n nfin=4
+Np2 z y vdd vdd pmos_lvt l=20n nfin=5 $ 5:4 ratio centres the ck duty cycle
+Nn2 z y vss vss nmos_lvt l=20n nfin=4 $ 5:4 ratio centres the ck duty cycle
+Np3 w z vdd vdd pmos_lvt l=20n nfin=2 $ fanout of two into the driver
+Nn3 w z vss vss nmos_lvt l=20n nfin=2 $ fanout of two into the driver
+Np4 ck w vdd vdd pmos_lvt l=20n nfin=4 $ drives the delay-line input and wire
+Nn4 ck w vss vss nmos_lvt l=20n nfin=4 $ drives the delay-line input and wire
 
 Cw_x x vss {0.15f*wire_scale*cap_scale}
 Cw_y y vss {0.15f*wire_scale*cap_scale}

@@ -2,51 +2,53 @@
 .subckt rx_comparator in vref ck trim0 trim1 trim2 trim3 trim4 trim5 bias q qb vdd vss
 
 * clock phase
-Nckp ckn ck vdd vdd pmos_lvt l=20n nfin=12 $ drives the 48-fin tail switch
-Nckn ckn ck vss vss nmos_lvt l=20n nfin=8 $ releases tail, fast turn-on edge
+Nckp ckn ck vdd vdd pmos_lvt l=20n nfin=16 $ drives the 64-fin tail switch
+Nckn ckn ck vss vss nmos_lvt l=20n nfin=12 $ fast release of the reset devices
 
 * tail
-Ntail t1 bias vdd vdd pmos_lvt l=20n nfin=64 $ about 640 uA from bias_cmp
-Nsw t2 ckn t1 vdd pmos_lvt l=20n nfin=48 $ small drop at full tail current
+Ntail t1 bias vdd vdd pmos_lvt l=20n nfin=96 $ up to 960 uA from bias_cmp, in triode most of the time
+Nsw t2 ckn t1 vdd pmos_lvt l=20n nfin=64 $ small drop at full tail current
 
 * input pair
-Ninp xp in t2 vdd pmos_lvt l=20n nfin=16 $ gm for integration, input pole
-Ninn xn vref t2 vdd pmos_lvt l=20n nfin=16 $ matches Ninp
+Ninp xp in t2 vdd pmos_lvt l=20n nfin=20 $ integration current at low headroom
+Ninn xn vref t2 vdd pmos_lvt l=20n nfin=20 $ matches Ninp
 
 * integration nodes
-Cintp xp vss {1f*cap_scale}
-Cintn xn vss {1f*cap_scale}
-Nrxp xp ckn vss vss nmos_lvt l=20n nfin=4 $ clears xp within the low phase
-Nrxn xn ckn vss vss nmos_lvt l=20n nfin=4 $ clears xn within the low phase
+* About 3.5 fF a side at mid code with the trim DAC and devices. This sets the
+* integration time and so the noise bandwidth.
+Cintp xp vss {0.5f*cap_scale}
+Cintn xn vss {0.5f*cap_scale}
+Nrxp xp ckn vss vss nmos_lvt l=20n nfin=6 $ clears the trim load within the low phase at ss
+Nrxn xn ckn vss vss nmos_lvt l=20n nfin=6 $ clears the trim load within the low phase at ss
 Xtrim trim0 trim1 trim2 trim3 trim4 trim5 xp xn vdd vss rx_trim_dac
 
 * regenerative latch
-Nlpn ln lp xp vdd pmos_lvt l=20n nfin=4 $ regeneration gain
-Nlpp lp ln xn vdd pmos_lvt l=20n nfin=4 $ regeneration gain
-Nlnn ln lp vss vss nmos_lvt l=20n nfin=2 $ regeneration gain
-Nlnp lp ln vss vss nmos_lvt l=20n nfin=2 $ regeneration gain
+Nlpn ln lp xp vdd pmos_lvt l=20n nfin=6 $ regeneration gain
+Nlpp lp ln xn vdd pmos_lvt l=20n nfin=6 $ regeneration gain
+Nlnn ln lp vss vss nmos_lvt l=20n nfin=3 $ regeneration gain
+Nlnp lp ln vss vss nmos_lvt l=20n nfin=3 $ regeneration gain
 Nrln ln ckn vss vss nmos_lvt l=20n nfin=1 $ small node, long phase
 Nrlp lp ckn vss vss nmos_lvt l=20n nfin=1 $ small node, long phase
 
 * set and reset drive
-Nsbp lpb lp vdd vdd pmos_lvt l=20n nfin=2 $ fast fall of lpb
-Nsbn lpb lp vss vss nmos_lvt l=20n nfin=2 $ fast fall of lpb
-Nrbp lnb ln vdd vdd pmos_lvt l=20n nfin=2 $ fast fall of lnb
-Nrbn lnb ln vss vss nmos_lvt l=20n nfin=2 $ fast fall of lnb
+Nsbp lpb lp vdd vdd pmos_lvt l=20n nfin=3 $ fast fall of lpb
+Nsbn lpb lp vss vss nmos_lvt l=20n nfin=3 $ fast fall of lpb
+Nrbp lnb ln vdd vdd pmos_lvt l=20n nfin=3 $ fast fall of lnb
+Nrbn lnb ln vss vss nmos_lvt l=20n nfin=3 $ fast fall of lnb
 
 * output latch
 * A NAND latch with extra pull-downs from lp and ln, so q and qb both switch one
 * gate after the decision. The NAND devices are minimum so they only hold the state.
-Nqset q lpb vdd vdd pmos_lvt l=20n nfin=4 $ drives q high and the next stage
+Nqset q lpb vdd vdd pmos_lvt l=20n nfin=6 $ drives q high and the next stage
 Nqhold q qb vdd vdd pmos_lvt l=20n nfin=1 $ keeper, loses to Nqclr
 Nqs1 q lpb mq vss nmos_lvt l=20n nfin=1 $ keeper
 Nqs2 mq qb vss vss nmos_lvt l=20n nfin=1 $ keeper
-Nqclr q ln vss vss nmos_lvt l=20n nfin=3 $ drives q low, beats Nqhold
-Nbset qb lnb vdd vdd pmos_lvt l=20n nfin=4 $ drives qb high and the next stage
+Nqclr q ln vss vss nmos_lvt l=20n nfin=4 $ drives q low, beats Nqhold
+Nbset qb lnb vdd vdd pmos_lvt l=20n nfin=6 $ drives qb high and the next stage
 Nbhold qb q vdd vdd pmos_lvt l=20n nfin=1 $ keeper, loses to Nbclr
 Nbs1 qb lnb mb vss nmos_lvt l=20n nfin=1 $ keeper
 Nbs2 mb q vss vss nmos_lvt l=20n nfin=1 $ keeper
-Nbclr qb lp vss vss nmos_lvt l=20n nfin=3 $ drives qb low, beats Nbhold
+Nbclr qb lp vss vss nmos_lvt l=20n nfin=4 $ drives qb low, beats Nbhold
 
 * wire loads
 Cw_ckn ckn vss {0.15f*wire_scale*cap_scale}

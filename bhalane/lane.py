@@ -1,10 +1,11 @@
 """Lane decks around the channels: stimulus, neighbours, and the behavioural stand-in lane."""
 
+import os
 from pathlib import Path
 
 import numpy as np
 
-from bhalane import measure, prbs, spice
+from bhalane import measure, prbs, spice, tx_stimulus
 
 ROOT = spice.ROOT
 UI = 62.5e-12
@@ -15,16 +16,17 @@ NEIGHBOURS = 15
 SOURCE_OHMS = 50.0
 
 
-def pwl(name, node, levels, start, ui, high, edge=EDGE):
-    """A PWL source holding levels[k] * high from start + k*ui, with linear edges."""
+def pwl(name, node, levels, start, ui, high="vdd", edge=EDGE):
+    """A PWL source holding levels[k] (0 or the parameter high) from start + k*ui."""
     levels = [int(level) for level in levels]
-    points = [(0.0, levels[0] * high)]
+    value = {0: "0", 1: "{" + high + "}"}
+    points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             at = start + index * ui
-            points.append((at - edge / 2, levels[index - 1] * high))
-            points.append((at + edge / 2, levels[index] * high))
-    body = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+            points.append((at - edge / 2, levels[index - 1]))
+            points.append((at + edge / 2, levels[index]))
+    body = " ".join(f"{t:.5e} {value[level]}" for t, level in points)
     return f"{name} {node} 0 PWL({body})\n"
 
 
@@ -40,14 +42,14 @@ def neighbour_patterns(count, length):
     return patterns
 
 
-def behavioural_bench(bits, vdd, start, stop, neighbours=True):
+def behavioural_bench(bits, start, stop, neighbours=True):
     """Ideal 50 ohm Thevenin drivers with 15 ps edges into the pads and coupled channels."""
     text = "* victim and its two neighbours on the data channel\n"
-    text += pwl("Vdata", "src_data", bits, start, UI, vdd, edge=15e-12)
+    text += pwl("Vdata", "src_data", bits, start, UI, edge=15e-12)
     text += f"Rdata src_data pad_near_data {SOURCE_OHMS}\n"
     patterns = neighbour_patterns(2, len(bits)) if neighbours else [np.zeros(len(bits))] * 2
     for index, pattern in enumerate(patterns):
-        text += pwl(f"Vnb{index}", f"src_nb{index}", pattern, start, UI, vdd, edge=15e-12)
+        text += pwl(f"Vnb{index}", f"src_nb{index}", pattern, start, UI, edge=15e-12)
         text += f"Rnb{index} src_nb{index} nb{index}_near {SOURCE_OHMS}\n"
     for node in ("pad_near_data", "nb0_near", "nb1_near", "pad_far_data", "nb0_far", "nb1_far"):
         text += f"Xpad_{node} {node} 0 pad\n"
@@ -64,10 +66,9 @@ write lane.raw v(pad_far_data) v(pad_near_data)
 
 
 def behavioural_deck(bits, corner, start, stop, neighbours=True):
-    vdd = spice.corner_values(corner)["vdd"]
     cells = spice.cells_text(["analog/pad.sp", "analog/rx_termination.sp", "channel/channel.sp"])
     return ("bhalane behavioural lane\n" + spice.corner_header(corner) + cells
-            + behavioural_bench(bits, vdd, start, stop, neighbours) + ".end\n")
+            + behavioural_bench(bits, start, stop, neighbours) + ".end\n")
 
 
 def behavioural_lane(folder, corner="tt", count=200, settle=16, neighbours=True, invert=False):
@@ -99,3 +100,223 @@ def behavioural_lane(folder, corner="tt", count=200, settle=16, neighbours=True,
     return {"prbs_errors": errors, "prbs_bits": compared, "latency_bits": latency,
             "pad_eye_height_mv": height * 1e3, "pad_eye_width_ui": width,
             "channel_delay_ps": (t0 - start) * 1e12, "cpu_s": cpu}
+
+
+# Transistor lane
+
+SETTLE_BITS = 40
+COMPARED_BITS = 160
+BIAS_CURRENT = 20e-6
+RX_RESET_RELEASE = 2.0e-9
+
+LEAF_CELLS = ["clock_divider", "tx_mux4", "tx_mux2", "tx_predriver", "tx_driver", "pad",
+              "rx_termination", "rx_input_switch", "rx_comparator", "rx_trim_dac", "rx_bias",
+              "rx_demux", "rx_clock_receiver", "rx_delay_line", "rx_clock_buffer", "package"]
+LEVELS = ["analog/tx_slice.sp", "analog/rx_slice.sp", "channel/channel.sp",
+          "benches/kit_word_stage.sp"]
+KIT_CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
+             "DFFHQNx1_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_L"]
+DEMUX_OUTPUTS = ["qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"]
+SUPPLIES = ["vdd_bench", "vdd_tx_data", "vdd_tx_clock", "vdd_rx_data", "vdd_rx_clock",
+            "vdd_neighbours"]
+
+
+def clock_chain(prefix, phase):
+    """True and complement 8 GHz clocks through matched kit inverter chains."""
+    text = tx_stimulus.ck8_sources(prefix, phase=phase)
+    for suffix in ("", "b"):
+        name = prefix + suffix
+        text += (f"X{name}_1 0 vdd_bench {name}_source {name}_m INVx2_ASAP7_75t_L\n"
+                 f"X{name}_2 0 vdd_bench {name}_m {name} INVx4_ASAP7_75t_L\n")
+    return text
+
+
+def static_input(name, level):
+    """A static control from a DC level through 1 kohm of source resistance."""
+    return (f"V{name}_source {name}_source 0 {{vdd*{level}}}\n"
+            f"R{name}_source {name}_source {name} 1k\n")
+
+
+def lane_bench(bits, vdd, delay_code, trim_code, stop):
+    """Supplies, clocks, stimulus, neighbours and receiver controls around the two levels."""
+    text = "* supplies, one for each block group\n"
+    for name in SUPPLIES:
+        text += f"V{name} {name} 0 {{vdd}}\n"
+    # Half of the 17 drivers high, each drawing vdd over about 100 ohm
+    text += ("Vvddq_board vddq_board 0 {vdd}\n"
+             "Xpackage vddq_board vddq 0 package start_current={8.5*vdd/(100*res_scale)}\n")
+    text += "Vsense_data vddq vddq_data 0\nVsense_clock vddq vddq_clock 0\n"
+
+    text += "\n* quadrature 8 GHz clock and TX reset\n"
+    text += clock_chain("ck8i", 0.0)
+    text += clock_chain("ck8q", CK8_PERIOD / 4)
+    text += tx_stimulus.reset_source("rst_tx_source")
+    text += ("Xrst_tx_1 0 vdd_bench rst_tx_source rst_tx_m INVx2_ASAP7_75t_L\n"
+             "Xrst_tx_2 0 vdd_bench rst_tx_m rst_tx INVx2_ASAP7_75t_L\n")
+
+    text += "\n* word stage and transmitters\n"
+    # The word-stage sources' own kit inverters sit on a rail named after the vdd parameter.
+    text += "Vvdd_word_sources vdd 0 {vdd}\n"
+    text += tx_stimulus.word_stage_sources(bits, vdd="vdd")
+    text += "Xword w0 w1 w2 w3 w4 w5 w6 w7 ck2_tx ck2b_tx d0 d1 d2 d3 vdd_bench 0 kit_word_stage\n"
+    text += ("Xtx d0 d1 d2 d3 ck8i ck8ib ck8q ck8qb rst_tx ck4_tx ck4b_tx ck2_tx ck2b_tx "
+             "ck1_tx ck1b_tx pad_near_data pad_near_clock vdd_tx_data vdd_tx_clock "
+             "vddq_data vddq_clock 0 tx_slice\n")
+
+    text += "\n* neighbour drivers on the shared vddq\n"
+    patterns = neighbour_patterns(NEIGHBOURS, len(bits))
+    for index, pattern in enumerate(patterns):
+        # Half of them start high, so the package starts near its mean current.
+        levels = [index % 2] + [int(bit) for bit in pattern]
+        node = f"nb{index}"
+        text += pwl(f"V{node}", f"{node}_source", [1 - level for level in levels],
+                    tx_stimulus.FIRST_BIT_TIME - UI, UI)
+        text += f"X{node}_in 0 vdd_neighbours {node}_source {node}_a INVx2_ASAP7_75t_L\n"
+        text += f"X{node}_pre {node}_a {node}_pu_n {node}_pd vdd_neighbours 0 tx_predriver\n"
+        text += f"X{node}_drv {node}_pu_n {node}_pd {node}_pad vddq 0 tx_driver\n"
+        text += f"X{node}_near {node}_pad 0 pad\n"
+        if index >= 4:
+            text += f"X{node}_term {node}_pad 0 rx_termination\n"
+
+    text += "\n* channels: data between neighbours 0 and 1, clock between 2 and 3\n"
+    text += "Xch_data nb0_pad pad_near_data nb1_pad nb0_far pad_far_data nb1_far 0 channel\n"
+    text += "Xch_clock nb2_pad pad_near_clock nb3_pad nb2_far pad_far_clock nb3_far 0 channel\n"
+    for index in range(4):
+        text += f"Xnb{index}_far_pad nb{index}_far 0 pad\nXnb{index}_far_term nb{index}_far 0 rx_termination\n"
+
+    text += "\n* receiver controls and RX reset\n"
+    text += f"Vref_source vref_source 0 {VREF}\nRref vref_source vref 1k\nCref vref 0 1p\n"
+    text += f"Ibias ibias 0 {BIAS_CURRENT}\n"
+    text += pwl("Vrst_rx_source", "rst_rx_source", [0, 1], 0.0, RX_RESET_RELEASE)
+    text += "Xrst_rx_driver 0 vdd_bench rst_rx_source rst_rx INVx2_ASAP7_75t_L\n"
+    text += static_input("cal", 0)
+    for side in "ab":
+        for bit in range(6):
+            text += static_input(f"trim{side}{bit}", (trim_code >> bit) & 1)
+    for bit in range(5):
+        text += static_input(f"code{bit}", (delay_code >> bit) & 1)
+    text += ("Xrx pad_far_data pad_far_clock vref ibias cal "
+             "trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 "
+             "code0 code1 code2 code3 code4 rst_rx " + " ".join(DEMUX_OUTPUTS)
+             + " ck_rx ck2_rx ck2b_rx ck1_rx vdd_rx_data vdd_rx_clock 0 rx_slice\n")
+    for name in DEMUX_OUTPUTS:
+        text += f"X{name}_load 0 vdd_bench {name} {name}_load INVx1_ASAP7_75t_L\n"
+
+    saved = ["pad_far_data", "pad_near_data", "pad_far_clock", "vddq", "ck_rx", "ck2_rx",
+             "d0", "w0", "ck2_tx", "rst_tx", "rst_rx"]
+    saved += DEMUX_OUTPUTS
+    currents = ["vsense_data", "vsense_clock"] + [f"v{name}" for name in SUPPLIES[1:]]
+    vectors = " ".join([f"v({node})" for node in saved] + [f"i({source})" for source in currents])
+    # The whole deck finds no operating point, so it starts from initial conditions: supply
+    # rails and the reference at their values, every other node at 0 V.
+    text += (f".ic v(vddq)={vdd} v(xpackage.pkg)={vdd} v(xpackage.damp)={vdd} "
+             f"v(vref)={VREF}\n")
+    text += f"""
+.control
+tran 1p {stop:.5e} 0 2p uic
+write lane.raw {vectors}
+.endc
+"""
+    return text, patterns
+
+
+def lane_deck(bits, delay_code, trim_code, stop, corner):
+    """Header and leaf cells as signoff gives them, then the levels and the bench."""
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    header = Path(header_path).read_text() if header_path else spice.corner_header(corner)
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if netlist_path:
+        cells = Path(netlist_path).read_text()
+    else:
+        cells = spice.cells_text([f"analog/{name}.sp" for name in LEAF_CELLS])
+    levels = "".join(f".include {ROOT / path}\n" for path in LEVELS)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
+    body, patterns = lane_bench(bits, vdd, delay_code, trim_code, stop)
+    return ("bhalane lane\n" + header + cells + spice.kit_schematic_cells(KIT_CELLS) + levels + body
+            + ".end\n"), patterns
+
+
+def received_bits(raw, vdd, start):
+    """Demux outputs read at each RX ck2 falling edge after start, interleaved A0 B0 A1 B1 ..."""
+    t = raw["time"]
+    edges = measure.crossings(t, raw["v(ck2_rx)"], vdd / 2, "fall")
+    edges = edges[(edges > start) & (edges < t[-1] - 20e-12)]
+    streams = [(measure.sample(t, raw[f"v({name})"], edges) > vdd / 2).astype(np.uint8)
+               for name in DEMUX_OUTPUTS]
+    return measure.interleave(streams), edges
+
+
+def sampling_offset(clock_edges, centre, ui):
+    """Median time of the RX clock's rising edges after the pad-eye centre, folded into one UI."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if clock_edges.size == 0 or not np.all(np.isfinite(clock_edges)):
+        raise ValueError("no RX clock edges to place against the eye")
+    offsets = np.mod(clock_edges - centre + ui / 2, ui) - ui / 2
+    return float(np.median(offsets))
+
+
+def lane_energy(raw, vdd, start, stop, bits):
+    """Data lane plus a sixteenth of the clock lane, in J/bit."""
+    t = raw["time"]
+    data = [(vdd, -raw["i(vvdd_tx_data)"]), (vdd, -raw["i(vvdd_rx_data)"]),
+            (raw["v(vddq)"], raw["i(vsense_data)"])]
+    clock = [(vdd, -raw["i(vvdd_tx_clock)"]), (vdd, -raw["i(vvdd_rx_clock)"]),
+             (raw["v(vddq)"], raw["i(vsense_clock)"])]
+    return (measure.energy_per_bit(t, data, start, stop, bits)
+            + measure.energy_per_bit(t, clock, start, stop, bits) / 16)
+
+
+def transistor_lane(folder, corner, delay_code, trim_code, compared_bits=COMPARED_BITS):
+    """Runs the whole transistor deck and returns its figures."""
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
+    first_bit = tx_stimulus.FIRST_BIT_TIME
+    demux_margin = 48
+    count = SETTLE_BITS + compared_bits + demux_margin
+    count += -count % tx_stimulus.GROUP
+    bits = prbs.prbs7(count)
+    stop = first_bit + (count - 8) * UI
+    text, patterns = lane_deck(bits, delay_code, trim_code, stop, corner)
+    log, cpu = spice.run(text, folder, "lane", minutes=60, cpu=True)
+    raw = spice.read_raw(Path(folder) / "lane.raw")
+    t = raw["time"]
+
+    # Bits after settling, compared with latency and word alignment found by search
+    settle = first_bit + SETTLE_BITS * UI
+    received, reads = received_bits(raw, vdd, settle)
+    if received.size < compared_bits:
+        raise ValueError(f"{received.size} bits read after settling, {compared_bits} wanted")
+    received = received[:compared_bits]
+    errors, compared, latency = measure.compare_bits(bits, received, bits.size - received.size)
+    start, stop_window = settle, settle + compared * UI
+
+    # Pad eye over the same stretch of the line
+    keep = (t >= start) & (t <= stop_window)
+    pad = raw["v(pad_far_data)"]
+    t0 = measure.find_t0(t[keep], pad[keep], bits, UI, VREF, first_bit, 4 * UI)
+    height, width, phase = measure.pad_eye(t[keep], pad[keep], bits, t0, UI, VREF)
+    centre = t0 + phase
+    clock_edges = measure.crossings(t, raw["v(ck_rx)"], vdd / 2, "rise")
+    clock_edges = clock_edges[(clock_edges > start) & (clock_edges < stop_window)]
+
+    return {
+        "prbs_errors": errors,
+        "prbs_bits": compared,
+        "latency_bits": latency,
+        "neighbour_drivers": sum(1 for pattern in patterns
+                                 if len(set(pattern[SETTLE_BITS:SETTLE_BITS + compared])) == 2),
+        "pad_eye_height_mv": height * 1e3,
+        "pad_eye_width_ui": width,
+        "sampling_offset_ps": sampling_offset(clock_edges, centre, UI) * 1e12,
+        "supply_ripple_mv": measure.peak_to_peak(t, raw["v(vddq)"], start, stop_window) * 1e3,
+        "energy_pj_per_bit": lane_energy(raw, vdd, start, stop_window, compared) * 1e12,
+        "rx_duty_start_pct": 100 * measure.duty_cycle(t, raw["v(ck_rx)"], vdd / 2, start,
+                                                      start + 10 * CK8_PERIOD),
+        "rx_duty_end_pct": 100 * measure.duty_cycle(t, raw["v(ck_rx)"], vdd / 2,
+                                                    stop_window - 10 * CK8_PERIOD, stop_window),
+        "clock_pad_spread_ps": measure.crossing_spread(t, raw["v(pad_far_clock)"], VREF,
+                                                       CK8_PERIOD, start, stop_window) * 1e12,
+        "delay_code": delay_code,
+        "trim_code": trim_code,
+        "cpu_s": cpu,
+        "cpu_s_per_bit": cpu / compared,
+    }

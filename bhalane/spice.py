@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bhalane.limits.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 KIT_LIBRARY = "asap7sc7p5t_28_L.sp"
+KIT_SCHEMATIC = "asap7sc7p5t_28_L.cdl"
 
 
 class SimulationError(RuntimeError):
@@ -56,6 +57,32 @@ def _kit_subcircuits():
     for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.M | re.S):
         blocks[match.group(1)] = match.group(0)
     return blocks
+
+
+def kit_schematic_cells(names):
+    """Kit standard cells from the kit's CDL, without extracted parasitics.
+
+    Ports are put in the order of the extracted .sp, so a bench can swap one for the other.
+    """
+    extracted = _kit_subcircuits()
+    text = (pdk_root() / "asap7" / "netlist" / KIT_SCHEMATIC).read_text()
+    blocks = {match.group(1): match.group(0) for match in
+              re.finditer(r"^\.SUBCKT\s+(\S+).*?^\.ENDS", text, re.M | re.S | re.I)}
+    out = []
+    for name in dict.fromkeys(names):
+        if name not in blocks or name not in extracted:
+            raise SimulationError(f"kit cell {name} is not in {KIT_SCHEMATIC}")
+        ports = extracted[name].splitlines()[0].split()[2:]
+        lines = blocks[name].splitlines()
+        body = [f".subckt {name} {' '.join(ports)}"]
+        for line in lines[1:-1]:
+            if line.startswith("*") or not line.strip():
+                continue
+            line = re.sub(r"^M(\S+)", r"NM\1", line)
+            body.append(re.sub(r"\s+w=\S+", "", line, flags=re.I))
+        body.append(f".ends {name}")
+        out.append("\n".join(body))
+    return "\n".join(out) + "\n"
 
 
 def kit_cells(names):

@@ -1,11 +1,10 @@
-"""Bench sources for the TX serializer: the ck8 clock, the divider reset and the word-stage inputs.
+"""Bench sources for the TX serializer: ck8, the divider reset and the word-stage lines w0..w7.
 
-Time zero is the first rising edge of the ck8 I source, PULSE(0 vdd 0 ...) with a 125 ps period.
-The reset source falls at RESET_RELEASE, inside the low phase of ck8, so the dividers leave reset
-on the ck8 source edge at FIRST_EDGE. From then on ck4, ck2 and ck1 all rise together every
-eight ck8 periods. Each 500 ps word-stage bit on w0..w3 is captured on a ck2 rising edge and on
-w4..w7 on the following ck2 falling edge, and the eight bits of one group leave tx_mux2 in the
-order w0, w1, ... w7. Bit i of the serial stream is the group i // 8, line w(i % 8).
+Time zero is the first rising edge of the ck8 I source, PULSE(0 vdd 0 ...) with a 125 ps period,
+which reaches the blocks through two kit inverters, as does the reset. The reset
+falls at RESET_RELEASE, so the dividers leave reset on the ck8 edge at FIRST_EDGE. Serial bit i
+is carried by line w(i % 8) in its 500 ps slot i // 8 and leaves tx_mux2 at about
+FIRST_BIT_TIME + i * UNIT_INTERVAL.
 """
 
 CK8_PERIOD = 125e-12
@@ -19,7 +18,7 @@ GROUP = 8
 # ck8 source edges from FIRST_EDGE until serial bit 0 is selected in tx_mux2
 FIRST_BIT_EDGES = 5
 # bench clock chain plus tx_mux2 clock-to-q at tt (tx_serializer_tb)
-FIRST_BIT_DELAY = 30e-12
+FIRST_BIT_DELAY = 27e-12
 FIRST_BIT_TIME = FIRST_EDGE + FIRST_BIT_EDGES * CK8_PERIOD + FIRST_BIT_DELAY
 
 # Word-stage inputs change half a word period away from their capturing ck2 edge, which

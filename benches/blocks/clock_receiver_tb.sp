@@ -1,6 +1,6 @@
 rx_clock_receiver settling and duty cycle
 * cells: analog/rx_clock_receiver.sp
-* kit: INVx2_ASAP7_75t_L
+* kit: INVx3_ASAP7_75t_L
 
 Vdd vdd 0 {vdd}
 
@@ -21,10 +21,10 @@ X0 pad0 ck0 vdd 0 rx_clock_receiver
 X1 pad1 ck1 vdd 0 rx_clock_receiver
 X2 pad2 ck2 vdd 0 rx_clock_receiver
 
-* loads like the delay-line input
-XL0 0 vdd ck0 y0 INVx2_ASAP7_75t_L
-XL1 0 vdd ck1 y1 INVx2_ASAP7_75t_L
-XL2 0 vdd ck2 y2 INVx2_ASAP7_75t_L
+* kit inverters with the input capacitance of the delay line
+XL0 0 vdd ck0 y0 INVx3_ASAP7_75t_L
+XL1 0 vdd ck1 y1 INVx3_ASAP7_75t_L
+XL2 0 vdd ck2 y2 INVx3_ASAP7_75t_L
 Cw0 ck0 0 {1f*wire_scale*cap_scale}
 Cw1 ck1 0 {1f*wire_scale*cap_scale}
 Cw2 ck2 0 {1f*wire_scale*cap_scale}
@@ -92,7 +92,7 @@ foreach out ck1 ck2
   let duty_{$out}_pct = 100*(b1 - a1)/(a2 - a1)
 end
 
-print xavg duty tend
+
 print first_edge_ns settle_ns tau_ns fit_points
 print duty_nom_pct duty_ck1_pct duty_ck2_pct
 .endc

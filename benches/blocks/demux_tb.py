@@ -1,9 +1,4 @@
-"""Both 1:4 demultiplexers on the RX divider chain, checked against the PRBS7 they were sent.
-
-The script writes the deck, runs it at one corner, reads the outputs at every ck2
-falling edge and checks that A and B interleave back into the sent sequence. It
-also prints each rank's data-to-clock margins and the demux supply energy.
-"""
+"""Demux A and B on the RX divider chain, checked against the PRBS7 they were sent."""
 
 import argparse
 import sys
@@ -21,6 +16,7 @@ TSTART = 100e-12
 TEDGE = 10e-12
 TRESET = 0.57e-9
 SETTLE = 2.0e-9
+STEP = "1p"
 
 CELLS = "analog/clock_divider.sp analog/rx_demux.sp"
 KIT = "INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx3_ASAP7_75t_L"
@@ -59,13 +55,12 @@ def pwl(bits, delay):
 
 def deck(bits, delay_a, delay_b, stop):
     even, odd = bits[0::2], bits[1::2]
-    count = len(even)
     odd_delay = delay_b + PERIOD / 2
     saved = ["ck", "ckb", "ck4", "ck2", "da", "db"]
     saved += [f"q{side}{k}" for side in "ab" for k in range(4)]
     for side in "ab":
         saved += [f"x{side}.{node}" for node in ("relaunched", "c4", "c2", "early", "late")]
-    return f"""demux_tb: demux A and B behind ideal comparator stand-ins
+    return f"""demux_tb: demux A and B on the RX divider chain
 * cells: {CELLS}
 * kit: {KIT}
 .param tedge={TEDGE * 1e12:g}p
@@ -103,7 +98,7 @@ Xb db ckb ck4 ck4b ck2 ck2b qb0 qb1 qb2 qb3 vdd_demux 0 rx_demux
 
 .control
 save {" ".join(f"v({name})" for name in saved)} i(vdd_demux) i(vdd_divider)
-tran 0.5p {stop * 1e9:.3f}n
+tran {STEP} {stop * 1e9:.3f}n
 write demux_tb.raw {" ".join(f"v({name})" for name in saved)} i(vdd_demux) i(vdd_divider)
 echo demux_tb_done
 .endc
@@ -138,7 +133,7 @@ def margins(time, data, clock, level, edge, start):
     return min(setup), min(hold)
 
 
-def check(folder, corner, bits, delay_a, delay_b, quiet=False):
+def check(folder, corner, bits, expect=None):
     waves = spice.read_raw(Path(folder, "demux_tb.raw"))
     time = waves["time"]
     vdd = spice.corner_values(corner)["vdd"]
@@ -163,15 +158,18 @@ def check(folder, corner, bits, delay_a, delay_b, quiet=False):
             stream.append(int(waves[f"v(qa{k})"][index] > half))
             stream.append(int(waves[f"v(qb{k})"][index] > half))
     period = len(bits)
-    best = None
-    for offset in range(period):
-        errors = sum(bit != bits[(offset + i) % period] for i, bit in enumerate(stream))
-        if best is None or errors < best[1]:
-            best = (offset, errors)
-    offset, errors = best
+    if expect is None:
+        scores = [sum(bit != bits[(offset + i) % period] for i, bit in enumerate(stream))
+                  for offset in range(period)]
+        offset = int(np.argmin(scores))
+    else:
+        offset = expect % period
+    wrong = [bit != bits[(offset + i) % period] for i, bit in enumerate(stream)]
     result["words"] = len(samples)
     result["bits_compared"] = len(stream)
-    result["bit_errors"] = errors
+    result["bit_errors"] = sum(wrong)
+    result["bit_errors_a"] = sum(wrong[0::2])
+    result["bit_errors_b"] = sum(wrong[1::2])
 
     # the newest bit of the first word (B.q3) against the clock edge that decided it
     newest = (offset + 7) % period
@@ -205,15 +203,20 @@ def check(folder, corner, bits, delay_a, delay_b, quiet=False):
     return result
 
 
-def run(corner, delay_a, delay_b, bits_count, folder, params=()):
-    bits = prbs7(127)
+def deck_text(delay_a, delay_b, bits_count):
     count = bits_count + (bits_count % 2)
-    line = (bits * (count // 127 + 2))[:count]
+    line = (prbs7(127) * (count // 127 + 2))[:count]
     stop = TSTART + (count // 2) * PERIOD + 0.3e-9
+    return deck(line, delay_a, delay_b, stop)
+
+
+def run(corner, delay_a, delay_b, bits_count, folder, params=(), expect=None):
+    bits = prbs7(127)
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "demux_tb.sp"
-    path.write_text(deck(line, delay_a, delay_b, stop))
+    # the runner writes its composed deck under the same name into the run folder
+    path = folder / "deck" / "demux_tb.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(deck_text(delay_a, delay_b, bits_count))
     argv = [str(path), "--corner", corner, "--folder", str(folder)]
     for item in params:
         argv += ["--param", item]
@@ -221,7 +224,7 @@ def run(corner, delay_a, delay_b, bits_count, folder, params=()):
         raise SystemExit(f"simulation failed in {folder}")
     if "demux_tb_done" not in Path(folder, "demux_tb.log").read_text():
         raise SystemExit(f"ngspice stopped early in {folder}")
-    return check(folder, corner, bits, delay_a, delay_b)
+    return check(folder, corner, bits, expect)
 
 
 def main():
@@ -232,15 +235,46 @@ def main():
     parser.add_argument("--bits", type=int, default=300)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--param", action="append", default=[])
-    parser.add_argument("--write", action="store_true", help="also write benches/blocks/demux_tb.sp")
+    parser.add_argument("--expect", type=int, default=None, help="line bit in A.q0 of the first word")
+    parser.add_argument("--sweep", type=float, nargs=2, default=None, metavar=("A", "B"),
+                        help="bisect the data delays between the given ones and these (ps)")
+    parser.add_argument("--resolution", type=float, default=2.0)
+    parser.add_argument("--write", action="store_true", help="also write this deck to benches/blocks/demux_tb.sp")
     args = parser.parse_args()
     folder = args.folder or str(ROOT / "build" / "h_demux" / args.corner)
-    result = run(args.corner, args.delay_a * 1e-12, args.delay_b * 1e-12, args.bits, folder, args.param)
+    if args.write:
+        Path(ROOT, "benches", "blocks", "demux_tb.sp").write_text(
+            deck_text(args.delay_a * 1e-12, args.delay_b * 1e-12, args.bits))
+    if args.sweep:
+        sweep(args, folder)
+        return
+    result = run(args.corner, args.delay_a * 1e-12, args.delay_b * 1e-12, args.bits, folder,
+                 args.param, args.expect)
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    if args.write:
-        Path(ROOT, "benches", "blocks", "demux_tb.sp").write_text(Path(folder, "demux_tb.sp").read_text())
 
+
+def sweep(args, folder):
+    """Bisects the latest data delay that still loses no bit, A and B in the same runs."""
+    low = {"a": args.delay_a, "b": args.delay_b}
+    high = {"a": args.sweep[0], "b": args.sweep[1]}
+    step = 0
+    while max(high[side] - low[side] for side in "ab") > args.resolution:
+        trial = {side: 0.5 * (low[side] + high[side]) for side in "ab"}
+        result = run(args.corner, trial["a"] * 1e-12, trial["b"] * 1e-12, args.bits,
+                     Path(folder, f"sweep{step}"), args.param, args.expect)
+        for side in "ab":
+            if result[f"bit_errors_{side}"]:
+                high[side] = trial[side]
+            else:
+                low[side] = trial[side]
+        print(f"sweep {step}: programmed a {trial['a']:.2f} ps errors {result['bit_errors_a']}, "
+              f"b {trial['b']:.2f} ps errors {result['bit_errors_b']}, actual a "
+              f"{result['delay_a_ps']:.2f} b {result['delay_b_ps']:.2f}, ck4 setup a "
+              f"{result['a_ck4_setup_ps']:.2f} b {result['b_ck4_setup_ps']:.2f}", flush=True)
+        step += 1
+    for side in "ab":
+        print(f"latest_delay_{side}_ps = {low[side]:.4g}")
 
 if __name__ == "__main__":
     main()

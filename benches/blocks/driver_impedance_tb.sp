@@ -2,9 +2,9 @@ tx_driver output impedance
 * cells: analog/tx_predriver.sp analog/tx_driver.sp
 * kit: INVx2_ASAP7_75t_L
 
-* The impedance is the slope from two DC points 10 mV either side of the
-* operating point: vdd/2 at the pad for the pull-up, 0 V for the pull-down.
-* The pad is forced by a source, which stands in for the 50 ohm termination.
+* Impedance is the slope between two DC points 10 mV either side of the
+* operating point, which is vdd/2 at the pad for the pull-up and 0 V for the
+* pull-down. A source holds the pad there in place of the termination.
 
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vdd}

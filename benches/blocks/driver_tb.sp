@@ -6,7 +6,7 @@ tx_predriver and tx_driver at 16 Gb/s
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vdd}
 
-* PRBS7 from all ones, 127 bits plus 16 of wrap-around
+* PRBS7 (x^7 + x^6 + 1) from all ones, 127 bits and 16 bits of wrap-around
 Vprbs src_prbs 0 PWL(
 + 0 {vdd} 432.5p {vdd} 442.5p 0 807.5p 0 817.5p {vdd} 870p {vdd} 880p 0
 + 1182.5p 0 1192.5p {vdd} 1307.5p {vdd} 1317.5p 0 1557.5p 0 1567.5p {vdd}
@@ -35,7 +35,7 @@ Vprbs src_prbs 0 PWL(
 * 1010 at 8 GHz
 Vclock src_1010 0 PULSE(0 {vdd} 0 10p 10p 52.5p 125p)
 
-* data lane: source cells, pre-driver, driver, pad, termination
+* PRBS lane
 Xsrc1_prbs 0 vdd src_prbs mid_prbs INVx1_ASAP7_75t_L
 Xsrc2_prbs 0 vdd mid_prbs a_prbs INVx2_ASAP7_75t_L
 Vpre_prbs vdd_pre_prbs 0 {vdd}
@@ -102,10 +102,12 @@ let drive_p = v(q_prbs) - v(pu_n_prbs)
 let both_on = (drive_n + drive_p - abs(drive_n - drive_p))/2
 meas tran overlap_v max both_on from=$&tstart to=$&tstop
 
-* lone 1010 driver over 64 bits
+* The lone 1010 driver draws 0.153 pJ a bit for the termination current at
+* tt, and charging the 150 fF pad through the 50 ohm source adds
+* vddq^2*Cpad/8 a bit (9.2 fJ). The ratio is taken against the sum.
 meas tran charge_1010 integ i(vsense_1010) from=$&tstart to=$&tstart+64*ui
 let energy_1010_pj = 1e12*v(vddq)[0]*charge_1010/64
-let energy_1010_ratio = energy_1010_pj/0.153
+let energy_1010_ratio = energy_1010_pj/(0.153 + 1e12*0.7^2*150f/8)
 
 * Pulse width added by pre-driver and driver on 1010. A positive figure
 * means the pad stays high longer than a does.

@@ -3,6 +3,7 @@ rx_comparator trip point against trim code
 * kit: INVx2_ASAP7_75t_L INVx8_ASAP7_75t_L
 
 .param offset=0 code=32
+.options noinit
 .param vmid=0.175
 
 * supplies and bias
@@ -63,8 +64,9 @@ repeat 5
       let lo = mid
     end
   end
-  let trips[n] = 500*(lo + hi)
-  echo "trip_mv_code$&c = $&trips[$&n]"
+  let trip = 500*(lo + hi)
+  let trips[n] = trip
+  echo "trip_mv_code$&c = $&trip"
   let n = n + 1
 end
 

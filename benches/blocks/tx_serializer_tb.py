@@ -130,10 +130,16 @@ def check(raw, bits, vdd):
     received = (np.interp(centres, time, q) > vdd / 2).astype(int)
     errors = int(np.sum(received != np.array(bits)))
 
+    # even bits start on ck8 rising; positive means even bits are longer
+    widths = np.diff(slot_edges + np.where(np.arange(len(slot_edges)) % 2 == 0,
+                                           np.mean(delays[after_rise]), np.mean(delays[~after_rise])))
+    even_minus_odd = float(np.mean(widths[0::2]) - np.mean(widths[1::2]))
+
     edges = edge_times(time, q, vdd, slot_edges[0], slot_edges[-1] + unit)
     clock_q_times, _ = crossings(time, raw["v(clock_q)"], vdd / 2)
-    clock_q_times = clock_q_times[(clock_q_times > slot_edges[0]) & (clock_q_times < slot_edges[-1])]
-    offsets = [min(abs(q_times - when)) for when in clock_q_times]
+    # distance from every data edge to the nearest dummy-mux clock edge, ideally half a bit
+    data_times = q_times[(q_times > slot_edges[1]) & (q_times < slot_edges[-2])]
+    offsets = [min(abs(clock_q_times - when)) for when in data_times]
 
     return {
         "serial_bits": len(bits),
@@ -142,7 +148,8 @@ def check(raw, bits, vdd):
         "mux2_delay": delay,
         "mux2_delay_ck8_rise": float(np.mean(delays[after_rise])),
         "mux2_delay_ck8_fall": float(np.mean(delays[~after_rise])),
-        "dcd": float(np.mean(delays[after_rise]) - np.mean(delays[~after_rise])),
+        "dcd": even_minus_odd,
+        "mux2_delay_rise_minus_fall": float(np.mean(delays[after_rise]) - np.mean(delays[~after_rise])),
         "rise_fall_skew": float(np.mean(delays[q_rising]) - np.mean(delays[~q_rising])),
         "q_jitter_pp": float(np.ptp(delays)),
         "q_edge_2080_max": float(edges.max()),
@@ -157,14 +164,16 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--bits", type=int, default=BIT_COUNT)
+    parser.add_argument("--check-only", action="store_true", help="read the raw file of an earlier run")
     args = parser.parse_args(argv)
 
     bits = prbs7(args.bits)
-    DECK.write_text(deck_text(bits))
     folder = Path(args.folder or ROOT / "build" / "sim" / "tx_serializer_tb" / args.corner)
-    status = sim.main([str(DECK), "--corner", args.corner, "--folder", str(folder)])
-    if status:
-        return status
+    if not args.check_only:
+        DECK.write_text(deck_text(bits))
+        status = sim.main([str(DECK), "--corner", args.corner, "--folder", str(folder)])
+        if status:
+            return status
     raw = spice.read_raw(folder / "tx_serializer_tb.raw")
     figures = check(raw, bits, spice.corner_values(args.corner)["vdd"])
     for name, value in figures.items():

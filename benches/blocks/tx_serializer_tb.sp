@@ -60,7 +60,7 @@ Xclock_load 0 vdd clock_q clock_load INVx3_ASAP7_75t_L
 
 .control
 save v(q) v(ck8) v(ck8b) v(ck4) v(ck2) v(ck1) v(rst) v(d0) v(q0) v(q1) v(clock_q) v(ckq)
-tran 0.5p 6780.0p
+tran 0.5p 6777.0p
 write tx_serializer_tb.raw v(q) v(ck8) v(ck8b) v(ck4) v(ck2) v(ck1) v(rst) v(d0) v(q0) v(q1) v(clock_q) v(ckq)
 .endc
 .end

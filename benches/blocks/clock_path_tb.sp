@@ -1,0 +1,72 @@
+rx clock path, pad to ck and ckb
+* cells: analog/rx_bias.sp analog/rx_clock_receiver.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp
+* kit: INVx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L
+
+.param low=0.05 high=0.30
+
+Vdd vdd 0 {vdd}
+Vrx vrx 0 {vdd}
+Vline vline 0 {vdd}
+Vbuf vbuf 0 {vdd}
+
+* forwarded clock at the pad, line and termination as 25 ohm, pad at 0 V before the clock starts
+Vclk clk 0 PULSE({low} {high} 0 20p 20p 42.5p 125p)
+Vidle clk0 clk PWL(0 {-low} 20p 0)
+Rsrc clk0 pad 25
+Cpad pad 0 {150f*cap_scale}
+
+Ibias ibias 0 20u
+Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
+
+* code 0 held through kit inverters
+Vcode nc 0 {vdd}
+Xc0 0 vdd nc code0 INVx1_ASAP7_75t_L
+Xc1 0 vdd nc code1 INVx1_ASAP7_75t_L
+Xc2 0 vdd nc code2 INVx1_ASAP7_75t_L
+Xc3 0 vdd nc code3 INVx1_ASAP7_75t_L
+Xc4 0 vdd nc code4 INVx1_ASAP7_75t_L
+
+Xrx pad ckr vrx 0 rx_clock_receiver
+Xline ckr code0 code1 code2 code3 code4 bias_dly ckd vline 0 rx_delay_line
+Xbuf ckd ck ckb vbuf 0 rx_clock_buffer
+
+* comparator, demux and divider clock inputs plus wiring
+Cck ck 0 {12f*cap_scale}
+Cckb ckb 0 {12f*cap_scale}
+
+.control
+* start from zero, the DC point of the full path does not converge
+tran 1p 3.5n uic
+meas tran supply avg v(vdd) from=0 to=1n
+let th = supply/2
+let mid = 0.175
+
+* last four cycles
+meas tran pr when v(pad)=$&mid rise=1 td=3n
+meas tran pf when v(pad)=$&mid fall=1 td=$&pr
+let t0 = pr + 20p
+meas tran cr when v(ck)=$&th rise=1 td=$&t0
+let t1 = pf + 20p
+meas tran cf when v(ck)=$&th fall=1 td=$&t1
+let path_delay_ps = (cr - pr + cf - pf)*0.5e12
+
+meas tran ra when v(ck)=$&th rise=1 td=3n
+meas tran fa when v(ck)=$&th fall=1 td=$&ra
+meas tran re when v(ck)=$&th rise=4 td=3n
+let duty_ck_pct = 100*(fa - ra)/((re - ra)/3)
+meas tran bf when v(ckb)=$&th fall=1 td=$&t0
+meas tran br when v(ckb)=$&th rise=1 td=$&t1
+let skew_rise_ps = (cr - bf)*1e12
+let skew_fall_ps = (cf - br)*1e12
+
+* energy per 8 GHz cycle by block
+meas tran irx avg i(vrx) from=3n to=3.5n
+meas tran iline avg i(vline) from=3n to=3.5n
+meas tran ibuf avg i(vbuf) from=3n to=3.5n
+let receiver_fj = -irx*supply*125p*1e15
+let line_fj = -iline*supply*125p*1e15
+let buffer_fj = -ibuf*supply*125p*1e15
+
+print path_delay_ps duty_ck_pct skew_rise_ps skew_fall_ps receiver_fj line_fj buffer_fj
+.endc
+.end

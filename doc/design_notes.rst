@@ -1,0 +1,129 @@
+Design notes
+============
+
+Each note is a failure met while designing, with its cause and the fix that went in. Block
+figures come from the block benches in ``benches/blocks`` at the corner named.
+
+Channel and package
+-------------------
+
+Relative include of the line table
+   ``channel.sp`` includes ``line_constants.inc`` by a relative path, so a copy of the netlist
+   pasted into a run folder could not find it. ``bhalane.spice.cells_text`` now makes such
+   includes absolute, and the lane includes ``channel.sp`` by its own path.
+
+Skin branches raise Z0 at low frequency
+   Two parallel R-L branches fitted to the square-root loss add about 0.4 uH/m of internal
+   inductance, so Z0 is 57.6 ohm and the delay 70.7 ps at 1 GHz, against 50 ohm and 65 ps at
+   8 GHz. We kept it, because a line with 4 dB of loss at 8 GHz must carry a comparable
+   internal reactance.
+
+Far-end crosstalk against the budget
+   The worst-pattern sum of one neighbour's far-end pulse is 0.083 of the source voltage,
+   about 29 mV at 0.35 V of pad swing for each neighbour. The plan budgets 30 mV for both
+   neighbours together. The model must carry the larger figure.
+
+Driver and pre-driver
+---------------------
+
+Pull-up too weak
+   A PMOS sized from the large-signal V/I (420 fins) gave 58.5 ohm small-signal with the pad
+   at 0.35 V. It is now 600 fins, which gives 49.7 ohm at tt.
+
+Break-before-make skew on the pull-up gave duty error
+   Skewing ``pu_n`` (slow on, fast off) gave 7 to 13 ps of duty error, because once the PMOS is
+   off the termination pulls the pad down, so both pad edges follow ``pu_n``. All the skew is
+   now in the ``pd`` branch and ``pu_n`` is nearly symmetric.
+
+Pad dips below ground at rising edges
+   The falling ``pd`` couples through the NMOS gate-drain capacitance into a pad held only by
+   the termination during the dead time, giving 11 to 19 mV below ground. We accept it as the
+   cost of the dead time.
+
+Energy of a lone driver sending 1010
+   The 150 fF pad charged through the 50 ohm source adds vddq^2 Cpad / 8 = 9.2 fJ/bit to the
+   0.153 pJ/bit of termination current, so the bench reads 0.163 pJ/bit at tt, 1.004 times the
+   0.162 expected with the pad.
+
+Serializer
+----------
+
+Divider reset fights the open latch
+   A toggle has no reset state that both latches agree with, so a plain reset device fights
+   whichever latch is open. Series reset devices in the master's forward stacks make the master
+   give 0 during reset, the slave copies it, and its own reset devices only overpower a one-fin
+   keeper.
+
+2:1 mux inputs change together
+   Both tx_mux2 inputs change about 30 ps after every ck8 rise (ck4 divider plus tx_mux4), so
+   two latches alone would leave one input switching mid-phase. Both are now captured on ck8
+   rising and d1 is retimed by a latch, which gives about 95 ps of setup and 30 ps of hold at
+   tt.
+
+Word stage glitch
+   A kit flop that drives the output while it updates would glitch. ck2 high passes the ck2b
+   flop, so each flop changes only after it has been deselected.
+
+Comparator and trim DAC
+-----------------------
+
+Slow clock inverter
+   A 4/3-fin inverter gave a 15 ps edge into the tail switch. It is now 16/12 fins.
+
+Slow output latch
+   A NAND latch behind inverters added three gate delays (53 ps at tt). Direct pull-downs from
+   the latch nodes with small keepers switch ``q`` one gate after the decision.
+
+No headroom for the tail at ss
+   With the input at 0.175 V and vdd at 0.665 V the tail sits in triode. A wider pair, tail and
+   switch (20, 96 and 64 fins) gave 44 ps for 10 mV at ss.
+
+Trim bits too weak
+   A floating bottom plate still couples through its wire load, so each capacitor is sized for
+   a binary on-minus-off change, Cu^2/(Cu + Cpar).
+
+Uneven trim curve
+   ``in`` moves while ``vref`` does not, so steps were about 25% larger on one side of code 32.
+   The xp-side capacitors are 1.3 times the xn side, with a fixed capacitor on xn to re-centre.
+
+Incomplete reset at ss
+   With the DAC's capacitance, 3-fin resets left xp about 30 mV high and the trip stuck near
+   -10 mV at low codes. The resets are 6 fins.
+
+MSB step too large
+   The 31 to 32 step was 6.1 mV at ss. The MSB pair was cut by about 6%, giving 2.4 mV.
+
+Calibration switch pole
+   The 6-fin series switch gave a 40 GHz pole at ss. It is 10 fins, giving 64 GHz.
+
+1 mV decisions at ss
+   At ss 4 of 24 decisions of the functional bench fail, all of them 1 mV inputs after an
+   opposite 100 mV bit. Every 10 mV and 100 mV decision is right. This is still open.
+
+Demultiplexer
+-------------
+
+ck4 captured too early
+   B's bit changes about 16 ps after ck rising and ck4 arrived only 26 ps after ck, leaving B
+   about 6 ps of setup at tt and 19 bit errors. Six inverters of delay on ck4 inside the block
+   put the capture halfway between A's and B's relaunch.
+
+Delay chain against corners
+   Seven inverters balanced tt but left 15 ps of A hold at ss, because inverter delays grow
+   with the corner while the 62.5 ps window does not. Six inverters balance ss and ff. With
+   doubled wire loads at ss, A's hold at the ck4 rank is still only 6.7 ps.
+
+Lane
+----
+
+No operating point
+   The whole lane deck found no DC operating point: Newton, gmin stepping and source stepping
+   all failed after five minutes, with every node at NaN. The lane now starts from initial
+   conditions (``uic``) with the supply rails, the package decap and the reference set, and
+   the package inductor at the drivers' mean current.
+
+Run time of the lane
+   The first whole deck had 14,906 equations, most of them the extracted parasitics of the
+   kit cells that stand in for sources and the word stage, and ran at about 140 ms a time
+   point. Kit cells are now taken from the kit's CDL netlist, which gives 6,708 equations. The
+   remaining cost is the evaluation of about 1,800 BSIM-CMG devices.

@@ -1,0 +1,112 @@
+import re
+
+import pytest
+
+from bhalane import tx_stimulus as stimulus
+
+
+def parse_sources(text):
+    """Source name -> list of (seconds, level 0/1) from the PWL lines."""
+    sources = {}
+    for match in re.finditer(r"^V(w\d) \S+ 0 PWL\((.*)\)$", text, re.M):
+        tokens = match.group(2).split()
+        points = []
+        for time, level in zip(tokens[::2], tokens[1::2]):
+            points.append((float(time.rstrip("p")) * 1e-12, 0 if level == "0" else 1))
+        sources[match.group(1)] = points
+    return sources
+
+
+def level_at(points, when, margin=100e-12):
+    """Level of an inverted line at when, which must hold still within the margin."""
+    def value(time):
+        level = points[0][1]
+        for point_time, point_level in points:
+            if point_time <= time:
+                level = point_level
+        return 1 - level
+    assert value(when - margin) == value(when) == value(when + margin), f"line moves near {when}"
+    return value(when)
+
+
+def serial_model(sources, count):
+    """Ideal cycle model of word stage, tx_mux4 and tx_mux2, clocked from FIRST_EDGE."""
+    period = stimulus.CK8_PERIOD
+    rise = {0: "w0", 1: "w2", 2: "w1", 3: "w3"}
+    fall = {0: "w4", 1: "w6", 2: "w5", 3: "w7"}
+    flop_rise, flop_fall = [0] * 4, [0] * 4
+    capture, retimed = [0, 0], [0, 0]
+    last_q = [0, 0]
+    slots = []
+    edges = stimulus.FIRST_BIT_EDGES + count // 2 + 1
+    for edge in range(edges):
+        time = stimulus.FIRST_EDGE + edge * period + stimulus.CK2_DELAY
+        # tx_mux2 captures what tx_mux4 sent in the previous ck8 period
+        slots += last_q if edge else [None, None]
+        # word-stage flops on ck2 edges
+        if edge % 4 == 0:
+            flop_rise = [level_at(sources[rise[line]], time) for line in range(4)]
+        if edge % 4 == 2:
+            flop_fall = [level_at(sources[fall[line]], time) for line in range(4)]
+        ck2_high = edge % 4 in (0, 1)
+        word = flop_fall if ck2_high else flop_rise
+        # tx_mux4 capture latches close and the retiming latches open on ck4 rising
+        if edge % 2 == 0:
+            capture_next = [previous_word[0], previous_word[2]] if edge else [0, 0]
+            retimed = [previous_word[1], previous_word[3]] if edge else [0, 0]
+            capture = capture_next
+            last_q = capture
+        else:
+            last_q = retimed
+        previous_word = word
+    first = 2 * stimulus.FIRST_BIT_EDGES
+    return slots[first:first + count]
+
+
+def same_points(points, expected):
+    return len(points) == len(expected) and all(
+        level == want_level and time == pytest.approx(want_time, abs=1e-15)
+        for (time, level), (want_time, want_level) in zip(points, expected))
+
+
+def test_known_pattern_breakpoints():
+    bits = [1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1]
+    sources = parse_sources(stimulus.word_stage_sources(bits))
+    assert sorted(sources) == [f"w{line}" for line in range(8)]
+    change = stimulus.LINE_CHANGE_RISE
+    # w0 carries 1 then 0, inverted at the source
+    assert same_points(sources["w0"], [(0.0, 0), (change, 0), (change + stimulus.LINE_EDGE, 1)])
+    change = stimulus.LINE_CHANGE_FALL
+    assert same_points(sources["w7"], [(0.0, 1), (change, 1), (change + stimulus.LINE_EDGE, 0)])
+    assert same_points(sources["w3"], [(0.0, 1), (stimulus.LINE_CHANGE_RISE, 1),
+                                      (stimulus.LINE_CHANGE_RISE + stimulus.LINE_EDGE, 1)])
+
+
+def test_inverters_follow_sources():
+    text = stimulus.word_stage_sources([0] * 8)
+    assert "Xw5 0 vdd w5_source w5 INVx2_ASAP7_75t_L" in text
+    assert text.count("PWL(") == 8
+
+
+def test_stream_order_through_ideal_pipeline():
+    bits = [(index * 37 + index // 3) % 2 for index in range(64)]
+    sources = parse_sources(stimulus.word_stage_sources(bits))
+    assert serial_model(sources, len(bits)) == bits
+
+
+@pytest.mark.parametrize("bits", [[], [1] * 7, [0] * 12])
+def test_wrong_length_fails(bits):
+    with pytest.raises(ValueError):
+        stimulus.word_stage_sources(bits)
+
+
+def test_non_binary_fails():
+    with pytest.raises(ValueError):
+        stimulus.word_stage_sources([2] + [0] * 7)
+
+
+def test_first_bit_time():
+    expected = stimulus.FIRST_EDGE + 5 * stimulus.CK8_PERIOD + stimulus.FIRST_BIT_DELAY
+    assert stimulus.FIRST_BIT_TIME == pytest.approx(expected)
+    low_start = stimulus.FIRST_EDGE - stimulus.CK8_PERIOD / 2
+    assert low_start < stimulus.RESET_RELEASE < stimulus.FIRST_EDGE - stimulus.CK8_PERIOD / 4
