@@ -2,34 +2,62 @@
 import sys
 from pathlib import Path
 
-STAGES = "abcdef"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bhalane.netlist import device  # noqa: E402
+
+STAGES = "abcdefgh"
 STAGE_FINS = 10
+STAGE_FINS_P = 11
 MIRROR_FINS = 2
 SWITCH_P = 8
 SWITCH_N = 6
-UNIT_CAP = 1.0
-UNIT_SWITCH_FINS = 2
+UNIT_CAP = 0.52
+# The row loads sit two units to a node and slow it a little more per fF than the
+# single column units, so their capacitance per unit is trimmed to keep the row steps even.
+ROW_CAP = {"row1": 0.445, "qn4": 0.45, "row3": 0.456}
+UNIT_SWITCH_N = 2
+UNIT_SWITCH_P = 3
 
-# Thermometer code k enables k unit loads. The low three bits switch one unit each,
-# the high two bits switch three rows of eight units. Units alternate between odd
-# and even stage nodes in code order, so both clock edges move by one unit a step.
-# Each entry: (stage node, units, switch network over code bits).
-LOW_LOADS = [
-    ("a", 1, ("or", 0, 1, 2)),
-    ("b", 1, ("or", 1, 2)),
-    ("c", 1, ("or", 2, ("and", 1, 0))),
-    ("d", 1, 2),
-    ("e", 1, ("and", 2, ("or", 1, 0))),
-    ("f", 1, ("and", 2, 1)),
-    ("a", 1, ("and", 2, 1, 0)),
+# Thermometer code k enables k unit loads. The low three bits switch one unit each
+# (columns) and the high two bits switch three rows of eight units, so only ten
+# decoded enables are needed. Units alternate between odd and even stage nodes in
+# code order, so both clock edges move by one unit a step.
+# Each entry: (stage node, units, enable, switch kind). NMOS switches to vss take an
+# active-high enable; PMOS switches to vdd take a register output directly.
+LOADS = [
+    ("a", 1, "col1", "n"),
+    ("b", 1, "col2", "n"),
+    ("c", 1, "col3", "n"),
+    ("d", 1, "qn2", "p"),
+    ("e", 1, "col5", "n"),
+    ("f", 1, "col6", "n"),
+    ("g", 1, "col7", "n"),
+    ("h", 2, "row1", "n"),
+    ("a", 2, "row1", "n"),
+    ("b", 2, "row1", "n"),
+    ("c", 2, "row1", "n"),
+    ("d", 2, "qn4", "p"),
+    ("e", 2, "qn4", "p"),
+    ("f", 2, "qn4", "p"),
+    ("g", 2, "qn4", "p"),
+    ("h", 2, "row3", "n"),
+    ("a", 2, "row3", "n"),
+    ("d", 2, "row3", "n"),
+    ("e", 2, "row3", "n"),
 ]
-ROW_LOADS = [
-    ("c", 4, ("or", 3, 4)),
-    ("d", 4, ("or", 3, 4)),
-    ("e", 4, 4),
-    ("f", 4, 4),
-    ("a", 4, ("and", 3, 4)),
-    ("b", 4, ("and", 3, 4)),
+
+# Enables from the register outputs (qn = not code), as static CMOS gates:
+# (name, pull-down network, pull-up network) with "and" = series and "or" = parallel.
+DECODE = [
+    ("col1", ("and", 0, 1, 2), ("or", 0, 1, 2)),
+    ("col2", ("and", 1, 2), ("or", 1, 2)),
+    ("col3", ("and", 2, ("or", 1, 0)), ("or", 2, ("and", 1, 0))),
+    ("col5", ("or", 2, ("and", 1, 0)), ("and", 2, ("or", 1, 0))),
+    ("col6", ("or", 1, 2), ("and", 1, 2)),
+    ("col7", ("or", 0, 1, 2), ("and", 0, 1, 2)),
+    ("row1", ("and", 3, 4), ("or", 3, 4)),
+    ("row3", ("or", 3, 4), ("and", 3, 4)),
 ]
 
 
@@ -41,30 +69,22 @@ def build(**knobs):
     nets = []
 
     def dev(name, drain, gate, source, kind, fins, why):
-        bulk = "vdd" if kind == "p" else "vss"
-        model = "pmos_lvt" if kind == "p" else "nmos_lvt"
-        lines.append(f"N{name} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins} $ {why}")
+        lines.append(device(name, drain, gate, source, kind, fins, why))
 
-    def depth(network):
-        if isinstance(network, int):
-            return 1
-        inner = [depth(item) for item in network[1:]]
-        return sum(inner) if network[0] == "and" else max(inner)
-
-    def switch(name, network, top, bottom, fins, why):
-        """PMOS network from top to bottom, conducting when the network's code bits are set."""
-        if isinstance(network, int):
-            dev(name, top, f"qn{network}", bottom, "p", fins, why)
+    def network(name, tree, top, bottom, kind, why):
+        """Series (and) and parallel (or) devices from top to bottom, gates on qn bits."""
+        if isinstance(tree, int):
+            dev(name, top, f"qn{tree}", bottom, kind, 1, why)
             return
-        items = network[1:]
-        if network[0] == "or":
+        items = tree[1:]
+        if tree[0] == "or":
             for index, item in enumerate(items):
-                switch(f"{name}{index}", item, top, bottom, fins, why)
+                network(f"{name}{index}", item, top, bottom, kind, why)
             return
         node = top
         for index, item in enumerate(items):
-            below = bottom if index == len(items) - 1 else f"{name}_s{index}"
-            switch(f"{name}{index}", item, node, below, fins, why)
+            below = bottom if index == len(items) - 1 else f"{name}s{index}"
+            network(f"{name}{index}", item, node, below, kind, why)
             if below != bottom:
                 nets.append(below)
             node = below
@@ -77,15 +97,15 @@ def build(**knobs):
     reference = 10 * k["MIRROR_FINS"]
     dev("ref", "pbias", "bias", "vss", "n", k["MIRROR_FINS"], f"{reference} uA reference")
     dev("pdio", "pbias", "pbias", "vdd", "p", k["MIRROR_FINS"], "diode, same fins as the reference")
-    lines.append("Cbias bias vss {50f*cap_scale}")
-    lines.append("Cpbias pbias vdd {50f*cap_scale}")
+    lines.append("Cbias bias vss {20f*cap_scale}")
+    lines.append("Cpbias pbias vdd {20f*cap_scale}")
     nets.append("pbias")
 
     current = 10 * k["STAGE_FINS"]
     previous = "ck_in"
     for stage in k["STAGES"]:
         lines += ["", f"* stage {stage}"]
-        dev(f"ps{stage}", f"sp{stage}", "pbias", "vdd", "p", k["STAGE_FINS"], f"{current} uA charge")
+        dev(f"ps{stage}", f"sp{stage}", "pbias", "vdd", "p", k["STAGE_FINS_P"], "charge current near the discharge at ss")
         dev(f"pw{stage}", stage, previous, f"sp{stage}", "p", k["SWITCH_P"], "stays out of the starving device's way")
         dev(f"nw{stage}", stage, previous, f"sn{stage}", "n", k["SWITCH_N"], "stays out of the starving device's way")
         dev(f"ns{stage}", f"sn{stage}", "bias", "vss", "n", k["STAGE_FINS"], f"{current} uA discharge")
@@ -104,12 +124,20 @@ def build(**knobs):
         lines.append(f"Xreg{bit} vss vdd ck_out code{bit} qn{bit} DFFHQNx1_ASAP7_75t_L")
         nets.append(f"qn{bit}")
 
-    lines += ["", "* switched loads, PMOS to vdd, on while the code bits are set"]
-    for index, (stage, units, network) in enumerate(k["LOW_LOADS"] + k["ROW_LOADS"], 1):
-        cap = units * k["UNIT_CAP"]
+    lines += ["", "* enables"]
+    for name, pull_down, pull_up in k["DECODE"]:
+        network(f"{name}_n", pull_down, name, "vss", "n", "static gate, minimum")
+        network(f"{name}_p", pull_up, name, "vdd", "p", "static gate, minimum")
+        nets.append(name)
+
+    lines += ["", "* switched loads"]
+    for index, (stage, units, enable, kind) in enumerate(k["LOADS"], 1):
+        cap = units * k["ROW_CAP"].get(enable, k["UNIT_CAP"])
+        rail = "vss" if kind == "n" else "vdd"
         lines.append(f"Cl{index} {stage} m{index} {{{cap:g}f*cap_scale}}")
-        fins = units * k["UNIT_SWITCH_FINS"] * depth(network)
-        switch(f"sw{index}_", network, f"m{index}", "vdd", fins, f"{units} unit, series fins scaled by stack")
+        fins = units * (k["UNIT_SWITCH_N"] if kind == "n" else k["UNIT_SWITCH_P"])
+        why = f"{units} unit{'s' if units > 1 else ''}, same on-resistance per unit as every load"
+        dev(f"sw{index}", f"m{index}", enable, rail, kind, fins, why)
         nets.append(f"m{index}")
 
     lines += ["", "* wire loads"]

@@ -2,6 +2,10 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bhalane.netlist import device  # noqa: E402
+
 CK4_STAGES = 6
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent / "rx_demux.sp"
 
@@ -10,9 +14,7 @@ nets = []
 
 
 def dev(name, drain, gate, source, kind, fins, why):
-    bulk = "vdd" if kind == "p" else "vss"
-    model = "pmos_lvt" if kind == "p" else "nmos_lvt"
-    lines.append(f"N{name} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins} $ {why}")
+    lines.append(device(name, drain, gate, source, kind, fins, why))
 
 
 def inverter(name, a, y, p, n, why_p, why_n):

@@ -12,6 +12,7 @@ Cdecap damp vss {1.7n*cap_scale}
 Rdamp vddq damp {0.15*res_scale}
 
 * wire loads
-Cw_pkg pkg vss {0.15f*wire_scale*cap_scale}
+* The package node between the inductor and its resistor takes none: 0.15 fF there rings
+* with 0.1 nH near 1 THz and stalled the time step at ff.
 Cw_damp damp vss {0.15f*wire_scale*cap_scale}
 .ends package

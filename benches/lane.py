@@ -11,9 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bhalane import lane, spice  # noqa: E402
 
 # Until the logic trains them on the model, the trims sit at mid-scale and the delay code is
-# the one that centres the tt eye (sampling_offset_ps of a tt run, converted at the tt step).
+# the one that centres the tt eye. Whole tt runs gave 7, 0 and 0 errors at codes 16, 21 and
+# 24, and codes above 24 were not run. At 24 the RX clock edges lead the pad-eye centre by
+# about 21 ps; the comparators integrate after the edge, so they sample later than that.
 TRIM_CODE = 32
-DELAY_CODE = 10
+DELAY_CODE = 24
 
 
 def main(argv=None):

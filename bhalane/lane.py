@@ -211,7 +211,9 @@ def lane_bench(bits, vdd, delay_code, trim_code, stop):
     # rails and the reference at their values, every other node at 0 V.
     text += (f".ic v(vddq)={vdd} v(xpackage.pkg)={vdd} v(xpackage.damp)={vdd} "
              f"v(vref)={VREF}\n")
+    # Gear integration, because trapezoidal steps collapsed on a clock edge at ff.
     text += f"""
+.options method=gear
 .control
 tran 1p {stop:.5e} 0 2p uic
 write lane.raw {vectors}
@@ -222,17 +224,11 @@ write lane.raw {vectors}
 
 def lane_deck(bits, delay_code, trim_code, stop, corner):
     """Header and leaf cells as signoff gives them, then the levels and the bench."""
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    header = Path(header_path).read_text() if header_path else spice.corner_header(corner)
-    netlist_path = os.environ.get("SIGNOFF_NETLIST")
-    if netlist_path:
-        cells = Path(netlist_path).read_text()
-    else:
-        cells = spice.cells_text([f"analog/{name}.sp" for name in LEAF_CELLS])
+    netlist = spice.bench_netlist(corner, LEAF_CELLS)
     levels = "".join(f".include {ROOT / path}\n" for path in LEVELS)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
     body, patterns = lane_bench(bits, vdd, delay_code, trim_code, stop)
-    return ("bhalane lane\n" + header + cells + spice.kit_schematic_cells(KIT_CELLS) + levels + body
+    return ("bhalane lane\n" + netlist + spice.kit_schematic_cells(KIT_CELLS) + levels + body
             + ".end\n"), patterns
 
 
@@ -244,6 +240,21 @@ def received_bits(raw, vdd, start):
     streams = [(measure.sample(t, raw[f"v({name})"], edges) > vdd / 2).astype(np.uint8)
                for name in DEMUX_OUTPUTS]
     return measure.interleave(streams), edges
+
+
+def eye_centre(t, v, level, ui, start, stop):
+    """Middle of the eye: half a UI from the circular mean of the level crossings."""
+    edges = measure.crossings(*_window_trace(t, v, start, stop), level, "both")
+    angles = 2 * np.pi * np.mod(edges, ui) / ui
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return float(np.mod(mean / (2 * np.pi) * ui + ui / 2, ui))
+
+
+def _window_trace(t, v, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"no samples in {start:g}..{stop:g} s")
+    return t[keep], v[keep]
 
 
 def sampling_offset(clock_edges, centre, ui):
@@ -270,7 +281,7 @@ def transistor_lane(folder, corner, delay_code, trim_code, compared_bits=COMPARE
     """Runs the whole transistor deck and returns its figures."""
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
     first_bit = tx_stimulus.FIRST_BIT_TIME
-    demux_margin = 48
+    demux_margin = 32
     count = SETTLE_BITS + compared_bits + demux_margin
     count += -count % tx_stimulus.GROUP
     bits = prbs.prbs7(count)
@@ -294,9 +305,12 @@ def transistor_lane(folder, corner, delay_code, trim_code, compared_bits=COMPARE
     pad = raw["v(pad_far_data)"]
     t0 = measure.find_t0(t[keep], pad[keep], bits, UI, VREF, first_bit, 4 * UI)
     height, width, phase = measure.pad_eye(t[keep], pad[keep], bits, t0, UI, VREF)
-    centre = t0 + phase
-    clock_edges = measure.crossings(t, raw["v(ck_rx)"], vdd / 2, "rise")
-    clock_edges = clock_edges[(clock_edges > start) & (clock_edges < stop_window)]
+    centre = eye_centre(t, pad, VREF, UI, start, stop_window)
+    offsets = {}
+    for side, direction in (("a", "rise"), ("b", "fall")):
+        edges = measure.crossings(t, raw["v(ck_rx)"], vdd / 2, direction)
+        edges = edges[(edges > start) & (edges < stop_window)]
+        offsets[side] = sampling_offset(edges, centre, UI) * 1e12
 
     return {
         "prbs_errors": errors,
@@ -306,7 +320,8 @@ def transistor_lane(folder, corner, delay_code, trim_code, compared_bits=COMPARE
                                  if len(set(pattern[SETTLE_BITS:SETTLE_BITS + compared])) == 2),
         "pad_eye_height_mv": height * 1e3,
         "pad_eye_width_ui": width,
-        "sampling_offset_ps": sampling_offset(clock_edges, centre, UI) * 1e12,
+        "sampling_offset_a_ps": offsets["a"],
+        "sampling_offset_b_ps": offsets["b"],
         "supply_ripple_mv": measure.peak_to_peak(t, raw["v(vddq)"], start, stop_window) * 1e3,
         "energy_pj_per_bit": lane_energy(raw, vdd, start, stop_window, compared) * 1e12,
         "rx_duty_start_pct": 100 * measure.duty_cycle(t, raw["v(ck_rx)"], vdd / 2, start,

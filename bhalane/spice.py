@@ -201,6 +201,19 @@ def read_raw(path):
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 
+def bench_netlist(corner, cells):
+    """Header and leaf cells as the sign-off tool hands them to a command bench.
+
+    Outside the tool, the corner header is made here and the cells are read from analog/.
+    """
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    header = Path(header_path).read_text() if header_path else corner_header(corner)
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if netlist_path:
+        return header + Path(netlist_path).read_text()
+    return header + cells_text([f"analog/{name}.sp" for name in cells])
+
+
 def cells_text(paths):
     """Cell files pasted into one deck, with their relative includes made absolute."""
     out = []

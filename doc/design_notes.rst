@@ -113,6 +113,52 @@ Delay chain against corners
    with the corner while the 62.5 ps window does not. Six inverters balance ss and ff. With
    doubled wire loads at ss, A's hold at the ck4 rank is still only 6.7 ps.
 
+Clock receiver, delay line and buffer
+-------------------------------------
+
+Receiver had almost no gain
+   A 2-fin inverter at about 10 uA has only about 0.3 mS of gm, and the feedback resistor
+   loads its output, so the output moved 45 mV. The gain inverter is 16 fins.
+
+Receiver time constant too long at ss
+   With the output limited by the rails the loop gain is only about 1, so the time constant is
+   about C R / 2 and more fins did not help. The feedback resistor is 2.5 kohm, which gives
+   0.36 ns at ss.
+
+Receiver duty at ss
+   The 4/4-fin output stage driving the slice's 5 fF wire lost 5% of duty at ss. The output is
+   10P/8N with a 4P/3N stage before it.
+
+Buffer skew and duty
+   8-fin drivers never swung rail to rail into about 25 fF, and a pass-gate complement path was
+   slow, giving 45% duty and 17 to 25 ps of ck/ckb skew. The first whole lane at tt, run with
+   that buffer, had 22 of its 24 errors in comparator B, which samples on ckb. The buffer now has
+   20P/16N drivers fed by a one-versus-two-inversion split with weak latches, and the lane's
+   RX duty is 49.1%.
+
+Delay-line steps of 1.1 to 4.6 ps
+   Loads behind PMOS switch stacks had floating bottom plates, so the off-state capacitance
+   changed with which stack nodes were attached, and they took several cycles to settle after
+   a code change. The code is now decoded by static gates into 10 enables, each switching its
+   loads through one device.
+
+Code 31 stalls at ss
+   With 6 stages and 4-unit lumps the nodes never reached full swing at code 31. This matters
+   because a start from initial conditions lands at code 31 for a moment, while the register
+   outputs sit at 0. The line has 8 stages with at most 5 units a node.
+
+Duty collapse at high codes
+   The mismatch between charge and discharge current grows with the load, so a 12-fin charge
+   device against 10 for discharge lost ck entirely at ff from about code 29. 11 fins balance
+   it, but the worst-code duty at ss is still 46.5%.
+
+Step ratio between ss and ff
+   The stage current falls about 25% at ss (channel-length modulation in the bias copies) on top
+   of the capacitors' 1.35 ratio, so the ss/ff step ratio is about 1.7, not 1.4. A 2.9 ps step
+   at ss and a 62.5 ps span at ff can't both be met with this bias, so the line is sized for
+   the ss step. The span at ff is 43.9 ps, which meets the specification's 40 ps but not the
+   one UI of the plan.
+
 Lane
 ----
 
@@ -121,6 +167,12 @@ No operating point
    all failed after five minutes, with every node at NaN. The lane now starts from initial
    conditions (``uic``) with the supply rails, the package decap and the reference set, and
    the package inductor at the drivers' mean current.
+
+Time step collapse at ff
+   At ff the lane stopped twice with a time step too small. Trapezoidal integration failed on
+   a clock edge at 2.6 ns, so the lane integrates with Gear. Gear then failed at 10 ns on the
+   package node between the 0.1 nH inductor and its resistor, whose 0.15 fF wire load rings
+   near 1 THz. That node is off the die and takes no wire load now.
 
 Run time of the lane
    The first whole deck had 14,906 equations, most of them the extracted parasitics of the

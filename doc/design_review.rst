@@ -26,17 +26,20 @@ Plan review
      - High
      - About 200 fF of coupling with about 5 kohm of feedback, a time constant of at most 0.4 ns
        at ss, and 40 settling bits.
-     - ``benches/blocks/clock_receiver_tb.sp`` prints the time to reach 50 +- 2% duty from the DC
-       point at ss. The lane prints ``rx_duty_start_pct`` and ``rx_duty_end_pct`` over the
-       compared bits.
+     - ``benches/blocks/clock_receiver_tb.sp`` from its DC point: 0.79 ns to 50 +- 2% duty at
+       ss, time constant 0.36 ns. The lane prints ``rx_duty_start_pct`` and
+       ``rx_duty_end_pct`` over the compared bits, and goals in ``signoff/bhalane.toml`` hold
+       both within 48 to 52%.
    * - 2
      - Centring at ff. Plain gates give a slow-to-fast step ratio near 2.8, so the line is too
        short at ff and the error-free run is cut at code 31.
      - High
      - Current-starved stages from the bench's corner-independent current, a span of at least
        one UI at every corner, and training that takes no run touching code 0 or 31.
-     - ``benches/blocks/delay_line_tb.sp`` prints step and span at each corner. The eye-centre
-       code at every corner and the training check are pending (delay bench, model, logic).
+     - ``benches/delay.py`` (the ``delay`` bench) prints step and span at each corner: largest
+       step 2.9 ps at ss, span 43.9 ps at ff and 74.4 ps at ss. The one-UI span at ff is not
+       reached, because the ss/ff step ratio is 1.7 rather than 1.4. The eye-centre code at
+       every corner and the training check are pending (model, logic).
    * - 3
      - Demux B at ss. Both demuxes capture on the same divider edges but B's bit arrives 62.5 ps
        later, which leaves negative setup at ss and swaps the A/B interleave.
@@ -85,15 +88,20 @@ Plan review
        which corrupts ck1 and the sequencer.
      - Medium
      - 31 thermometer-decoded loads behind a code register clocked by the line's own output.
-     - The register is in ``analog/rx_delay_line.sp``. The runt check of line, buffer and
-       dividers stepping 15 to 16 and 31 to 0 at ss and ff is pending.
+     - The register is in ``analog/rx_delay_line.sp``. ``benches/blocks/delay_line_tb.sp``
+       steps the code 0, 15, 16, 31, 0 with a divider on ck: the narrowest ck pulse is 54 ps at
+       ss and 38.5 ps at ff, and the narrowest ck4 half-period 120 ps at ss and 98 ps at ff. The
+       check with all three RX dividers and the sequencer's clock is pending.
    * - 10
      - Energy read from the shared vddq source counts all 17 drivers, about 2.6 pJ/bit.
      - Medium
      - A sense source in each measured driver's branch after the package, the clock lane charged
        at one sixteenth, and every block group on its own vdd source.
-     - ``benches/blocks/driver_tb.sp`` reads a lone driver sending 1010. The lane prints
-       ``energy_pj_per_bit`` from the sense sources.
+     - ``benches/blocks/driver_tb.sp`` reads a lone driver sending 1010: 0.163 pJ/bit at tt,
+       within 1% of the 0.162 pJ/bit expected once the 150 fF pad's charge (9.2 fJ/bit) is
+       added to the 0.153 pJ/bit of termination current. The lane prints
+       ``energy_pj_per_bit`` from the sense sources. The lane with neighbours idle is not run
+       yet.
    * - 11
      - CI CPU time on two cores with faults rerunning rows and the lane repeating block benches.
      - Medium

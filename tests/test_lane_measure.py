@@ -85,3 +85,18 @@ def test_energy_sign_slip_fails():
         raw[key] = -raw[key]
     with pytest.raises(ValueError):
         lane.lane_energy(raw, VDD, 0.0, 10e-9, 160)
+
+
+def test_eye_centre_is_half_a_ui_from_the_crossings():
+    t = np.arange(0, 40 * lane.UI, 0.5e-12)
+    # crossings at 10 ps and 12 ps past each UI boundary, alternating
+    square = np.sign(np.sin(np.pi * (t - 11e-12) / lane.UI))
+    wobble = np.sign(np.sin(np.pi * (t - 11e-12 + 1e-12 * np.cos(np.pi * t / lane.UI)) / lane.UI))
+    for wave in (square, wobble):
+        centre = lane.eye_centre(t, wave, 0.0, lane.UI, 2e-9, 2.4e-9)
+        assert centre == pytest.approx(11e-12 + lane.UI / 2, abs=1.5e-12)
+    late = np.sign(np.sin(np.pi * (t - 51e-12) / lane.UI))
+    assert lane.eye_centre(t, late, 0.0, lane.UI, 2e-9, 2.4e-9) == pytest.approx(51e-12 - lane.UI / 2,
+                                                                                 abs=1.5e-12)
+    with pytest.raises(ValueError):
+        lane.eye_centre(t, np.zeros_like(t), 0.0, lane.UI, 2e-9, 2.4e-9)

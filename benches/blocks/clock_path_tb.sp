@@ -1,5 +1,5 @@
 rx clock path, pad to ck and ckb
-* cells: analog/rx_bias.sp analog/rx_clock_receiver.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp
+* cells: analog/rx_bias.sp analog/rx_clock_receiver.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp analog/clock_divider.sp
 * kit: INVx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L
 
 .param low=0.05 high=0.30
@@ -27,12 +27,34 @@ Xc3 0 vdd nc code3 INVx1_ASAP7_75t_L
 Xc4 0 vdd nc code4 INVx1_ASAP7_75t_L
 
 Xrx pad ckr vrx 0 rx_clock_receiver
+Cw_ckr ckr 0 {5f*wire_scale*cap_scale}
 Xline ckr code0 code1 code2 code3 code4 bias_dly ckd vline 0 rx_delay_line
+Cw_ckd ckd 0 {4f*wire_scale*cap_scale}
 Xbuf ckd ck ckb vbuf 0 rx_clock_buffer
 
-* comparator, demux and divider clock inputs plus wiring
-Cck ck 0 {12f*cap_scale}
-Cckb ckb 0 {12f*cap_scale}
+* comparator clock inputs, each driving its 64-fin tail switch and reset devices
+Nca_p cka_n ck vdd vdd pmos_lvt l=20n nfin=16
+Nca_n cka_n ck 0 0 nmos_lvt l=20n nfin=12
+Nta vdd cka_n vdd vdd pmos_lvt l=20n nfin=64
+Nra 0 cka_n 0 0 nmos_lvt l=20n nfin=14
+Ncb_p ckb_n ckb vdd vdd pmos_lvt l=20n nfin=16
+Ncb_n ckb_n ckb 0 0 nmos_lvt l=20n nfin=12
+Ntb vdd ckb_n vdd vdd pmos_lvt l=20n nfin=64
+Nrb 0 ckb_n 0 0 nmos_lvt l=20n nfin=14
+
+* demux clock inputs
+Nda_p dka_n ck vdd vdd pmos_lvt l=20n nfin=2
+Nda_n dka_n ck 0 0 nmos_lvt l=20n nfin=2
+Ndb_p dkb_n ckb vdd vdd pmos_lvt l=20n nfin=2
+Ndb_n dkb_n ckb 0 0 nmos_lvt l=20n nfin=2
+Cda dka_n 0 {1f*cap_scale}
+Cdb dkb_n 0 {1f*cap_scale}
+
+* RX divider and clock tree wire
+Vrst rst 0 0
+Xdivider ck ckb rst ck4 ck4b vdd 0 clock_divider
+Cw_ck ck 0 {10f*wire_scale*cap_scale}
+Cw_ckb ckb 0 {10f*wire_scale*cap_scale}
 
 .control
 * start from zero, the DC point of the full path does not converge
@@ -42,18 +64,34 @@ let th = supply/2
 let mid = 0.175
 
 * last four cycles
+* The whole path is longer than a period at ss, so its delay is summed over three
+* segments (receiver, line, buffer) that are each shorter than one.
 meas tran pr when v(pad)=$&mid rise=1 td=3n
 meas tran pf when v(pad)=$&mid fall=1 td=$&pr
-let t0 = pr + 20p
-meas tran cr when v(ck)=$&th rise=1 td=$&t0
-let t1 = pf + 20p
-meas tran cf when v(ck)=$&th fall=1 td=$&t1
+meas tran rr when v(ckr)=$&th rise=1 td=$&pr
+meas tran rf when v(ckr)=$&th fall=1 td=$&pf
+meas tran lr when v(ckd)=$&th rise=1 td=$&rr
+meas tran lf when v(ckd)=$&th fall=1 td=$&rf
+meas tran cr when v(ck)=$&th rise=1 td=$&lr
+meas tran cf when v(ck)=$&th fall=1 td=$&lf
 let path_delay_ps = (cr - pr + cf - pf)*0.5e12
+let receiver_delay_ps = (rr - pr + rf - pf)*0.5e12
+let line_delay_ps = (lr - rr + lf - rf)*0.5e12
+let buffer_delay_ps = (cr - lr + cf - lf)*0.5e12
 
 meas tran ra when v(ck)=$&th rise=1 td=3n
 meas tran fa when v(ck)=$&th fall=1 td=$&ra
 meas tran re when v(ck)=$&th rise=4 td=3n
 let duty_ck_pct = 100*(fa - ra)/((re - ra)/3)
+* duty after each block
+foreach node ckr ckd
+  meas tran a1 when v($node)=$&th rise=1 td=3n
+  meas tran b1 when v($node)=$&th fall=1 td=$&a1
+  meas tran a2 when v($node)=$&th rise=1 td=$&b1
+  let duty_{$node}_pct = 100*(b1 - a1)/(a2 - a1)
+end
+let t0 = cr - 30p
+let t1 = cf - 30p
 meas tran bf when v(ckb)=$&th fall=1 td=$&t0
 meas tran br when v(ckb)=$&th rise=1 td=$&t1
 let skew_rise_ps = (cr - bf)*1e12
@@ -67,6 +105,6 @@ let receiver_fj = -irx*supply*125p*1e15
 let line_fj = -iline*supply*125p*1e15
 let buffer_fj = -ibuf*supply*125p*1e15
 
-print path_delay_ps duty_ck_pct skew_rise_ps skew_fall_ps receiver_fj line_fj buffer_fj
+print path_delay_ps receiver_delay_ps line_delay_ps buffer_delay_ps duty_ckr_pct duty_ckd_pct duty_ck_pct skew_rise_ps skew_fall_ps receiver_fj line_fj buffer_fj
 .endc
 .end

@@ -1,0 +1,189 @@
+"""Delay-line code sweep through the clock buffer: python3 benches/delay.py
+
+Every code from 0 to 31 is held for five cycles in one transient. The code pins change
+between clock edges and the line's own register takes them on its next output edge. At ss
+the line holds almost two cycles of edges, so each code is read on the input edges of the
+third cycle of its hold: they enter after the loads have switched and leave before the
+next code does.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bhalane import measure, spice  # noqa: E402
+
+PERIOD = 125e-12
+EDGE = 15e-12
+HOLD = 5
+READ_CYCLE = 2
+START = 0.5e-9
+CODES = list(range(32))
+CELLS = ["rx_bias", "rx_delay_line", "rx_clock_buffer", "clock_divider"]
+KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx3_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
+
+LOAD = """
+* comparator clock inputs, each driving its 64-fin tail switch and reset devices
+Nca_p cka_n ck vdd vdd pmos_lvt l=20n nfin=16
+Nca_n cka_n ck 0 0 nmos_lvt l=20n nfin=12
+Nta vdd cka_n vdd vdd pmos_lvt l=20n nfin=64
+Nra 0 cka_n 0 0 nmos_lvt l=20n nfin=14
+Ncb_p ckb_n ckb vdd vdd pmos_lvt l=20n nfin=16
+Ncb_n ckb_n ckb 0 0 nmos_lvt l=20n nfin=12
+Ntb vdd ckb_n vdd vdd pmos_lvt l=20n nfin=64
+Nrb 0 ckb_n 0 0 nmos_lvt l=20n nfin=14
+
+* demux clock inputs
+Nda_p dka_n ck vdd vdd pmos_lvt l=20n nfin=2
+Nda_n dka_n ck 0 0 nmos_lvt l=20n nfin=2
+Ndb_p dkb_n ckb vdd vdd pmos_lvt l=20n nfin=2
+Ndb_n dkb_n ckb 0 0 nmos_lvt l=20n nfin=2
+Cda dka_n 0 {1f*cap_scale}
+Cdb dkb_n 0 {1f*cap_scale}
+
+* RX divider, running
+Vrst rst 0 0
+Xdivider ck ckb rst ck4 ck4b vdd 0 clock_divider
+
+* clock tree wire
+Cw_ck ck 0 {10f*wire_scale*cap_scale}
+Cw_ckb ckb 0 {10f*wire_scale*cap_scale}
+"""
+
+
+def code_source(bit):
+    """Code pin source, inverted by its kit driver; it changes 40 ps before each hold."""
+    points, level = [], None
+    for index, code in enumerate(CODES):
+        value = "0" if (code >> bit) & 1 else "{vdd}"
+        change = START + index * HOLD * PERIOD - 40e-12
+        if level is None:
+            points.append(f"0 {value}")
+        elif value != level:
+            points.append(f"{change * 1e12:.1f}p {level} {(change + 10e-12) * 1e12:.1f}p {value}")
+        level = value
+    return (f"Vcode{bit} code{bit}_source 0 PWL({' '.join(points)})\n"
+            f"Xcode{bit} 0 vdd code{bit}_source code{bit} INVx1_ASAP7_75t_L\n")
+
+
+def bench(stop):
+    text = f"""
+Vdd vdd 0 {{vdd}}
+Vline vline 0 {{vdd}}
+Vbuffer vbuffer 0 {{vdd}}
+
+* bias
+Ibias ibias 0 20u
+Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
+
+* 8 GHz clock through kit inverters, static for the first cycles
+Vclock clock_source 0 PULSE({{vdd}} 0 {START - 3 * PERIOD:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})
+Xclock1 0 vdd clock_source clock_m INVx2_ASAP7_75t_L
+Xclock2 0 vdd clock_m ck_in INVx3_ASAP7_75t_L
+Cw_ck_in ck_in 0 {{5f*wire_scale*cap_scale}}
+
+* line and buffer
+Xline ck_in code0 code1 code2 code3 code4 bias_dly ck_line vline 0 rx_delay_line
+Cw_ck_line ck_line 0 {{4f*wire_scale*cap_scale}}
+Xbuffer ck_line ck ckb vbuffer 0 rx_clock_buffer
+{LOAD}
+"""
+    text += "* code, one hold per value\n"
+    for bit in range(5):
+        text += code_source(bit)
+    text += f"""
+.control
+tran 0.5p {stop:.4e} 0 1p
+write delay.raw v(ck_in) v(ck) v(ckb)
+.endc
+"""
+    return text
+
+
+def deck(corner, stop):
+    return ("delay line code sweep\n" + spice.bench_netlist(corner, CELLS)
+            + spice.kit_schematic_cells(KIT) + bench(stop) + ".end\n")
+
+
+def edge_delays(t, source, output, level, direction):
+    """Times and delays of the source edges, pairing the n-th edges of source and output.
+
+    The transient starts from the operating point with the clock static, so the first
+    output edge belongs to the first input edge.
+    """
+    inputs = measure.crossings(t, source, level, direction)
+    outputs = measure.crossings(t, output, level, direction)
+    count = min(inputs.size, outputs.size)
+    delays = outputs[:count] - inputs[:count]
+    if np.any(delays <= 0):
+        raise ValueError(f"{direction} edges of ck do not follow ck_in one for one")
+    return inputs[:count], delays
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay" / corner)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
+    stop = START + len(CODES) * HOLD * PERIOD + 2 * PERIOD
+    log, cpu = spice.run(deck(corner, stop), folder, "delay", minutes=15, cpu=True)
+    raw = spice.read_raw(folder / "delay.raw")
+    t, level = raw["time"], vdd / 2
+
+    # delay of both edges on the read cycle of every hold
+    ck, ckb = raw["v(ck)"], raw["v(ckb)"]
+    rise_in, rise = edge_delays(t, raw["v(ck_in)"], ck, level, "rise")
+    fall_in, fall = edge_delays(t, raw["v(ck_in)"], ck, level, "fall")
+    ckb_fall = measure.crossings(t, ckb, level, "fall")
+    ckb_rise = measure.crossings(t, ckb, level, "rise")
+    table = []
+    for index, code in enumerate(CODES):
+        first = START + (index * HOLD + READ_CYCLE) * PERIOD
+        picked = []
+        for times, delays in ((rise_in, rise), (fall_in, fall)):
+            inside = (times >= first) & (times < first + PERIOD)
+            if not np.any(inside):
+                raise ValueError(f"no settled ck_in edge for code {code}")
+            picked.append((float(times[inside][-1]), float(delays[inside][-1])))
+        (rise_time, rise_delay), (fall_time, fall_delay) = picked
+        ck_rise, ck_fall = rise_time + rise_delay, fall_time + fall_delay
+        duty = np.mod(ck_fall - ck_rise, PERIOD) / PERIOD
+        skew_rise = ckb_fall[np.argmin(abs(ckb_fall - ck_rise))] - ck_rise
+        skew_fall = ckb_rise[np.argmin(abs(ckb_rise - ck_fall))] - ck_fall
+        table.append((code, rise_delay, fall_delay, duty, max(skew_rise, skew_fall, key=abs)))
+
+    # steps of each edge, and the mean of both edges for the span
+    rises = np.array([row[1] for row in table])
+    falls = np.array([row[2] for row in table])
+    steps = np.concatenate([np.diff(rises), np.diff(falls)])
+    mean = (rises + falls) / 2
+    duty = np.array([row[3] for row in table])
+    source_duty = measure.duty_cycle(t, raw["v(ck_in)"], level, START, START + 8 * PERIOD)
+    skew = np.array([row[4] for row in table])
+
+    lines = ["code  rise_ps  fall_ps  duty_pct  skew_ps"]
+    for code, rise_delay, fall_delay, duty_code, skew_code in table:
+        lines.append(f"{code:4d}  {rise_delay * 1e12:7.2f}  {fall_delay * 1e12:7.2f}  "
+                     f"{duty_code * 100:8.2f}  {skew_code * 1e12:7.2f}")
+    (folder / "delay_table.txt").write_text("\n".join(lines) + "\n")
+    print(f"max_step_ps = {steps.max() * 1e12:.3f}")
+    print(f"min_step_ps = {steps.min() * 1e12:.3f}")
+    print(f"span_ps = {(mean[-1] - mean[0]) * 1e12:.3f}")
+    print(f"code0_delay_ps = {mean[0] * 1e12:.3f}")
+    print(f"duty_pct = {duty[np.argmax(abs(duty - 0.5))] * 100:.3f}")
+    print(f"skew_ps = {skew[np.argmax(abs(skew))] * 1e12:.3f}")
+    print(f"ck_in_duty_pct = {source_duty * 100:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"delay: {error}", file=sys.stderr)
+        sys.exit(1)
