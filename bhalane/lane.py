@@ -211,11 +211,12 @@ def lane_bench(bits, vdd, delay_code, trim_code, stop):
     # rails and the reference at their values, every other node at 0 V.
     text += (f".ic v(vddq)={vdd} v(xpackage.pkg)={vdd} v(xpackage.damp)={vdd} "
              f"v(vref)={VREF}\n")
-    # Gear integration, because trapezoidal steps collapsed on a clock edge at ff.
+    # Gear integration and a 1 ps step limit, because the time step collapsed at ff with a
+    # 2 ps limit under both trapezoidal and Gear integration.
     text += f"""
 .options method=gear
 .control
-tran 1p {stop:.5e} 0 2p uic
+tran 1p {stop:.5e} 0 1p uic
 write lane.raw {vectors}
 .endc
 """

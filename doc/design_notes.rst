@@ -169,10 +169,12 @@ No operating point
    the package inductor at the drivers' mean current.
 
 Time step collapse at ff
-   At ff the lane stopped twice with a time step too small. Trapezoidal integration failed on
-   a clock edge at 2.6 ns, so the lane integrates with Gear. Gear then failed at 10 ns on the
-   package node between the 0.1 nH inductor and its resistor, whose 0.15 fF wire load rings
-   near 1 THz. That node is off the die and takes no wire load now.
+   At ff the lane stopped with a time step too small. Trapezoidal integration failed on a
+   clock edge at 2.6 ns, and Gear then failed at 10 ns on the package node between the 0.1 nH
+   inductor and its resistor, whose 0.15 fF wire load rings near 1 THz. That node is off the
+   die and takes no wire load now. With a 2 ps step limit Gear still failed at 10.07 ns at
+   ff, while runs to 10.4 ns with a 1 ps limit passed under both methods, so the lane limits
+   the step to 1 ps and integrates with Gear. The 2 ps limit had been 1.4 times faster.
 
 Run time of the lane
    The first whole deck had 14,906 equations, most of them the extracted parasitics of the

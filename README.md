@@ -26,7 +26,29 @@ Every figure below names its run. "Schematic" means ngspice on the hand-written 
 netlists with estimated wire loads; nothing is extracted from a layout. Rows of the
 specification that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Figure | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| PRBS7 bit errors, 15 neighbour drivers switching | 0 | 0 of 160 | tt | schematic, lane bench, delay code 24, trims 32 |
+| PRBS7 bit errors, same codes | 0 | 24 of 160 at code 16; 0 of 160 at code 28 | ss | schematic, lane bench (the code is not trained per corner yet) |
+| Pad eye height at the far pad | at least 80 mV | 221 mV (tt), 185 mV (ss) | tt, ss | schematic, lane bench |
+| Pad eye width at vref | at least 0.5 UI | 0.78 UI (tt), 0.72 UI (ss) | tt, ss | schematic, lane bench |
+| Driver supply ripple, neighbours switching | at most 40 mV | 15.2 mV (tt), 13.1 mV (ss) | tt, ss | schematic, lane bench |
+| Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit | 0.215 pJ/bit | tt | schematic, lane bench |
+| RX clock duty over the compared bits | 48 to 52% (goal) | 51.1% (tt), 53.1% (ss, code 28) | tt, ss | schematic, lane bench |
+| Delay-line largest step | at most 3 ps at ss | 2.89 ps | ss | schematic, `delay` bench |
+| Delay-line span | at least 40 ps at ff | 43.9 ps | ff | schematic, `delay` bench |
+| Delay-line smallest step | at least 0 | 1.32 (tt), 1.39 (ss), 0.86 (ff) ps | all | schematic, `delay` bench |
+| Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | 44.0 ps | ss | schematic, `comparator` bench |
+| Driver pull-up / pull-down | reported | 49.7 / 50.0 (tt), 64.2 / 60.8 (ss), 40.2 / 41.8 (ff) ohm | all | schematic, `driver` bench |
+| Channel S21, victim | -4.0 +- 0.2 dB at 8 GHz | -4.00 dB | - | channel table, NumPy and ngspice AC |
+| Far-end coupling from each neighbour | -24 +- 1 dB at 8 GHz | -24.05 dB | - | channel table, NumPy and ngspice AC |
+| Lane CPU time | about 1 s a compared bit | 6.8 s a compared bit | tt | lane bench, 160 compared bits |
+
+The lane figures come from whole-lane runs of `benches/lane.py` on this commit's netlists
+(tt and ss; the ff lane stops with a time step too small near 10 ns, see `signoff/pending`).
+The lane compares 160 bits after 40 settling bits. A short run like this shows no low error
+rate, and ngspice's devices carry no noise in a transient. The block figures come from the
+named benches at each corner. The offset, model, logic and flow rows are not built yet.
 
 ## Blocks
 
