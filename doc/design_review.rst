@@ -28,8 +28,8 @@ Plan review
        at ss, and 40 settling bits.
      - ``benches/blocks/clock_receiver_tb.sp`` from its DC point: 0.79 ns to 50 +- 2% duty at
        ss, time constant 0.36 ns. The lane prints ``rx_duty_start_pct`` and
-       ``rx_duty_end_pct`` over the compared bits, and goals in ``signoff/bhalane.toml`` hold
-       both within 48 to 52%.
+       ``rx_duty_end_pct`` over the compared bits (51.1% at tt). A gate on 48 to 52% is not
+       in the configuration yet and stands in ``signoff/pending``.
    * - 2
      - Centring at ff. Plain gates give a slow-to-fast step ratio near 2.8, so the line is too
        short at ff and the error-free run is cut at code 31.

@@ -34,7 +34,7 @@ specification that are not met yet, and parts not built yet, are listed in `sign
 | Pad eye width at vref | at least 0.5 UI | 0.78 UI (tt), 0.72 UI (ss) | tt, ss | schematic, lane bench |
 | Driver supply ripple, neighbours switching | at most 40 mV | 15.2 mV (tt), 13.1 mV (ss) | tt, ss | schematic, lane bench |
 | Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit | 0.215 pJ/bit | tt | schematic, lane bench |
-| RX clock duty over the compared bits | 48 to 52% (goal) | 51.1% (tt), 53.1% (ss, code 28) | tt, ss | schematic, lane bench |
+| RX clock duty over the compared bits | 50 +- 2% (plan) | 51.1% (tt), 53.1% (ss, code 28) | tt, ss | schematic, lane bench |
 | Delay-line largest step | at most 3 ps at ss | 2.89 ps | ss | schematic, `delay` bench |
 | Delay-line span | at least 40 ps at ff | 43.9 ps | ff | schematic, `delay` bench |
 | Delay-line smallest step | at least 0 | 1.32 (tt), 1.39 (ss), 0.86 (ff) ps | all | schematic, `delay` bench |
