@@ -26,29 +26,31 @@ Every figure below names its run. "Schematic" means ngspice on the hand-written 
 netlists with estimated wire loads; nothing is extracted from a layout. Rows of the
 specification that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
-| Figure | Limit | Value | Corner | Source |
-|---|---|---|---|---|
-| PRBS7 bit errors, 15 neighbour drivers switching | 0 | 0 of 160 | tt | schematic, lane bench, delay code 24, trims 32 |
-| PRBS7 bit errors, same codes | 0 | 24 of 160 at code 16; 0 of 160 at code 28 | ss | schematic, lane bench (the code is not trained per corner yet) |
-| Pad eye height at the far pad | at least 80 mV | 221 mV (tt), 185 mV (ss) | tt, ss | schematic, lane bench |
-| Pad eye width at vref | at least 0.5 UI | 0.78 UI (tt), 0.72 UI (ss) | tt, ss | schematic, lane bench |
-| Driver supply ripple, neighbours switching | at most 40 mV | 15.2 mV (tt), 13.1 mV (ss) | tt, ss | schematic, lane bench |
-| Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit | 0.215 pJ/bit | tt | schematic, lane bench |
-| RX clock duty over the compared bits | 50 +- 2% (plan) | 51.1% (tt), 53.1% (ss, code 28) | tt, ss | schematic, lane bench |
-| Delay-line largest step | at most 3 ps at ss | 2.89 ps | ss | schematic, `delay` bench |
-| Delay-line span | at least 40 ps at ff | 43.9 ps | ff | schematic, `delay` bench |
-| Delay-line smallest step | at least 0 | 1.32 (tt), 1.39 (ss), 0.86 (ff) ps | all | schematic, `delay` bench |
-| Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | 44.0 ps | ss | schematic, `comparator` bench |
-| Driver pull-up / pull-down | reported | 49.7 / 50.0 (tt), 64.2 / 60.8 (ss), 40.2 / 41.8 (ff) ohm | all | schematic, `driver` bench |
-| Channel S21, victim | -4.0 +- 0.2 dB at 8 GHz | -4.00 dB | - | channel table, NumPy and ngspice AC |
-| Far-end coupling from each neighbour | -24 +- 1 dB at 8 GHz | -24.05 dB | - | channel table, NumPy and ngspice AC |
-| Lane CPU time | about 1 s a compared bit | 6.8 s a compared bit | tt | lane bench, 160 compared bits |
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, 15 neighbour drivers switching | 0 | 0 of 160 | 0 of 160 | 0 of 160 | lane |
+| Pad eye height at the far pad | at least 80 mV at ss | 222.6 mV | 187.7 mV | 240.7 mV | lane |
+| Pad eye width at vref | at least 0.5 UI at ss | 0.78 UI | 0.70 UI | 0.77 UI | lane |
+| Driver supply ripple, neighbours switching | at most 40 mV | 15.2 mV | 13.1 mV | 17.0 mV | lane |
+| Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit at tt | 0.217 pJ/bit | 0.174 | 0.269 | lane |
+| RX clock duty over the compared bits | 50 +- 2% (plan) | 51.0% | 51.8 to 52.2% | 51.0% | lane |
+| RX clock edge against the pad-eye centre (A, B) | none | -20.6, -19.3 ps | -29.1, -26.6 ps | 10.9, 12.1 ps | lane |
+| Delay-line largest step | at most 3 ps at ss | 1.98 ps | 2.89 ps | 1.55 ps | delay |
+| Delay-line span | at least 40 ps at ff | 57.4 ps | 74.3 ps | 43.9 ps | delay |
+| Delay-line smallest step | at least 0 | 1.32 ps | 1.35 ps | 0.86 ps | delay |
+| Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | 31.1 ps | 44.0 ps | 23.5 ps | comparator |
+| Driver pull-up / pull-down | reported | 49.7 / 50.0 ohm | 64.2 / 60.8 ohm | 40.2 / 41.8 ohm | driver |
+| Lane CPU time per compared bit | about 1 s (plan) | 13.7 s | 12.6 s | 14.1 s | lane |
 
-The lane figures come from whole-lane runs of `benches/lane.py` on this commit's netlists
-(tt and ss; the ff lane stops with a time step too small near 10 ns, see `signoff/pending`).
-The lane compares 160 bits after 40 settling bits. A short run like this shows no low error
-rate, and ngspice's devices carry no noise in a transient. The block figures come from the
-named benches at each corner. The offset, model, logic and flow rows are not built yet.
+Every figure is from the schematic (ngspice on the transistor netlists with estimated wire
+loads). The lane, delay, comparator and driver figures come from one whole
+`signoff run signoff/bhalane.toml` on this commit's netlists, except the tt and ff comparator
+times and the tt and ff delay figures, which come from the same benches run one corner at a
+time. The lane runs every corner with delay code 24 and trims at 32. It compares 160 bits
+after 40 settling bits, so it shows no low error rate, and ngspice's devices carry no noise
+in a transient. The channel meets -4.00 dB of S21 and -24.05 dB of far-end coupling at
+8 GHz, from its table in NumPy and from ngspice AC. The offset, model, logic and flow rows are
+not built yet.
 
 ## Blocks
 
