@@ -180,4 +180,7 @@ Run time of the lane
    The first whole deck had 14,906 equations, most of them the extracted parasitics of the
    kit cells that stand in for sources and the word stage, and ran at about 140 ms a time
    point. Kit cells are now taken from the kit's CDL netlist, which gives 6,708 equations. The
-   remaining cost is the evaluation of about 1,800 BSIM-CMG devices.
+   remaining cost is the evaluation of about 1,750 BSIM-CMG devices, about 16 us each per
+   Newton iteration. Looser tolerances and Gear integration changed it by under 5%. With the
+   1 ps step limit the lane costs 13.7 CPU seconds a compared bit at tt, against about 1 in
+   the plan.

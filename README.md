@@ -35,9 +35,9 @@ specification that are not met yet, and parts not built yet, are listed in `sign
 | Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit at tt | 0.217 pJ/bit | 0.174 | 0.269 | lane |
 | RX clock duty over the compared bits | 50 +- 2% (plan) | 51.0% | 51.8 to 52.2% | 51.0% | lane |
 | RX clock edge against the pad-eye centre (A, B) | none | -20.6, -19.3 ps | -29.1, -26.6 ps | 10.9, 12.1 ps | lane |
-| Delay-line largest step | at most 3 ps at ss | 1.98 ps | 2.89 ps | 1.55 ps | delay |
+| Delay-line largest step | at most 3 ps at ss | 1.97 ps | 2.89 ps | 1.55 ps | delay |
 | Delay-line span | at least 40 ps at ff | 57.4 ps | 74.3 ps | 43.9 ps | delay |
-| Delay-line smallest step | at least 0 | 1.32 ps | 1.35 ps | 0.86 ps | delay |
+| Delay-line smallest step | at least 0 | 1.29 ps | 1.35 ps | 0.87 ps | delay |
 | Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | 31.1 ps | 44.0 ps | 23.5 ps | comparator |
 | Driver pull-up / pull-down | reported | 49.7 / 50.0 ohm | 64.2 / 60.8 ohm | 40.2 / 41.8 ohm | driver |
 | Lane CPU time per compared bit | about 1 s (plan) | 13.7 s | 12.6 s | 14.1 s | lane |
@@ -45,8 +45,8 @@ specification that are not met yet, and parts not built yet, are listed in `sign
 Every figure is from the schematic (ngspice on the transistor netlists with estimated wire
 loads). The lane, delay, comparator and driver figures come from one whole
 `signoff run signoff/bhalane.toml` on this commit's netlists, except the tt and ff comparator
-times and the tt and ff delay figures, which come from the same benches run one corner at a
-time. The lane runs every corner with delay code 24 and trims at 32. It compares 160 bits
+times, which come from the comparator bench run one corner at a time (the configuration runs
+it at ss only). The lane runs every corner with delay code 24 and trims at 32. It compares 160 bits
 after 40 settling bits, so it shows no low error rate, and ngspice's devices carry no noise
 in a transient. The channel meets -4.00 dB of S21 and -24.05 dB of far-end coupling at
 8 GHz, from its table in NumPy and from ngspice AC. The offset, model, logic and flow rows are
