@@ -259,7 +259,7 @@ def _window_trace(t, v, start, stop):
 
 
 def sampling_offset(clock_edges, centre, ui):
-    """Median time of the RX clock's rising edges after the pad-eye centre, folded into one UI."""
+    """Median time of the given RX clock edges after the pad-eye centre, folded into one UI."""
     clock_edges = np.asarray(clock_edges, dtype=float)
     if clock_edges.size == 0 or not np.all(np.isfinite(clock_edges)):
         raise ValueError("no RX clock edges to place against the eye")
@@ -294,7 +294,7 @@ def transistor_lane(folder, corner, delay_code, trim_code, compared_bits=COMPARE
 
     # Bits after settling, compared with latency and word alignment found by search
     settle = first_bit + SETTLE_BITS * UI
-    received, reads = received_bits(raw, vdd, settle)
+    received, _ = received_bits(raw, vdd, settle)
     if received.size < compared_bits:
         raise ValueError(f"{received.size} bits read after settling, {compared_bits} wanted")
     received = received[:compared_bits]
