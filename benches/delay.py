@@ -125,19 +125,10 @@ def edge_delays(t, source, output, level, direction):
     return inputs[:count], delays
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay" / corner)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
-    stop = START + len(CODES) * HOLD * PERIOD + 2 * PERIOD
-    log, cpu = spice.run(deck(corner, stop), folder, "delay", minutes=15, cpu=True)
-    raw = spice.read_raw(folder / "delay.raw")
-    t, level = raw["time"], vdd / 2
-
-    # delay of both edges on the read cycle of every hold
-    ck, ckb = raw["v(ck)"], raw["v(ckb)"]
-    rise_in, rise = edge_delays(t, raw["v(ck_in)"], ck, level, "rise")
-    fall_in, fall = edge_delays(t, raw["v(ck_in)"], ck, level, "fall")
+def code_table(t, ck_in, ck, ckb, level):
+    """(code, rise delay, fall delay, duty, skew) for every code, read on the settled cycle."""
+    rise_in, rise = edge_delays(t, ck_in, ck, level, "rise")
+    fall_in, fall = edge_delays(t, ck_in, ck, level, "fall")
     ckb_fall = measure.crossings(t, ckb, level, "fall")
     ckb_rise = measure.crossings(t, ckb, level, "rise")
     table = []
@@ -155,27 +146,43 @@ def main():
         skew_rise = ckb_fall[np.argmin(abs(ckb_fall - ck_rise))] - ck_rise
         skew_fall = ckb_rise[np.argmin(abs(ckb_rise - ck_fall))] - ck_fall
         table.append((code, rise_delay, fall_delay, duty, max(skew_rise, skew_fall, key=abs)))
+    return table
 
-    # steps of each edge, and the mean of both edges for the span
+
+def summary(table):
+    """Step of each edge from code to code, span of the mean of both edges, worst duty and skew."""
     rises = np.array([row[1] for row in table])
     falls = np.array([row[2] for row in table])
     steps = np.concatenate([np.diff(rises), np.diff(falls)])
     mean = (rises + falls) / 2
     duty = np.array([row[3] for row in table])
-    source_duty = measure.duty_cycle(t, raw["v(ck_in)"], level, START, START + 8 * PERIOD)
     skew = np.array([row[4] for row in table])
+    return {"max_step_ps": steps.max() * 1e12, "min_step_ps": steps.min() * 1e12,
+            "span_ps": (mean[-1] - mean[0]) * 1e12, "code0_delay_ps": mean[0] * 1e12,
+            "duty_pct": duty[np.argmax(abs(duty - 0.5))] * 100,
+            "skew_ps": skew[np.argmax(abs(skew))] * 1e12}
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay" / corner)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
+    stop = START + len(CODES) * HOLD * PERIOD + 2 * PERIOD
+    _, cpu = spice.run(deck(corner, stop), folder, "delay", minutes=15, cpu=True)
+    raw = spice.read_raw(folder / "delay.raw")
+    t, level = raw["time"], vdd / 2
+
+    table = code_table(t, raw["v(ck_in)"], raw["v(ck)"], raw["v(ckb)"], level)
+    figures = summary(table)
+    source_duty = measure.duty_cycle(t, raw["v(ck_in)"], level, START, START + 8 * PERIOD)
 
     lines = ["code  rise_ps  fall_ps  duty_pct  skew_ps"]
     for code, rise_delay, fall_delay, duty_code, skew_code in table:
         lines.append(f"{code:4d}  {rise_delay * 1e12:7.2f}  {fall_delay * 1e12:7.2f}  "
                      f"{duty_code * 100:8.2f}  {skew_code * 1e12:7.2f}")
     (folder / "delay_table.txt").write_text("\n".join(lines) + "\n")
-    print(f"max_step_ps = {steps.max() * 1e12:.3f}")
-    print(f"min_step_ps = {steps.min() * 1e12:.3f}")
-    print(f"span_ps = {(mean[-1] - mean[0]) * 1e12:.3f}")
-    print(f"code0_delay_ps = {mean[0] * 1e12:.3f}")
-    print(f"duty_pct = {duty[np.argmax(abs(duty - 0.5))] * 100:.3f}")
-    print(f"skew_ps = {skew[np.argmax(abs(skew))] * 1e12:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
     print(f"ck_in_duty_pct = {source_duty * 100:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
