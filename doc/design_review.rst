@@ -161,3 +161,103 @@ Second review
        driven with the routed arrival times at each corner.
      - Not built yet (8:4 stage, flow). The first lane drives the 4:2 inputs from kit flip-flops
        on the TX ck2.
+
+Review of the first lane
+------------------------
+
+The landed lane was read as a design review: netlists, benches and measurement code, with
+short block benches at one corner where a claim needed one, and an independent NumPy
+calculation of the channel and pad eye. The revised plan was then read again by one reviewer
+who had no part in it. Rows 14, 19 and 24 belong to the floorplan and release work, and say so
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Both comparators clocked with shared bias and vref, ``cal`` high, tt. The 1-fin shunt
+       gate lets the input pair's kick lift the input about 124 mV, so the trip moves from
+       -11.8 mV in data mode to -146.7 mV in calibration, beyond the +-60 mV trim.
+     - High
+     - Shunt and series gates of comparable impedance.
+     - PENDING13
+   * - 14
+     - ``trim_dac_tb.sp`` at ff with wire_scale 2 gives -52.1/+46.5 mV against +-60 mV, because
+       each bit's weight rests on a floating bottom plate and its wire load.
+     - High
+     - Bit weights that do not rest on floating plates, or a range sized for doubled wires.
+     - Not built yet. It belongs to the floorplan and doubled-wire work, with the 40-sample
+       offset bench.
+   * - 15
+     - A data step swept against the clock shows the comparator sampling 7.5, 10.3 and 5.8 ps
+       after its clock edge at tt, ss and ff, so with delay code 24 the eye centre lies near code
+       33 at tt, 34 at ss and 15 at ff, and training would find runs ending at code 31.
+     - High
+     - A sampling-map bench through the real clock path sizes the fixed clock path so that the
+       centre code lies in 4 to 27 at every corner, crossed corners included.
+     - PENDING15
+   * - 16
+     - A neighbour whose driver never toggles still counts, so ``neighbour_drivers`` reads 15
+       while ripple and crosstalk are understated.
+     - Medium
+     - Count the neighbour pads that toggle in the compared window.
+     - PENDING16
+   * - 17
+     - Far-end crosstalk is two opposite lobes about one UI apart, so its cost depends on the
+       neighbours' phase. Aligned neighbours cost about 4 mV of PRBS eye, neighbours 47.5 ps late
+       about 31 mV, and a model that assumes aligned neighbours reads high.
+     - Medium
+     - The model takes the worst phase within the bundle's +-10 ps lane-to-lane skew.
+     - PENDING17
+   * - 18
+     - Majority counts near the trip do not flip cleanly (1, 2 and 13 of 16 over one code step
+       at ss), so keeping the better of the last two codes can keep the wrong one.
+     - Medium
+     - Keep the code whose count is nearer 8.
+     - PENDING18
+   * - 19
+     - The two skin branches add 1.55 times the external inductance below a few hundred MHz, so
+       Z0 is 72 ohm at 100 MHz and the pulse carries a 325 ps tail.
+     - Medium
+     - Refit the branches to add at most 20% at 100 MHz, keeping -4.0 dB at 8 GHz.
+     - Not built yet. It belongs to the floorplan work, where the channel tests check Z0 from
+       100 MHz to 16 GHz.
+   * - 20
+     - The lane costs 6.3 CPU s a compared bit run directly and 8.8 to 13.7 under the tool, so
+       three corners, the model, offset bench and faults overrun 120 minutes on 2 cores.
+     - High
+     - Each kit cell defined once, KLU, sine clocks, no breakpoints from the stimulus, the
+       stalling nodes treated at their cause, 128 compared bits after short settling.
+     - PENDING20
+   * - 21
+     - At ff the error-free window covers about 20 codes. With the centre at code 10 the run is
+       0 to 20, and the code farthest from every failing code is code 0, 0.3 ps from the edge.
+     - High
+     - Always the middle of the longest run. A run that touches an end sets a warning flag.
+     - PENDING21
+   * - 22
+     - The alignment word needs 4 to 6 RX words to arrive, so slip 0 is tried on words that still
+       carry PRBS, and "two consecutive words match" also matches any slip of a periodic word.
+     - Medium
+     - Wait until four consecutive words are equal, then compare each slip with the alignment
+       word itself.
+     - PENDING22
+   * - 23
+     - The binary delay code crosses into the line's 8 GHz register untimed, so a capture during
+       the 01111 to 10000 step can hold 11111 or 00000 for one period, a 45 ps jump at ss.
+     - Medium
+     - Carry the code in Gray code into the line's register and decoder.
+     - PENDING23
+   * - 24
+     - An MSB built with half its weight still lands within a step of the trip for most offsets,
+       so with 40 draws the planned fault fails ``offset_trimmed`` only about 6% of the time.
+     - Medium
+     - Plant a slip that puts one bit's capacitor on the opposite node, and check any planted
+       slip by arithmetic against the 40 drawn offsets.
+     - Not built yet. It belongs to the release work, with the offset bench's 40 samples.
