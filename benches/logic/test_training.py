@@ -1,0 +1,279 @@
+"""Training cases of rx_logic around the plant: calibration, centring, time-outs and resets."""
+
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles
+
+from bhalane import logic_plant
+from bhalane.logic_plant import Plant, Transmitter, synthetic_view
+from harness import (CTRL, DELAY, FAIL_CODES, OVERRIDE_DELAY, START_ALIGNMENT, START_TRAINING,
+                     Bench, ctrl_value, unknown_outputs)
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+FF_CODES_PER_UI = 62.5 / 1.4
+LIMIT = {"timeout_time": 40, "timeout_unit": "us"}
+
+
+async def started(dut, view, seed=1, counts=None, transmitter=None):
+    bench = Bench(dut, Plant(view, seed, transmitter=transmitter, counts=counts))
+    bench.watch_state = True
+    await bench.start()
+    return bench
+
+
+def expect_done(result):
+    assert result["cycles"] is not None, "training never ended"
+    assert result["done"] == 1 and result["fail_code"] == 0, \
+        f"training failed: {FAIL_CODES.get(result['fail_code'])}"
+
+
+def expect_clean_line(result):
+    assert not result["line_violations"], "; ".join(result["line_violations"][:4])
+
+
+def expect_trims_near_search(view, result):
+    for side in ("a", "b"):
+        search = logic_plant.successive_approximation(view["trip_mv"][side])
+        assert abs(result[f"trim_{side}"] - search) <= 1, \
+            f"trim {side} at {result[f'trim_{side}']}, successive approximation {search}"
+
+
+def expect_middle_of_run(bench, result):
+    clean = [bool(bench.trace["clean"].get(code, 0)) for code in range(32)]
+    assert len(bench.trace["clean"]) == 32, "the sweep did not visit every code"
+    middle, touches_end = logic_plant.run_middle(clean)
+    assert result["delay_code"] == middle == result["line_code"], \
+        f"delay code {result['delay_code']} (line {result['line_code']}), run middle {middle}"
+    assert result["end_of_line"] == touches_end, f"end-of-line flag {result['end_of_line']}"
+
+
+def expect_centred(view, result, centre, codes_per_ui=None):
+    code = result["delay_code"]
+    if codes_per_ui is None:
+        distance = abs(code - centre)
+    else:
+        distance = logic_plant.eye_distance(code, centre, codes_per_ui)
+    assert distance <= 3, f"delay code {code} is {distance:.1f} codes from the centre {centre}"
+    assert view["error_probability"][code] < 1e-6, \
+        f"code {code} errs at {view['error_probability'][code]:.2g}"
+
+
+async def check_training(dut, view, centre, codes_per_ui=None, end_of_line=None,
+                         pattern="prbs7"):
+    bench = await started(dut, view, transmitter=Transmitter(pattern, latency_words=10, slip=3))
+    result = await bench.train(pattern)
+    bench.stop()
+    expect_done(result)
+    expect_clean_line(result)
+    expect_trims_near_search(view, result)
+    expect_middle_of_run(bench, result)
+    expect_centred(view, result, centre, codes_per_ui)
+    if end_of_line is not None:
+        assert result["end_of_line"] == end_of_line, f"end-of-line flag {result['end_of_line']}"
+
+
+# Training on the model's views
+
+@cocotb.test(**LIMIT)
+@cocotb.parametrize(corner=["tt", "ss", "ff"])
+async def train_on_model_view(dut, corner):
+    view = logic_plant.load_view(CASES / f"training_view_{corner}.json")
+    centre = logic_plant.view_eye_centre(view)
+    assert centre is not None, f"the {corner} view has no code erring below 1e-6"
+    await check_training(dut, view, centre)
+
+
+# Eye placed across the line
+
+@cocotb.test(**LIMIT)
+@cocotb.parametrize(centre=[4, 10, 21, 27])
+async def eye_centre(dut, centre):
+    view = synthetic_view(eye_centre=centre, half_open=12.0, codes_per_ui=FF_CODES_PER_UI)
+    await check_training(dut, view, centre, FF_CODES_PER_UI)
+
+
+@cocotb.test(**LIMIT)
+async def eye_straddling_both_ends(dut):
+    # 2 ps a code: the eye centred at 29 is open from 24 to 31 and again from 0 to 2
+    view = synthetic_view(eye_centre=29, half_open=7.5, codes_per_ui=31.25)
+    await check_training(dut, view, 29, 31.25, end_of_line=1)
+
+
+@cocotb.test(**LIMIT)
+async def train_with_prbs15(dut):
+    view = synthetic_view(eye_centre=13, half_open=10.0, codes_per_ui=31.25)
+    await check_training(dut, view, 13, 31.25, pattern="prbs15")
+
+
+# Failures that end training
+
+@cocotb.test(**LIMIT)
+@cocotb.parametrize(side=["a", "b"])
+async def trim_beyond_reach(dut, side):
+    offsets = {"offset_a_mv": 75.0 if side == "a" else -12.0,
+               "offset_b_mv": -75.0 if side == "b" else 10.0}
+    bench = await started(dut, synthetic_view(**offsets))
+    result = await bench.train(limit_cycles=6000)
+    bench.stop()
+    assert result["cycles"] is not None, "calibration hung"
+    expected = 1 if side == "a" else 2
+    assert result["fail_code"] == expected, f"fail code {result['fail_code']}, {expected} wanted"
+    assert int(dut.cal.value) == 0 and result["busy"] == 0
+    reach = {"a": 0, "b": 63}[side]
+    assert result[f"trim_{side}"] == reach, f"trim {side} stopped at {result[f'trim_{side}']}"
+
+
+@cocotb.test(**LIMIT)
+async def no_error_free_code(dut):
+    view = synthetic_view(error_probability=[0.03] * 32)
+    bench = await started(dut, view)
+    result = await bench.train()
+    bench.stop()
+    assert result["cycles"] is not None, "centring hung"
+    assert result["fail_code"] == 3, f"fail code {result['fail_code']}, 3 wanted"
+    assert all(not clean for clean in bench.trace["clean"].values())
+    expect_clean_line(result)
+
+
+@cocotb.test(**LIMIT)
+async def centring_time_out(dut):
+    # The host holds the line at code 0 from the end of calibration, so the sweep cannot
+    # reach code 1 and the centring budget of 4096 cycles must end training.
+    bench = await started(dut, synthetic_view())
+    await bench.write(CTRL, ctrl_value("prbs7", START_TRAINING))
+    assert await bench.wait_state("CentreMove", 3000), "centring never started"
+    start = bench.cycle
+    await bench.write(CTRL, ctrl_value("prbs7", overrides=OVERRIDE_DELAY))
+    cycles = await bench.wait_idle(6000)
+    result = await bench.result(cycles)
+    bench.stop()
+    assert cycles is not None, "centring hung with the line held"
+    assert result["fail_code"] == 4, f"fail code {result['fail_code']}, 4 wanted"
+    assert 4000 <= bench.cycle - start <= 4200, f"time-out after {bench.cycle - start} cycles"
+    assert result["line_code"] <= 1
+    expect_clean_line(result)
+
+
+@cocotb.test(**LIMIT)
+async def alignment_time_out(dut):
+    # The TX keeps sending PRBS, so four equal words never arrive
+    bench = await started(dut, synthetic_view())
+    result = await bench.align(limit_cycles=1500)
+    bench.stop()
+    assert result["cycles"] is not None, "alignment hung"
+    assert result["fail_code"] == 5, f"fail code {result['fail_code']}, 5 wanted"
+    assert result["cycles"] <= 540, f"time-out after {result['cycles']} cycles"
+
+
+# Calibration rule
+
+@cocotb.test(**LIMIT)
+async def count_not_monotonic_near_trip(dut):
+    # A: 2 of 16 at code 32 and 1 at 31, then 13 at 30; B: 13 at 32, 14 at 33, 1 at 34
+    counts = {"a": [16] * 30 + [13, 1, 2] + [0] * 31,
+              "b": [16] * 32 + [13, 14, 1] + [0] * 29}
+    bench = await started(dut, synthetic_view(), counts=counts)
+    trims = await bench.calibrate()
+    bench.stop()
+    assert trims is not None, "calibration did not end"
+    assert trims["status"]["fail_code"] == 0
+    assert (trims["trim_a"], trims["trim_b"]) == (30, 33), \
+        f"trims {trims['trim_a']}, {trims['trim_b']}; 30 and 33 have counts nearer 8"
+    assert bench.trace["calibration"]["a"][-3:] == [(32, 2), (31, 1), (30, 13)]
+
+
+@cocotb.test(**LIMIT)
+@cocotb.parametrize(curve=[(-37.3, 22.6, 1.9, 0.4), (51.0, -48.2, 1.7, 0.3),
+                           (3.1, -8.8, 2.3, 0.6)])
+async def calibration_against_successive_approximation(dut, curve):
+    offset_a, offset_b, step, wiggle = curve
+    view = synthetic_view(offset_a_mv=offset_a, offset_b_mv=offset_b, mv_per_code=step,
+                          wiggle_mv=wiggle)
+    bench = await started(dut, view)
+    trims = await bench.calibrate()
+    bench.stop()
+    assert trims is not None, "calibration did not end"
+    assert trims["status"]["fail_code"] == 0
+    expect_trims_near_search(view, trims)
+
+
+# Line moves by the host
+
+@cocotb.test(**LIMIT)
+async def delay_override_while_running(dut):
+    view = synthetic_view()
+    bench = await started(dut, view)
+    await bench.write(CTRL, ctrl_value("prbs7", START_TRAINING))
+    for _ in range(3000):
+        await ClockCycles(dut.ck1, 1)
+        if bench.plant.line.code == 4:
+            break
+    assert bench.plant.line.code == 4, "the sweep never reached code 4"
+
+    moves = bench.plant.line.moves
+    await bench.write(CTRL, ctrl_value("prbs7", overrides=OVERRIDE_DELAY))
+    await bench.write(DELAY, 25)
+    start = bench.cycle
+    for _ in range(400):
+        await ClockCycles(dut.ck1, 1)
+        if bench.plant.line.code == 25:
+            break
+    assert bench.plant.line.code == 25, "the override never reached code 25"
+    assert bench.plant.line.moves - moves == 21
+    assert bench.cycle - start >= 20 * 8, f"21 steps in {bench.cycle - start} cycles"
+    await ClockCycles(dut.ck1, 64)
+    assert bench.plant.line.code == 25 and await bench.read(DELAY) == 25
+
+    await bench.write(CTRL, ctrl_value("prbs7"))
+    cycles = await bench.wait_idle(6000)
+    result = await bench.result(cycles)
+    bench.stop()
+    expect_done(result)
+    expect_clean_line(result)
+    expect_middle_of_run(bench, result)
+
+
+# Reset in every state
+
+RESET_STATES = [("TrimSettle", 0), ("TrimCount", 0), ("TrimDecide", 0),
+                ("TrimSettle", 1), ("TrimCount", 1), ("TrimDecide", 1),
+                ("CentreMove", None), ("CentreWait", None), ("CentreLock", None),
+                ("CentreCount", None), ("CentreNext", None), ("CentreDecide", None),
+                ("CentreSet", None), ("AlignWait", None), ("AlignSettle", None),
+                ("AlignCompare", None)]
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def reset_in_every_state(dut):
+    view = synthetic_view()
+    bench = await started(dut, view)
+    for state, comparator in RESET_STATES:
+        if state.startswith("Align"):
+            # Alignment follows training, so the line is taken as centred and error-free
+            bench.plant.channel.enabled = False
+            if state != "AlignWait":
+                bench.switch_tx("word")
+            await bench.write(CTRL, ctrl_value("prbs7", START_ALIGNMENT))
+        else:
+            await bench.write(CTRL, ctrl_value("prbs7", START_TRAINING))
+        assert await bench.wait_state(state, 5000, comparator), f"{state} never came"
+        await bench.reset(cycles=3)
+        assert not unknown_outputs(dut), f"unknown outputs after reset in {state}"
+        assert int(dut.cal.value) == 0 and int(dut.status.value) & 0x7F == 0, \
+            f"status {int(dut.status.value):#x} after reset in {state}"
+        assert (int(dut.trim_a.value), int(dut.trim_b.value), int(dut.delay_gray.value)) \
+            == (32, 32, 0), f"codes not at their reset values after reset in {state}"
+        if state != "AlignWait":
+            bench.switch_tx("prbs7")
+
+    # Training still runs to the end afterwards
+    bench.plant.channel.enabled = True
+    await ClockCycles(dut.ck1, 40)
+    result = await bench.train()
+    bench.stop()
+    expect_done(result)
+    expect_clean_line(result)
+    expect_trims_near_search(view, result)
+    expect_middle_of_run(bench, result)
