@@ -25,7 +25,7 @@ READ_CYCLE = 2
 START = 0.5e-9
 CODES = list(range(32))
 CELLS = ["rx_bias", "rx_delay_line", "rx_clock_buffer", "clock_divider"]
-KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx3_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
+KIT = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx3_ASAP7_75t_L"]
 
 LOAD = """
 * comparator clock inputs, each driving its 64-fin tail switch and reset devices
@@ -56,11 +56,15 @@ Cw_ckb ckb 0 {10f*wire_scale*cap_scale}
 """
 
 
+def gray(code):
+    return code ^ (code >> 1)
+
+
 def code_source(bit):
-    """Code pin source, inverted by its kit driver; it changes 40 ps before each hold."""
+    """Gray code pin source, inverted by its kit driver; it changes 40 ps before each hold."""
     points, level = [], None
     for index, code in enumerate(CODES):
-        value = "0" if (code >> bit) & 1 else "{vdd}"
+        value = "0" if (gray(code) >> bit) & 1 else "{vdd}"
         change = START + index * HOLD * PERIOD - 40e-12
         if level is None:
             points.append(f"0 {value}")
@@ -93,7 +97,7 @@ Cw_ck_line ck_line 0 {{4f*wire_scale*cap_scale}}
 Xbuffer ck_line ck ckb vbuffer 0 rx_clock_buffer
 {LOAD}
 """
-    text += "* code, one hold per value\n"
+    text += "* Gray code, one hold per value\n"
     for bit in range(5):
         text += code_source(bit)
     text += f"""

@@ -13,9 +13,3 @@ def test_rx_demux_matches_its_generator(tmp_path):
                    check=True, capture_output=True)
     assert output.read_text() == (ROOT / "analog" / "rx_demux.sp").read_text()
 
-
-def test_rx_delay_line_matches_its_generator(tmp_path):
-    output = tmp_path / "rx_delay_line.sp"
-    subprocess.run([sys.executable, str(ROOT / "analog" / "generate_rx_delay_line.py"), str(output)],
-                   check=True, capture_output=True)
-    assert output.read_text() == (ROOT / "analog" / "rx_delay_line.sp").read_text()

@@ -1,6 +1,6 @@
 rx clock path, pad to ck and ckb
 * cells: analog/rx_bias.sp analog/rx_clock_receiver.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp analog/clock_divider.sp
-* kit: INVx1_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L
+* kit: INVx1_ASAP7_75t_L
 
 .param low=0.05 high=0.30
 

@@ -1,6 +1,6 @@
 rx_delay_line code steps 0, 15, 16, 31, 0 into the clock buffer
 * cells: analog/rx_bias.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp analog/clock_divider.sp
-* kit: INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx3_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L
+* kit: INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx3_ASAP7_75t_L
 
 Vdd vdd 0 {vdd}
 Vline vline 0 {vdd}
@@ -16,11 +16,11 @@ Xd2 0 vdd ckx ck_in INVx3_ASAP7_75t_L
 Cw_ck_in ck_in 0 {5f*wire_scale*cap_scale}
 
 * Codes 0, 15, 16, 31 and 0 again, five cycles each, changing between clock edges.
-* Sources are inverted by the kit cells.
-Vb0 nb0 0 PWL(0 {vdd} 835p {vdd} 845p 0 2085p 0 2095p {vdd})
-Vb1 nb1 0 PWL(0 {vdd} 835p {vdd} 845p 0 1460p 0 1470p {vdd} 2085p {vdd} 2095p 0 2710p 0 2720p {vdd})
-Vb2 nb2 0 PWL(0 {vdd} 835p {vdd} 845p 0 1460p 0 1470p {vdd} 2085p {vdd} 2095p 0 2710p 0 2720p {vdd})
-Vb3 nb3 0 PWL(0 {vdd} 835p {vdd} 845p 0 1460p 0 1470p {vdd} 2085p {vdd} 2095p 0 2710p 0 2720p {vdd})
+* In Gray code each of these moves changes one pin. Sources are inverted by the kit cells.
+Vb0 nb0 0 {vdd}
+Vb1 nb1 0 {vdd}
+Vb2 nb2 0 {vdd}
+Vb3 nb3 0 PWL(0 {vdd} 835p {vdd} 845p 0 2085p 0 2095p {vdd})
 Vb4 nb4 0 PWL(0 {vdd} 1460p {vdd} 1470p 0 2710p 0 2720p {vdd})
 Xc0 0 vdd nb0 code0 INVx1_ASAP7_75t_L
 Xc1 0 vdd nb1 code1 INVx1_ASAP7_75t_L
