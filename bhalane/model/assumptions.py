@@ -1,0 +1,48 @@
+"""What the statistical eye assumes rather than measures. Its error rates are estimates."""
+
+from bhalane import lane
+
+UI = lane.UI
+VREF = lane.VREF
+TARGET_BER = 1e-12
+
+# time and voltage grids
+SAMPLES_PER_UI = 256
+SPAN_UI = 64
+VOLT_STEP = 0.25e-3
+
+# pads and termination at nominal, scaled by the corner
+PAD_FARADS = 150e-15
+TERMINATION_OHMS = 50.0
+
+# Random jitter on the data and the clock launch edges, Gaussian, uncorrelated
+RANDOM_JITTER_PS = 0.3
+RANDOM_JITTER_EDGES = 2
+
+# Deterministic jitter, dual Dirac, peak to peak: the TX duty-cycle distortion and mux data
+# jitter of the timing budget, which no block bench of the model measures
+DETERMINISTIC_JITTER_PS = 5.0
+
+# Lane-to-lane skew of the bundle: every neighbour sits at its own worst phase within it
+NEIGHBOUR_SKEW_PS = 10.0
+
+# The clock is launched from ck8 Q, a quarter ck8 period after the data
+CLOCK_LAUNCH_UI = 0.5
+
+# The victim sends PRBS7; the neighbours' bits are independent and equally likely
+PATTERN = "prbs7"
+
+
+def table():
+    """The assumptions as a plain dict, for reports."""
+    return {"target_ber": TARGET_BER,
+            "random_jitter_ps_per_edge": RANDOM_JITTER_PS,
+            "random_jitter_edges": RANDOM_JITTER_EDGES,
+            "deterministic_jitter_ps_pp": DETERMINISTIC_JITTER_PS,
+            "neighbour_skew_ps": NEIGHBOUR_SKEW_PS,
+            "clock_launch_ui": CLOCK_LAUNCH_UI,
+            "pattern": PATTERN,
+            "neighbour_bits": "independent, equally likely",
+            "voltage_noise": "comparator noise_mv (the larger of both), Gaussian",
+            "droop": "uniform over mean_drop_mv +- ripple_mv/2, on the driver's high level",
+            "vref_v": VREF}
