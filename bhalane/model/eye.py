@@ -283,6 +283,7 @@ def summary(analyses):
         "error_probability": [float(value) for value in width.error_probability],
         "comparators": {
             name: {"trim_code": side.code, "trip_mv": side.trip_mv,
+                   "trim_step_mv": prepared.checked["comparator"]["mv_per_code"],
                    "eye_height_mv": side.height_mv,
                    "eye_width_ui": width.sides[name].width_ui,
                    "eye_width_no_clock_crosstalk_ui": width.sides[name].width_no_clock_crosstalk_ui,
