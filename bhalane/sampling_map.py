@@ -1,0 +1,428 @@
+"""Where each comparator samples at each delay code, against the pad-eye centre.
+
+One transient drives the far clock pad from an 8 GHz sine through 50 ohm and the data pad from
+a data source through 50 ohm, with the real clock receiver, delay line, clock buffer, RX divider
+and both comparators behind their calibration switches in data mode.
+
+The Gray code steps from 0 to 31, HOLD cycles a code, and each code's clock edge at each
+comparator's clock pin is read on the line edge that clocks the next code into the line's
+register. Meanwhile the data is 1010 with a bit slightly longer than a UI, so its edges slide
+VERNIER_STEP a cycle against the pad clock. The code moves the clock the same way, but by less
+than the data slides over a hold, so against each comparator's own clock edge the data edges
+sweep more than a UI with back-steps that interleave. The decisions then give the sampling lag
+after the comparator's own clock edge. Last, at code 31, the data pad ramps slowly across vref,
+which gives each comparator's trip, so the lag is read at the level where the comparator
+actually flips and carries no offset.
+
+The map assumes that the lag after the comparator's own clock edge does not depend on the code
+(the buffer restores the edge) and that the comparator's trip is the same on a slow ramp as on a
+data edge. sample_ps[code] is the sampling instant after the clock pad's crossing of vref (rising
+for A, falling for B), where the data eye centre sits. Values are continuous in code and shifted
+by whole UIs so that the centre code's value lies within half a UI of zero: a UI more or less
+moves the sampled bit, not the phase in the eye.
+"""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from bhalane import measure as traces, spice
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+VREF = 0.175
+SOURCE_OHMS = 50
+BIAS_CURRENT = 20e-6
+TRIM_CODE = 32
+CODES = 32
+
+CLOCK_AMPLITUDE = 0.13
+SETTLE_CYCLES = 6
+HOLD = 4
+VERNIER_STEP = 1.2e-12
+RAMP_CYCLES = 24
+DATA_EDGE = 10e-12
+RAMP = 0.04
+READ_DELAY = 0.8 * PERIOD
+MAX_STEP = "2p"
+
+# A lag outside this window means a swapped clock edge or an inverted output, which
+# would otherwise read as a lag one UI away.
+LAG_WINDOW = (-UI / 4, UI / 2)
+LAG_GRID = 0.02e-12
+MISMATCH_ALLOWED = 2
+
+CELLS = ["pad", "rx_termination", "rx_bias", "rx_clock_receiver", "rx_delay_line",
+         "rx_clock_buffer", "clock_divider", "rx_input_switch", "rx_comparator", "rx_trim_dac"]
+KIT = ["INVx1_ASAP7_75t_L"]
+REGISTER = [f"xline.g{bit}" for bit in range(5)]
+SAVED = ["pad_clock", "pad_data", "ck_line", "ck", "ckb", "da", "db"] + REGISTER
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def slice_wires():
+    """Long-net loads of the RX slice, read from its own parameter line."""
+    text = (spice.ROOT / "analog" / "rx_slice.sp").read_text()
+    match = re.search(r"params:(.*)$", text, re.M)
+    if not match:
+        raise ValueError("rx_slice.sp has no params line with its long-net loads")
+    return dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+
+
+# Timeline
+
+def code_change(code):
+    """When the Gray code pins move to code (1..31), half a cycle into a clock period."""
+    return (SETTLE_CYCLES + code * HOLD) * PERIOD + PERIOD / 2
+
+
+def ramp_start():
+    return (SETTLE_CYCLES + CODES * HOLD) * PERIOD
+
+
+def stop_time():
+    return ramp_start() + (RAMP_CYCLES + 2) * PERIOD
+
+
+# Sources
+
+def data_points(vdd):
+    """(time, pad volts) of the data: 1010 sliding against the clock, then the slow ramp."""
+    low, high = VREF - vdd / 4, VREF + vdd / 4
+    bit = UI + VERNIER_STEP / 2
+    points, level = [(0.0, low)], low
+    time = UI / 2
+    while time < ramp_start() - bit:
+        new = high if level == low else low
+        points += [(time, level), (time + DATA_EDGE, new)]
+        level = new
+        time += bit
+    start = ramp_start() + PERIOD / 4
+    points += [(start - DATA_EDGE, level), (start, VREF - RAMP),
+               (stop_time() - PERIOD, VREF + RAMP)]
+    return points
+
+
+def data_source(vdd):
+    """B source with no breakpoints, twice the pad level behind 50 ohm into the 50 ohm termination."""
+    pairs = ", ".join(f"{time:.6g}, {2 * volts:.6g}" for time, volts in data_points(vdd))
+    return (f"Bdata data_source 0 V=pwl(time, {pairs})\n"
+            f"Rdata data_source pad_data {SOURCE_OHMS}\n")
+
+
+def code_sources():
+    """Gray code pins from PWL sources through kit inverters, so the sources hold the complement."""
+    text = ""
+    for bit in range(5):
+        points, level = ["0 {vdd}"], 0
+        for code in range(1, CODES):
+            value = (gray(code) >> bit) & 1
+            if value != level:
+                change = code_change(code)
+                old, new = ("{vdd}", "0") if value else ("0", "{vdd}")
+                points.append(f"{change * 1e12:.1f}p {old} {(change + 10e-12) * 1e12:.1f}p {new}")
+                level = value
+        text += (f"Vcode{bit} code{bit}_n 0 PWL({' '.join(points)})\n"
+                 f"Xcode{bit} 0 vdd code{bit}_n code{bit} INVx1_ASAP7_75t_L\n")
+    return text
+
+
+def bench(vdd):
+    wires = slice_wires()
+    trims = "".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{(TRIM_CODE >> bit) & 1}}}\n" for bit in range(6))
+    text = f"""
+Vdd vdd 0 {{vdd}}
+
+* far clock pad: far-end clock swing around the pad mean, from 50 ohm
+Vclock clock_source 0 SIN({{vdd/2}} {2 * CLOCK_AMPLITUDE * 1.02:.4f} 8G 0 0 0)
+Rclock clock_source pad_clock {SOURCE_OHMS}
+Xpad_clock pad_clock 0 pad
+Xterm_clock pad_clock 0 rx_termination
+
+* far data pad
+{data_source(vdd)}Xpad_data pad_data 0 pad
+Xterm_data pad_data 0 rx_termination
+Cw_pad pad_data 0 {{{wires['wire_pad_comparator']}*wire_scale*cap_scale}}
+
+* bias, reference, data mode, mid-scale trim
+Ibias ibias 0 {BIAS_CURRENT}
+Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
+Vref_source vref_source 0 {VREF}
+Rref vref_source vref 1k
+Cref vref 0 1p
+Vcal cal 0 0
+{trims}
+* clock path
+Xreceiver pad_clock ck_rx vdd 0 rx_clock_receiver
+Xline ck_rx code0 code1 code2 code3 code4 bias_dly ck_line vdd 0 rx_delay_line
+Xbuffer ck_line ck ckb vdd 0 rx_clock_buffer
+Cw_ck_rx ck_rx 0 {{{wires['wire_receiver_line']}*wire_scale*cap_scale}}
+Cw_ck_line ck_line 0 {{{wires['wire_line_buffer']}*wire_scale*cap_scale}}
+Cw_ck ck 0 {{{wires['wire_clock_tree']}*wire_scale*cap_scale}}
+Cw_ckb ckb 0 {{{wires['wire_clock_tree']}*wire_scale*cap_scale}}
+{code_sources()}
+* comparators in data mode
+Xswitch_a pad_data vref cal in_a vdd 0 rx_input_switch
+Xswitch_b pad_data vref cal in_b vdd 0 rx_input_switch
+Xcomp_a in_a vref ck trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp da da_n vdd 0 rx_comparator
+Xcomp_b in_b vref ckb trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp db db_n vdd 0 rx_comparator
+Cw_in_a in_a 0 {{0.15f*wire_scale*cap_scale}}
+Cw_in_b in_b 0 {{0.15f*wire_scale*cap_scale}}
+Cw_da da 0 {{0.15f*wire_scale*cap_scale}}
+Cw_db db 0 {{0.15f*wire_scale*cap_scale}}
+
+* RX divider on ck and ckb, running
+Vrst rst 0 0
+Xdivider ck ckb rst ck4 ck4b vdd 0 clock_divider
+
+* demux clock and data inputs
+Nda_p dka_n ck vdd vdd pmos_lvt l=20n nfin=2
+Nda_n dka_n ck 0 0 nmos_lvt l=20n nfin=2
+Ndb_p dkb_n ckb vdd vdd pmos_lvt l=20n nfin=2
+Ndb_n dkb_n ckb 0 0 nmos_lvt l=20n nfin=2
+Cda dka_n 0 {{1f*cap_scale}}
+Cdb dkb_n 0 {{1f*cap_scale}}
+Nqa_p qa_n da vdd vdd pmos_lvt l=20n nfin=2
+Nqa_n qa_n da 0 0 nmos_lvt l=20n nfin=2
+Nqb_p qb_n db vdd vdd pmos_lvt l=20n nfin=2
+Nqb_n qb_n db 0 0 nmos_lvt l=20n nfin=2
+
+* At ff with 2 ps steps Newton failed on comparator decisions (time step too small);
+* 10 Gohm from every node to ground cures it and draws at most 70 pA.
+.options rshunt=1e10
+.control
+tran 0.5p {stop_time():.5e} 0 {MAX_STEP}
+write sampling.raw {' '.join(f'v({name})' for name in SAVED)}
+.endc
+"""
+    return text
+
+
+def header(corner, temp=None, vdd=None):
+    """The corner's header, from signoff when it runs the bench, with optional overrides."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    text = Path(path).read_text() if path else spice.corner_header(corner)
+    if temp is not None:
+        text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
+    if vdd is not None:
+        text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
+    return text
+
+
+def deck(corner, vdd, temp=None, vdd_override=None):
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    cells = (Path(netlist_path).read_text() if netlist_path
+             else spice.cells_text([f"analog/{name}.sp" for name in CELLS]))
+    return ("bhalane sampling map\n" + header(corner, temp, vdd_override) + cells
+            + spice.kit_schematic_cells(KIT) + bench(vdd) + ".end\n")
+
+
+# Readings
+
+def decisions(t, output, edges, vdd):
+    """Comparator decision of each cycle, read READ_DELAY after its clock edge."""
+    times = np.asarray(edges) + READ_DELAY
+    if times.size == 0:
+        raise ValueError("no clock edges to read decisions on")
+    return (traces.sample(t, output, times) > vdd / 2).astype(np.uint8)
+
+
+def sampling_lag(t, pad, threshold, edges, decided):
+    """Lag after the clock edges at which the pad level, cut at threshold, gives the decisions.
+
+    edges are the comparator's own clock edges over the vernier and decided its decisions.
+    Every lag over one clock period is tried. The least-mismatch lags must lie within a few
+    vernier steps of each other (one flip inside the slide), with at most MISMATCH_ALLOWED
+    mismatches (cycles at the flip that had not resolved), and their middle inside LAG_WINDOW.
+    """
+    edges = np.asarray(edges, dtype=float)
+    decided = np.asarray(decided)
+    if edges.size < 8 or edges.size != decided.size:
+        raise ValueError(f"{edges.size} clock edges and {decided.size} decisions over the vernier")
+    lags = np.arange(-UI, UI, LAG_GRID)
+    levels = traces.sample(t, pad, (edges[None, :] + lags[:, None]).ravel()).reshape(lags.size, -1)
+    mismatches = np.count_nonzero((levels > threshold) != decided[None, :].astype(bool), axis=1)
+    best = lags[mismatches == mismatches.min()]
+    width = best[-1] - best[0]
+    if width > 3 * VERNIER_STEP:
+        raise ValueError(f"decisions fit lags from {best[0] * 1e12:.1f} to {best[-1] * 1e12:.1f} ps "
+                         f"equally well: the data edges did not cross the sampling instant once")
+    if mismatches.min() > MISMATCH_ALLOWED:
+        raise ValueError(f"{mismatches.min()} decisions disagree with the best sampling lag")
+    lag = (best[0] + best[-1]) / 2
+    lag = (lag + UI) % PERIOD - UI
+    if not LAG_WINDOW[0] <= lag <= LAG_WINDOW[1]:
+        raise ValueError(f"sampling lag {lag * 1e12:.1f} ps after the clock edge lies outside "
+                         f"{LAG_WINDOW[0] * 1e12:.1f}..{LAG_WINDOW[1] * 1e12:.1f} ps: swapped clock "
+                         f"edge or inverted comparator output")
+    return float(lag)
+
+
+def trip(levels, decided):
+    """Input level at which a slowly ramped input flips the decisions, from one flip."""
+    levels = np.asarray(levels, dtype=float)
+    decided = np.asarray(decided).astype(bool)
+    if levels.size < 8 or levels.size != decided.size:
+        raise ValueError(f"{levels.size} ramp levels and {decided.size} decisions")
+    order = np.argsort(levels)
+    levels, decided = levels[order], decided[order]
+    # Threshold k lies between levels[k-1] and levels[k]: ones above it, zeros below.
+    mismatches = np.array([np.count_nonzero(decided[:k]) + np.count_nonzero(~decided[k:])
+                           for k in range(levels.size + 1)])
+    best = np.flatnonzero(mismatches == mismatches.min())
+    if best[0] == 0 or best[-1] == levels.size:
+        raise ValueError("the ramp did not cross the comparator's trip")
+    if mismatches.min() > MISMATCH_ALLOWED or best[-1] - best[0] != best.size - 1:
+        raise ValueError("decisions on the ramp do not flip once")
+    k = best[best.size // 2]
+    return float((levels[k - 1] + levels[k]) / 2)
+
+
+def edge_phase(edges, references):
+    """Time of each edge after the latest reference crossing before it."""
+    edges = np.asarray(edges, dtype=float)
+    references = np.asarray(references, dtype=float)
+    index = np.searchsorted(references, edges) - 1
+    if np.any(index < 0):
+        raise ValueError("a clock edge comes before the first pad crossing")
+    return edges - references[index]
+
+
+def read_edges(line_rises, line_falls, captures):
+    """Line output edges that carry each code, one rise and one fall a code.
+
+    captures[k] is when the register took the code after code k. The rise read for code k
+    is the last line output rise before it, which is the edge that clocked the register,
+    and the fall is the one before that rise.
+    """
+    line_rises = np.asarray(line_rises, dtype=float)
+    line_falls = np.asarray(line_falls, dtype=float)
+    rises, falls = [], []
+    for capture in captures:
+        before = line_rises[line_rises < capture]
+        if before.size == 0:
+            raise ValueError(f"no line output edge before the capture at {capture:g} s")
+        rises.append(before[-1])
+        falls_before = line_falls[line_falls < before[-1]]
+        if falls_before.size == 0:
+            raise ValueError(f"no falling line output edge before {before[-1]:g} s")
+        falls.append(falls_before[-1])
+    return np.array(rises), np.array(falls)
+
+
+def next_edges(edges, after):
+    """First of edges after each time in after."""
+    edges = np.asarray(edges, dtype=float)
+    index = np.searchsorted(edges, after)
+    if np.any(index >= edges.size):
+        raise ValueError("a clock edge is missing at the end of the run")
+    return edges[index]
+
+
+def register_captures(t, bits, vdd):
+    """For each code 0..31, when the register took the next one (for 31, a hold later).
+
+    bits holds the five register outputs. Each one-step Gray move changes one bit.
+    """
+    changes = []
+    for bit, trace in enumerate(bits):
+        for time in traces.crossings(t, trace, vdd / 2, "both") if _moves(trace, vdd) else []:
+            changes.append((time, bit))
+    changes.sort()
+    expected = [(gray(code) ^ gray(code - 1)).bit_length() - 1 for code in range(1, CODES)]
+    # The register may settle at start-up, before the sweep: keep the moves after it.
+    moves = [change for change in changes if change[0] > SETTLE_CYCLES * PERIOD]
+    if [bit for _, bit in moves] != expected:
+        raise ValueError(f"register outputs moved on bits {[bit for _, bit in moves]}, "
+                         f"expected the Gray sequence {expected}")
+    captures = [time for time, _ in moves]
+    return np.array(captures + [captures[-1] + HOLD * PERIOD])
+
+
+def _moves(trace, vdd):
+    trace = np.asarray(trace)
+    return trace.max() > vdd / 2 > trace.min()
+
+
+def continuous_map(phases, lag):
+    """Sampling instants in code order, continuous, with the centre code within half a UI of 0."""
+    instants = np.unwrap(np.asarray(phases, dtype=float), period=PERIOD) + lag
+    centre = centre_code(instants * 1e12)
+    instants -= np.round(instants[centre] / UI) * UI
+    return instants, centre
+
+
+def centre_code(sample_ps):
+    """Code whose sampling instant in ps, folded into one UI, lies nearest the eye centre."""
+    ui_ps = UI * 1e12
+    folded = np.mod(np.asarray(sample_ps, dtype=float) + ui_ps / 2, ui_ps) - ui_ps / 2
+    return int(np.argmin(np.abs(folded)))
+
+
+def comparator_map(t, pad_data, vdd, pad_crossings, clock_edges, read_edges_at, output):
+    """Lag, trip and sampling map of one comparator.
+
+    clock_edges are its own clock pin edges, read_edges_at the clock pin edge read for
+    each code, pad_crossings the clock pad crossings of vref in the matching direction.
+    """
+    vernier = (clock_edges > SETTLE_CYCLES * PERIOD) & (clock_edges < ramp_start())
+    ramp = (clock_edges > ramp_start() + PERIOD) & (clock_edges < stop_time() - 2 * PERIOD)
+    vernier_decided = decisions(t, output, clock_edges[vernier], vdd)
+    ramp_decided = decisions(t, output, clock_edges[ramp], vdd)
+    threshold = VREF
+    for _ in range(2):
+        lag = sampling_lag(t, pad_data, threshold, clock_edges[vernier], vernier_decided)
+        levels = traces.sample(t, pad_data, clock_edges[ramp] + lag)
+        threshold = trip(levels, ramp_decided)
+    lag = sampling_lag(t, pad_data, threshold, clock_edges[vernier], vernier_decided)
+
+    instants, centre = continuous_map(edge_phase(read_edges_at, pad_crossings), lag)
+    return {"sample_ps": [float(value * 1e12) for value in instants], "centre_code": centre,
+            "lag_ps": lag * 1e12, "trip_mv": (threshold - VREF) * 1e3}
+
+
+def readings(raw, vdd):
+    """Both comparators' maps and the line's step and span from the transient."""
+    for name in ["time"] + [f"v({node})" for node in SAVED]:
+        if name not in raw:
+            raise ValueError(f"{name} is missing from the transient")
+    t = raw["time"]
+    level = vdd / 2
+    pad_clock, pad_data = raw["v(pad_clock)"], raw["v(pad_data)"]
+    pad_rises = traces.crossings(t, pad_clock, VREF, "rise")
+    pad_falls = traces.crossings(t, pad_clock, VREF, "fall")
+    ck_rises = traces.crossings(t, raw["v(ck)"], level, "rise")
+    ckb_rises = traces.crossings(t, raw["v(ckb)"], level, "rise")
+
+    captures = register_captures(t, [raw[f"v({name})"] for name in REGISTER], vdd)
+    line_rises, line_falls = read_edges(traces.crossings(t, raw["v(ck_line)"], level, "rise"),
+                                        traces.crossings(t, raw["v(ck_line)"], level, "fall"),
+                                        captures)
+    a = comparator_map(t, pad_data, vdd, pad_rises, ck_rises, next_edges(ck_rises, line_rises),
+                       raw["v(da)"])
+    b = comparator_map(t, pad_data, vdd, pad_falls, ckb_rises, next_edges(ckb_rises, line_falls),
+                       raw["v(db)"])
+    spans = [side["sample_ps"][-1] - side["sample_ps"][0] for side in (a, b)]
+    steps = np.concatenate([np.diff(side["sample_ps"]) for side in (a, b)])
+    return {"a": a, "b": b, "span_ps": float(np.mean(spans)), "step_ps": float(np.mean(spans) / 31),
+            "max_step_ps": float(steps.max()), "min_step_ps": float(steps.min())}
+
+
+def measure_map(corner, folder, temp=None, vdd=None):
+    """Runs the transient at a corner, with optional temperature and supply overrides."""
+    supply = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD")
+                                               or spice.corner_values(corner)["vdd"])
+    _, cpu = spice.run(deck(corner, supply, temp, vdd), folder, "sampling", minutes=20, cpu=True)
+    raw = spice.read_raw(Path(folder) / "sampling.raw")
+    result = readings(raw, supply)
+    result["cpu_s"] = cpu
+    return result
+
+
+def measure(corner, folder):
+    return measure_map(corner, folder)
