@@ -6,10 +6,12 @@ Ncalp calb cal vdd vdd pmos_lvt l=20n nfin=1 $ static gate drive
 Ncaln calb cal vss vss nmos_lvt l=20n nfin=1 $ static gate drive
 
 * series gate, on when cal is low
-Nseries in calb pad vss nmos_lvt l=20n nfin=10 $ series pole above 50 GHz at ss with a 0.35 V pad
+Nseries in calb pad vss nmos_lvt l=20n nfin=10 $ series pole 58 GHz at ss (input_switch_tb, schematic) with the shunt's drain on in
 
 * shunt gate, on when cal is high
-Nshunt in cal vref vss nmos_lvt l=20n nfin=1 $ DC only, keeps the load on in small
+* The input pair kicks in at every clock edge. The shunt must pull it back as fast as the
+* series gate does on data, or the trip moves in calibration.
+Nshunt in cal vref vss nmos_lvt l=20n nfin=10 $ same resistance as Nseries, so the kick settles alike in both modes
 
 * wire loads
 Cw_calb calb vss {0.15f*wire_scale*cap_scale}
