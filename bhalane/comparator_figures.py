@@ -284,9 +284,9 @@ def saved_vectors():
 
 
 def search_control():
-    # The floating trim plates leave the operating point to gmin stepping, after which
-    # ngspice prints "Too many iterations without convergence" at the first pause. The
-    # transient goes on from there, and search_done shows whether the search finished.
+    # The operating point needs gmin stepping, after which ngspice prints "Too many
+    # iterations without convergence" at the first pause. The transient goes on from there,
+    # and search_done shows whether the search finished.
     stop = bench.edge_time("b", MAX_CYCLES + 1)
     lines = [".control", f"save {saved_vectors()}", _lowest_bits()]
     for side in bench.SIDES:
