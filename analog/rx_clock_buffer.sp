@@ -2,14 +2,15 @@
 .subckt rx_clock_buffer ck_in ck ckb vdd vss
 
 * split, one inversion to x and two to y
-* The short path is the slower one (a1 drives the large x load with few fins),
-* so x and y cross together and the latch below only trims the rest.
-Npa1 x ck_in vdd vdd pmos_lvt l=20n nfin=4 $ fanout of about eight, slows the short path
-Nna1 x ck_in vss vss nmos_lvt l=20n nfin=3 $ fanout of about eight, slows the short path
-Npb0 w ck_in vdd vdd pmos_lvt l=20n nfin=3 $ drives b1 only
-Nnb0 w ck_in vss vss nmos_lvt l=20n nfin=2 $ drives b1 only
-Npb1 y w vdd vdd pmos_lvt l=20n nfin=8 $ fast edge into the ckb driver
-Nnb1 y w vss vss nmos_lvt l=20n nfin=6 $ fast edge into the ckb driver
+* Both paths are sized for speed, because the buffer's delay is part of the fixed
+* clock path. The two-inversion path runs at a fanout of about two, so x and y
+* still cross within about 1 ps and the latch below only trims the rest.
+Npa1 x ck_in vdd vdd pmos_lvt l=20n nfin=11 $ fanout of about three into the ck driver and latch
+Nna1 x ck_in vss vss nmos_lvt l=20n nfin=8 $ fanout of about three into the ck driver and latch
+Npb0 w ck_in vdd vdd pmos_lvt l=20n nfin=8 $ fanout of about two into b1
+Nnb0 w ck_in vss vss nmos_lvt l=20n nfin=6 $ fanout of about two into b1
+Npb1 y w vdd vdd pmos_lvt l=20n nfin=20 $ fanout of about two into the ckb driver
+Nnb1 y w vss vss nmos_lvt l=20n nfin=16 $ fanout of about two into the ckb driver
 
 * x and y latch
 Npxy y x vdd vdd pmos_lvt l=20n nfin=2 $ weak, pulls the split crossings together

@@ -1,11 +1,11 @@
-* rx_delay_line: current-starved stages, 31 thermometer-switched loads, Gray code register
+* rx_delay_line: seven current-starved stages, 31 thermometer-switched loads, Gray code register
 
 * starved inverter, charge and discharge set by the mirror
 .subckt rx_delay_line_stage in out pbias bias vdd vss
-Npstarve sp pbias vdd vdd pmos_lvt l=20n nfin=11 $ charge current near the discharge at ss
+Npstarve sp pbias vdd vdd pmos_lvt l=20n nfin=14 $ charge current near the discharge at ss
 Npswitch out in sp vdd pmos_lvt l=20n nfin=8 $ stays out of the starving device's way
 Nnswitch out in sn vss nmos_lvt l=20n nfin=6 $ stays out of the starving device's way
-Nnstarve sn bias vss vss nmos_lvt l=20n nfin=10 $ 100 uA discharge
+Nnstarve sn bias vss vss nmos_lvt l=20n nfin=13 $ 130 uA discharge
 Cw_sp sp vss {0.15f*wire_scale*cap_scale}
 Cw_sn sn vss {0.15f*wire_scale*cap_scale}
 .ends rx_delay_line_stage
@@ -108,13 +108,13 @@ Cw_z z vss {0.15f*wire_scale*cap_scale}
 
 * One unit load, switched to ground by an active-high enable or to vdd by an
 * active-low one. Both switches have the same on-resistance.
-.subckt rx_delay_line_load_n node enable vdd vss params: unit=0.52f
+.subckt rx_delay_line_load_n node enable vdd vss params: unit=0.60f
 Cunit node m {unit*cap_scale}
 Nswitch m enable vss vss nmos_lvt l=20n nfin=2 $ on-resistance well below the stage's output resistance
 Cw_m m vss {0.15f*wire_scale*cap_scale}
 .ends rx_delay_line_load_n
 
-.subckt rx_delay_line_load_p node enable_n vdd vss params: unit=0.52f
+.subckt rx_delay_line_load_p node enable_n vdd vss params: unit=0.60f
 Cunit node m {unit*cap_scale}
 Nswitch m enable_n vdd vdd pmos_lvt l=20n nfin=3 $ same on-resistance as the 2-fin NMOS switch
 Cw_m m vss {0.15f*wire_scale*cap_scale}
@@ -136,13 +136,10 @@ Xd c d pbias bias vdd vss rx_delay_line_stage
 Xe d e pbias bias vdd vss rx_delay_line_stage
 Xf e f pbias bias vdd vss rx_delay_line_stage
 Xg f g pbias bias vdd vss rx_delay_line_stage
-Xh g h pbias bias vdd vss rx_delay_line_stage
 
 * output
-Npr r h vdd vdd pmos_lvt l=20n nfin=4 $ squares the last starved ramp
-Nnr r h vss vss nmos_lvt l=20n nfin=3 $ squares the last starved ramp
-Npo ck_out r vdd vdd pmos_lvt l=20n nfin=10 $ clock buffer, register clock and wire
-Nno ck_out r vss vss nmos_lvt l=20n nfin=8 $ clock buffer, register clock and wire
+Npo ck_out g vdd vdd pmos_lvt l=20n nfin=10 $ squares the last starved ramp, drives the clock buffer and register clock
+Nno ck_out g vss vss nmos_lvt l=20n nfin=9 $ squares the last starved ramp, drives the clock buffer and register clock
 
 * code register on the line's own output
 * The code arrives in Gray code from an unrelated clock, so a capture during a
@@ -205,43 +202,43 @@ Xen29 row3 col3_n en29_n vdd vss rx_delay_line_nand2
 Xen30 row3 col2_n en30_n vdd vss rx_delay_line_nand2
 Xen31 row3 col1_n en31_n vdd vss rx_delay_line_nand2
 
-* unit loads in code order, alternating between odd and even stage nodes so
-* that both clock edges move by one unit a step
-* At ss a unit on an even node moves the rising edge about 15% more than one on
-* an odd node moves the falling edge, and node h, which drives the squaring
-* inverter, is about 10% more sensitive again. Their units are smaller to keep
-* the steps even (delay bench, ss).
+* Unit loads in code order, spread over the seven stage nodes in turn, so that
+* most consecutive steps fall on nodes of opposite polarity and move the two clock
+* edges by about the same amount. At ss a unit on an even node moves the rising
+* edge more and one on an odd node the falling edge, so the even units are 5%
+* smaller. Node g drives the output inverter and is the most sensitive, so its
+* units are 18% smaller (delay bench, ss).
 Xload1 a en1 vdd vss rx_delay_line_load_n
-Xload2 b en2 vdd vss rx_delay_line_load_n unit=0.49f
+Xload2 b en2 vdd vss rx_delay_line_load_n unit=0.57f
 Xload3 c en3 vdd vss rx_delay_line_load_n
-Xload4 d en4 vdd vss rx_delay_line_load_n unit=0.49f
+Xload4 d en4 vdd vss rx_delay_line_load_n unit=0.57f
 Xload5 e en5 vdd vss rx_delay_line_load_n
-Xload6 f en6 vdd vss rx_delay_line_load_n unit=0.49f
-Xload7 g en7 vdd vss rx_delay_line_load_n
-Xload8 h row1 vdd vss rx_delay_line_load_n unit=0.46f
-Xload9 a en9_n vdd vss rx_delay_line_load_p
-Xload10 b en10_n vdd vss rx_delay_line_load_p unit=0.49f
-Xload11 c en11_n vdd vss rx_delay_line_load_p
-Xload12 d en12_n vdd vss rx_delay_line_load_p unit=0.49f
-Xload13 e en13_n vdd vss rx_delay_line_load_p
-Xload14 f en14_n vdd vss rx_delay_line_load_p unit=0.49f
-Xload15 g en15_n vdd vss rx_delay_line_load_p
-Xload16 h g4 vdd vss rx_delay_line_load_n unit=0.46f
-Xload17 a en17 vdd vss rx_delay_line_load_n
-Xload18 b en18 vdd vss rx_delay_line_load_n unit=0.49f
-Xload19 c en19 vdd vss rx_delay_line_load_n
-Xload20 d en20 vdd vss rx_delay_line_load_n unit=0.49f
-Xload21 e en21 vdd vss rx_delay_line_load_n
-Xload22 f en22 vdd vss rx_delay_line_load_n unit=0.49f
-Xload23 g en23 vdd vss rx_delay_line_load_n
-Xload24 h row3 vdd vss rx_delay_line_load_n unit=0.46f
-Xload25 a en25_n vdd vss rx_delay_line_load_p
-Xload26 b en26_n vdd vss rx_delay_line_load_p unit=0.49f
-Xload27 c en27_n vdd vss rx_delay_line_load_p
-Xload28 d en28_n vdd vss rx_delay_line_load_p unit=0.49f
-Xload29 e en29_n vdd vss rx_delay_line_load_p
-Xload30 f en30_n vdd vss rx_delay_line_load_p unit=0.49f
-Xload31 g en31_n vdd vss rx_delay_line_load_p
+Xload6 f en6 vdd vss rx_delay_line_load_n unit=0.57f
+Xload7 g en7 vdd vss rx_delay_line_load_n unit=0.49f
+Xload8 a row1 vdd vss rx_delay_line_load_n
+Xload9 b en9_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload10 c en10_n vdd vss rx_delay_line_load_p
+Xload11 d en11_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload12 e en12_n vdd vss rx_delay_line_load_p
+Xload13 f en13_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload14 g en14_n vdd vss rx_delay_line_load_p unit=0.49f
+Xload15 a en15_n vdd vss rx_delay_line_load_p
+Xload16 b g4 vdd vss rx_delay_line_load_n unit=0.57f
+Xload17 c en17 vdd vss rx_delay_line_load_n
+Xload18 d en18 vdd vss rx_delay_line_load_n unit=0.57f
+Xload19 e en19 vdd vss rx_delay_line_load_n
+Xload20 f en20 vdd vss rx_delay_line_load_n unit=0.57f
+Xload21 g en21 vdd vss rx_delay_line_load_n unit=0.49f
+Xload22 a en22 vdd vss rx_delay_line_load_n
+Xload23 b en23 vdd vss rx_delay_line_load_n unit=0.57f
+Xload24 c row3 vdd vss rx_delay_line_load_n
+Xload25 d en25_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload26 e en26_n vdd vss rx_delay_line_load_p
+Xload27 f en27_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload28 g en28_n vdd vss rx_delay_line_load_p unit=0.49f
+Xload29 a en29_n vdd vss rx_delay_line_load_p
+Xload30 b en30_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload31 c en31_n vdd vss rx_delay_line_load_p
 
 * wire loads
 Cw_pbias pbias vss {0.15f*wire_scale*cap_scale}
@@ -252,8 +249,6 @@ Cw_d d vss {0.15f*wire_scale*cap_scale}
 Cw_e e vss {0.15f*wire_scale*cap_scale}
 Cw_f f vss {0.15f*wire_scale*cap_scale}
 Cw_g g vss {0.15f*wire_scale*cap_scale}
-Cw_h h vss {0.15f*wire_scale*cap_scale}
-Cw_r r vss {0.15f*wire_scale*cap_scale}
 Cw_rckn rckn vss {0.15f*wire_scale*cap_scale}
 Cw_rckp rckp vss {0.15f*wire_scale*cap_scale}
 Cw_g0 g0 vss {0.15f*wire_scale*cap_scale}

@@ -39,12 +39,12 @@ TRIM_CODE = 32
 CODES = 32
 
 CLOCK_AMPLITUDE = 0.13
-SETTLE_CYCLES = 6
+SETTLE_CYCLES = 4
 HOLD = 4
 VERNIER_STEP = 1.2e-12
-RAMP_CYCLES = 24
+RAMP_CYCLES = 16
 DATA_EDGE = 10e-12
-RAMP = 0.04
+RAMP = 0.03
 READ_DELAY = 0.8 * PERIOD
 MAX_STEP = "2p"
 
@@ -109,9 +109,13 @@ def data_points(vdd):
 
 
 def data_source(vdd):
-    """B source with no breakpoints, twice the pad level behind 50 ohm into the 50 ohm termination."""
-    pairs = ", ".join(f"{time:.6g}, {2 * volts:.6g}" for time, volts in data_points(vdd))
-    return (f"Bdata data_source 0 V=pwl(time, {pairs})\n"
+    """B source with no breakpoints, scaled for its 50 ohm into the termination.
+
+    The termination follows res_scale and the source resistor does not, so the scale
+    puts the pad exactly at the levels of data_points at every corner.
+    """
+    pairs = ", ".join(f"{time:.6g}, {volts:.6g}" for time, volts in data_points(vdd))
+    return (f"Bdata data_source 0 V=(1+1/res_scale)*pwl(time, {pairs})\n"
             f"Rdata data_source pad_data {SOURCE_OHMS}\n")
 
 
@@ -138,8 +142,12 @@ def bench(vdd):
     text = f"""
 Vdd vdd 0 {{vdd}}
 
-* far clock pad: far-end clock swing around the pad mean, from 50 ohm
-Vclock clock_source 0 SIN({{vdd/2}} {2 * CLOCK_AMPLITUDE * 1.02:.4f} 8G 0 0 0)
+* Far clock pad: the far-end clock's swing from 50 ohm, centred on vref so that
+* its rising and falling crossings of vref are half a period apart. The receiver
+* is AC-coupled and switches on the pad's own mean, so a pad mean off vref would
+* only move the reference crossings. 2% more source swing makes up for the pad
+* capacitance.
+Vclock clock_source 0 SIN({{{VREF}*(1+1/res_scale)}} {{{CLOCK_AMPLITUDE * 1.02}*(1+1/res_scale)}} 8G 0 0 0)
 Rclock clock_source pad_clock {SOURCE_OHMS}
 Xpad_clock pad_clock 0 pad
 Xterm_clock pad_clock 0 rx_termination
@@ -192,9 +200,11 @@ Nqa_n qa_n da 0 0 nmos_lvt l=20n nfin=2
 Nqb_p qb_n db vdd vdd pmos_lvt l=20n nfin=2
 Nqb_n qb_n db 0 0 nmos_lvt l=20n nfin=2
 
-* At ff with 2 ps steps Newton failed on comparator decisions (time step too small);
-* 10 Gohm from every node to ground cures it and draws at most 70 pA.
-.options rshunt=1e10
+* At ff, Newton failed on near-metastable comparator decisions with 2 ps steps
+* (time step too small). A tighter truncation-error limit, which shortens the
+* steps on fast edges only, cures it. The shunt, voltage tolerance and iteration
+* limit went in first and did not cure it on their own.
+.options trtol=1 rshunt=1e10 vntol=1e-5 itl4=30
 .control
 tran 0.5p {stop_time():.5e} 0 {MAX_STEP}
 write sampling.raw {' '.join(f'v({name})' for name in SAVED)}

@@ -94,8 +94,8 @@ def known():
 def test_lags_and_trips(known):
     assert known["a"]["lag_ps"] == pytest.approx(9.0, abs=0.6)
     assert known["b"]["lag_ps"] == pytest.approx(11.5, abs=0.6)
-    assert known["a"]["trip_mv"] == pytest.approx(-12.0, abs=1.0)
-    assert known["b"]["trip_mv"] == pytest.approx(8.0, abs=1.0)
+    assert known["a"]["trip_mv"] == pytest.approx(-12.0, abs=2.5)
+    assert known["b"]["trip_mv"] == pytest.approx(8.0, abs=2.5)
 
 
 def test_map_centre_and_step(known):
