@@ -1,7 +1,8 @@
 """Bench sources for the TX serializer: ck8, the divider reset and the word-stage lines w0..w7.
 
-Time zero is the first rising edge of the ck8 I source, PULSE(0 vdd 0 ...) with a 125 ps period,
-which reaches the blocks through two kit inverters, as does the reset. The reset
+Time zero is the first rising edge of the ck8 I source, PULSE(0 vdd 0 ...) with a 125 ps period
+(or the rising mid-crossing of the sine source, CK8_EDGE / 2 later), which reaches the blocks
+through two kit inverters, as does the reset. The reset
 falls at RESET_RELEASE, so the dividers leave reset on the ck8 edge at FIRST_EDGE. Serial bit i
 is carried by line w(i % 8) in its 500 ps slot i // 8 and leaves tx_mux2 at about
 FIRST_BIT_TIME + i * UNIT_INTERVAL.
@@ -34,6 +35,25 @@ def _seconds(value):
     return f"{value * 1e12:.6g}p"
 
 
+def _level(level, vdd):
+    return "{" + vdd + "}" if level else "0"
+
+
+def source_text(name, node, points, vdd="vdd", ground="0", breakpoints=True):
+    """A PWL voltage source through (time, 0 or 1) points, 1 being the parameter vdd.
+
+    With breakpoints=False it is a B source whose value is pwl() of time instead. ngspice
+    takes no breakpoints from that, so the edges do not cut the time step. Its pwl() carries
+    the last segment on past the last point, so a flat one is added a second later.
+    """
+    if breakpoints:
+        pairs = " ".join(f"{_seconds(time)} {_level(level, vdd)}" for time, level in points)
+        return f"V{name} {node} {ground} PWL({pairs})"
+    points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    pairs = ", ".join(f"{time:.6g}, {int(level)}" for time, level in points)
+    return f"B{name} {node} {ground} V={{{vdd}}}*pwl(time, {pairs})"
+
+
 def line_breakpoints(levels, first_change, edge=LINE_EDGE):
     """PWL pairs (time, level) for a line that moves to levels[j] at first_change + (j - 1) word periods."""
     points = [(0.0, levels[0])]
@@ -44,7 +64,8 @@ def line_breakpoints(levels, first_change, edge=LINE_EDGE):
     return points
 
 
-def word_stage_sources(bits, vdd="vdd", ground="0", prefix="w", inverter="INVx2_ASAP7_75t_L"):
+def word_stage_sources(bits, vdd="vdd", ground="0", prefix="w", inverter="INVx2_ASAP7_75t_L",
+                       breakpoints=True):
     """SPICE text of the PWL sources and kit inverters that drive w0..w7 with bits."""
     bits = [int(bit) for bit in bits]
     if not bits or len(bits) % GROUP:
@@ -59,8 +80,8 @@ def word_stage_sources(bits, vdd="vdd", ground="0", prefix="w", inverter="INVx2_
         # the kit inverter flips the source, so the source carries the complement
         levels = [1 - bit for bit in group_bits]
         points = line_breakpoints(levels, first_change)
-        pairs = " ".join(f"{_seconds(time)} {'{' + vdd + '}' if level else 0}" for time, level in points)
-        lines.append(f"V{prefix}{line} {prefix}{line}_source {ground} PWL({pairs})")
+        lines.append(source_text(f"{prefix}{line}", f"{prefix}{line}_source", points, vdd, ground,
+                                 breakpoints))
         lines.append(f"X{prefix}{line} {ground} {vdd} {prefix}{line}_source {prefix}{line} {inverter}")
     return "\n".join(lines) + "\n"
 
@@ -73,10 +94,24 @@ def ck8_sources(node="ck8", phase=0.0, vdd="vdd", ground="0"):
             f"V{node}b {node}b_source {ground} PULSE({{{vdd}}} 0 {delay} {edge} {edge} {width} {period})\n")
 
 
-def reset_source(node="rst_source", ground="0", vdd="vdd"):
+def ck8_sine_sources(node="ck8", phase=0.0, vdd="vdd", ground="0"):
+    """Complementary ck8 sine sources crossing mid-rail where the PULSE edges of ck8_sources do.
+
+    A sine sets no breakpoints, and the kit inverter chain behind it squares the edges.
+    """
+    rise = phase + CK8_EDGE / 2
+    degrees = (-360.0 * rise / CK8_PERIOD) % 360.0
+    frequency = 1 / CK8_PERIOD
+    return (f"V{node} {node}_source {ground} SIN({{{vdd}/2}} {{{vdd}/2}} {frequency:.6g} 0 0 "
+            f"{degrees:.6g})\n"
+            f"V{node}b {node}b_source {ground} SIN({{{vdd}/2}} {{-{vdd}/2}} {frequency:.6g} 0 0 "
+            f"{degrees:.6g})\n")
+
+
+def reset_source(node="rst_source", ground="0", vdd="vdd", breakpoints=True):
     """Reset source, high from t = 0 and falling at RESET_RELEASE."""
-    return (f"V{node} {node} {ground} PWL(0 {{{vdd}}} {_seconds(RESET_RELEASE)} {{{vdd}}} "
-            f"{_seconds(RESET_RELEASE + CK8_EDGE)} 0)\n")
+    points = [(0.0, 1), (RESET_RELEASE, 1), (RESET_RELEASE + CK8_EDGE, 0)]
+    return source_text(node, node, points, vdd, ground, breakpoints) + "\n"
 
 
 def bit_centres(count, first_bit_time=FIRST_BIT_TIME):

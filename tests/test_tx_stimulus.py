@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from bhalane import tx_stimulus as stimulus
@@ -110,3 +111,40 @@ def test_first_bit_time():
     assert stimulus.FIRST_BIT_TIME == pytest.approx(expected)
     low_start = stimulus.FIRST_EDGE - stimulus.CK8_PERIOD / 2
     assert low_start < stimulus.RESET_RELEASE < stimulus.FIRST_EDGE - stimulus.CK8_PERIOD / 4
+
+
+def sine_value(text, source, time, vdd=0.7):
+    match = re.search(rf"^V{source} \S+ 0 SIN\(\{{vdd/2\}} \{{(-?)vdd/2\}} (\S+) 0 0 (\S+)\)$",
+                      text, re.M)
+    sign = -1 if match.group(1) else 1
+    frequency, degrees = float(match.group(2)), float(match.group(3))
+    return vdd / 2 + sign * vdd / 2 * np.sin(2 * np.pi * frequency * time + np.radians(degrees))
+
+
+@pytest.mark.parametrize("phase", [0.0, stimulus.CK8_PERIOD / 4])
+def test_sine_clock_crosses_where_the_pulse_does(phase):
+    text = stimulus.ck8_sine_sources("ck", phase=phase)
+    middle = phase + stimulus.CK8_EDGE / 2
+    for period in range(3):
+        at = middle + period * stimulus.CK8_PERIOD
+        assert sine_value(text, "ck", at) == pytest.approx(0.35, abs=1e-6)
+        assert sine_value(text, "ck", at + 5e-12) > 0.4
+        assert sine_value(text, "ckb", at + 5e-12) < 0.3
+    # a quarter period off would give a peak here, not a crossing
+    assert sine_value(text, "ck", middle + stimulus.CK8_PERIOD / 4) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_function_sources_follow_the_same_points():
+    bits = [(index * 37 + index // 3) % 2 for index in range(32)]
+    sources = parse_sources(stimulus.word_stage_sources(bits))
+    text = stimulus.word_stage_sources(bits, breakpoints=False)
+    assert "PWL(" not in text
+    for match in re.finditer(r"^B(w\d) \S+ 0 V=\{vdd\}\*pwl\(time, (.*)\)$", text, re.M):
+        numbers = [float(value) for value in match.group(2).split(",")]
+        points = list(zip(numbers[::2], [int(level) for level in numbers[1::2]]))
+        # pwl() extrapolates its last segment, so the source must end on a flat one
+        assert points[-1][1] == points[-2][1]
+        assert points[-1][0] >= points[-2][0] + 0.5
+        assert same_points(points[:-1], sources[match.group(1)])
+        del sources[match.group(1)]
+    assert not sources
