@@ -59,10 +59,11 @@ def _kit_subcircuits():
     return blocks
 
 
-def kit_schematic_cells(names):
+def kit_schematic_cells(names, wire_loads=False):
     """Kit standard cells from the kit's CDL, without extracted parasitics.
 
     Ports are put in the order of the extracted .sp, so a bench can swap one for the other.
+    With wire_loads, every internal net carries the house wire load of 0.15 fF.
     """
     extracted = _kit_subcircuits()
     text = (pdk_root() / "asap7" / "netlist" / KIT_SCHEMATIC).read_text()
@@ -80,9 +81,25 @@ def kit_schematic_cells(names):
                 continue
             line = re.sub(r"^M(\S+)", r"NM\1", line)
             body.append(re.sub(r"\s+w=\S+", "", line, flags=re.I))
+        if wire_loads:
+            body += _wire_loads(body[1:], ports)
         body.append(f".ends {name}")
         out.append("\n".join(body))
     return "\n".join(out) + "\n"
+
+
+def _wire_loads(devices, ports):
+    """A wire load on each net of the device lines (drain, gate, source) that is not a port."""
+    ground = next((port for port in ports if port.upper() == "VSS"), None)
+    if ground is None:
+        raise SimulationError(f"kit cell with ports {ports} has no VSS")
+    outside = {port.upper() for port in ports}
+    nets = []
+    for line in devices:
+        for net in line.split()[1:4]:
+            if net.upper() not in outside and net not in nets:
+                nets.append(net)
+    return [f"Cw_{net} {net} {ground} {{0.15f*wire_scale*cap_scale}}" for net in nets]
 
 
 def kit_cells(names):
