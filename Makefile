@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/bhalane.toml
 PYTHON ?= python3
 
-.PHONY: all test unit signoff lane plots clean
+.PHONY: all test unit signoff lane plots views clean
 
 all: test
 
@@ -24,3 +24,10 @@ plots:
 
 clean:
 	rm -rf build
+
+# Training views that the logic bench reads, written by the model from block benches at each corner
+views:
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m bhalane.model --corner $$corner --folder build/views/$$corner \
+	    --training-view tests/cases/training_view_$$corner.json || exit 1; \
+	done

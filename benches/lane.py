@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-lane transistor bench: PRBS7 through pads and coupled channels, compared bit by bit."""
+"""Whole-lane transistor bench: trained on the model, then PRBS7 through pads and channels."""
 
 import argparse
 import os
@@ -8,30 +8,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bhalane import lane, spice  # noqa: E402
-
-# Until the logic trains them on the model, the trims sit at mid-scale and the delay code is
-# the one that centres the tt eye. Whole tt runs gave 7, 0 and 0 errors at codes 16, 21 and
-# 24, and codes above 24 were not run. At 24 the RX clock edges lead the pad-eye centre by
-# about 21 ps; the comparators integrate after the edge, so they sample later than that.
-TRIM_CODE = 32
-DELAY_CODE = 24
+from bhalane import lane, link, spice  # noqa: E402
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--delay-code", type=int, default=DELAY_CODE)
-    parser.add_argument("--trim-code", type=int, default=TRIM_CODE)
-    parser.add_argument("--bits", type=int, default=lane.COMPARED_BITS)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--codes", nargs=3, type=int, metavar=("DELAY", "TRIM_A", "TRIM_B"),
+                        help="skip training and run the lane on these codes, for design work")
     args = parser.parse_args(argv)
-    folder = args.folder or f"build/lane/{args.corner}"
+    folder = Path(args.folder or f"build/lane/{args.corner}")
 
     try:
-        figures = lane.transistor_lane(folder, args.corner, args.delay_code, args.trim_code,
-                                       args.bits)
-    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        if args.codes:
+            delay, trim_a, trim_b = args.codes
+            figures = lane.transistor_lane(folder, args.corner, delay, trim_a, trim_b)
+        else:
+            figures = link.run_lane(args.corner, folder)
+    except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -1,9 +1,12 @@
 """Link training at one corner: block figures, the model, and the logic trained on it."""
 
+import re
 from pathlib import Path
 
-from bhalane import comparator_figures, driver_figures, model, package_figures, sampling_map
-from bhalane import training
+import numpy as np
+
+from bhalane import (comparator_figures, driver_figures, lane, measure, mismatch, model,
+                     package_figures, prbs, sampling_map, spice, training, tx_stimulus)
 from bhalane.model import figures as model_figures
 from bhalane.model import training as model_training
 
@@ -37,3 +40,134 @@ def train(corner, folder):
     view_path = model.write_training_view(folder / "training_view.json", view)
     found = training.train(view_path, folder / "logic")
     return figures, results, found
+
+
+# Transistor lane on the trained codes
+
+def mismatch_filter(seed):
+    """Deck filter that gives comparators A and B, their trims and switches, the seed's draws.
+
+    The copies are those the comparator figures measure, so the lane's offsets are the
+    ones the model was trained on. rx_slice is pasted in place of its include with its A
+    and B instances pointed at the copies.
+    """
+    def apply(text):
+        path = lane.ROOT / "analog" / "rx_slice.sp"
+        include = f".include {path}"
+        if include not in text:
+            raise ValueError("the lane deck does not include rx_slice")
+        slice_text = path.read_text()
+        for side in ("a", "b"):
+            for instance, cell in ((f"Xcomp_{side}", "rx_comparator"),
+                                   (f"Xswitch_{side}", "rx_input_switch")):
+                pattern = re.compile(rf"^({instance}\s.*\s){cell}(\s*)$", re.M)
+                slice_text, count = pattern.subn(rf"\g<1>{cell}_{side}\g<2>", slice_text)
+                if count != 1:
+                    raise ValueError(f"rx_slice has {count} instances {instance} of {cell}")
+        copies, _ = comparator_figures.mismatched_cells(text, seed)
+        return text.replace(include, slice_text + "\n" + copies)
+    return apply
+
+
+def circular_phase(times, period):
+    """Mean of times modulo period, taken on the circle."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise ValueError("no crossings to take a phase from")
+    angles = 2 * np.pi * np.mod(times, period) / period
+    return float(np.mod(np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * period, period))
+
+
+def wrapped(value, period):
+    """value moved by whole periods into [-period/2, period/2)."""
+    return float(np.mod(value + period / 2, period) - period / 2)
+
+
+def neighbour_phases_ps(raw, names, victim, start, stop):
+    """Phase of each neighbour's near pad against the victim's near pad, in ps."""
+    t = raw["time"]
+    keep = (t >= start) & (t <= stop)
+    level = lane.VREF
+    reference = circular_phase(measure.crossings(t[keep], raw[f"v({victim})"][keep], level),
+                               lane.UI)
+    return [1e12 * wrapped(circular_phase(measure.crossings(t[keep], raw[f"v({name})"][keep],
+                                                            level), lane.UI) - reference,
+                           lane.UI)
+            for name in names]
+
+
+def sampling_phases_ps(raw, sampling, delay_code, start, stop):
+    """Where each comparator samples at the trained code, in ps after the far pad-eye centre.
+
+    The sampling map gives the instant after the clock pad's crossing of vref; the lane gives
+    that crossing against the pad-eye centre.
+    """
+    t = raw["time"]
+    centre = lane.eye_centre(t, raw["v(pad_far_data)"], lane.VREF, lane.UI, start, stop)
+    keep = (t >= start) & (t <= stop)
+    phases = {}
+    for side, direction in (("a", "rise"), ("b", "fall")):
+        crossing = circular_phase(measure.crossings(t[keep], raw["v(pad_far_clock)"][keep],
+                                                    lane.VREF, direction), lane.UI)
+        phases[side] = 1e12 * wrapped(crossing + 1e-12 * sampling[side]["sample_ps"][delay_code]
+                                      - centre, lane.UI)
+    return phases
+
+
+def model_eye_error_pct(figures, corner, bits, neighbour_bits, phases_ps, transistor_mv):
+    """Model against transistors on the pad-eye height over the compared bits, in %."""
+    height, _ = model.pad_eye(figures, corner, bits, neighbour_bits, phases_ps,
+                              first_bit=lane.SETTLE_BITS, count=lane.COMPARED_BITS)
+    return 100 * abs(1e3 * height - transistor_mv) / transistor_mv, 1e3 * height
+
+
+def bit_count(compared_bits):
+    """Bits the lane sends: settling, compared, the demux margin, in whole word-stage groups."""
+    count = lane.SETTLE_BITS + compared_bits + lane.DEMUX_MARGIN
+    return count + -count % tx_stimulus.GROUP
+
+
+def run_lane(corner, folder, seed=mismatch.LANE_SEED):
+    """Trains on the model, then runs the transistor lane on the codes found."""
+    folder = Path(folder)
+    figures, results, found = train(corner, folder / "train")
+    if found["failures"]:
+        raise RuntimeError(f"training on the model failed with code {found['fail_code']}, "
+                           "so the lane has no trained codes to run on")
+
+    codes = {"a": found["trim_a"], "b": found["trim_b"]}
+    delay_code = found["delay_code"]
+    lane_folder = folder / "lane"
+    out = lane.transistor_lane(lane_folder, corner, delay_code, codes["a"], codes["b"],
+                               netlist_filter=mismatch_filter(seed))
+
+    raw = spice.read_raw(lane_folder / "lane.raw")
+    bits = prbs.prbs7(bit_count(lane.COMPARED_BITS))
+    neighbours = lane.neighbour_patterns(lane.NEIGHBOURS, bits.size)[:2]
+    start = tx_stimulus.FIRST_BIT_TIME + lane.SETTLE_BITS * lane.UI
+    stop = start + out["prbs_bits"] * lane.UI
+    phases = neighbour_phases_ps(raw, ["nb0_pad", "nb1_pad"], "pad_near_data", start, stop)
+    error, model_height = model_eye_error_pct(figures, corner, bits, neighbours, phases,
+                                              out["pad_eye_height_mv"])
+    sampling = sampling_phases_ps(raw, figures["sampling"], delay_code, start, stop)
+
+    comparator = figures["comparator"]
+    out.update({
+        "model_eye_error_pct": error,
+        "model_pad_eye_height_mv": model_height,
+        "model_eye_height_mv": results["eye_height_mv"],
+        "model_eye_width_ui": results["eye_width_ui"],
+        "training_failures": found["failures"],
+        "trained_trim_a": codes["a"],
+        "trained_trim_b": codes["b"],
+        "trained_delay_code": delay_code,
+        "end_of_line": int(bool(found["end_of_line"])),
+        "sampling_phase_a_ps": sampling["a"],
+        "sampling_phase_b_ps": sampling["b"],
+        "neighbour_phase_0_ps": phases[0],
+        "neighbour_phase_1_ps": phases[1],
+    })
+    for side in ("a", "b"):
+        out[f"residual_offset_{side}_mv"] = comparator[side]["trip_mv"][codes[side]]
+        out[f"untrimmed_offset_{side}_mv"] = comparator[side]["trip_mv"][32]
+    return out

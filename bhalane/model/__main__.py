@@ -79,7 +79,10 @@ def main(argv=None):
     print(report(result, seconds))
     if args.training_view:
         width = analyses["width"]
-        view = training.view(args.corner, result["source"], figures.comparator(parts),
+        # The file says how it was made, since the logic bench keeps copies in tests/cases.
+        source = (f"{result['source']}; written by python3 -m bhalane.model --corner "
+                  f"{args.corner} --training-view {args.training_view}")
+        view = training.view(args.corner, source, figures.comparator(parts),
                              width.error_probability)
         training.write(args.training_view, view)
     if args.json:
