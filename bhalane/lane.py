@@ -1,6 +1,7 @@
 """Lane decks around the channels: stimulus, neighbours, and the behavioural stand-in lane."""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -16,16 +17,21 @@ NEIGHBOURS = 15
 SOURCE_OHMS = 50.0
 
 
-def pwl(name, node, levels, start, ui, high="vdd", edge=EDGE):
-    """A PWL source holding levels[k] (0 or the parameter high) from start + k*ui."""
+def _level_points(levels, start, ui, edge):
     levels = [int(level) for level in levels]
-    value = {0: "0", 1: "{" + high + "}"}
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             at = start + index * ui
             points.append((at - edge / 2, levels[index - 1]))
             points.append((at + edge / 2, levels[index]))
+    return points
+
+
+def pwl(name, node, levels, start, ui, high="vdd", edge=EDGE):
+    """A PWL source holding levels[k] (0 or the parameter high) from start + k*ui."""
+    value = {0: "0", 1: "{" + high + "}"}
+    points = _level_points(levels, start, ui, edge)
     body = " ".join(f"{t:.5e} {value[level]}" for t, level in points)
     return f"{name} {node} 0 PWL({body})\n"
 
@@ -104,10 +110,13 @@ def behavioural_lane(folder, corner="tt", count=200, settle=16, neighbours=True,
 
 # Transistor lane
 
-SETTLE_BITS = 40
-COMPARED_BITS = 160
+SETTLE_BITS = 24
+COMPARED_BITS = 128
+DEMUX_MARGIN = 16
 BIAS_CURRENT = 20e-6
-RX_RESET_RELEASE = 2.0e-9
+RX_RESET_RELEASE = 1.2e-9
+MAX_STEP = 2e-12
+DUTY_WINDOW_PERIODS = 10
 
 LEAF_CELLS = ["clock_divider", "tx_mux4", "tx_mux2", "tx_predriver", "tx_driver", "pad",
               "rx_termination", "rx_input_switch", "rx_comparator", "rx_trim_dac", "rx_bias",
@@ -116,19 +125,62 @@ LEVELS = ["analog/tx_slice.sp", "analog/rx_slice.sp", "channel/channel.sp",
           "benches/kit_word_stage.sp"]
 KIT_CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
              "DFFHQNx1_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_L"]
+DELAY_LINE = ROOT / "analog" / "rx_delay_line.sp"
+# Slow bias nodes, as named in the bias-point deck and in the lane
+BIAS_NODES = {"ibias": "ibias", "bias_cmp": "xrx.bias_cmp", "bias_dly": "xrx.bias_dly",
+              "xbias.nd": "xrx.xbias.nd", "xline.pbias": "xrx.xline.pbias",
+              "xreceiver.x": "xrx.xreceiver.x", "xreceiver.y": "xrx.xreceiver.y"}
 DEMUX_OUTPUTS = ["qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"]
+NEIGHBOUR_PADS = [f"nb{index}_pad" for index in range(NEIGHBOURS)]
 SUPPLIES = ["vdd_bench", "vdd_tx_data", "vdd_tx_clock", "vdd_rx_data", "vdd_rx_clock",
             "vdd_neighbours"]
 
 
+def gray(code):
+    """Gray code of a non-negative integer: a one-step move changes one bit."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code < 0:
+        raise ValueError(f"code must be a non-negative integer, got {code!r}")
+    return int(code) ^ (int(code) >> 1)
+
+
+def delay_line_takes_gray(path=DELAY_LINE):
+    """True when the delay line's header comment says that its code pins carry Gray code."""
+    header = []
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("*"):
+            break
+        header.append(line)
+    return "gray" in "\n".join(header).lower()
+
+
+def code_bits(code, width):
+    """The low width bits of code, least significant first."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise ValueError(f"code must be an integer, got {code!r}")
+    if not 0 <= code < 1 << width:
+        raise ValueError(f"code {code} does not fit in {width} bits")
+    return [(int(code) >> bit) & 1 for bit in range(width)]
+
+
+def subcircuits(text):
+    """Names of the subcircuits that a netlist text defines, lower case."""
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
 def clock_chain(prefix, phase):
-    """True and complement 8 GHz clocks through matched kit inverter chains."""
-    text = tx_stimulus.ck8_sources(prefix, phase=phase)
+    """True and complement 8 GHz sine clocks squared by matched kit inverter chains."""
+    text = tx_stimulus.ck8_sine_sources(prefix, phase=phase)
     for suffix in ("", "b"):
         name = prefix + suffix
         text += (f"X{name}_1 0 vdd_bench {name}_source {name}_m INVx2_ASAP7_75t_L\n"
                  f"X{name}_2 0 vdd_bench {name}_m {name} INVx4_ASAP7_75t_L\n")
     return text
+
+
+def neighbour_source(name, node, levels, start, ui, edge=EDGE):
+    """A B source through the levels, one a UI from start, with no breakpoints."""
+    points = _level_points(levels, start, ui, edge)
+    return tx_stimulus.source_text(name, node, points, breakpoints=False) + "\n"
 
 
 def static_input(name, level):
@@ -137,8 +189,12 @@ def static_input(name, level):
             f"R{name}_source {name}_source {name} 1k\n")
 
 
-def lane_bench(bits, vdd, delay_code, trim_code, stop):
-    """Supplies, clocks, stimulus, neighbours and receiver controls around the two levels."""
+def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None):
+    """Supplies, clocks, stimulus, neighbours and receiver controls around the two levels.
+
+    bias maps lane nodes to their running voltages (see running_bias), used as initial
+    conditions.
+    """
     text = "* supplies, one for each block group\n"
     for name in SUPPLIES:
         text += f"V{name} {name} 0 {{vdd}}\n"
@@ -150,14 +206,16 @@ def lane_bench(bits, vdd, delay_code, trim_code, stop):
     text += "\n* quadrature 8 GHz clock and TX reset\n"
     text += clock_chain("ck8i", 0.0)
     text += clock_chain("ck8q", CK8_PERIOD / 4)
-    text += tx_stimulus.reset_source("rst_tx_source")
+    wired = ["ck8i_m", "ck8ib_m", "ck8q_m", "ck8qb_m", "rst_tx_m", "rst_tx", "rst_rx"]
+    wired += [f"w{line}" for line in range(tx_stimulus.GROUP)]
+    text += tx_stimulus.reset_source("rst_tx_source", breakpoints=False)
     text += ("Xrst_tx_1 0 vdd_bench rst_tx_source rst_tx_m INVx2_ASAP7_75t_L\n"
              "Xrst_tx_2 0 vdd_bench rst_tx_m rst_tx INVx2_ASAP7_75t_L\n")
 
     text += "\n* word stage and transmitters\n"
     # The word-stage sources' own kit inverters sit on a rail named after the vdd parameter.
     text += "Vvdd_word_sources vdd 0 {vdd}\n"
-    text += tx_stimulus.word_stage_sources(bits, vdd="vdd")
+    text += tx_stimulus.word_stage_sources(bits, vdd="vdd", breakpoints=False)
     text += "Xword w0 w1 w2 w3 w4 w5 w6 w7 ck2_tx ck2b_tx d0 d1 d2 d3 vdd_bench 0 kit_word_stage\n"
     text += ("Xtx d0 d1 d2 d3 ck8i ck8ib ck8q ck8qb rst_tx ck4_tx ck4b_tx ck2_tx ck2b_tx "
              "ck1_tx ck1b_tx pad_near_data pad_near_clock vdd_tx_data vdd_tx_clock "
@@ -169,9 +227,10 @@ def lane_bench(bits, vdd, delay_code, trim_code, stop):
         # Half of them start high, so the package starts near its mean current.
         levels = [index % 2] + [int(bit) for bit in pattern]
         node = f"nb{index}"
-        text += pwl(f"V{node}", f"{node}_source", [1 - level for level in levels],
-                    tx_stimulus.FIRST_BIT_TIME - UI, UI)
+        text += neighbour_source(node, f"{node}_source", [1 - level for level in levels],
+                                 tx_stimulus.FIRST_BIT_TIME - UI, UI)
         text += f"X{node}_in 0 vdd_neighbours {node}_source {node}_a INVx2_ASAP7_75t_L\n"
+        wired.append(f"{node}_a")
         text += f"X{node}_pre {node}_a {node}_pu_n {node}_pd vdd_neighbours 0 tx_predriver\n"
         text += f"X{node}_drv {node}_pu_n {node}_pd {node}_pad vddq 0 tx_driver\n"
         text += f"X{node}_near {node}_pad 0 pad\n"
@@ -187,50 +246,108 @@ def lane_bench(bits, vdd, delay_code, trim_code, stop):
     text += "\n* receiver controls and RX reset\n"
     text += f"Vref_source vref_source 0 {VREF}\nRref vref_source vref 1k\nCref vref 0 1p\n"
     text += f"Ibias ibias 0 {BIAS_CURRENT}\n"
-    text += pwl("Vrst_rx_source", "rst_rx_source", [0, 1], 0.0, RX_RESET_RELEASE)
+    text += tx_stimulus.source_text("rst_rx_source", "rst_rx_source",
+                                    [(0.0, 0), (RX_RESET_RELEASE - EDGE / 2, 0),
+                                     (RX_RESET_RELEASE + EDGE / 2, 1)], breakpoints=False) + "\n"
     text += "Xrst_rx_driver 0 vdd_bench rst_rx_source rst_rx INVx2_ASAP7_75t_L\n"
     text += static_input("cal", 0)
-    for side in "ab":
-        for bit in range(6):
-            text += static_input(f"trim{side}{bit}", (trim_code >> bit) & 1)
-    for bit in range(5):
-        text += static_input(f"code{bit}", (delay_code >> bit) & 1)
+    for side, code in (("a", trim_a), ("b", trim_b)):
+        for bit, level in enumerate(code_bits(code, 6)):
+            text += static_input(f"trim{side}{bit}", level)
+    pins = gray(delay_code) if delay_line_takes_gray() else delay_code
+    for bit, level in enumerate(code_bits(pins, 5)):
+        text += static_input(f"code{bit}", level)
     text += ("Xrx pad_far_data pad_far_clock vref ibias cal "
              "trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 "
              "code0 code1 code2 code3 code4 rst_rx " + " ".join(DEMUX_OUTPUTS)
              + " ck_rx ck2_rx ck2b_rx ck1_rx vdd_rx_data vdd_rx_clock 0 rx_slice\n")
     for name in DEMUX_OUTPUTS:
         text += f"X{name}_load 0 vdd_bench {name} {name}_load INVx1_ASAP7_75t_L\n"
+        wired.append(f"{name}_load")
+
+    # An unloaded kit-cell output swings in about 2 ps and stalled Newton with a 2 ps step
+    # limit, so the bench's own nets carry the same wire load as the blocks' nets.
+    text += "\n* wire loads on the bench's own nets\n"
+    text += "".join(f"Cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}\n" for net in wired)
 
     saved = ["pad_far_data", "pad_near_data", "pad_far_clock", "vddq", "ck_rx", "ck2_rx",
              "d0", "w0", "ck2_tx", "rst_tx", "rst_rx"]
-    saved += DEMUX_OUTPUTS
+    saved += DEMUX_OUTPUTS + NEIGHBOUR_PADS
     currents = ["vsense_data", "vsense_clock"] + [f"v{name}" for name in SUPPLIES[1:]]
     vectors = " ".join([f"v({node})" for node in saved] + [f"i({source})" for source in currents])
-    # The whole deck finds no operating point, so it starts from initial conditions: supply
-    # rails and the reference at their values, every other node at 0 V.
-    text += (f".ic v(vddq)={vdd} v(xpackage.pkg)={vdd} v(xpackage.damp)={vdd} "
-             f"v(vref)={VREF}\n")
-    # Gear integration and a 1 ps step limit, because the time step collapsed at ff with a
-    # 2 ps limit under both trapezoidal and Gear integration.
+    # The whole deck finds no operating point, so it starts from initial conditions: rails,
+    # reference, bias mirrors and the clock receiver's coupling capacitor at their running
+    # voltages, every other node at 0 V. The rails must be listed, or every capacitor to a
+    # rail starts with the rail at 0 V and kicks its node by vdd at the first step.
+    start = {name: vdd for name in SUPPLIES + ["vdd", "vddq", "vddq_data",
+                                              "vddq_clock", "xpackage.pkg", "xpackage.damp"]}
+    start.update({"vref": VREF, "pad_far_clock": vdd / 4})
+    start.update(bias or {})
+    text += ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()) + "\n"
+    # Trapezoidal integration with a 2 ps step limit matched a Gear run with a 1 ps limit at
+    # tt (pad eye within 0.4 mV, sampling offsets within 0.1 ps) in 40% fewer iterations.
+    # No PULSE or PWL source remains, so nothing sets a breakpoint.
     text += f"""
-.options method=gear
+.options method=trap klu
 .control
-tran 1p {stop:.5e} 0 1p uic
+tran {MAX_STEP:.3g} {stop:.5e} 0 {MAX_STEP:.3g} uic
+rusage all
 write lane.raw {vectors}
 .endc
 """
     return text, patterns
 
 
-def lane_deck(bits, delay_code, trim_code, stop, corner):
-    """Header and leaf cells as signoff gives them, then the levels and the bench."""
+def _kit_text(netlist):
+    defined = subcircuits(netlist)
+    kit = [name for name in KIT_CELLS if name.lower() not in defined]
+    return spice.kit_schematic_cells(kit, wire_loads=True) if kit else ""
+
+
+def bias_point_deck(corner):
+    """Operating point of the bias mirror, the delay line's mirror and the clock receiver.
+
+    The 20 uA mirror charges the delay line's bias for about 2 ns from 0 V, and the line
+    passes no clock until then, so the lane starts these nodes at this operating point.
+    """
+    netlist = spice.bench_netlist(corner, LEAF_CELLS)
+    vectors = " ".join(f"v({node})" for node in BIAS_NODES)
+    codes = " ".join(f"code{bit}" for bit in range(5))
+    sources = "".join(f"Vcode{bit} code{bit} 0 0\n" for bit in range(5))
+    return (f"bhalane lane bias point\n{netlist}{_kit_text(netlist)}"
+            f"Vvdd vdd 0 {{vdd}}\nIbias ibias 0 {BIAS_CURRENT}\n"
+            f"Xbias ibias bias_cmp bias_dly vdd 0 rx_bias\n"
+            f"Vck ck_in 0 0\n{sources}"
+            f"Xline ck_in {codes} bias_dly ck_line vdd 0 rx_delay_line\n"
+            f"Vpad pad 0 {{vdd/4}}\nXreceiver pad ck vdd 0 rx_clock_receiver\n"
+            f".control\nop\nprint {vectors}\n.endc\n.end\n")
+
+
+def running_bias(folder, corner):
+    """Lane node -> voltage at the bias point, from a short ngspice run in folder."""
+    log = spice.run(bias_point_deck(corner), folder, "bias")
+    bias = {}
+    for node, lane_node in BIAS_NODES.items():
+        match = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise spice.SimulationError(f"no v({node}) in the bias point log in {folder}")
+        bias[lane_node] = float(match.group(1))
+    return bias
+
+
+def lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias=None):
+    """Header and leaf cells as signoff gives them, then the levels and the bench.
+
+    A kit cell that the leaf cells already bring is not defined again, because ngspice keeps
+    the first definition and ignores the second without an error. The others come from the
+    kit's CDL with a wire load on each internal net. Without one, a stack node between two
+    off devices floats on almost no charge and stalled Newton with a 2 ps step limit.
+    """
     netlist = spice.bench_netlist(corner, LEAF_CELLS)
     levels = "".join(f".include {ROOT / path}\n" for path in LEVELS)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
-    body, patterns = lane_bench(bits, vdd, delay_code, trim_code, stop)
-    return ("bhalane lane\n" + netlist + spice.kit_schematic_cells(KIT_CELLS) + levels + body
-            + ".end\n"), patterns
+    body, patterns = lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias)
+    return "bhalane lane\n" + netlist + _kit_text(netlist) + levels + body + ".end\n", patterns
 
 
 def received_bits(raw, vdd, start):
@@ -278,19 +395,78 @@ def lane_energy(raw, vdd, start, stop, bits):
             + measure.energy_per_bit(t, clock, start, stop, bits) / 16)
 
 
-def transistor_lane(folder, corner, delay_code, trim_code, compared_bits=COMPARED_BITS):
-    """Runs the whole transistor deck and returns its figures."""
+def toggles(t, v, level, band, start, stop):
+    """True when v crosses level both ways inside [start, stop].
+
+    A crossing counts once v has gone from below level - band to above level + band, or back,
+    so crosstalk and ripple on a pad that holds still do not count.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError(f"trace of {v.size} points does not match {t.size} time points")
+    if not band > 0 or not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"band {band:g} or window {start:g}..{stop:g} s does not fit the trace")
+    values = v[(t >= start) & (t <= stop)]
+    state = np.where(values > level + band, 1, np.where(values < level - band, -1, 0))
+    state = state[state != 0]
+    moves = np.diff(state)
+    return bool(np.any(moves > 0) and np.any(moves < 0))
+
+
+def toggling_pads(raw, names, vdd, start, stop):
+    """How many of the named pads toggle around half their swing (vdd/4) in the window."""
+    if not names:
+        raise ValueError("no pads named")
+    return sum(toggles(raw["time"], raw[f"v({name})"], vdd / 4, vdd / 16, start, stop)
+               for name in names)
+
+
+def duty_range(t, v, level, start, stop, period, periods=DUTY_WINDOW_PERIODS):
+    """Lowest and highest duty cycle over windows of periods clock periods covering the window.
+
+    The windows follow each other from start, and the last one ends at stop.
+    """
+    span = periods * period
+    if not span > 0 or stop - start < span:
+        raise ValueError(f"window {start:g}..{stop:g} s is shorter than {periods} periods")
+    starts = list(np.arange(start, stop - span + span * 1e-6, span))
+    if starts[-1] + span < stop - span * 1e-6:
+        starts.append(stop - span)
+    duties = [measure.duty_cycle(t, v, level, begin, begin + span) for begin in starts]
+    return min(duties), max(duties)
+
+
+def transistor_lane(folder, corner, delay_code, trim_a, trim_b, compared_bits=COMPARED_BITS,
+                    netlist_filter=None):
+    """Runs the whole transistor deck and returns its figures.
+
+    delay_code is binary and goes onto the pins in Gray code once the delay line takes it.
+    netlist_filter, if given, maps the composed deck text to the text that is run.
+    """
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
     first_bit = tx_stimulus.FIRST_BIT_TIME
-    demux_margin = 32
-    count = SETTLE_BITS + compared_bits + demux_margin
+    count = SETTLE_BITS + compared_bits + DEMUX_MARGIN
     count += -count % tx_stimulus.GROUP
     bits = prbs.prbs7(count)
     stop = first_bit + (count - 8) * UI
-    text, patterns = lane_deck(bits, delay_code, trim_code, stop, corner)
+    bias = running_bias(folder, corner)
+    text, _ = lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias)
+    if netlist_filter is not None:
+        text = netlist_filter(text)
+        if not isinstance(text, str) or not text.strip():
+            raise ValueError("the netlist filter returned no deck text")
     log, cpu = spice.run(text, folder, "lane", minutes=60, cpu=True)
     raw = spice.read_raw(Path(folder) / "lane.raw")
+    figures = lane_figures(raw, bits, vdd, compared_bits)
+    figures.update({"delay_code": delay_code, "trim_a_code": trim_a, "trim_b_code": trim_b,
+                    "cpu_s": cpu, "cpu_s_per_bit": cpu / figures["prbs_bits"]})
+    return figures
+
+
+def lane_figures(raw, bits, vdd, compared_bits):
+    """Bit comparison, pad eye, supply, energy and RX clock figures of a lane run."""
     t = raw["time"]
+    first_bit = tx_stimulus.FIRST_BIT_TIME
 
     # Bits after settling, compared with latency and word alignment found by search
     settle = first_bit + SETTLE_BITS * UI
@@ -312,27 +488,26 @@ def transistor_lane(folder, corner, delay_code, trim_code, compared_bits=COMPARE
         edges = measure.crossings(t, raw["v(ck_rx)"], vdd / 2, direction)
         edges = edges[(edges > start) & (edges < stop_window)]
         offsets[side] = sampling_offset(edges, centre, UI) * 1e12
+    duty_min, duty_max = duty_range(t, raw["v(ck_rx)"], vdd / 2, start, stop_window, CK8_PERIOD)
 
     return {
         "prbs_errors": errors,
         "prbs_bits": compared,
         "latency_bits": latency,
-        "neighbour_drivers": sum(1 for pattern in patterns
-                                 if len(set(pattern[SETTLE_BITS:SETTLE_BITS + compared])) == 2),
+        "neighbour_drivers": toggling_pads(raw, NEIGHBOUR_PADS, vdd, start, stop_window),
         "pad_eye_height_mv": height * 1e3,
         "pad_eye_width_ui": width,
         "sampling_offset_a_ps": offsets["a"],
         "sampling_offset_b_ps": offsets["b"],
         "supply_ripple_mv": measure.peak_to_peak(t, raw["v(vddq)"], start, stop_window) * 1e3,
         "energy_pj_per_bit": lane_energy(raw, vdd, start, stop_window, compared) * 1e12,
+        "rx_duty_min_pct": 100 * duty_min,
+        "rx_duty_max_pct": 100 * duty_max,
         "rx_duty_start_pct": 100 * measure.duty_cycle(t, raw["v(ck_rx)"], vdd / 2, start,
-                                                      start + 10 * CK8_PERIOD),
-        "rx_duty_end_pct": 100 * measure.duty_cycle(t, raw["v(ck_rx)"], vdd / 2,
-                                                    stop_window - 10 * CK8_PERIOD, stop_window),
+                                                      start + DUTY_WINDOW_PERIODS * CK8_PERIOD),
+        "rx_duty_end_pct": 100 * measure.duty_cycle(
+            t, raw["v(ck_rx)"], vdd / 2, stop_window - DUTY_WINDOW_PERIODS * CK8_PERIOD,
+            stop_window),
         "clock_pad_spread_ps": measure.crossing_spread(t, raw["v(pad_far_clock)"], VREF,
                                                        CK8_PERIOD, start, stop_window) * 1e12,
-        "delay_code": delay_code,
-        "trim_code": trim_code,
-        "cpu_s": cpu,
-        "cpu_s_per_bit": cpu / compared,
     }

@@ -1,9 +1,11 @@
 """The lane's own readings: demux sampling, sampling phase and the energy split."""
 
+import re
+
 import numpy as np
 import pytest
 
-from bhalane import lane
+from bhalane import lane, prbs, spice
 
 VDD = 0.7
 CK2_PERIOD = 8 * lane.UI
@@ -100,3 +102,203 @@ def test_eye_centre_is_half_a_ui_from_the_crossings():
                                                                                  abs=1.5e-12)
     with pytest.raises(ValueError):
         lane.eye_centre(t, np.zeros_like(t), 0.0, lane.UI, 2e-9, 2.4e-9)
+
+
+def pads_raw(stuck=(), high=(), swing=0.35, crosstalk=0.03):
+    """Neighbour pads sending 1100 repeated; stuck pads hold still under some crosstalk."""
+    t = np.arange(0, 40 * lane.UI, 1e-12)
+    square = (np.mod(t, 4 * lane.UI) < 2 * lane.UI).astype(float)
+    wiggle = crosstalk * np.sin(2 * np.pi * t / lane.UI)
+    raw = {"time": t}
+    for index, name in enumerate(lane.NEIGHBOUR_PADS):
+        if index in stuck:
+            level = swing if index in high else 0.0
+            raw[f"v({name})"] = level + wiggle
+        else:
+            raw[f"v({name})"] = swing * square + wiggle
+    return raw
+
+
+def test_every_switching_neighbour_counts():
+    raw = pads_raw()
+    assert lane.toggling_pads(raw, lane.NEIGHBOUR_PADS, VDD, 0.2e-9, 2.4e-9) == 15
+
+
+def test_stuck_neighbours_lower_the_count():
+    raw = pads_raw(stuck=(3,))
+    assert lane.toggling_pads(raw, lane.NEIGHBOUR_PADS, VDD, 0.2e-9, 2.4e-9) == 14
+    raw = pads_raw(stuck=(0, 9), high=(9,), crosstalk=0.06)
+    assert lane.toggling_pads(raw, lane.NEIGHBOUR_PADS, VDD, 0.2e-9, 2.4e-9) == 13
+
+
+def test_one_way_crossing_is_no_toggle():
+    t = np.arange(0, 2e-9, 1e-12)
+    step = np.where(t > 1e-9, 0.35, 0.0)
+    assert not lane.toggles(t, step, 0.175, 0.04, 0.1e-9, 1.9e-9)
+    assert not lane.toggles(t, 0.35 - step, 0.175, 0.04, 0.1e-9, 1.9e-9)
+    pulse = np.where((t > 0.5e-9) & (t < 1.5e-9), 0.35, 0.0)
+    assert lane.toggles(t, pulse, 0.175, 0.04, 0.1e-9, 1.9e-9)
+    # the pulse lies outside this window
+    assert not lane.toggles(t, pulse, 0.175, 0.04, 1.6e-9, 1.9e-9)
+
+
+def test_missing_or_garbled_pad_fails():
+    raw = pads_raw()
+    del raw["v(nb7_pad)"]
+    with pytest.raises(KeyError):
+        lane.toggling_pads(raw, lane.NEIGHBOUR_PADS, VDD, 0.2e-9, 2.4e-9)
+    raw = pads_raw()
+    raw["v(nb2_pad)"] = raw["v(nb2_pad)"][:-3]
+    with pytest.raises(ValueError):
+        lane.toggling_pads(raw, lane.NEIGHBOUR_PADS, VDD, 0.2e-9, 2.4e-9)
+
+
+def clock_raw(duties, period=lane.CK8_PERIOD, step=0.1e-12):
+    """A clock whose duty cycle is duties[k] in period k."""
+    t = np.arange(0, len(duties) * period + step, step)
+    index = np.minimum((t // period).astype(int), len(duties) - 1)
+    high = np.mod(t, period) < np.asarray(duties)[index] * period
+    return t, VDD * high
+
+
+def test_duty_range_finds_a_low_stretch_in_either_place():
+    duties = [0.50] * 64
+    duties[5:15] = [0.46] * 10
+    t, v = clock_raw(duties)
+    low, high = lane.duty_range(t, v, VDD / 2, 0.0, 64 * lane.CK8_PERIOD, lane.CK8_PERIOD)
+    assert low == pytest.approx(0.46 + 0.04 * 4 / 9, abs=0.002)
+    assert high == pytest.approx(0.50, abs=0.001)
+    # the same stretch at the end is covered by the last window, which ends at stop
+    t, v = clock_raw(duties[::-1])
+    low, high = lane.duty_range(t, v, VDD / 2, 0.0, 64 * lane.CK8_PERIOD, lane.CK8_PERIOD)
+    assert low < 0.48
+    assert high == pytest.approx(0.50, abs=0.001)
+
+
+def test_duty_range_sees_a_wide_stretch():
+    duties = [0.50] * 64
+    duties[40:64] = [0.53] * 24
+    t, v = clock_raw(duties)
+    low, high = lane.duty_range(t, v, VDD / 2, 0.0, 64 * lane.CK8_PERIOD, lane.CK8_PERIOD)
+    assert low == pytest.approx(0.50, abs=0.001)
+    assert high == pytest.approx(0.53, abs=0.001)
+
+
+def test_duty_range_short_or_flat_window_fails():
+    t, v = clock_raw([0.5] * 20)
+    with pytest.raises(ValueError):
+        lane.duty_range(t, v, VDD / 2, 0.0, 5 * lane.CK8_PERIOD, lane.CK8_PERIOD)
+    with pytest.raises(ValueError):
+        lane.duty_range(t, np.zeros_like(t), VDD / 2, 0.0, 20 * lane.CK8_PERIOD, lane.CK8_PERIOD)
+
+
+def test_gray_code():
+    assert [lane.gray(code) for code in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
+    assert lane.gray(15) == 0b01000 and lane.gray(16) == 0b11000
+    for code in range(31):
+        assert bin(lane.gray(code) ^ lane.gray(code + 1)).count("1") == 1
+    with pytest.raises(ValueError):
+        lane.gray(-1)
+
+
+def test_code_bits_least_significant_first():
+    assert lane.code_bits(24, 5) == [0, 0, 0, 1, 1]
+    assert lane.code_bits(33, 6) == [1, 0, 0, 0, 0, 1]
+    for bad in (32, -1, 2.0):
+        with pytest.raises(ValueError):
+            lane.code_bits(bad, 5)
+
+
+def test_gray_taken_from_the_delay_line_header(tmp_path):
+    line = tmp_path / "line.sp"
+    line.write_text("* delay line, Gray code register\n.subckt rx_delay_line a b\n.ends\n")
+    assert lane.delay_line_takes_gray(line)
+    line.write_text("* delay line, binary register\n.subckt rx_delay_line a b\n* Gray later\n.ends\n")
+    assert not lane.delay_line_takes_gray(line)
+    with pytest.raises(OSError):
+        lane.delay_line_takes_gray(tmp_path / "absent.sp")
+
+
+def prbs_bits(count):
+    return list(prbs.prbs7(count))
+
+
+def kit_definitions(text, name):
+    return len(re.findall(rf"^\.subckt\s+{name}\s", text, re.M | re.I))
+
+
+def test_kit_cells_defined_once(tmp_path, monkeypatch):
+    bits = [0, 1] * 16
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text, _ = lane.lane_deck(bits, 24, 32, 32, 3e-9, "tt")
+    for name in lane.KIT_CELLS:
+        assert kit_definitions(text, name) == 1, name
+    flop = re.search(r"^\.subckt DFFHQNx1_ASAP7_75t_L .*?^\.ends", text, re.M | re.S).group(0)
+    loads = re.findall(r"^Cw_(\S+) (\S+) VSS \{0.15f\*wire_scale\*cap_scale\}$", flop, re.M)
+    assert {net for net, _ in loads} >= {"pd1", "pu1", "MH", "MS", "SH", "SS"}
+    assert not {net.upper() for net, _ in loads} & {"VSS", "VDD", "CLK", "D", "QN"}
+
+    # a flop that arrives with the leaf cells is not defined again
+    handed = tmp_path / "cells.spice"
+    handed.write_text(".subckt DFFHQNx1_ASAP7_75t_L VSS VDD CLK D QN\n.ends\n"
+                      ".subckt package vddq_board vddq vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(handed))
+    text, _ = lane.lane_deck(bits, 24, 32, 32, 3e-9, "tt")
+    assert kit_definitions(text, "DFFHQNx1_ASAP7_75t_L") == 1
+    assert kit_definitions(text, "INVx2_ASAP7_75t_L") == 1
+
+
+def test_deck_has_no_breakpoint_sources(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text, _ = lane.lane_deck(prbs_bits(64), 24, 32, 32, 3e-9, "tt")
+    bench = text[text.index("* supplies, one for each block group"):]
+    assert not re.search(r"^[VI]\S*\s.*\b(PWL|PULSE)\s*\(", bench, re.M | re.I)
+    assert len(re.findall(r"^Vck8\w* \S+ 0 SIN\(", bench, re.M)) == 4
+    assert len(re.findall(r"^Bnb\d+ ", bench, re.M)) == lane.NEIGHBOURS
+
+
+def test_trim_codes_reach_their_own_pins(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text, _ = lane.lane_deck(prbs_bits(64), 5, 0b000011, 0b110000, 3e-9, "tt")
+    levels = dict(re.findall(r"^V(\w+)_source \S+ 0 \{vdd\*(\d)\}$", text, re.M))
+    assert [levels[f"trima{bit}"] for bit in range(6)] == list("110000")
+    assert [levels[f"trimb{bit}"] for bit in range(6)] == list("000011")
+    pins = lane.gray(5) if lane.delay_line_takes_gray() else 5
+    assert [int(levels[f"code{bit}"]) for bit in range(5)] == lane.code_bits(pins, 5)
+    with pytest.raises(ValueError):
+        lane.lane_deck(prbs_bits(64), 5, 64, 0, 3e-9, "tt")
+
+
+def test_netlist_filter_that_returns_nothing_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    seen = []
+
+    def keep(text):
+        seen.append(text)
+        return None
+
+    with pytest.raises(ValueError):
+        lane.transistor_lane(tmp_path, "tt", 24, 32, 32, compared_bits=32, netlist_filter=keep)
+    assert "Xrx pad_far_data pad_far_clock" in seen[0]
+    assert not (tmp_path / "lane.sp").exists()
+
+
+@pytest.mark.spice
+def test_bias_point_of_the_receiver(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    bias = lane.running_bias(tmp_path / "tt", "tt")
+    assert set(bias) == set(lane.BIAS_NODES.values())
+    # the receiver's inverter biases itself at its trip point, near mid-rail
+    assert bias["xrx.xreceiver.x"] == pytest.approx(VDD / 2, abs=0.07)
+    assert bias["xrx.xreceiver.x"] == pytest.approx(bias["xrx.xreceiver.y"], abs=1e-3)
+    # an NMOS and a PMOS diode at 20 uA: one gate above ground, one below the rail
+    assert 0.25 < bias["xrx.bias_dly"] < 0.5
+    assert 0.15 < VDD - bias["xrx.xline.pbias"] < 0.55
+    monkeypatch.setitem(lane.BIAS_NODES, "xline.absent", "xrx.xline.absent")
+    with pytest.raises(spice.SimulationError):
+        lane.running_bias(tmp_path / "garbled", "tt")
