@@ -100,6 +100,32 @@ Calibration switch pole
    At ss 4 of 24 decisions of the functional bench fail, all of them 1 mV inputs after an
    opposite 100 mV bit. Every 10 mV and 100 mV decision is right. This is still open.
 
+Calibration moved the trip
+   The input pair kicks ``in`` by about 115 mV at each clock edge. With a 1-fin shunt the
+   input had not recovered when the latch decided, so the trip in calibration was -131 mV
+   against -11 mV on data (calibration bench, tt, schematic). The shunt now has 10 fins like
+   the series gate, so ``in`` sees the same resistance in both modes. The trips agree within
+   0.78, 0.59 and 0.68 mV at tt, ss and ff, also with doubled wires. The series pole at ss
+   fell from 64 to 58 GHz.
+
+Decisions remember the last one
+   At ss the trip after a 1 is about 1 mV below the trip after a 0 (comparator figures,
+   schematic), and 0.1 to 0.4 mV the other way at tt and ff. About half of it at ss comes
+   from the direct pull-downs of q and qb on ln and lp. The trip search therefore reports
+   the mean of both histories near 0 mV. This is still open, and the model takes no
+   hysteresis.
+
+Trip search per code
+   A bisection at each of the 64 codes would take about 1,500 transients. The comparator
+   figures instead pause one transient after each decision and move the input or the code
+   before the next edge, like the sequencer does, in 55 to 65 CPU seconds a corner.
+
+Trim DAC steps back at each 8-code carry
+   The nominal DAC at tt steps back 0.59 mV from code 7 to 8 and 0.66 mV from 23 to 24,
+   because bit 3 is light against bits 0 to 2. The sequencer still lands within a code of
+   the trip, but the DAC is not monotonic. It is left for the trim DAC's rework for doubled
+   wires.
+
 Demultiplexer
 -------------
 
@@ -159,6 +185,43 @@ Step ratio between ss and ff
    the ss step. The span at ff is 43.9 ps, which meets the specification's 40 ps but not the
    one UI of the plan.
 
+Code register taken untimed
+   A binary code caught mid-move by the line's own register could jump 15 codes. The code
+   now arrives in Gray code and is decoded straight into the 31 thermometer enables, so a
+   one-step move changes exactly one enable. The runt bench
+   (``benches/blocks/delay_runt_tb.py``, not in CI) launched 64 moves across a clock period
+   at ss and ff and found no runt on ck, ck4, ck2 or ck1.
+
+Kit flip-flops in the line
+   Under the sign-off tool a kit cell inside a leaf block arrives as the kit's extracted
+   netlist (262 capacitors each), which made the lane slow. The line has its own static
+   flip-flop now, and the earlier enable decoder of 10 gates is gone.
+
+Eye centre outside the line
+   The first fixed clock path put the eye centre near code 33 at tt, 34 at ss and 15 at ff,
+   because the path's ss-to-ff spread was about 67 ps. The receiver now has one restoring
+   inverter instead of three, the line has seven faster stages and one output inverter, and
+   the buffer is sized for a fanout of 2 to 3. Pad to ck at code 0 went from 129, 171 and
+   107 ps to 99.5, 137.0 and 80.1 ps at tt, ss and ff, and the sampling bench puts the centre
+   at codes 7/6, 13/13 and 26/26 (A/B), and at 17/16 at ss 0 C and 16/15 at ff 105 C
+   0.665 V (schematic). The ff centre sits one code inside the limit of 27.
+
+Uneven steps at ss
+   A unit on an even node moved the rising edge about 15% more than one on an odd node
+   moved the falling edge, and the last node was the most sensitive. Even-node units are 5%
+   smaller and last-node units 18% smaller. Splitting each unit over an odd and an even node
+   added 17 ps of intrinsic delay at ss and cut the ff span to 37.7 ps, so it was reverted.
+
+Six stages stalled
+   With six stages the clock stopped at ss around code 29 in the sampling bench. The line
+   has seven.
+
+Sampling bench aborted at ff
+   The time step collapsed on near-metastable comparator decisions at ff. A shunt, voltage
+   tolerance and iteration limit alone did not cure it, and ``trtol=1`` did. The clock pad's
+   mean must also sit on vref in that bench, because an offset moves the rising and falling
+   crossings in opposite directions (about 8 ps of false A/B split at ff 105 C).
+
 Lane
 ----
 
@@ -184,3 +247,40 @@ Run time of the lane
    Newton iteration. Looser tolerances and Gear integration changed it by under 5%. With the
    1 ps step limit the lane costs 13.7 CPU seconds a compared bit at tt, against about 1 in
    the plan.
+
+Model
+-----
+
+Worst neighbour phase
+   One neighbour phase picked at the eye centre gave 0.567 UI at ss, while neighbours 10 ps
+   late give 0.514 UI. At -10 ps the crosstalk lobes land on the eye centre, and at +10 ps on
+   its edges. The model now picks one pair of phases for the height and one for the width,
+   each with its own statistical eye.
+
+Reflection split
+   Dividing out 1/(1 - rho) put the whole DC level into the reflection term, because the DC
+   resistance makes Z0 infinite at DC. Z0 is taken without the DC resistance, which only
+   matters below about 40 MHz.
+
+Droop at the pad
+   A vddq change reaches the pad through the driver and termination divider and only on
+   ones, so 15 to 21 mV of ripple costs 5 to 8 mV of eye, not the 20 mV of the budget.
+
+Logic
+-----
+
+Alignment before centring times out
+   At delay code 0 the eye is shut, so four equal words never arrive. Alignment is a command
+   of its own and runs on a centred, error-free line.
+
+PRBS cannot show the word boundary
+   16 shares no factor with 127 or 32767, so every 16-bit PRBS window is also some
+   word-aligned window. The slip is found only from the alignment word.
+
+Bench reads raced the clock edges
+   ck1 and ck2 rise together in the bench, so the plant read and drove on the edge. It now
+   reads and drives 125 ps after the edge, and bus accesses come 300 ps after it.
+
+Icarus and SystemVerilog names
+   ``checker`` is a SystemVerilog keyword, so the instance is ``pattern_checker``. Icarus
+   wants explicit casts for enum ternaries, so next-state logic uses if/else.
