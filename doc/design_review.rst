@@ -28,8 +28,8 @@ Plan review
        at ss, and 40 settling bits.
      - ``benches/blocks/clock_receiver_tb.sp`` from its DC point: 0.79 ns to 50 +- 2% duty at
        ss, time constant 0.36 ns. The lane prints ``rx_duty_start_pct`` and
-       ``rx_duty_end_pct`` over the compared bits (51.1% at tt). A gate on 48 to 52% is not
-       in the configuration yet and stands in ``signoff/pending``.
+       ``rx_duty_min_pct`` and ``rx_duty_max_pct`` over the compared bits, held to 48 and 52% by
+       the project rows ``rx_duty_low`` and ``rx_duty_high``.
    * - 2
      - Centring at ff. Plain gates give a slow-to-fast step ratio near 2.8, so the line is too
        short at ff and the error-free run is cut at code 31.
@@ -37,9 +37,9 @@ Plan review
      - Current-starved stages from the bench's corner-independent current, a span of at least
        one UI at every corner, and training that takes no run touching code 0 or 31.
      - ``benches/delay.py`` (the ``delay`` bench) prints step and span at each corner: largest
-       step 2.9 ps at ss, span 43.9 ps at ff and 74.4 ps at ss. The one-UI span at ff is not
-       reached, because the ss/ff step ratio is 1.7 rather than 1.4. The eye-centre code at
-       every corner and the training check are pending (model, logic).
+       step 2.8 ps at ss, span 41.5 ps at ff. The one-UI span at ff is not reached, so the fixed
+       clock path is sized instead to put the eye centre in codes 4 to 27 (row 15), and the
+       training on the model at every corner takes the middle of the longest run (row 21).
    * - 3
      - Demux B at ss. Both demuxes capture on the same divider edges but B's bit arrives 62.5 ps
        later, which leaves negative setup at ss and swaps the A/B interleave.
@@ -62,8 +62,9 @@ Plan review
      - High
      - The clock is launched from the Q phase through a dummy 2:1 mux, so crosstalk onto it peaks
        between its edges. The clock line has its own two neighbour lines.
-     - The lane prints ``clock_pad_spread_ps`` with neighbours switching. The model run with and
-       without clock-line crosstalk is pending (model).
+     - The lane prints ``clock_pad_spread_ps`` with neighbours switching. The model gives 0.514 UI
+       at ss with clock-line crosstalk and 0.534 UI without (model, stand-in comparator and
+       sampling figures), and 0.353 UI with an edge-aligned launch.
    * - 6
      - Comparator at ss with small inputs decides later than its 62.5 ps phase, so the SR latch
        keeps the previous bit and misleads calibration.
@@ -76,7 +77,9 @@ Plan review
      - Medium
      - The model takes the code-to-sampling-instant map and the mV per code from transistor
        benches at the same corner.
-     - Pending (model). The lane already prints ``pad_eye_phase_ps`` for the comparison.
+     - The ``model`` and ``lane`` benches take the sampling map and the trip curves from
+       transistor benches at the same corner. The lane prints ``sampling_phase_a_ps``,
+       ``sampling_phase_b_ps`` and ``residual_offset_a_mv``, ``residual_offset_b_mv``.
    * - 8
      - Trim range shrinks below +-60 mV at ff, where the mV per code is lowest.
      - Medium
@@ -91,7 +94,8 @@ Plan review
      - The register is in ``analog/rx_delay_line.sp``. ``benches/blocks/delay_line_tb.sp``
        steps the code 0, 15, 16, 31, 0 with a divider on ck: the narrowest ck pulse is 54 ps at
        ss and 38.5 ps at ff, and the narrowest ck4 half-period 120 ps at ss and 98 ps at ff. The
-       check with all three RX dividers and the sequencer's clock is pending.
+       runt bench ``benches/blocks/delay_runt_tb.py`` with all three RX dividers found no runt
+       on ck1 at ss and ff.
    * - 10
      - Energy read from the shared vddq source counts all 17 drivers, about 2.6 pJ/bit.
      - Medium
@@ -114,8 +118,9 @@ Plan review
      - Medium
      - The budget is restated, the package starts near the drivers' mean current (half the
        neighbours start high), and the model prints the breakdown.
-     - The lane prints ``pad_eye_height_mv`` and ``pad_eye_width_ui`` at each corner. The model's
-       breakdown is pending.
+     - The lane prints ``pad_eye_height_mv`` and ``pad_eye_width_ui`` at each corner, and the
+       ``model`` bench prints the breakdown (swing, ISI, reflections, crosstalk, droop) at
+       every corner.
 
 Second review
 -------------
@@ -135,23 +140,24 @@ Second review
      - High
      - The word former gets a 4-bit slip across two consecutive words, set from a known word
        after clock centring, with every one of the 16 starting positions tested.
-     - Not built yet (word former, logic bench). The lane compares a bit stream, so it can't see
-       this case.
+     - Logic bench case ``word_slip`` runs every one of the 16 slips. The transistor lane
+       compares a bit stream and does not run alignment.
    * - R2
      - Setting the final delay code after the sweep removes up to 45 ps at once and can pass a
        runt to ck4, ck2 and ck1.
      - High
      - The sequencer moves the delay code one step at a time with a wait between steps, for
        training, restart and override writes.
-     - Not built yet (sequencer). A transistor run of downward steps with the RX dividers at ss
-       is pending with finding 9.
+     - The logic's delay stepper, checked in every logic bench case, and the runt bench of row
+       9.
    * - R3
      - The error-free run can straddle both ends of the delay line at a condition between the
        corners, and neither part may be chosen.
      - Medium
      - Centring may use a run that touches an end by placing the hidden edge one UI away, and
        picks the code farthest from both edges. The logic bench tests every starting phase.
-     - Not built yet (sequencer, logic bench).
+     - Replaced by row 21: the middle of the longest run, with a warning flag. Logic bench
+       case ``eye_straddling_both_ends``.
    * - R4
      - Nothing times the synthesised 8:4 stage into the 4:2 latch mux, so the routed arrival can
        move about 160 ps against ck4 between ff and ss.
@@ -186,7 +192,9 @@ until then.
        -11.8 mV in data mode to -146.7 mV in calibration, beyond the +-60 mV trim.
      - High
      - Shunt and series gates of comparable impedance.
-     - PENDING13
+     - ``benches/calibration.py`` (the ``calibration`` bench) bisects each comparator's trip in
+       both modes at every corner, and the project row ``calibration_trip`` holds the shift
+       within 2 mV: 0.78, 0.59 and 0.68 mV at tt, ss and ff (schematic).
    * - 14
      - ``trim_dac_tb.sp`` at ff with wire_scale 2 gives -52.1/+46.5 mV against +-60 mV, because
        each bit's weight rests on a floating bottom plate and its wire load.
@@ -201,26 +209,35 @@ until then.
      - High
      - A sampling-map bench through the real clock path sizes the fixed clock path so that the
        centre code lies in 4 to 27 at every corner, crossed corners included.
-     - PENDING15
+     - ``benches/sampling.py`` (the ``sampling`` bench) steps the Gray code in one transient and
+       slides a data edge against each comparator's clock. The project rows
+       ``centre_code_a`` and ``centre_code_b`` hold the centre in 4 to 27 at every corner, and
+       it was 17/16 at ss 0 C and 16/15 at ff 105 C 0.665 V outside CI. The lane prints
+       ``sampling_phase_a_ps`` and ``sampling_phase_b_ps`` at the trained code.
    * - 16
      - A neighbour whose driver never toggles still counts, so ``neighbour_drivers`` reads 15
        while ripple and crosstalk are understated.
      - Medium
      - Count the neighbour pads that toggle in the compared window.
-     - PENDING16
+     - The lane counts the neighbour pads that cross their mid level both ways in the compared
+       window (``neighbour_drivers``), and ``tests/test_lane_measure.py`` holds one neighbour
+       stuck.
    * - 17
      - Far-end crosstalk is two opposite lobes about one UI apart, so its cost depends on the
        neighbours' phase. Aligned neighbours cost about 4 mV of PRBS eye, neighbours 47.5 ps late
        about 31 mV, and a model that assumes aligned neighbours reads high.
      - Medium
      - The model takes the worst phase within the bundle's +-10 ps lane-to-lane skew.
-     - PENDING17
+     - The model searches both neighbours' phases within +-10 ps, one pair for the height and one
+       for the width. At ss the eye is 111.4, 132.9 and 137.0 mV high with both at -10, 0
+       and +10 ps (model, stand-in comparator and sampling figures).
    * - 18
      - Majority counts near the trip do not flip cleanly (1, 2 and 13 of 16 over one code step
        at ss), so keeping the better of the last two codes can keep the wrong one.
      - Medium
      - Keep the code whose count is nearer 8.
-     - PENDING18
+     - Logic bench cases ``count_not_monotonic_near_trip`` and
+       ``calibration_against_successive_approximation``.
    * - 19
      - The two skin branches add 1.55 times the external inductance below a few hundred MHz, so
        Z0 is 72 ohm at 100 MHz and the pulse carries a 325 ps tail.
@@ -234,26 +251,32 @@ until then.
      - High
      - Each kit cell defined once, KLU, sine clocks, no breakpoints from the stimulus, the
        stalling nodes treated at their cause, 128 compared bits after short settling.
-     - PENDING20
+     - The lane prints ``cpu_s_per_bit``. A direct run at tt on the trained codes gave 2.87 CPU
+       s a compared bit for 128 bits. CI is timed once on 2 cores.
    * - 21
      - At ff the error-free window covers about 20 codes. With the centre at code 10 the run is
        0 to 20, and the code farthest from every failing code is code 0, 0.3 ps from the edge.
      - High
      - Always the middle of the longest run. A run that touches an end sets a warning flag.
-     - PENDING21
+     - Logic bench cases ``eye_centre`` (centres at 4, 10, 21 and 27) and
+       ``eye_straddling_both_ends``, each within 3 codes, and training on the model's views
+       at tt, ss and ff.
    * - 22
      - The alignment word needs 4 to 6 RX words to arrive, so slip 0 is tried on words that still
        carry PRBS, and "two consecutive words match" also matches any slip of a periodic word.
      - Medium
      - Wait until four consecutive words are equal, then compare each slip with the alignment
        word itself.
-     - PENDING22
+     - Logic bench cases ``word_slip`` (all 16 slips, the TX 8 to 10 words away) and
+       ``alignment_time_out``.
    * - 23
      - The binary delay code crosses into the line's 8 GHz register untimed, so a capture during
        the 01111 to 10000 step can hold 11111 or 00000 for one period, a 45 ps jump at ss.
      - Medium
      - Carry the code in Gray code into the line's register and decoder.
-     - PENDING23
+     - The logic's delay stepper drives ``delay_gray``, the line decodes Gray code, and the
+       logic bench's plant flags any move of more than one pin. The runt bench
+       ``benches/blocks/delay_runt_tb.py`` (not in CI) found no runt at ss and ff.
    * - 24
      - An MSB built with half its weight still lands within a step of the trip for most offsets,
        so with 40 draws the planned fault fails ``offset_trimmed`` only about 6% of the time.
