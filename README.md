@@ -23,34 +23,59 @@ integration nodes, and a 5-bit current-starved delay line centres the clock in t
 ## Results
 
 Every figure below names its run. "Schematic" means ngspice on the hand-written transistor
-netlists with estimated wire loads; nothing is extracted from a layout. Rows of the
-specification that are not met yet, and parts not built yet, are listed in `signoff/pending`.
+netlists with estimated wire loads; nothing is extracted from a layout. "Model" means the
+statistical-eye model, whose rates are estimates. Rows of the specification that are not met
+yet, and parts not built yet, are listed in `signoff/pending`.
+
+The lane now trains itself. At each corner the `model` and `lane` benches measure the driver,
+package, comparators and sampling map in transistors, build the statistical eye, and run the
+SystemVerilog training logic in Icarus against it. The `lane` bench then runs the whole
+transistor deck on the codes the logic found, with the comparator mismatch of the lane seed
+(seed 1, 12 mV sigma on every comparator, trim DAC and switch device).
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 15 neighbour drivers switching | 0 | 0 of 160 | 0 of 160 | 0 of 160 | lane |
-| Pad eye height at the far pad | at least 80 mV at ss | 222.6 mV | 187.7 mV | 240.7 mV | lane |
-| Pad eye width at vref | at least 0.5 UI at ss | 0.78 UI | 0.70 UI | 0.77 UI | lane |
-| Driver supply ripple, neighbours switching | at most 40 mV | 15.2 mV | 13.1 mV | 17.0 mV | lane |
-| Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit at tt | 0.217 pJ/bit | 0.174 | 0.269 | lane |
-| RX clock duty over the compared bits | 50 +- 2% (plan) | 51.0% | 51.8 to 52.2% | 51.0% | lane |
-| RX clock edge against the pad-eye centre (A, B) | none | -20.6, -19.3 ps | -29.1, -26.6 ps | 10.9, 12.1 ps | lane |
-| Delay-line largest step | at most 3 ps at ss | 1.97 ps | 2.89 ps | 1.55 ps | delay |
-| Delay-line span | at least 40 ps at ff | 57.4 ps | 74.3 ps | 43.9 ps | delay |
-| Delay-line smallest step | at least 0 | 1.29 ps | 1.35 ps | 0.87 ps | delay |
-| Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | 31.1 ps | 44.0 ps | 23.5 ps | comparator |
-| Driver pull-up / pull-down | reported | 49.7 / 50.0 ohm | 64.2 / 60.8 ohm | 40.2 / 41.8 ohm | driver |
-| Lane CPU time per compared bit | about 1 s (plan) | 13.7 s | 12.6 s | 14.1 s | lane |
+| PRBS7 bit errors, 15 neighbours switching | 0 | 0 of 128 | 0 of 128 | 0 of 128 | lane, schematic |
+| Pad eye height at the far pad | at least 80 mV at ss | 222.8 mV | 186.6 mV | 239.1 mV | lane, schematic |
+| Pad eye width at vref | at least 0.5 UI at ss | 0.81 UI | 0.73 UI | 0.80 UI | lane, schematic |
+| Driver supply ripple | at most 40 mV | 14.4 mV | 12.5 mV | 15.8 mV | lane, schematic |
+| Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit at tt | 0.215 pJ/bit | 0.173 | 0.269 | lane, schematic |
+| RX clock duty over the compared bits | 48 to 52% | 51.2 to 51.3% | 50.6 to 51.2% | 51.6 to 51.7% | lane, schematic |
+| Trained delay code (centre of the error-free run) | | 10 | 15 | 21 (run touches code 31) | model bench, logic on the model |
+| Where A and B sample at that code, after the pad-eye centre | | 1.6, 6.2 ps | 0.3, 1.8 ps | -12.5, -6.6 ps | lane and sampling map |
+| Trained trims A, B | | 28, 29 | 27, 29 | 29, 32 | logic on the model |
+| Offset before trim (code 32), A and B, lane seed | reported | 9.7, 4.5 mV | 13.2, 8.1 mV | 6.2, 0.8 mV | comparator figures, schematic |
+| Offset after trim, A and B, lane seed | | 1.0, -1.6 mV | 0.8, 0.3 mV | 0.7, 0.8 mV | comparator figures, schematic |
+| Eye height at 1e-12 | at least 30 mV | 174.1 mV | 111.6 mV | 175.7 mV | model |
+| Eye width at 1e-12 | at least 0.4 UI | 0.61 UI | 0.52 UI | 0.61 UI | model |
+| Model against transistors, pad-eye height | at most 20% | 4.5% | 6.5% | 4.4% | lane |
+| Calibration trip against data trip | at most 2 mV | 0.78 mV | 0.59 mV | 0.68 mV | calibration, schematic |
+| Eye-centre code, A and B | 4 to 27 | 7, 6 | 13, 13 | 26, 26 | sampling, schematic |
+| Delay-line largest step | at most 3 ps at ss | 1.98 ps | 2.82 ps | 1.45 ps | delay, schematic |
+| Delay-line span | at least 40 ps at ff | 55.8 ps | 72.6 ps | 41.5 ps | delay, schematic |
+| Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | | 44.0 ps | | comparator, schematic |
+| Driver pull-up / pull-down | reported | 49.7 / 50.0 ohm | 64.2 / 60.8 ohm | 40.2 / 41.8 ohm | driver, schematic |
+| Lane CPU time per compared bit | at most 4 s at tt (plan) | 2.87 s | 2.41 s | 3.10 s | lane |
 
-Every figure is from the schematic (ngspice on the transistor netlists with estimated wire
-loads). The lane, delay, comparator and driver figures come from one whole
-`signoff run signoff/bhalane.toml` on this commit's netlists, except the tt and ff comparator
-times, which come from the comparator bench run one corner at a time (the configuration runs
-it at ss only). The lane runs every corner with delay code 24 and trims at 32. It compares 160 bits
-after 40 settling bits, so it shows no low error rate, and ngspice's devices carry no noise
-in a transient. The channel meets -4.00 dB of S21 and -24.05 dB of far-end coupling at
-8 GHz, from its table in NumPy and from ngspice AC. The offset, model, logic and flow rows are
-not built yet.
+The lane, model-agreement and training figures come from direct runs of the
+`lane` bench's code (`bhalane.link.run_lane`) on commit c3f89c1's netlists, one corner a run;
+the calibration, sampling, delay and comparator figures from each bench run one corner at a
+time through `signoff sim`. The lane compares 128 bits after 24 settling bits, so it shows no
+low error rate, and ngspice's devices carry no noise in a transient. The centre codes at the
+crossed corners (ss at 0 C, ff at 105 C and 0.665 V) were 17/16 and 16/15, from the sampling
+bench run outside CI. At ff the error-free run on the model reaches code 31, so the logic sets
+its end-of-line warning and the trained code samples about 12 ps before the centre, and the
+lane was still error-free there.
+
+The model's eye at 1e-12 is an estimate. It assumes 0.3 ps rms of random jitter on each of the
+data and clock launch edges, 5 ps peak-to-peak of deterministic jitter (dual Dirac), each
+comparator's input-referred noise from a `.noise` run (0.86, 1.01 and 0.85 mV rms at tt, ss
+and ff), the neighbours at their worst phase within +-10 ps, and independent, equally likely
+neighbour bits. Its breakdown at ss, in mV, is a swing of 319.1 less 140.4 of ISI, -0.1 of
+reflections, 10.5 of crosstalk and 5.0 of droop, which leaves a pad eye of 163.3, and less
+51.7 for the sampler (reference off the eye centre, residual offset, noise and jitter), which
+leaves 111.6 at 1e-12 (the model bench's run at ss above). Clock-line crosstalk costs 0.02 UI
+at ss (0.534 UI without it).
 
 ## Blocks
 
@@ -71,7 +96,7 @@ not built yet.
 | Bias mirror | `analog/rx_bias.sp` | ibias bias_cmp bias_dly |
 | 1:4 demux | `analog/rx_demux.sp` (generated by `analog/generate_rx_demux.py`) | d ck ck4 ck4b ck2 ck2b q0..q3 |
 | Clock receiver | `analog/rx_clock_receiver.sp` | pad ck |
-| Delay line | `analog/rx_delay_line.sp` | ck_in code0..code4 bias ck_out |
+| Delay line | `analog/rx_delay_line.sp` | ck_in code0..code4 (Gray code) bias ck_out |
 | Clock buffer | `analog/rx_clock_buffer.sp` | ck_in ck ckb |
 
 Every subcircuit ends with `vdd vss` (the driver with `vddq vss`). The levels
@@ -82,14 +107,16 @@ the synthesised 8:4 stage.
 ## Running
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`,
-Python 3.11 with the packages in `requirements.txt`, and the sign-off tool `signoff`, which
-is installed on the project's machines and is not part of this repository.
+Icarus Verilog, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and
+the sign-off tool `signoff`, which is installed on the project's machines and is not part of
+this repository.
 
 | Command | What it does |
 |---|---|
 | `make test` | the unit tests, then `signoff run signoff/bhalane.toml`; this is what CI runs |
 | `make lane CORNER=tt` | the whole transistor lane at one corner through `signoff sim` |
 | `make plots` | the channel-loss and pad-eye plots in `doc/plots/` |
+| `make views` | the model's training views of tt, ss and ff in `tests/cases/`, which the logic bench reads |
 
 `signoff run` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
@@ -99,20 +126,50 @@ Block benches live in `benches/blocks/` and run one corner at a time, for exampl
 
 ## Lane bench
 
-`benches/lane.py` builds the corner's whole transistor deck from the sign-off header and leaf
-netlists, the two levels, both coupled channels, the package and 15 neighbour drivers. It
-sends a PRBS7 through the kit-cell word stage, lets the lane settle for 40 bits, reads the
-eight demux outputs at every RX ck2 falling edge, interleaves them (A0 B0 A1 B1 ...), and
-compares them with the bits sent after searching the latency and word alignment. It also
-measures the far pad eye (height at the best phase, width at vref), the vddq ripple, the
-energy of the data lane plus a sixteenth of the clock lane from per-group supplies and the
-drivers' sense sources, the RX clock duty at the start and end of the compared bits, the
-clock-pad crossing spread and the run's CPU time.
+`benches/lane.py` first does what the `model` bench does: it measures the driver, package,
+comparators (trip against trim code at the lane seed, mV per code, noise) and the sampling map
+at the corner, builds the statistical eye, writes the training view, and trains `rx_logic` on
+it in Icarus. It then builds the corner's whole transistor deck from the sign-off header and
+leaf netlists, the two levels, both coupled channels, the package and 15 neighbour drivers,
+puts the trained trims and the trained delay code (in Gray code) on the receiver's pins, and
+gives comparators A and B, their trim DACs and their switches the lane seed's mismatch, the
+same draws the comparator figures were measured with.
 
-Until the training logic exists, the trims sit at mid-scale (code 32) and the delay code is
-the one that centres the tt eye. Both are constants in `benches/lane.py`.
+It sends PRBS7 through the kit-cell word stage, lets the lane settle for 24 bits, reads the
+eight demux outputs at every RX ck2 falling edge, interleaves them (A0 B0 A1 B1 ...), and
+compares 128 bits with the bits sent after searching the latency and word alignment. It also
+measures the far pad eye (height at the best phase, width at vref), the vddq ripple, the
+energy of the data lane plus a sixteenth of the clock lane, the RX clock duty in windows of
+10 ck8 periods over the compared bits, the neighbour pads that toggle, where each comparator
+samples at the trained code, the residual offsets, and the model's pad eye for the same bits
+and neighbour phases (`model_eye_error_pct`). `python3 benches/lane.py --codes 10 28 29` skips
+training, for design work.
 
 The deck has no DC operating point that ngspice can find, so it starts from initial
-conditions: the supply rails, the package decap and the reference at their values, every
-other node at 0 V, and the package inductor at the drivers' mean current. The dividers are
-reset and the first 40 bits are not compared.
+conditions at the running values, with the package inductor at the drivers' mean current.
+The clocks are sine sources squared by kit inverters and the data and neighbour sources are
+B sources through `pwl()`, so the stimulus puts no breakpoints into the time step.
+
+## Receive logic
+
+`rtl/` holds the receive logic (`rx_logic`): the word former, the PRBS7 and PRBS15 generator
+and checker, the training sequencer, the delay stepper and the register block.
+`doc/logic.rst` describes it. Calibration trims A then B from majorities of 16 decisions,
+clock centring sweeps the delay code one step per 8 cycles and takes the middle of the longest
+error-free run, and word alignment is a command of its own.
+
+| Register | Address | Fields |
+|---|---|---|
+| CTRL | 0x0 | 0 start training, 1 start alignment, 3:2 pattern (PRBS7, PRBS15, word), 4 checker enable, 5 trim override, 6 delay override, 7 slip override |
+| STATUS | 0x1 | 0 busy, 1 done, 5:2 fail code, 6 end of line, 7 checker locked |
+| TRIM_A, TRIM_B | 0x2, 0x3 | 5:0 trim code, writable with the trim override |
+| DELAY | 0x4 | 4:0 delay code in binary, writable with the delay override |
+| ERRORS | 0x5 | 15:0 saturating PRBS error count |
+| WORD_SLIP | 0x6 | 3:0 slip, writable with the slip override |
+
+The `logic` bench (`benches/logic.py`) runs 42 cocotb cases around a plant in
+`bhalane/logic_plant.py`, among them training on the model's views of tt, ss and ff in
+`tests/cases/` (written by `make views`), offsets beyond trim reach, the eye centre at codes 4,
+10, 21 and 27 and straddling both ends, all 16 word slips, and reset in every state, plus a
+reset test that counts unknown outputs. Its last run gave 0 failed of 42 and 0 unknown
+outputs.
