@@ -248,6 +248,51 @@ Run time of the lane
    1 ps step limit the lane costs 13.7 CPU seconds a compared bit at tt, against about 1 in
    the plan.
 
+Kit cells defined twice
+   Under the sign-off tool the same lane deck cost 94 CPU s a simulated ns against 63 to 67
+   run directly (tt), because the delay line instantiated the kit flip-flop, the tool handed
+   over its extracted netlist, and ngspice dropped the bench's CDL copy. The line has its
+   own flip-flops now, and the lane defines only the kit cells the leaf cells do not bring.
+
+Breakpoints from the bench's sources
+   PULSE and PWL corners gave 1,332 time points a ns. The clocks are now sine sources into
+   the kit inverters and the data, reset and neighbour sources are B sources through
+   ``pwl()`` of time, which gave 1,014 points a ns but only 7% less CPU, because the short
+   steps converge quickly. ``pwl()`` extends its last segment past the last point, so every
+   such source ends on a flat segment, or a reset ramp heads for -15 V.
+
+KLU
+   KLU made no measurable difference (512.7 against 512.8 s), because device evaluation is
+   90% of the time. It is kept, since it costs nothing. With KLU, an ``.ic`` on a node that
+   has no diagonal entry (``vddq_board``) aborts the run with "out of memory".
+
+Aborts with a 2 ps step limit
+   With a 2 ps limit ff stopped between 2.3 and 7.6 ns, naming the package node, channel
+   nodes or ``ck8i_m``. Capacitance added at the inductor nodes left the abort time the same
+   to the picosecond, so those nodes were not the cause. The aborts followed word-stage
+   edges: stack nodes of the CDL kit cells floated below ground, and the unloaded inverters
+   after the demux swung in about 2 ps. Every kit-cell internal net and bench net now carries
+   0.15 fF, like the blocks' own nets, and ff runs through at 2 ps. The package and channel
+   are unchanged.
+
+Integration
+   Gear needed the 1 ps limit to stay accurate. Trapezoidal integration had been dropped over
+   an ff clock-edge failure, which was the same floating-node problem. Trapezoidal at 2 ps
+   matches Gear at 1 ps at tt (pad eye 222.9 against 223.2 mV, sampling offsets within
+   0.05 ps, same ripple and energy) in 42% fewer iterations.
+
+Late RX clock
+   The RX clock started about 2.2 ns in at tt and 2.6 ns at ss, and at ss the first two
+   compared bits failed. The 20 uA mirror charges the delay line's bias slowly, and under
+   ``uic`` a rail left out of ``.ic`` starts at 0 V and kicks every capacitor to it. A short
+   operating-point run now sets the bias, receiver and rail nodes, and the RX clock runs
+   from 0.25 ns.
+
+Run time of the trained lane
+   The lane now costs 2.4 to 3.4 CPU seconds a compared bit at tt (about 27,200 Newton
+   iterations for 128 bits after 24 settling bits), against 13.7 before. The figure moves by
+   about 30% with the load on the machine, while the iteration count does not.
+
 Model
 -----
 
