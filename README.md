@@ -55,13 +55,12 @@ transistor deck on the codes the logic found, with the comparator mismatch of th
 | Delay-line span | at least 40 ps at ff | 55.8 ps | 72.6 ps | 41.5 ps | delay, schematic |
 | Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | | 44.0 ps | | comparator, schematic |
 | Driver pull-up / pull-down | reported | 49.7 / 50.0 ohm | 64.2 / 60.8 ohm | 40.2 / 41.8 ohm | driver, schematic |
-| Lane CPU time per compared bit | at most 4 s at tt (plan) | 2.87 s | 2.41 s | 3.10 s | lane |
+| Lane CPU time per compared bit | at most 4 s at tt (plan) | 2.81 s | 2.52 s | 3.24 s | lane |
 
-The lane, model-agreement and training figures come from direct runs of the
-`lane` bench's code (`bhalane.link.run_lane`) on commit c3f89c1's netlists, one corner a run;
-the calibration, sampling, delay and comparator figures from each bench run one corner at a
-time through `signoff sim`. The lane compares 128 bits after 24 settling bits, so it shows no
-low error rate, and ngspice's devices carry no noise in a transient. The centre codes at the
+Every figure in the table comes from one whole `signoff run signoff/bhalane.toml`, run by
+`.ci/run` on a clean clone of commit 2a731cc with two cores (`taskset -c 0,1`). The whole `.ci/run` took 36 minutes of wall time and 4,120 CPU
+seconds there. The lane compares 128 bits after 24 settling bits, so it shows no low error
+rate, and ngspice's devices carry no noise in a transient. The centre codes at the
 crossed corners (ss at 0 C, ff at 105 C and 0.665 V) were 17/16 and 16/15, from the sampling
 bench run outside CI. At ff the error-free run on the model reaches code 31, so the logic sets
 its end-of-line warning and the trained code samples about 12 ps before the centre, and the
