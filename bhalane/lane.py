@@ -125,7 +125,6 @@ LEVELS = ["analog/tx_slice.sp", "analog/rx_slice.sp", "channel/channel.sp",
           "benches/kit_word_stage.sp"]
 KIT_CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
              "DFFHQNx1_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_L"]
-DELAY_LINE = ROOT / "analog" / "rx_delay_line.sp"
 # Slow bias nodes, as named in the bias-point deck and in the lane
 BIAS_NODES = {"ibias": "ibias", "bias_cmp": "xrx.bias_cmp", "bias_dly": "xrx.bias_dly",
               "xbias.nd": "xrx.xbias.nd", "xline.pbias": "xrx.xline.pbias",
@@ -141,16 +140,6 @@ def gray(code):
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code < 0:
         raise ValueError(f"code must be a non-negative integer, got {code!r}")
     return int(code) ^ (int(code) >> 1)
-
-
-def delay_line_takes_gray(path=DELAY_LINE):
-    """True when the delay line's header comment says that its code pins carry Gray code."""
-    header = []
-    for line in Path(path).read_text().splitlines():
-        if line.strip() and not line.startswith("*"):
-            break
-        header.append(line)
-    return "gray" in "\n".join(header).lower()
 
 
 def code_bits(code, width):
@@ -254,8 +243,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None):
     for side, code in (("a", trim_a), ("b", trim_b)):
         for bit, level in enumerate(code_bits(code, 6)):
             text += static_input(f"trim{side}{bit}", level)
-    pins = gray(delay_code) if delay_line_takes_gray() else delay_code
-    for bit, level in enumerate(code_bits(pins, 5)):
+    for bit, level in enumerate(code_bits(gray(delay_code), 5)):
         text += static_input(f"code{bit}", level)
     text += ("Xrx pad_far_data pad_far_clock vref ibias cal "
              "trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 "
@@ -440,7 +428,7 @@ def transistor_lane(folder, corner, delay_code, trim_a, trim_b, compared_bits=CO
                     netlist_filter=None):
     """Runs the whole transistor deck and returns its figures.
 
-    delay_code is binary and goes onto the pins in Gray code once the delay line takes it.
+    delay_code is binary and goes onto the delay line's pins in Gray code.
     netlist_filter, if given, maps the composed deck text to the text that is run.
     """
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])

@@ -209,16 +209,6 @@ def test_code_bits_least_significant_first():
             lane.code_bits(bad, 5)
 
 
-def test_gray_taken_from_the_delay_line_header(tmp_path):
-    line = tmp_path / "line.sp"
-    line.write_text("* delay line, Gray code register\n.subckt rx_delay_line a b\n.ends\n")
-    assert lane.delay_line_takes_gray(line)
-    line.write_text("* delay line, binary register\n.subckt rx_delay_line a b\n* Gray later\n.ends\n")
-    assert not lane.delay_line_takes_gray(line)
-    with pytest.raises(OSError):
-        lane.delay_line_takes_gray(tmp_path / "absent.sp")
-
-
 def prbs_bits(count):
     return list(prbs.prbs7(count))
 
@@ -266,8 +256,8 @@ def test_trim_codes_reach_their_own_pins(monkeypatch):
     levels = dict(re.findall(r"^V(\w+)_source \S+ 0 \{vdd\*(\d)\}$", text, re.M))
     assert [levels[f"trima{bit}"] for bit in range(6)] == list("110000")
     assert [levels[f"trimb{bit}"] for bit in range(6)] == list("000011")
-    pins = lane.gray(5) if lane.delay_line_takes_gray() else 5
-    assert [int(levels[f"code{bit}"]) for bit in range(5)] == lane.code_bits(pins, 5)
+    # code 5 is 00111 in Gray code, least significant pin first
+    assert [int(levels[f"code{bit}"]) for bit in range(5)] == [1, 1, 1, 0, 0]
     with pytest.raises(ValueError):
         lane.lane_deck(prbs_bits(64), 5, 64, 0, 3e-9, "tt")
 
