@@ -15,12 +15,15 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--folder", default=None, help="run folder (default build/sim/DECK/CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, overrides a corner parameter")
+    parser.add_argument("--temp", type=float, default=None, help="overrides the corner's temperature, C")
     args = parser.parse_args(argv)
 
     deck = Path(args.deck)
     text = deck.read_text()
     title, _, body = text.partition("\n")
     header = spice.corner_header(args.corner, seed=args.seed)
+    if args.temp is not None:
+        header = re.sub(r"^\.temp .*$", f".temp {args.temp:g}", header, flags=re.M)
     for item in args.param:
         name, value = item.split("=", 1)
         header = re.sub(rf"^\.param {name}=.*$", f".param {name}={value}", header, flags=re.M)
