@@ -77,6 +77,12 @@ def _coupling(adjacent, outer):
     return np.array([[0.0, adjacent, outer], [adjacent, 0.0, adjacent], [outer, adjacent, 0.0]])
 
 
+def _skin(s, table):
+    """Impedance per metre of the two skin branches at complex frequency s."""
+    return sum(table[r] * s * table[l] / (table[r] + s * table[l])
+               for r, l in (("ch_rs1", "ch_ls1"), ("ch_rs2", "ch_ls2")))
+
+
 def per_length(freqs, constants=None):
     """Series impedance and shunt admittance matrices per metre, shape (F, 3, 3)."""
     table = _table(constants)
@@ -84,9 +90,7 @@ def per_length(freqs, constants=None):
     identity = np.eye(3)
 
     # series: R, L, two skin branches (R parallel L)
-    skin = sum(table[r] * omega * table[l] / (table[r] + omega * table[l])
-               for r, l in (("ch_rs1", "ch_ls1"), ("ch_rs2", "ch_ls2")))
-    z = (table["ch_rdc"] + omega * table["ch_l"] + skin) * identity
+    z = (table["ch_rdc"] + omega * table["ch_l"] + _skin(omega, table)) * identity
     z = z + omega * _coupling(table["ch_lm_adjacent"], table["ch_lm_outer"])
 
     # shunt: C to ground, two dielectric branches (R in series with C), mutual C
@@ -155,6 +159,12 @@ def next_db(f, constants=None):
     return tuple(_db(s[:, VICTIM, line]) for line in NEIGHBOURS)
 
 
+def skin_inductance(f, constants=None):
+    """Series inductance per metre that the two skin branches add, Im(Z) / omega."""
+    omega = 2 * np.pi * np.atleast_1d(np.asarray(f, dtype=float))
+    return _skin(1j * omega, _table(constants)).imag / omega
+
+
 def z0(f, constants=None):
     """Victim characteristic impedance with quiet neighbours, sqrt(Z/Y) of its own diagonal."""
     z, y = per_length(f, constants)
@@ -205,6 +215,30 @@ def pulse_response(ui, samples_per_ui, edge=15e-12, span=64, source=VICTIM, sink
     h = transfer(f, source, sink, constants=constants, **terminations)
     v = np.fft.irfft(pulse * h, count) / step
     return np.arange(count) * step, v
+
+
+def pulse_tail(t, v, ui, level=0.01):
+    """Tail of a pulse response: (seconds from the peak until |v| stays within level times
+    the peak, sum of |v| at whole UIs from the second post-cursor on).
+
+    The response must have settled inside the window, so the last sample is under the level.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise ValueError("t and v must be equal one-dimensional arrays of three samples or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise ValueError("t must rise and t and v must be finite")
+    if not (ui > 0 and 0 < level < 1):
+        raise ValueError(f"ui must be positive and level inside (0, 1), not {ui} and {level}")
+    peak = int(np.argmax(v))
+    if v[peak] <= 0:
+        raise ValueError("the pulse has no positive peak")
+    outside = np.flatnonzero(np.abs(v) > level * v[peak])
+    if outside[-1] == v.size - 1:
+        raise ValueError("the pulse has not settled inside the window")
+    cursors = np.interp(t[peak] + ui * np.arange(2, int((t[-1] - t[peak]) / ui) + 1), t, v)
+    return t[outside[-1] + 1] - t[peak], float(np.abs(cursors).sum())
 
 
 def spice_text():

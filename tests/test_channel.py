@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from bhalane import channel
+from bhalane import channel, channel_fit
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -22,6 +22,72 @@ def test_impedance_and_delay():
     f = np.array([4e9, 8e9, 12e9, 16e9, 20e9])
     assert np.abs(channel.z0(f)) == pytest.approx(50.0, rel=0.05)
     assert channel.group_delay(8e9)[0] == pytest.approx(65e-12, abs=5e-12)
+
+
+def test_impedance_from_100mhz_to_16ghz():
+    z = np.abs(channel.z0(np.geomspace(100e6, 16e9, 61)))
+    assert z.min() >= 45.0 and z.max() <= 55.0
+
+
+def test_skin_branches_add_little_inductance_at_100mhz():
+    table = channel.load_constants()
+    assert channel.skin_inductance(100e6)[0] <= 0.2 * table["ch_l"]
+
+
+def test_previous_skin_fit_fails_the_impedance_checks():
+    # the table before the refit: 4.9e-7 H/m of skin inductance and 74 ohm at 100 MHz
+    table = channel.load_constants()
+    table.update(ch_l=3.17e-7, ch_c=1.21e-10, ch_rs1=1290, ch_ls1=4.19e-7, ch_rs2=3370, ch_ls2=7.27e-8,
+                 ch_rd1=11.5, ch_cd1=1.59e-11, ch_rd2=0.865, ch_cd2=1.59e-11, ch_lm_adjacent=3.35e-8,
+                 ch_lm_outer=5.0e-9, ch_cm_adjacent=5.3e-12, ch_cm_outer=2.6e-13)
+    assert channel.skin_inductance(100e6, table)[0] / table["ch_l"] == pytest.approx(1.50, abs=0.02)
+    assert abs(channel.z0(100e6, table)[0]) == pytest.approx(73.8, abs=0.5)
+
+
+def test_skin_inductance_of_one_branch():
+    # one branch with its corner at 1 GHz: L well below the corner, L/2 at it, zero far above
+    table = {"ch_rs1": 2 * np.pi * 1e9 * 1e-7, "ch_ls1": 1e-7, "ch_rs2": 1.0, "ch_ls2": 0.0}
+    below, corner, above = channel.skin_inductance([1e6, 1e9, 1e12], table)
+    assert below == pytest.approx(1e-7, rel=1e-4)
+    assert corner == pytest.approx(0.5e-7, rel=1e-9)
+    assert above == pytest.approx(0.0, abs=1e-12)
+
+
+def test_skin_branches_meet_the_law_at_their_corners():
+    branches = channel_fit.skin_branches(200.0, 0.35e9, (3e9, 24e9))
+    for corner in (3e9, 24e9):
+        u2 = np.array([(corner * 2 * np.pi * l / r) ** 2 for r, l in branches])
+        resistance = 200.0 + sum(r * u / (1 + u) for (r, _), u in zip(branches, u2))
+        assert resistance == pytest.approx(200.0 * np.sqrt(1 + corner / 0.35e9), rel=1e-9)
+    assert [r / (2 * np.pi * l) for r, l in branches] == pytest.approx([3e9, 24e9], rel=1e-9)
+    # well above the onset the law is the skin effect's sqrt(f)
+    assert channel_fit.skin_resistance(4 * 35e9, 200.0, 0.35e9) == pytest.approx(
+        2 * channel_fit.skin_resistance(35e9, 200.0, 0.35e9), rel=0.01)
+
+
+def test_debye_branches_relax_at_their_frequencies():
+    branches = channel_fit.debye_branches(4e-11, (4e9, 40e9))
+    assert [1 / (2 * np.pi * r * c) for r, c in branches] == pytest.approx([4e9, 40e9], rel=1e-9)
+    assert [c for _, c in branches] == [4e-11, 4e-11]
+
+
+@pytest.mark.parametrize("call", [
+    lambda: channel_fit.skin_branches(200.0, 0.35e9, (24e9, 3e9)),
+    lambda: channel_fit.skin_branches(200.0, -0.35e9),
+    lambda: channel_fit.skin_branches(float("nan"), 0.35e9),
+    lambda: channel_fit.debye_branches(0.0),
+    lambda: channel_fit.debye_branches(4e-11, (4e9,)),
+])
+def test_fit_rejects_bad_inputs(call):
+    with pytest.raises(channel_fit.FitError):
+        call()
+
+
+def test_table_is_the_fit():
+    table = channel.load_constants()
+    fitted = channel_fit.fit(table)
+    for name in channel_fit.FITTED:
+        assert table[name] == pytest.approx(fitted[name], rel=2e-3), name
 
 
 def test_network_is_passive_and_reciprocal():
@@ -51,6 +117,50 @@ def test_spice_pulse_matches_ifft(line, tmp_path):
 
     expected = channel.s21_db(8e9)[0] if line == 2 else channel.fext_db(8e9)[0][0]
     assert far_db == pytest.approx(expected, abs=0.05)
+
+
+def _decaying(t, peak_at, tau, scale=1.0):
+    return scale * np.exp(-np.abs(t - peak_at) / tau)
+
+
+def test_pulse_tail_of_an_exponential():
+    # a peak of 1 at 100 ps decaying with 50 ps: within 1% after 50 ln(100) = 230.3 ps, and
+    # the cursors from 2 UI on sum to e^-2.5 / (1 - e^-1.25)
+    t = np.arange(0, 2001) * 1e-12
+    v = np.where(t < 100e-12, 0.0, _decaying(t, 100e-12, 50e-12))
+    tail, isi = channel.pulse_tail(t, v, UI)
+    assert tail == pytest.approx(231e-12, abs=1e-12)
+    assert isi == pytest.approx(np.exp(-2.5) / (1 - np.exp(-1.25)), rel=1e-3)
+
+
+def test_pulse_tail_counts_what_follows_the_peak():
+    t = np.arange(0, 2001) * 1e-12
+    slow = np.where(t < 300e-12, 0.0, _decaying(t, 300e-12, 80e-12))
+    fast = np.where(t < 300e-12, 0.0, _decaying(t, 300e-12, 40e-12))
+    assert channel.pulse_tail(t, slow, UI)[0] == pytest.approx(2 * channel.pulse_tail(t, fast, UI)[0],
+                                                                 abs=2e-12)
+    # a precursor of the same shape is not a tail
+    ahead = np.where(t > 300e-12, 0.0, _decaying(t, 300e-12, 80e-12))
+    assert channel.pulse_tail(t, ahead, UI) == pytest.approx((1e-12, 0.0), abs=1e-15)
+
+    # an undershoot counts by its size: 0.1 e^-0.25 / (1 - e^-0.625) either way
+    main = _decaying(t, 300e-12, 20e-12)
+    late = np.where(t < 400e-12, 0.0, _decaying(t, 400e-12, 100e-12, 0.1))
+    expected = 0.1 * np.exp(-0.25) / (1 - np.exp(-0.625))
+    assert channel.pulse_tail(t, main + late, UI)[1] == pytest.approx(expected, rel=0.05)
+    assert channel.pulse_tail(t, main - late, UI)[1] == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.arange(100) * 1e-12, np.ones(100)),
+    (np.arange(100) * 1e-12, np.full(100, np.nan)),
+    (np.arange(100) * 1e-12, np.zeros(99)),
+    (np.arange(100) * 1e-12, -np.exp(-np.arange(100) / 10.0)),
+    (np.arange(100)[::-1] * 1e-12, np.exp(-np.arange(100) / 10.0)),
+])
+def test_pulse_tail_rejects_bad_pulses(t, v):
+    with pytest.raises(ValueError):
+        channel.pulse_tail(t, v, UI)
 
 
 def _write_table(tmp_path, text):
