@@ -1,6 +1,7 @@
 """Channel pulse bench: ngspice ladder against the model's IFFT, and the 8 GHz figures."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -28,7 +29,7 @@ def compare(t_spice, v_spice, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", default="build/sim/channel_pulse")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "build/sim/channel_pulse")
     args = parser.parse_args(argv)
 
     # model figures at 8 GHz
@@ -36,8 +37,20 @@ def main(argv=None):
     figures = {"s21_8g_db": channel.s21_db(f)[0],
                "fext1_8g_db": channel.fext_db(f)[0][0],
                "fext3_8g_db": channel.fext_db(f)[1][0],
-               "z0_8g_ohm": abs(channel.z0(f)[0]),
                "delay_8g_ps": 1e12 * channel.group_delay(f)[0]}
+
+    # impedance over the band and the skin branches' share of the inductance
+    for name, frequency in (("100m", 100e6), ("1g", 1e9), ("8g", 8e9), ("16g", 16e9)):
+        figures[f"z0_{name}_ohm"] = abs(channel.z0(frequency)[0])
+    band = np.abs(channel.z0(np.geomspace(100e6, 16e9, 61)))
+    figures["z0_band_min_ohm"], figures["z0_band_max_ohm"] = band.min(), band.max()
+    table = channel.load_constants()
+    figures["skin_l_100m_pct"] = 100 * channel.skin_inductance(100e6)[0] / table["ch_l"]
+
+    # tail of the victim pulse, model
+    t_model, v_model = channel.pulse_response(UI, 32, EDGE)
+    tail, isi = channel.pulse_tail(t_model, v_model, UI)
+    figures["tail_ps"], figures["late_isi"] = 1e12 * tail, isi
 
     # ladder in ngspice, one driven line at a time
     try:
@@ -47,7 +60,10 @@ def main(argv=None):
             figures[f"{name}_spice_8g_db"] = far_db
             for key, value in compare(t, v, line - 1).items():
                 figures[f"{name}_{key}"] = value
-    except spice.SimulationError as error:
+            if name == "victim":
+                tail, isi = channel.pulse_tail(t, v, UI)
+                figures["spice_tail_ps"], figures["spice_late_isi"] = 1e12 * tail, isi
+    except (spice.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
 

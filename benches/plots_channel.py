@@ -1,4 +1,4 @@
-"""Plots the channel's victim loss and far-end coupling to doc/plots/channel_loss.png."""
+"""Plots the channel's victim loss, far-end coupling and Z0 to doc/plots/channel_loss.png."""
 
 import sys
 from pathlib import Path
@@ -20,7 +20,7 @@ def main():
     loss = channel.s21_db(f)
     fext1, fext3 = channel.fext_db(f)
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.5), dpi=100)
+    figure, (axis, impedance) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     axis.plot(f / 1e9, loss, label="S21, victim (line 2)")
     axis.plot(f / 1e9, fext1, label="FEXT from line 1")
     axis.plot(f / 1e9, fext3, "--", label="FEXT from line 3")
@@ -32,6 +32,18 @@ def main():
     axis.grid(alpha=0.3)
     axis.legend(loc="lower left", fontsize=8)
     axis.set_title("10 mm package trace, 32-section ladder", fontsize=9)
+
+    # Z0 on a log axis, where the skin branches' low-frequency inductance would show
+    band = np.geomspace(0.05e9, 20e9, 200)
+    impedance.semilogx(band / 1e9, np.abs(channel.z0(band)))
+    for limit in (45, 55):
+        impedance.axhline(limit, color="0.6", linewidth=0.8)
+    impedance.axvspan(0.1, 16, color="0.9", zorder=0)
+    impedance.set_xlabel("frequency (GHz)")
+    impedance.set_ylabel("|Z0| of line 2 (ohm)")
+    impedance.set_ylim(40, 60)
+    impedance.grid(alpha=0.3, which="both")
+    impedance.set_title("characteristic impedance, model", fontsize=9)
     figure.tight_layout()
 
     out = ROOT / "doc" / "plots" / "channel_loss.png"
