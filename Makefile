@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/bhalane.toml
 PYTHON ?= python3
 
-.PHONY: all test unit signoff lane plots views clean
+.PHONY: all test unit signoff lane plots views floorplan clean
 
 all: test
 
@@ -24,6 +24,11 @@ plots:
 
 clean:
 	rm -rf build
+
+# Long-net loads from the floorplan, its drawing, and the area of each die's slice
+floorplan:
+	$(PYTHON) floorplan/floorplan.py --include analog/floorplan_loads.sp \
+	  --gds build/floorplan/floorplan.gds --plot doc/plots/floorplan.png
 
 # Training views that the logic bench reads, written by the model from block benches at each corner
 views:
