@@ -1,9 +1,10 @@
 # bhalane make targets
 CORNER ?= tt
 CONFIG := signoff/bhalane.toml
+JOBS ?= 6
 PYTHON ?= python3
 
-.PHONY: all test unit signoff lane plots views floorplan clean
+.PHONY: all test unit signoff lane plots views floorplan wires clean
 
 all: test
 
@@ -36,3 +37,9 @@ views:
 	  $(PYTHON) -m bhalane.model --corner $$corner --folder build/views/$$corner \
 	    --training-view tests/cases/training_view_$$corner.json || exit 1; \
 	done
+
+# Every bench at every corner with wire loads as drawn and doubled; the lane trains again at each
+WIRE_BENCHES := lane delay comparator driver calibration sampling model offset trim_dac channel
+wires:
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_scale=1,2 -j $(JOBS) --out build/wires
+	$(PYTHON) benches/wire_sweep.py build/wires --write doc/wire_sweep.md

@@ -1,0 +1,105 @@
+"""Table of every row at wire_scale 1 and 2, from a `signoff sim ... --at wire_scale=1,2` run."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+SCALES = ("1.0", "2.0")
+WHERE = re.compile(r"^(\w+)(?: (.*))?$")
+
+
+class SweepError(ValueError):
+    pass
+
+
+def read_values(path):
+    """{(row, corner): {scale: value}} and {row: unit} from the tool's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path} is missing")
+    values, units = {}, {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise SweepError(f"{path} has no row, where, value and unit columns")
+        for line in reader:
+            corner, settings = WHERE.match(line["where"].strip()).groups()
+            found = re.search(r"wire_scale=([\d.]+)", settings or "")
+            if not found:
+                raise SweepError(f"{path}: no wire_scale in '{line['where']}'")
+            scale = f"{float(found.group(1)):.1f}"
+            try:
+                value = float(line["value"])
+            except ValueError as error:
+                raise SweepError(f"{path}: value '{line['value']}' of {line['row']}") from error
+            values.setdefault((line["row"], corner), {})[scale] = value
+            units[line["row"]] = line["unit"]
+    if not values:
+        raise SweepError(f"{path} holds no values")
+    return values, units
+
+
+def read_status(path):
+    """{row about: status} from the tool's table.md, the verdict over both wire scales."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path} is missing")
+    status = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 8:
+            raise SweepError(f"{path}: garbled line '{line}'")
+        status[cells[0]] = (cells[1], cells[7])
+    return status
+
+
+def rows(values):
+    """(row, corner, value at 1, value at 2, move), in row then corner order."""
+    order = {"tt": 0, "ss": 1, "ff": 2}
+    out = []
+    for (row, corner), by_scale in sorted(values.items(), key=lambda item: (item[0][0], order.get(item[0][1], 9))):
+        missing = [scale for scale in SCALES if scale not in by_scale]
+        if missing:
+            raise SweepError(f"{row} at {corner} has no value at wire_scale {', '.join(missing)}")
+        single, double = by_scale["1.0"], by_scale["2.0"]
+        out.append((row, corner, single, double, double - single))
+    return out
+
+
+def table(values, units, status=None):
+    lines = ["| Row | Corner | Wires x1 | Wires x2 | Move | Unit |", "|---|---|---|---|---|---|"]
+    for row, corner, single, double, move in rows(values):
+        lines.append(f"| {row} | {corner} | {single:.4g} | {double:.4g} | {move:+.3g} | {units[row]} |")
+    if status:
+        lines += ["", "The tool's verdict on each row over both wire scales:", "",
+                  "| Row | Limit | Status |", "|---|---|---|"]
+        lines += [f"| {about} | {limit} | {verdict} |" for about, (limit, verdict) in status.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the --out folder of the sweep")
+    parser.add_argument("--write", default=None, help="markdown file to write")
+    args = parser.parse_args(argv)
+    spec = Path(args.folder, "spec")
+    try:
+        values, units = read_values(spec / "values.csv")
+        text = table(values, units, read_status(spec / "table.md"))
+    except SweepError as error:
+        print(error, file=sys.stderr)
+        return 1
+    header = ("<!-- Written by benches/wire_sweep.py from `make wires`; do not edit. -->\n\n"
+              "# Rows with every wire load doubled\n\n"
+              "Schematic figures (the lane's model figures are the model's) from "
+              "`signoff sim signoff/bhalane.toml ... --at wire_scale=1,2`, codes trained again at each scale.\n\n")
+    if args.write:
+        Path(args.write).write_text(header + text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
