@@ -12,16 +12,28 @@ Relative include of the line table
    pasted into a run folder could not find it. ``bhalane.spice.cells_text`` now makes such
    includes absolute, and the lane includes ``channel.sp`` by its own path.
 
-Skin branches raise Z0 at low frequency
-   Two parallel R-L branches fitted to the square-root loss add about 0.4 uH/m of internal
-   inductance, so Z0 is 57.6 ohm and the delay 70.7 ps at 1 GHz, against 50 ohm and 65 ps at
-   8 GHz. We kept it, because a line with 4 dB of loss at 8 GHz must carry a comparable
-   internal reactance.
+Skin branches raised Z0 at low frequency
+   The two R-L branches, fitted to square-root loss from tens of MHz, added 4.7e-7 H/m at
+   100 MHz (1.5 times ``ch_l``), so Z0 was 74 ohm at 100 MHz and 58 ohm at 1 GHz and the pulse
+   stayed above 1% of its peak for 354 ps. A resistance that rises with frequency must carry
+   reactance below the rise, and 3300 ohm/m at 8 GHz needs that much inductance. The conductor
+   now follows Rdc sqrt(1 + f/0.35 GHz) with branch corners at 3 and 24 GHz, adding 15% of
+   ``ch_l`` at 100 MHz, and the rest of the 4 dB is dielectric loss in two Debye relaxations at
+   4 and 40 GHz (``bhalane/channel_fit.py``). Z0 is 47.1 to 53.3 ohm from 100 MHz to 16 GHz
+   and the tail 191 ps (``channel`` bench, model and ngspice).
+
+A lossy dielectric is dispersive
+   About 3 dB of dielectric loss at 8 GHz takes a loss tangent near 0.18. The capacitance then
+   falls from 1.79e-10 F/m at 100 MHz to 1.29e-10 F/m at 16 GHz, so the delay is 81 ps at
+   1 GHz against 65 ps at 8 GHz, and the loss at 16 GHz is 7.6 dB (6.1 dB before). At ss the
+   model eye gained 8.7 mV and lost 0.06 UI (120.3 mV, 0.456 UI), mostly to crosstalk on the
+   clock line. Other splits of the coupling and other relaxation pairs moved the width by
+   0.02 UI at most.
 
 Far-end crosstalk against the budget
-   The worst-pattern sum of one neighbour's far-end pulse is 0.083 of the source voltage,
-   about 29 mV at 0.35 V of pad swing for each neighbour. The plan budgets 30 mV for both
-   neighbours together. The model must carry the larger figure.
+   The worst-pattern sum of one neighbour's far-end pulse is 0.055 of the source voltage
+   (0.083 before the refit), about 19 mV at 0.35 V of pad swing for each neighbour. The plan
+   budgets 30 mV for both neighbours together, so the model carries the larger figure.
 
 Driver and pre-driver
 ---------------------

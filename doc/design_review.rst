@@ -243,8 +243,11 @@ until then.
        Z0 is 72 ohm at 100 MHz and the pulse carries a 325 ps tail.
      - Medium
      - Refit the branches to add at most 20% at 100 MHz, keeping -4.0 dB at 8 GHz.
-     - Not built yet. It belongs to the floorplan work, where the channel tests check Z0 from
-       100 MHz to 16 GHz.
+     - Refit in ``bhalane/channel_fit.py`` and ``channel/line_constants.inc``: the skin branches
+       add 15% at 100 MHz, Z0 is 47.1 to 53.3 ohm from 100 MHz to 16 GHz, S21 -4.00 dB and
+       far-end coupling -24.0 dB at 8 GHz. ``tests/test_channel.py`` checks Z0 over that band
+       and the added inductance, and the ``channel`` bench holds the project rows
+       ``channel_z0_low``, ``channel_z0_high`` and ``channel_skin_inductance``.
    * - 20
      - The lane costs 6.3 CPU s a compared bit run directly and 8.8 to 13.7 under the tool, so
        three corners, the model, offset bench and faults overrun 120 minutes on 2 cores.
