@@ -1,8 +1,7 @@
 * tx_slice: data and forwarded-clock transmitters
-* Long-net loads are estimates until the floorplan writes them.
+* Long-net loads are the floorplan's: a deck with this level includes analog/floorplan_loads.sp.
 .subckt tx_slice d0 d1 d2 d3 ck8i ck8ib ck8q ck8qb rst ck4 ck4b ck2 ck2b ck1 ck1b
 + pad_data pad_clock vdd_data vdd_clock vddq_data vddq_clock vss
-+ params: wire_driver_pad=12f wire_word_stage=3f wire_clock_tree=6f
 
 * divider chain on the I phase
 Xdiv4 ck8i ck8ib rst ck4 ck4b vdd_data vss clock_divider
@@ -23,14 +22,14 @@ Xclk_drv clk_pu_n clk_pd pad_clock vddq_clock vss tx_driver
 Xpad_clock pad_clock vss pad
 
 * long nets
-Cw_pad_data pad_data vss {wire_driver_pad*wire_scale*cap_scale}
-Cw_pad_clock pad_clock vss {wire_driver_pad*wire_scale*cap_scale}
-Cw_d0 d0 vss {wire_word_stage*wire_scale*cap_scale}
-Cw_d1 d1 vss {wire_word_stage*wire_scale*cap_scale}
-Cw_d2 d2 vss {wire_word_stage*wire_scale*cap_scale}
-Cw_d3 d3 vss {wire_word_stage*wire_scale*cap_scale}
-Cw_ck4 ck4 vss {wire_clock_tree*wire_scale*cap_scale}
-Cw_ck4b ck4b vss {wire_clock_tree*wire_scale*cap_scale}
+Cw_pad_data pad_data vss {tx_wire_driver_pad*wire_scale*cap_scale}
+Cw_pad_clock pad_clock vss {tx_wire_clock_driver_pad*wire_scale*cap_scale}
+Cw_d0 d0 vss {tx_wire_word_stage*wire_scale*cap_scale}
+Cw_d1 d1 vss {tx_wire_word_stage*wire_scale*cap_scale}
+Cw_d2 d2 vss {tx_wire_word_stage*wire_scale*cap_scale}
+Cw_d3 d3 vss {tx_wire_word_stage*wire_scale*cap_scale}
+Cw_ck4 ck4 vss {tx_wire_clock_tree*wire_scale*cap_scale}
+Cw_ck4b ck4b vss {tx_wire_clock_tree*wire_scale*cap_scale}
 Cw_m0 m0 vss {0.15f*wire_scale*cap_scale}
 Cw_m1 m1 vss {0.15f*wire_scale*cap_scale}
 Cw_serial serial vss {0.15f*wire_scale*cap_scale}

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bhalane import measure, spice  # noqa: E402
+from bhalane import floorplan_loads, measure, spice  # noqa: E402
 
 PERIOD = 125e-12
 EDGE = 15e-12
@@ -51,8 +51,8 @@ Vrst rst 0 0
 Xdivider ck ckb rst ck4 ck4b vdd 0 clock_divider
 
 * clock tree wire
-Cw_ck ck 0 {10f*wire_scale*cap_scale}
-Cw_ckb ckb 0 {10f*wire_scale*cap_scale}
+Cw_ck ck 0 {rx_wire_clock_tree*wire_scale*cap_scale}
+Cw_ckb ckb 0 {rx_wire_clock_tree_b*wire_scale*cap_scale}
 """
 
 
@@ -89,11 +89,11 @@ Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
 Vclock clock_source 0 PULSE({{vdd}} 0 {START - 3 * PERIOD:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})
 Xclock1 0 vdd clock_source clock_m INVx2_ASAP7_75t_L
 Xclock2 0 vdd clock_m ck_in INVx3_ASAP7_75t_L
-Cw_ck_in ck_in 0 {{5f*wire_scale*cap_scale}}
+Cw_ck_in ck_in 0 {{rx_wire_receiver_line*wire_scale*cap_scale}}
 
 * line and buffer
 Xline ck_in code0 code1 code2 code3 code4 bias_dly ck_line vline 0 rx_delay_line
-Cw_ck_line ck_line 0 {{4f*wire_scale*cap_scale}}
+Cw_ck_line ck_line 0 {{rx_wire_line_buffer*wire_scale*cap_scale}}
 Xbuffer ck_line ck ckb vbuffer 0 rx_clock_buffer
 {LOAD}
 """
@@ -111,7 +111,7 @@ write delay.raw v(ck_in) v(ck) v(ckb)
 
 def deck(corner, stop):
     return ("delay line code sweep\n" + spice.bench_netlist(corner, CELLS)
-            + spice.kit_schematic_cells(KIT) + bench(stop) + ".end\n")
+            + floorplan_loads.include() + spice.kit_schematic_cells(KIT) + bench(stop) + ".end\n")
 
 
 def edge_delays(t, source, output, level, direction):

@@ -2,6 +2,8 @@
 
 import re
 
+from bhalane import floorplan_loads
+
 CELLS = ["rx_bias", "rx_trim_dac", "rx_comparator", "rx_input_switch"]
 KIT = ["INVx2_ASAP7_75t_L", "INVx8_ASAP7_75t_L"]
 VREF = 0.175
@@ -37,12 +39,12 @@ def clocks():
     """
     high = PERIOD / 2 - EDGE
     text = ""
-    for side, name in zip(SIDES, ("ck", "ckb")):
+    for side, name, wire in zip(SIDES, ("ck", "ckb"), ("rx_wire_clock_tree", "rx_wire_clock_tree_b")):
         text += (f"V{name} {name}_source 0 PULSE(0 {{vdd}} {ps(edge_time(side, 0))} {ps(EDGE)} "
                  f"{ps(EDGE)} {ps(high)} {ps(PERIOD)})\n"
                  f"X{name}_1 0 vdd {name}_source {name}_m INVx2_ASAP7_75t_L\n"
                  f"X{name}_2 0 vdd {name}_m {name} INVx8_ASAP7_75t_L\n"
-                 f"Cw_{name} {name} 0 {{10f*wire_scale*cap_scale}}\n")
+                 f"Cw_{name} {name} 0 {{{wire}*wire_scale*cap_scale}}\n")
     return text
 
 
@@ -66,7 +68,7 @@ def front_end(codes=(32, 32), comparators=("rx_comparator", "rx_comparator"),
     sweeps a comparator's input in calibration). trims, if given, replaces the static trim
     sources with the caller's own text.
     """
-    text = f"""
+    text = floorplan_loads.include() + f"""
 .param calon={calon} pad_level={pad_level} shift_a=0 shift_b=0
 
 * supplies and bias
@@ -86,7 +88,7 @@ Cref vref 0 1p
 Vpad pad_source 0 {{pad_level}}
 Rpad pad_source pad 25
 Cpad pad 0 {{150f*cap_scale}}
-Cw_pad pad 0 {{15f*wire_scale*cap_scale}}
+Cw_pad pad 0 {{rx_wire_pad_comparator*wire_scale*cap_scale}}
 
 * calibration control through 1 kohm
 Vcal cal_source 0 {{vdd*calon}}

@@ -17,9 +17,10 @@ def block_deck(path, corner):
     """A block deck from benches/blocks with the header and leaf cells of bench_netlist.
 
     The deck's '* cells:' lines name the leaf cells and its '* kit:' lines the kit cells,
-    which are taken from the kit's CDL as in the lane.
+    which are taken from the kit's CDL as in the lane. $ROOT in the deck is the project's
+    root, as the sign-off tool reads it.
     """
-    text = Path(path).read_text()
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(spice.ROOT), Path(path).read_text())
     title, _, body = text.partition("\n")
     cells, kit = [], []
     for match in re.finditer(r"^\*\s*cells:\s*(.+)$", text, re.M):

@@ -121,8 +121,8 @@ DUTY_WINDOW_PERIODS = 10
 LEAF_CELLS = ["clock_divider", "tx_mux4", "tx_mux2", "tx_predriver", "tx_driver", "pad",
               "rx_termination", "rx_input_switch", "rx_comparator", "rx_trim_dac", "rx_bias",
               "rx_demux", "rx_clock_receiver", "rx_delay_line", "rx_clock_buffer", "package"]
-LEVELS = ["analog/tx_slice.sp", "analog/rx_slice.sp", "channel/channel.sp",
-          "benches/kit_word_stage.sp"]
+LEVELS = ["analog/floorplan_loads.sp", "analog/tx_slice.sp", "analog/rx_slice.sp",
+          "channel/channel.sp", "benches/kit_word_stage.sp"]
 KIT_CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
              "DFFHQNx1_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_L"]
 # Slow bias nodes, as named in the bias-point deck and in the lane
@@ -223,6 +223,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None):
         text += f"X{node}_pre {node}_a {node}_pu_n {node}_pd vdd_neighbours 0 tx_predriver\n"
         text += f"X{node}_drv {node}_pu_n {node}_pd {node}_pad vddq 0 tx_driver\n"
         text += f"X{node}_near {node}_pad 0 pad\n"
+        text += f"Cw_{node}_pad {node}_pad 0 {{tx_wire_driver_pad*wire_scale*cap_scale}}\n"
         if index >= 4:
             text += f"X{node}_term {node}_pad 0 rx_termination\n"
 
@@ -231,6 +232,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None):
     text += "Xch_clock nb2_pad pad_near_clock nb3_pad nb2_far pad_far_clock nb3_far 0 channel\n"
     for index in range(4):
         text += f"Xnb{index}_far_pad nb{index}_far 0 pad\nXnb{index}_far_term nb{index}_far 0 rx_termination\n"
+        text += f"Cw_nb{index}_far nb{index}_far 0 {{rx_wire_pad_comparator*wire_scale*cap_scale}}\n"
 
     text += "\n* receiver controls and RX reset\n"
     text += f"Vref_source vref_source 0 {VREF}\nRref vref_source vref 1k\nCref vref 0 1p\n"

@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bhalane import measure as traces, spice
+from bhalane import floorplan_loads, measure as traces, spice
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -63,15 +63,6 @@ SAVED = ["pad_clock", "pad_data", "ck_line", "ck", "ckb", "da", "db"] + REGISTER
 
 def gray(code):
     return code ^ (code >> 1)
-
-
-def slice_wires():
-    """Long-net loads of the RX slice, read from its own parameter line."""
-    text = (spice.ROOT / "analog" / "rx_slice.sp").read_text()
-    match = re.search(r"params:(.*)$", text, re.M)
-    if not match:
-        raise ValueError("rx_slice.sp has no params line with its long-net loads")
-    return dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
 
 
 # Timeline
@@ -137,7 +128,6 @@ def code_sources():
 
 
 def bench(vdd):
-    wires = slice_wires()
     trims = "".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{(TRIM_CODE >> bit) & 1}}}\n" for bit in range(6))
     text = f"""
 Vdd vdd 0 {{vdd}}
@@ -151,11 +141,12 @@ Vclock clock_source 0 SIN({{{VREF}*(1+1/res_scale)}} {{{CLOCK_AMPLITUDE * 1.02}*
 Rclock clock_source pad_clock {SOURCE_OHMS}
 Xpad_clock pad_clock 0 pad
 Xterm_clock pad_clock 0 rx_termination
+Cw_pad_clock pad_clock 0 {{rx_wire_clock_pad_receiver*wire_scale*cap_scale}}
 
 * far data pad
 {data_source(vdd)}Xpad_data pad_data 0 pad
 Xterm_data pad_data 0 rx_termination
-Cw_pad pad_data 0 {{{wires['wire_pad_comparator']}*wire_scale*cap_scale}}
+Cw_pad pad_data 0 {{rx_wire_pad_comparator*wire_scale*cap_scale}}
 
 * bias, reference, data mode, mid-scale trim
 Ibias ibias 0 {BIAS_CURRENT}
@@ -169,10 +160,10 @@ Vcal cal 0 0
 Xreceiver pad_clock ck_rx vdd 0 rx_clock_receiver
 Xline ck_rx code0 code1 code2 code3 code4 bias_dly ck_line vdd 0 rx_delay_line
 Xbuffer ck_line ck ckb vdd 0 rx_clock_buffer
-Cw_ck_rx ck_rx 0 {{{wires['wire_receiver_line']}*wire_scale*cap_scale}}
-Cw_ck_line ck_line 0 {{{wires['wire_line_buffer']}*wire_scale*cap_scale}}
-Cw_ck ck 0 {{{wires['wire_clock_tree']}*wire_scale*cap_scale}}
-Cw_ckb ckb 0 {{{wires['wire_clock_tree']}*wire_scale*cap_scale}}
+Cw_ck_rx ck_rx 0 {{rx_wire_receiver_line*wire_scale*cap_scale}}
+Cw_ck_line ck_line 0 {{rx_wire_line_buffer*wire_scale*cap_scale}}
+Cw_ck ck 0 {{rx_wire_clock_tree*wire_scale*cap_scale}}
+Cw_ckb ckb 0 {{rx_wire_clock_tree_b*wire_scale*cap_scale}}
 {code_sources()}
 * comparators in data mode
 Xswitch_a pad_data vref cal in_a vdd 0 rx_input_switch
@@ -229,7 +220,7 @@ def deck(corner, vdd, temp=None, vdd_override=None):
     cells = (Path(netlist_path).read_text() if netlist_path
              else spice.cells_text([f"analog/{name}.sp" for name in CELLS]))
     return ("bhalane sampling map\n" + header(corner, temp, vdd_override) + cells
-            + spice.kit_schematic_cells(KIT) + bench(vdd) + ".end\n")
+            + floorplan_loads.include() + spice.kit_schematic_cells(KIT) + bench(vdd) + ".end\n")
 
 
 # Readings

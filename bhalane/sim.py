@@ -19,7 +19,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     deck = Path(args.deck)
-    text = deck.read_text()
+    # $ROOT is the project's root, as the sign-off tool reads a deck
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(spice.ROOT), deck.read_text())
     title, _, body = text.partition("\n")
     header = spice.corner_header(args.corner, seed=args.seed)
     if args.temp is not None:

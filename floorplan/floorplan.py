@@ -40,6 +40,8 @@ BUMP_MAP = {
 }
 DATA_BUMP = "d6"
 CLOCK_BUMP = "ck"
+# bump row, counted from the facing edge, whose centre line the slice's blocks sit on
+SLICE_ROW = 0
 
 # Block area rule: the kit's INVx4 is 0.324 um x 0.27 um for 24 fins (1x LEF), and analog
 # blocks are drawn at 25% of that density for matching, guard rings and their own routing.
@@ -55,6 +57,7 @@ DECAP = 100e-12
 # flip-flops and 300 gates until the flow gives its area
 RX_LOGIC_AREA = 120.0
 GAP = 2.0
+GRID = 1.0
 
 # Wire R and C a um, from the set_wire_rc lines of the kit's platforms/asap7/setRC.tcl
 # (there in kohm/um and fF/um): signal 3.23151E-02 and 1.73323E-01, clock 5.13971E-02 and
@@ -110,7 +113,8 @@ class Block:
 
     @property
     def side(self):
-        return math.sqrt(self.area)
+        """Side of the square block, rounded up to the placement grid."""
+        return GRID * math.ceil(math.sqrt(self.area) / GRID)
 
     def box(self):
         half = self.side / 2
@@ -141,6 +145,16 @@ def subcircuits(paths):
     return found
 
 
+def expression(text, params):
+    """A number, or a {...} expression of numbers and the subcircuit's params."""
+    body = text.strip("{}")
+    for name in sorted(params, key=len, reverse=True):
+        body = re.sub(rf"\b{name}\b", f"({number(params[name])!r})", body)
+    if not re.fullmatch(r"[\d.eE+\-*/() ]+", body):
+        raise ValueError(f"cannot evaluate {text!r}")
+    return float(eval(body, {"__builtins__": {}}, {}))
+
+
 def capacitance(value, params):
     """A capacitor's value, {number*cap_scale} or {param*cap_scale}, at nominal."""
     factors = value.strip("{}").split("*")
@@ -160,10 +174,10 @@ def contents(name, cells, params=None):
         words = line.split()
         kind = words[0][0].upper()
         if kind == "N":
-            found = re.search(r"\bnfin=(\d+)", line)
+            found = re.search(r"\bnfin=(\S+)", line)
             if not found:
                 raise ValueError(f"device without nfin in {name}: {line}")
-            fins += int(found.group(1))
+            fins += round(expression(found.group(1), params))
         elif kind == "C" and not words[0].lower().startswith("cw"):
             farads += capacitance(words[3], params)
         elif kind == "X":
@@ -235,8 +249,9 @@ def place(die, areas):
     blocks = {name: Block(name, sum(areas[part] for part in parts))
               for name, parts in BLOCKS[die].items()}
     bumps = bump_centres(die)
-    data_x, data_y = bumps[DATA_BUMP]
-    clock_x, clock_y = bumps[CLOCK_BUMP]
+    data_x = bumps[DATA_BUMP][0]
+    clock_x = bumps[CLOCK_BUMP][0]
+    data_y = clock_y = PITCH / 2 + PITCH * SLICE_ROW
     # the channel between the two landing pads
     data_edge = data_x + LANDING / 2
     clock_edge = clock_x - LANDING / 2

@@ -2,11 +2,12 @@ import numpy as np
 import pytest
 import skrf
 
-from bhalane import channel, measure
+from bhalane import channel, floorplan_loads, measure
 from bhalane.model import driver, pulse
 
 UI = 62.5e-12
-PLAIN = {"res_scale": 1.0, "cap_scale": 1.0}
+# pads alone, without their floorplan wires
+PLAIN = {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 0.0}
 NO_PADS = {"res_scale": 1.0, "cap_scale": 0.0}
 DELAY = 65e-12
 
@@ -79,11 +80,39 @@ def test_pulse_matches_the_channel_ifft():
 
 def test_corner_scales_reach_the_pads_and_termination():
     source = driver.Source(low=0.0, high=1.0, ohms=50.0, edge=15e-12, pad_edge=0.0)
-    slow = pulse.build(source, {"res_scale": 1.15, "cap_scale": 1.15})
+    slow = pulse.build(source, {"res_scale": 1.15, "cap_scale": 1.15, "wire_scale": 0.0})
     assert slow.termination == pytest.approx(57.5)
-    assert slow.pad == pytest.approx(172.5e-15)
+    assert slow.near_pad == pytest.approx(172.5e-15)
+    assert slow.far_pad == pytest.approx(172.5e-15)
     # DC: 57.5 ohm against 50 ohm and the line's 2 ohm
     assert slow.swing == pytest.approx(57.5 / (57.5 + 50 + 2.0), rel=1e-3)
+
+
+def test_floorplan_wires_reach_their_own_pads():
+    source = driver.Source(low=0.0, high=1.0, ohms=50.0, edge=15e-12, pad_edge=0.0)
+    near = floorplan_loads.load("tx_wire_driver_pad")
+    far = floorplan_loads.load("rx_wire_pad_comparator")
+    doubled = pulse.build(source, {"res_scale": 1.0, "cap_scale": 1.15, "wire_scale": 2.0})
+    assert doubled.near_pad == pytest.approx(1.15 * (150e-15 + 2 * near))
+    assert doubled.far_pad == pytest.approx(1.15 * (150e-15 + 2 * far))
+
+
+def test_a_heavier_far_pad_slows_the_far_edge_only_at_its_own_end(monkeypatch):
+    source = driver.Source(low=0.0, high=1.0, ohms=50.0, edge=15e-12, pad_edge=0.0)
+    loads = {"tx_wire_driver_pad": 0.0, "rx_wire_pad_comparator": 0.0}
+    monkeypatch.setattr(floorplan_loads, "load", lambda name, path=None: loads[name])
+    plain = pulse.build(source, PLAIN | {"wire_scale": 1.0})
+    loads["rx_wire_pad_comparator"] = 150e-15
+    far = pulse.build(source, PLAIN | {"wire_scale": 1.0})
+    loads.update({"tx_wire_driver_pad": 150e-15, "rx_wire_pad_comparator": 0.0})
+    near = pulse.build(source, PLAIN | {"wire_scale": 1.0})
+    assert (far.near_pad, far.far_pad) == pytest.approx((150e-15, 300e-15))
+    assert (near.near_pad, near.far_pad) == pytest.approx((300e-15, 150e-15))
+    # the same 300 fF matches channel.pulse_response with it at either end
+    for responses, c_near, c_far in ((far, 150e-15, 300e-15), (near, 300e-15, 150e-15)):
+        _, expected = channel.pulse_response(UI, 256, 15e-12, span=64, c_near=c_near, c_far=c_far)
+        assert np.abs(responses.victim - expected).max() < 1e-9 * expected.max()
+    assert far.victim.max() < plain.victim.max() and near.victim.max() < plain.victim.max()
 
 
 def test_source_edge_round_trip():

@@ -2,6 +2,7 @@ rx clock path, pad to ck and ckb
 * cells: analog/rx_bias.sp analog/rx_clock_receiver.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp analog/clock_divider.sp
 * kit: INVx1_ASAP7_75t_L
 
+.include $ROOT/analog/floorplan_loads.sp
 .param low=0.05 high=0.30
 
 Vdd vdd 0 {vdd}
@@ -14,6 +15,7 @@ Vclk clk 0 PULSE({low} {high} 0 20p 20p 42.5p 125p)
 Vidle clk0 clk PWL(0 {-low} 20p 0)
 Rsrc clk0 pad 25
 Cpad pad 0 {150f*cap_scale}
+Cw_pad pad 0 {rx_wire_clock_pad_receiver*wire_scale*cap_scale}
 
 Ibias ibias 0 20u
 Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
@@ -27,9 +29,9 @@ Xc3 0 vdd nc code3 INVx1_ASAP7_75t_L
 Xc4 0 vdd nc code4 INVx1_ASAP7_75t_L
 
 Xrx pad ckr vrx 0 rx_clock_receiver
-Cw_ckr ckr 0 {5f*wire_scale*cap_scale}
+Cw_ckr ckr 0 {rx_wire_receiver_line*wire_scale*cap_scale}
 Xline ckr code0 code1 code2 code3 code4 bias_dly ckd vline 0 rx_delay_line
-Cw_ckd ckd 0 {4f*wire_scale*cap_scale}
+Cw_ckd ckd 0 {rx_wire_line_buffer*wire_scale*cap_scale}
 Xbuf ckd ck ckb vbuf 0 rx_clock_buffer
 
 * comparator clock inputs, each driving its 64-fin tail switch and reset devices
@@ -53,8 +55,8 @@ Cdb dkb_n 0 {1f*cap_scale}
 * RX divider and clock tree wire
 Vrst rst 0 0
 Xdivider ck ckb rst ck4 ck4b vdd 0 clock_divider
-Cw_ck ck 0 {10f*wire_scale*cap_scale}
-Cw_ckb ckb 0 {10f*wire_scale*cap_scale}
+Cw_ck ck 0 {rx_wire_clock_tree*wire_scale*cap_scale}
+Cw_ckb ckb 0 {rx_wire_clock_tree_b*wire_scale*cap_scale}
 
 .control
 * start from zero, the DC point of the full path does not converge

@@ -1,7 +1,8 @@
 rx_comparator resolve time for 10 mV
-* cells: analog/rx_bias.sp analog/rx_trim_dac.sp analog/rx_comparator.sp
+* cells: analog/rx_bias.sp analog/rx_trim_dac.sp analog/rx_comparator.sp analog/pad.sp
 * kit: INVx2_ASAP7_75t_L INVx8_ASAP7_75t_L
 
+.include $ROOT/analog/floorplan_loads.sp
 .param vmid=0.175 code=31 step=0.01
 .csparam vhalf={vdd/2}
 .options noinit
@@ -16,6 +17,7 @@ Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
 Vck cksrc 0 PULSE(0 {vdd} 20p 10p 10p 250p 400p)
 Xck1 0 vdd cksrc ck1 INVx2_ASAP7_75t_L
 Xck2 0 vdd ck1 ck INVx8_ASAP7_75t_L
+Cw_ck ck 0 {rx_wire_clock_tree*wire_scale*cap_scale}
 
 * input -10, +10, -10 mV, changed while the clock is low
 Vref vrefsrc 0 {vmid}
@@ -23,6 +25,8 @@ Rref vrefsrc vref 1k
 Cref vref 0 1p
 Vin insrc 0 PWL(0 {vmid-step} 330p {vmid-step} 340p {vmid+step} 730p {vmid+step} 740p {vmid-step})
 Rin insrc in 25
+Xpad in 0 pad
+Cw_pad in 0 {rx_wire_pad_comparator*wire_scale*cap_scale}
 
 * trim code from DC levels, set near zero offset
 Vt0 trim0 0 {vdd*(code-2*floor(code/2))}

@@ -2,6 +2,8 @@ rx_delay_line code steps 0, 15, 16, 31, 0 into the clock buffer
 * cells: analog/rx_bias.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp analog/clock_divider.sp
 * kit: INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx3_ASAP7_75t_L
 
+.include $ROOT/analog/floorplan_loads.sp
+
 Vdd vdd 0 {vdd}
 Vline vline 0 {vdd}
 
@@ -13,7 +15,7 @@ Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
 Vck src 0 PULSE({vdd} 0 100p 15p 15p 47.5p 125p)
 Xd1 0 vdd src ckx INVx2_ASAP7_75t_L
 Xd2 0 vdd ckx ck_in INVx3_ASAP7_75t_L
-Cw_ck_in ck_in 0 {5f*wire_scale*cap_scale}
+Cw_ck_in ck_in 0 {rx_wire_receiver_line*wire_scale*cap_scale}
 
 * Codes 0, 15, 16, 31 and 0 again, five cycles each, changing between clock edges.
 * In Gray code each of these moves changes one pin. Sources are inverted by the kit cells.
@@ -29,7 +31,7 @@ Xc3 0 vdd nb3 code3 INVx1_ASAP7_75t_L
 Xc4 0 vdd nb4 code4 INVx1_ASAP7_75t_L
 
 Xline ck_in code0 code1 code2 code3 code4 bias_dly ck_out vline 0 rx_delay_line
-Cw_ck_out ck_out 0 {4f*wire_scale*cap_scale}
+Cw_ck_out ck_out 0 {rx_wire_line_buffer*wire_scale*cap_scale}
 
 * clock buffer with the divider and the comparator and demux clock inputs
 Xbuf ck_out ck ckb vdd 0 rx_clock_buffer
@@ -49,8 +51,8 @@ Cda dka_n 0 {1f*cap_scale}
 Cdb dkb_n 0 {1f*cap_scale}
 Vrst rst 0 0
 Xdivider ck ckb rst ck4 ck4b vdd 0 clock_divider
-Cw_ck ck 0 {10f*wire_scale*cap_scale}
-Cw_ckb ckb 0 {10f*wire_scale*cap_scale}
+Cw_ck ck 0 {rx_wire_clock_tree*wire_scale*cap_scale}
+Cw_ckb ckb 0 {rx_wire_clock_tree_b*wire_scale*cap_scale}
 
 .control
 tran 0.5p 3.4n

@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bhalane import measure, spice  # noqa: E402
+from bhalane import floorplan_loads, measure, spice  # noqa: E402
 
 PERIOD = 125e-12
 EDGE = 15e-12
@@ -83,7 +83,7 @@ def code_sources(sequence):
 def deck(corner, stop):
     sequence = moves()
     return f"""delay-line code steps against ck1 runts
-{spice.bench_netlist(corner, CELLS)}{spice.kit_schematic_cells(KIT)}
+{spice.bench_netlist(corner, CELLS)}{floorplan_loads.include()}{spice.kit_schematic_cells(KIT)}
 Vdd vdd 0 {{vdd}}
 Ibias ibias 0 20u
 Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
@@ -92,14 +92,14 @@ Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
 Vclock clock_source 0 PULSE({{vdd}} 0 0.1n {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})
 Xclock1 0 vdd clock_source clock_m INVx2_ASAP7_75t_L
 Xclock2 0 vdd clock_m ck_in INVx3_ASAP7_75t_L
-Cw_ck_in ck_in 0 {{5f*wire_scale*cap_scale}}
+Cw_ck_in ck_in 0 {{rx_wire_receiver_line*wire_scale*cap_scale}}
 
 * line, buffer and the three RX dividers, reset until the clock runs
 Xline ck_in code0 code1 code2 code3 code4 bias_dly ck_line vdd 0 rx_delay_line
-Cw_ck_line ck_line 0 {{4f*wire_scale*cap_scale}}
+Cw_ck_line ck_line 0 {{rx_wire_line_buffer*wire_scale*cap_scale}}
 Xbuffer ck_line ck ckb vdd 0 rx_clock_buffer
-Cw_ck ck 0 {{10f*wire_scale*cap_scale}}
-Cw_ckb ckb 0 {{10f*wire_scale*cap_scale}}
+Cw_ck ck 0 {{rx_wire_clock_tree*wire_scale*cap_scale}}
+Cw_ckb ckb 0 {{rx_wire_clock_tree_b*wire_scale*cap_scale}}
 Vrst rst 0 PWL(0 {{vdd}} {RESET_RELEASE * 1e12:.0f}p {{vdd}} {RESET_RELEASE * 1e12 + 20:.0f}p 0)
 Xdiv4 ck ckb rst ck4 ck4b vdd 0 clock_divider
 Xdiv2 ck4 ck4b rst ck2 ck2b vdd 0 clock_divider

@@ -5,6 +5,8 @@ tx_driver supply current for one long bit
 * The rise at 300 ps and the fall at 1300 ps each have 1 ns to settle, so
 * bhalane.package_figures can cut one step response for each edge.
 
+.include $ROOT/analog/floorplan_loads.sp
+
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vdd}
 
@@ -16,6 +18,7 @@ Vsense vddq q 0
 Xdrv pu_n pd pad q 0 tx_driver
 Xpad pad 0 pad
 Xterm pad 0 rx_termination
+Cw_pad pad 0 {tx_wire_driver_pad*wire_scale*cap_scale}
 
 .control
 tran 0.5p 2.3n 0 0.5p

@@ -2,6 +2,9 @@ tx_predriver and tx_driver at 16 Gb/s
 * cells: analog/tx_predriver.sp analog/tx_driver.sp analog/pad.sp analog/rx_termination.sp
 * kit: INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L
 
+.include $ROOT/analog/floorplan_loads.sp
+.csparam pad_farads={150f+tx_wire_driver_pad}
+
 * supplies
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vdd}
@@ -44,6 +47,7 @@ Vsense_prbs vddq q_prbs 0
 Xdrv_prbs pu_n_prbs pd_prbs pad_prbs q_prbs 0 tx_driver
 Xpad_prbs pad_prbs 0 pad
 Xterm_prbs pad_prbs 0 rx_termination
+Cw_pad_prbs pad_prbs 0 {tx_wire_driver_pad*wire_scale*cap_scale}
 
 * lone driver sending 1010
 Xsrc1_1010 0 vdd src_1010 mid_1010 INVx1_ASAP7_75t_L
@@ -54,6 +58,7 @@ Vsense_1010 vddq q_1010 0
 Xdrv_1010 pu_n_1010 pd_1010 pad_1010 q_1010 0 tx_driver
 Xpad_1010 pad_1010 0 pad
 Xterm_1010 pad_1010 0 rx_termination
+Cw_pad_1010 pad_1010 0 {tx_wire_driver_pad*wire_scale*cap_scale}
 
 .control
 tran 0.5p 8.6n
@@ -103,11 +108,11 @@ let both_on = (drive_n + drive_p - abs(drive_n - drive_p))/2
 meas tran overlap_v max both_on from=$&tstart to=$&tstop
 
 * The lone 1010 driver draws 0.153 pJ a bit for the termination current at
-* tt, and charging the 150 fF pad through the 50 ohm source adds
-* vddq^2*Cpad/8 a bit (9.2 fJ). The ratio is taken against the sum.
+* tt, and charging the 150 fF pad and its wire through the 50 ohm source
+* adds vddq^2*C/8 a bit (9.6 fJ). The ratio is taken against the sum.
 meas tran charge_1010 integ i(vsense_1010) from=$&tstart to=$&tstart+64*ui
 let energy_1010_pj = 1e12*v(vddq)[0]*charge_1010/64
-let energy_1010_ratio = energy_1010_pj/(0.153 + 1e12*0.7^2*150f/8)
+let energy_1010_ratio = energy_1010_pj/(0.153 + 1e12*0.7^2*pad_farads/8)
 
 * Pulse width added by pre-driver and driver on 1010. A positive figure
 * means the pad stays high longer than a does.

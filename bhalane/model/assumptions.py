@@ -1,6 +1,6 @@
 """What the statistical eye assumes rather than measures. Its error rates are estimates."""
 
-from bhalane import lane
+from bhalane import floorplan_loads, lane
 
 UI = lane.UI
 VREF = lane.VREF
@@ -14,6 +14,11 @@ VOLT_STEP = 0.25e-3
 # pads and termination at nominal, scaled by the corner
 PAD_FARADS = 150e-15
 TERMINATION_OHMS = 50.0
+
+# Each pad carries its floorplan wire as well: the driver's on the near die and the
+# comparators' on the far die
+NEAR_PAD_WIRE = "tx_wire_driver_pad"
+FAR_PAD_WIRE = "rx_wire_pad_comparator"
 
 # Random jitter on the data and the clock launch edges, Gaussian, uncorrelated
 RANDOM_JITTER_PS = 0.3
@@ -31,6 +36,15 @@ CLOCK_LAUNCH_UI = 0.5
 
 # The victim sends PRBS7; the neighbours' bits are independent and equally likely
 PATTERN = "prbs7"
+
+
+def pad_farads(scales, wire):
+    """A pad and its floorplan wire at a corner, F.
+
+    wire_scale comes from scales if given there, else from the run (see floorplan_loads).
+    """
+    wire_scale = scales["wire_scale"] if "wire_scale" in scales else floorplan_loads.wire_scale()
+    return scales["cap_scale"] * (PAD_FARADS + wire_scale * floorplan_loads.load(wire))
 
 
 def table():

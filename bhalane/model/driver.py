@@ -58,10 +58,11 @@ def thevenin(figures, scales):
 
     One source impedance, the mean of the two legs, carries both levels, and both edges take
     the mean of rise and fall. The levels are set so that the bench's 50 ohm (times
-    res_scale) sees exactly the bench's settled pad levels.
+    res_scale) sees exactly the bench's settled pad levels. The bench pad carries the
+    driver's floorplan wire, as the lane's near pad does.
     """
     termination = assumptions.TERMINATION_OHMS * scales["res_scale"]
-    pad = assumptions.PAD_FARADS * scales["cap_scale"]
+    pad = assumptions.pad_farads(scales, assumptions.NEAR_PAD_WIRE)
     ohms = 0.5 * (figures["pullup_ohm"] + figures["pulldown_ohm"])
     divider = (ohms + termination) / termination
     edge_20_80 = 0.5 * (figures["rise_ps"] + figures["fall_ps"]) * 1e-12

@@ -30,7 +30,8 @@ class Responses:
     swing: float             # settled far victim pad swing, V
     source: driver.Source
     termination: float
-    pad: float
+    near_pad: float          # each driver's pad with its floorplan wire, F
+    far_pad: float           # each far pad with the comparators' floorplan wire, F
 
     @property
     def ui(self):
@@ -47,14 +48,15 @@ def grid(samples_per_ui=assumptions.SAMPLES_PER_UI, span_ui=assumptions.SPAN_UI)
     return count, dt, np.fft.rfftfreq(count, dt)
 
 
-def port_loads(f, source_ohms, termination, pad):
+def port_loads(f, source_ohms, termination, near_pad, far_pad):
     """Load on each port: a driver and a pad at the near ends, a pad and the termination far."""
     omega = 2j * np.pi * np.asarray(f)[:, None]
     ohms = np.array([source_ohms] * 3 + [termination] * 3)
-    return ohms / (1 + omega * ohms * pad)
+    pads = np.array([near_pad] * 3 + [far_pad] * 3)
+    return ohms / (1 + omega * ohms * pads)
 
 
-def transfer(network, source_ohms, termination, pad, driven, sink=SINK):
+def transfer(network, source_ohms, termination, near_pad, far_pad, driven, sink=SINK):
     """Voltage at port sink over the open-circuit voltage of the driver on port driven.
 
     With power waves at the network's reference R, each load reflects a = G b, and the
@@ -65,10 +67,10 @@ def transfer(network, source_ohms, termination, pad, driven, sink=SINK):
     reference = float(np.real(network.z0[0, 0]))
     if not np.allclose(network.z0, reference):
         raise PulseError("the channel network must have one real reference impedance")
-    loads = port_loads(f, source_ohms, termination, pad)
+    loads = port_loads(f, source_ohms, termination, near_pad, far_pad)
     gamma = (loads - reference) / (loads + reference)
 
-    pad_divider = 1 / (1 + 2j * np.pi * f * source_ohms * pad)
+    pad_divider = 1 / (1 + 2j * np.pi * f * source_ohms * near_pad)
     wave = np.zeros((f.size, 6), dtype=complex)
     wave[:, driven] = pad_divider * np.sqrt(reference) / (loads[:, driven] + reference)
 
@@ -79,7 +81,7 @@ def transfer(network, source_ohms, termination, pad, driven, sink=SINK):
     return np.sqrt(reference) * (a[:, sink] + b[:, sink])
 
 
-def reflection_ratio(f, source_ohms, termination, pad, constants=None):
+def reflection_ratio(f, source_ohms, termination, near_pad, far_pad, constants=None):
     """Round-trip ratio rho = G_source G_load exp(-2 gamma l) of the victim line, neighbours quiet.
 
     The far pad sees the direct wave times 1 / (1 - rho), so H (1 - rho) is the response
@@ -92,7 +94,7 @@ def reflection_ratio(f, source_ohms, termination, pad, constants=None):
     z, y = z[:, VICTIM, VICTIM], y[:, VICTIM, VICTIM]
     z0 = np.sqrt((z - table["ch_rdc"]) / y)
     gamma = np.sqrt(z * y)
-    loads = port_loads(f, source_ohms, termination, pad)
+    loads = port_loads(f, source_ohms, termination, near_pad, far_pad)
     g_source = (loads[:, VICTIM] - z0) / (loads[:, VICTIM] + z0)
     g_load = (loads[:, SINK] - z0) / (loads[:, SINK] + z0)
     return g_source * g_load * np.exp(-2 * gamma * table["ch_length"])
@@ -128,20 +130,22 @@ def build(source, scales, network=None, constants=None, samples_per_ui=assumptio
     elif network.f.size != f.size or not np.allclose(network.f, f):
         raise PulseError("the channel network is not on the model's frequency grid")
     termination = assumptions.TERMINATION_OHMS * scales["res_scale"]
-    pad = assumptions.PAD_FARADS * scales["cap_scale"]
+    near_pad = assumptions.pad_farads(scales, assumptions.NEAR_PAD_WIRE)
+    far_pad = assumptions.pad_farads(scales, assumptions.FAR_PAD_WIRE)
+    pads = (near_pad, far_pad)
 
     # victim and its reflection-free part
-    h = transfer(network, source.ohms, termination, pad, VICTIM)
+    h = transfer(network, source.ohms, termination, *pads, VICTIM)
     victim = source.swing * waveform(h, f, source.edge, count, dt)
     # A network given without its line table has no split.
     if constants is None:
         direct = victim.copy()
     else:
-        rho = reflection_ratio(f, source.ohms, termination, pad, constants)
+        rho = reflection_ratio(f, source.ohms, termination, *pads, constants)
         direct = source.swing * waveform(h * (1 - rho), f, source.edge, count, dt)
 
     # neighbours and the DC levels
-    crosstalk = [transfer(network, source.ohms, termination, pad, line) for line in NEIGHBOURS]
+    crosstalk = [transfer(network, source.ohms, termination, *pads, line) for line in NEIGHBOURS]
     neighbours = np.array([source.swing * waveform(x, f, source.edge, count, dt)
                            for x in crosstalk])
     base = source.low * float(np.real(h[0] + crosstalk[0][0] + crosstalk[1][0]))
@@ -152,4 +156,4 @@ def build(source, scales, network=None, constants=None, samples_per_ui=assumptio
         _settled(pulse, samples_per_ui, "crosstalk")
     return Responses(dt=dt, samples_per_ui=samples_per_ui, victim=victim, direct=direct,
                      neighbours=neighbours, base=base, swing=swing, source=source,
-                     termination=termination, pad=pad)
+                     termination=termination, near_pad=near_pad, far_pad=far_pad)
