@@ -24,38 +24,22 @@ Cw_fd fd vss {0.15f*wire_scale*cap_scale}
 .subckt rx_demux d ck ck4 ck4b ck2 ck2b q0 q1 q2 q3 vdd vss
 
 * own clock
-Nckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=2 $ one latch and one inverter
-Nckn_n ckn ck vss vss nmos_lvt l=20n nfin=2 $ one latch and one inverter
-Nckp_p ckp ckn vdd vdd pmos_lvt l=20n nfin=2 $ one latch, matches ckn
-Nckp_n ckp ckn vss vss nmos_lvt l=20n nfin=2 $ one latch, matches ckn
+Nckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=3 $ three latches and one inverter
+Nckn_n ckn ck vss vss nmos_lvt l=20n nfin=3 $ three latches and one inverter
+Nckp_p ckp ckn vdd vdd pmos_lvt l=20n nfin=2 $ one latch
+Nckp_n ckp ckn vss vss nmos_lvt l=20n nfin=2 $ one latch
 
-* ck4 buffers
-* Each phase is delayed by six inverters so that the ck4 capture falls about halfway
-* between a bit relaunched on ck (demux A) and one relaunched on ckb (demux B).
-Nbuf4a1_p ck4_d1 ck4 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a1_n ck4_d1 ck4 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a2_p ck4_d2 ck4_d1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a2_n ck4_d2 ck4_d1 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a3_p ck4_d3 ck4_d2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a3_n ck4_d3 ck4_d2 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a4_p ck4_d4 ck4_d3 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a4_n ck4_d4 ck4_d3 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a5_p ck4_d5 ck4_d4 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a5_n ck4_d5 ck4_d4 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4a6_p c4 ck4_d5 vdd vdd pmos_lvt l=20n nfin=3 $ fifteen latch clock fins
-Nbuf4a6_n c4 ck4_d5 vss vss nmos_lvt l=20n nfin=3 $ fifteen latch clock fins
-Nbuf4b1_p ck4b_d1 ck4b vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b1_n ck4b_d1 ck4b vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b2_p ck4b_d2 ck4b_d1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b2_n ck4b_d2 ck4b_d1 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b3_p ck4b_d3 ck4b_d2 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b3_n ck4b_d3 ck4b_d2 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b4_p ck4b_d4 ck4b_d3 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b4_n ck4b_d4 ck4b_d3 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b5_p ck4b_d5 ck4b_d4 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b5_n ck4b_d5 ck4b_d4 vss vss nmos_lvt l=20n nfin=1 $ delay stage, minimum
-Nbuf4b6_p c4b ck4b_d5 vdd vdd pmos_lvt l=20n nfin=3 $ fifteen latch clock fins
-Nbuf4b6_n c4b ck4b_d5 vss vss nmos_lvt l=20n nfin=3 $ fifteen latch clock fins
+* ck4 taken on the own clock
+* Every divider edge follows ck rising, but demux B's bits are centred on ck falling, so a
+* fixed delay on ck4 cannot centre the capture for both demuxes at every corner. Instead
+* each phase of ck4 passes a latch that is open while this block's clock is high. In demux A
+* ck4 moves while the latch is open and flows straight through. In demux B the new level
+* waits for ckb rising. Either way the ck4 rank samples a few gates after this block's clock
+* rises, near the middle of the relaunched bit.
+* In demux B ck4 moves just after ckb falls, so the latch closes on ck itself and on ckn
+* rather than on the slower ckp.
+Xtake4 ck4 c4 ck ckn vdd vss rx_demux_latch stack=2 drive=3 $ follows ck4 within a gate, fifteen latch clock fins
+Xtake4b ck4b c4b ck ckn vdd vss rx_demux_latch stack=2 drive=3 $ same as c4
 
 * ck2 buffers
 Nbuf2a_p c2b ck2 vdd vdd pmos_lvt l=20n nfin=3 $ twenty latch clock fins
@@ -70,7 +54,7 @@ Xrelaunch d relaunched ckn ckp vdd vss rx_demux_latch stack=2 drive=2 $ settles 
 
 * ck4 rank
 * The early bit is taken on c4 rising and the late bit on c4 falling. Both launch on c4
-* falling, half a ck4 period away from the ck2 edges, which follow ck4 rising.
+* falling, well clear of the ck2 edges, which follow ck4 rising.
 Xearly_capture relaunched early_captured c4b c4 vdd vss rx_demux_latch stack=2 drive=1 $ settles within a quarter of a bit, one latch input
 Xearly_pass early_captured early_passed c4 c4b vdd vss rx_demux_latch stack=2 drive=1 $ settles within a quarter of a bit, one latch input
 Xearly_launch early_passed early c4b c4 vdd vss rx_demux_latch stack=2 drive=2 $ settles within a quarter of a bit, two latch inputs
@@ -95,16 +79,6 @@ Xfourth_launch fourth_captured q3 c2 c2b vdd vss rx_demux_latch stack=1 drive=2 
 * wire loads
 Cw_ckn ckn vss {0.15f*wire_scale*cap_scale}
 Cw_ckp ckp vss {0.15f*wire_scale*cap_scale}
-Cw_ck4_d1 ck4_d1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4_d2 ck4_d2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4_d3 ck4_d3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4_d4 ck4_d4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4_d5 ck4_d5 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4b_d1 ck4b_d1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4b_d2 ck4b_d2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4b_d3 ck4b_d3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4b_d4 ck4b_d4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck4b_d5 ck4b_d5 vss {0.15f*wire_scale*cap_scale}
 Cw_c4 c4 vss {0.15f*wire_scale*cap_scale}
 Cw_c4b c4b vss {0.15f*wire_scale*cap_scale}
 Cw_c2 c2 vss {0.15f*wire_scale*cap_scale}

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bhalane import sim, spice  # noqa: E402
+from bhalane import divider_start, sim, spice  # noqa: E402
 
 PERIOD = 125e-12
 TSTART = 100e-12
@@ -21,13 +21,16 @@ STEP = "1p"
 CELLS = "analog/clock_divider.sp analog/rx_demux.sp"
 KIT = "INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx3_ASAP7_75t_L"
 
-# internal nodes read back for the rank margins
+# data, clock and closing edge of each rank; d, ck and ck4 are the block's inputs
+# The ck4 take latches close on ck falling and ckn rising, so ckn is the later of the two.
 RANKS = {
     "relaunch": ("d", "ck", "rise"),
+    "ck4_take": ("ck4", "ckn", "rise"),
     "ck4": ("relaunched", "c4", "both"),
     "ck2_early": ("early", "c2", "both"),
     "ck2_late": ("late", "c2", "both"),
 }
+DIVIDERS = ("Xdiv4", "Xdiv2", "Xdiv1")
 
 
 def prbs7(count):
@@ -53,13 +56,21 @@ def pwl(bits, delay):
     return "\n+ ".join(" ".join(points[i:i + 6]) for i in range(0, len(points), 6))
 
 
-def deck(bits, delay_a, delay_b, stop):
+def deck(bits, delay_a, delay_b, stop, start=None, vdd=None):
+    """The bench deck; with start (q4, q2, q1) the dividers are never reset and begin in that state."""
     even, odd = bits[0::2], bits[1::2]
     odd_delay = delay_b + PERIOD / 2
-    saved = ["ck", "ckb", "ck4", "ck2", "da", "db"]
+    if start is None:
+        reset = (f"* reset released while ck is low\n"
+                 f"Vrst rst_src 0 PWL(0 0 {TRESET * 1e12 - 5:g}p 0 {TRESET * 1e12 + 5:g}p {{vdd}})\n")
+        forced = ""
+    else:
+        reset = f"* reset held low, dividers start at {divider_start.start_name(start)}\nVrst rst_src 0 {{vdd}}\n"
+        forced = divider_start.initial_conditions(DIVIDERS, start, vdd)
+    saved = ["ck", "ckb", "ck4", "ck2", "ck1", "da", "db"]
     saved += [f"q{side}{k}" for side in "ab" for k in range(4)]
     for side in "ab":
-        saved += [f"x{side}.{node}" for node in ("relaunched", "c4", "c2", "early", "late")]
+        saved += [f"x{side}.{node}" for node in ("ckn", "relaunched", "c4", "c2", "early", "late")]
     return f"""demux_tb: demux A and B on the RX divider chain
 * cells: {CELLS}
 * kit: {KIT}
@@ -74,9 +85,7 @@ Vckb ckb_src 0 PULSE(0 {{vdd}} {TSTART * 1e12:g}p {{tedge}} {{tedge}} {{62.5p-te
 Xck 0 vdd ck_src ck INVx3_ASAP7_75t_L
 Xckb 0 vdd ckb_src ckb INVx3_ASAP7_75t_L
 
-* reset released while ck is low
-Vrst rst_src 0 PWL(0 0 {TRESET * 1e12 - 5:g}p 0 {TRESET * 1e12 + 5:g}p {{vdd}})
-Xrst 0 vdd rst_src rst INVx2_ASAP7_75t_L
+{reset}Xrst 0 vdd rst_src rst INVx2_ASAP7_75t_L
 
 * RX divider chain, ck1 stage as load
 Xdiv4 ck ckb rst ck4 ck4b vdd_divider 0 clock_divider
@@ -95,7 +104,7 @@ Xb db ckb ck4 ck4b ck2 ck2b qb0 qb1 qb2 qb3 vdd_demux 0 rx_demux
 
 * word former inputs
 {chr(10).join(f"Xload{side}{k} 0 vdd q{side}{k} load{side}{k} INVx1_ASAP7_75t_L" for side in "ab" for k in range(4))}
-
+{forced}
 .control
 save {" ".join(f"v({name})" for name in saved)} i(vdd_demux) i(vdd_divider)
 tran {STEP} {stop * 1e9:.3f}n
@@ -184,13 +193,22 @@ def check(folder, corner, bits, expect=None):
 
     # rank margins, smallest over the compared part of the run
     for side in "ab":
-        own = "ck" if side == "a" else "ckb"
+        inputs = {"d": f"v(d{side})", "ck": "v(ck)" if side == "a" else "v(ckb)", "ck4": "v(ck4)"}
         for rank, (data, clock, edge) in RANKS.items():
-            data_wave = waves[f"v(d{side})"] if data == "d" else waves[f"v(x{side}.{data})"]
-            clock_wave = waves[f"v({own})"] if clock == "ck" else waves[f"v(x{side}.{clock})"]
+            data_wave = waves[inputs.get(data, f"v(x{side}.{data})")]
+            clock_wave = waves[inputs.get(clock, f"v(x{side}.{clock})")]
             setup, hold = margins(time, data_wave, clock_wave, half, edge, SETTLE)
             result[f"{side}_{rank}_setup_ps"] = 1e12 * setup
             result[f"{side}_{rank}_hold_ps"] = 1e12 * hold
+    result.update(worst_margins(result, ("ck4_take", "ck4")))
+
+    # phase of each divider against ck
+    phases = divider_start.chain_phases(time, waves["v(ck)"], [waves[f"v({name})"] for name in
+                                                               ("ck4", "ck2", "ck1")], half, SETTLE)
+    for name, phase in zip(("ck4", "ck2", "ck1"), phases):
+        result[f"{name}_phase"] = phase
+    # the word boundary moves two bits for every ck period that ck2 moves
+    result["word_slip"] = (result["first_word_bit"] - 2 * phases[1]) % 8
 
     # supply energy over whole ck2 periods
     window = (samples[0], samples[-1])
@@ -203,20 +221,34 @@ def check(folder, corner, bits, expect=None):
     return result
 
 
-def deck_text(delay_a, delay_b, bits_count):
+def worst_margins(result, ranks):
+    """Smallest setup and hold of the named ranks over both demuxes."""
+    worst = {}
+    for rank in ranks:
+        for check in ("setup", "hold"):
+            names = [f"{side}_{rank}_{check}_ps" for side in "ab"]
+            missing = [name for name in names if name not in result]
+            if missing:
+                raise KeyError(f"no margin {missing[0]}")
+            worst[f"{rank}_{check}_worst_ps"] = min(result[name] for name in names)
+    return worst
+
+
+def deck_text(delay_a, delay_b, bits_count, start=None, vdd=None):
     count = bits_count + (bits_count % 2)
     line = (prbs7(127) * (count // 127 + 2))[:count]
     stop = TSTART + (count // 2) * PERIOD + 0.3e-9
-    return deck(line, delay_a, delay_b, stop)
+    return deck(line, delay_a, delay_b, stop, start, vdd)
 
 
-def run(corner, delay_a, delay_b, bits_count, folder, params=(), expect=None):
+def run(corner, delay_a, delay_b, bits_count, folder, params=(), expect=None, start=None):
     bits = prbs7(127)
     folder = Path(folder)
     # the runner writes its composed deck under the same name into the run folder
     path = folder / "deck" / "demux_tb.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(deck_text(delay_a, delay_b, bits_count))
+    vdd = spice.corner_values(corner)["vdd"]
+    path.write_text(deck_text(delay_a, delay_b, bits_count, start, vdd))
     argv = [str(path), "--corner", corner, "--folder", str(folder)]
     for item in params:
         argv += ["--param", item]
@@ -240,6 +272,8 @@ def main():
                         help="bisect the data delays between the given ones and these (ps)")
     parser.add_argument("--resolution", type=float, default=2.0)
     parser.add_argument("--write", action="store_true", help="also write this deck to benches/blocks/demux_tb.sp")
+    parser.add_argument("--start", default=None,
+                        help="dividers start unreset as q4q2q1 (for example 011), or 'all' for every start")
     args = parser.parse_args()
     folder = args.folder or str(ROOT / "build" / "h_demux" / args.corner)
     if args.write:
@@ -247,11 +281,42 @@ def main():
             deck_text(args.delay_a * 1e-12, args.delay_b * 1e-12, args.bits))
     if args.sweep:
         sweep(args, folder)
-        return
+        return 0
+    if args.start == "all":
+        return starts(args, folder)
+    start = divider_start.parse_start(args.start) if args.start else None
     result = run(args.corner, args.delay_a * 1e-12, args.delay_b * 1e-12, args.bits, folder,
-                 args.param, args.expect)
+                 args.param, args.expect, start)
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if start is not None and result["ck1_phase"] != divider_start.expected_phases(start)[2]:
+        print(f"dividers did not start at {args.start}", file=sys.stderr)
+        return 1
+    return 1 if result["bit_errors"] else 0
+
+
+def starts(args, folder):
+    """Every divider start; a case fails on a simulation failure, a wrong phase or any bit error."""
+    failed = 0
+    print("start  ck4 ck2 ck1  bits  errors  first_word_bit  word_slip")
+    for start in divider_start.CASES:
+        name = divider_start.start_name(start)
+        try:
+            result = run(args.corner, args.delay_a * 1e-12, args.delay_b * 1e-12, args.bits,
+                         Path(folder, f"start_{name}"), args.param, None, start)
+        except (SystemExit, ValueError, KeyError, OSError) as error:
+            print(f"{name}   failed: {error}", flush=True)
+            failed += 1
+            continue
+        phases = tuple(result[f"{clock}_phase"] for clock in ("ck4", "ck2", "ck1"))
+        wrong = phases != divider_start.expected_phases(start) or result["bit_errors"] > 0
+        failed += wrong
+        print(f"{name}    {phases[0]}   {phases[1]}   {phases[2]}  {result['bits_compared']:4d}  "
+              f"{result['bit_errors']:6d}  {result['first_word_bit']:14d}  {result['word_slip']:9d}"
+              f"{'  FAILED' if wrong else ''}", flush=True)
+    print(f"start_cases = {len(divider_start.CASES)}")
+    print(f"start_cases_failed = {failed}")
+    return 1 if failed else 0
 
 
 def sweep(args, folder):
@@ -277,4 +342,4 @@ def sweep(args, folder):
         print(f"latest_delay_{side}_ps = {low[side]:.4g}")
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

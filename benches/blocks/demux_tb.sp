@@ -65,9 +65,9 @@ Xloadb2 0 vdd qb2 loadb2 INVx1_ASAP7_75t_L
 Xloadb3 0 vdd qb3 loadb3 INVx1_ASAP7_75t_L
 
 .control
-save v(ck) v(ckb) v(ck4) v(ck2) v(da) v(db) v(qa0) v(qa1) v(qa2) v(qa3) v(qb0) v(qb1) v(qb2) v(qb3) v(xa.relaunched) v(xa.c4) v(xa.c2) v(xa.early) v(xa.late) v(xb.relaunched) v(xb.c4) v(xb.c2) v(xb.early) v(xb.late) i(vdd_demux) i(vdd_divider)
+save v(ck) v(ckb) v(ck4) v(ck2) v(ck1) v(da) v(db) v(qa0) v(qa1) v(qa2) v(qa3) v(qb0) v(qb1) v(qb2) v(qb3) v(xa.ckn) v(xa.relaunched) v(xa.c4) v(xa.c2) v(xa.early) v(xa.late) v(xb.ckn) v(xb.relaunched) v(xb.c4) v(xb.c2) v(xb.early) v(xb.late) i(vdd_demux) i(vdd_divider)
 tran 1p 9.775n
-write demux_tb.raw v(ck) v(ckb) v(ck4) v(ck2) v(da) v(db) v(qa0) v(qa1) v(qa2) v(qa3) v(qb0) v(qb1) v(qb2) v(qb3) v(xa.relaunched) v(xa.c4) v(xa.c2) v(xa.early) v(xa.late) v(xb.relaunched) v(xb.c4) v(xb.c2) v(xb.early) v(xb.late) i(vdd_demux) i(vdd_divider)
+write demux_tb.raw v(ck) v(ckb) v(ck4) v(ck2) v(ck1) v(da) v(db) v(qa0) v(qa1) v(qa2) v(qa3) v(qb0) v(qb1) v(qb2) v(qb3) v(xa.ckn) v(xa.relaunched) v(xa.c4) v(xa.c2) v(xa.early) v(xa.late) v(xb.ckn) v(xb.relaunched) v(xb.c4) v(xb.c2) v(xb.early) v(xb.late) i(vdd_demux) i(vdd_divider)
 echo demux_tb_done
 .endc
 .end
