@@ -15,7 +15,7 @@ from bhalane import training  # noqa: E402
 # The reset test runs in a simulator of its own, so every register starts unknown
 RUNS = [
     ("reset", "rx_logic", ["test_reset"]),
-    ("cases", "rx_logic", ["test_training", "test_alignment", "test_checker"]),
+    ("cases", "rx_logic", ["test_training", "test_alignment", "test_checker", "test_offset_search"]),
     ("prbs", "prbs_loop", ["test_prbs_loop"]),
 ]
 
