@@ -274,12 +274,11 @@ def place(die, areas):
              data_y - comparator / 2 - GAP / 2, +1)
         abut(blocks, ["switch_b", "comparator_b", "demux_b"], data_edge,
              data_y + comparator / 2 + GAP / 2, +1)
-        demux = max(blocks["demux_a"].box()[2], blocks["demux_b"].box()[2])
-        abut(blocks, ["div4", "div2", "div1"], demux, data_y, +1)
         abut(blocks, ["receiver", "delay_line", "buffer"], clock_edge, clock_y, -1)
         bias = blocks["bias"]
         bias.x = blocks["comparator_b"].x
         bias.y = blocks["comparator_b"].box()[3] + GAP + bias.side / 2
+        abut(blocks, ["div4", "div2", "div1"], bias.box()[2], bias.y, +1)
         logic = blocks["logic"]
         logic.x, logic.y = (data_x + clock_x) / 2, PITCH
     check_overlaps(die, blocks, bumps)
