@@ -235,24 +235,35 @@ def analyse(given, corner, residual_codes=None, neighbour_phases_ps=None,
             clock_neighbour_phases_ps=None, clock_launch_ui=assumptions.CLOCK_LAUNCH_UI):
     """The eye for the height and the eye for the width, as {"height": ..., "width": ...}.
 
-    Everything but the neighbours' phases is fixed first. The phases are then picked within
-    the bundle's skew from the bounded eye, one pair that closes its height most and one
-    that closes its width most, and the statistical eye is built for each. The height
-    figures come from the first, and the width, the centre code and the training view from
-    the second. Neighbour phases given in ps replace the search, and both entries are then
+    Everything but the neighbours' phases is fixed first. The bounded eye then gives one pair
+    of phases within the bundle's skew that closes its height most and one that closes its
+    width most, and the statistical eye is built for those and for the nine pairs of the
+    skew's ends and middle. The height figures come from the lowest of them, and the width,
+    the centre code and the training view from the narrowest. Neighbour phases given in ps replace the search, and both entries are then
     the same eye.
     """
     prepared = setup(given, corner, residual_codes, clock_launch_ui)
     dt = prepared.responses.dt
     clock_shifts = None if clock_neighbour_phases_ps is None else _shifts(clock_neighbour_phases_ps,
                                                                           dt)
-    if neighbour_phases_ps is None:
-        height_shifts, width_shifts = worst_neighbours(prepared)
-    else:
-        height_shifts = width_shifts = _shifts(neighbour_phases_ps, dt)
-    height = statistical_eye(prepared, height_shifts, clock_shifts)
-    width = height if width_shifts == height_shifts else statistical_eye(prepared, width_shifts,
-                                                                          clock_shifts)
+    if neighbour_phases_ps is not None:
+        eye = statistical_eye(prepared, _shifts(neighbour_phases_ps, dt), clock_shifts)
+        return {"height": eye, "width": eye}
+
+    # The bounded search takes every term at its peak, so its pairs need not be the worst at
+    # the target rate. The statistical eye is built for them and for the ends and middle of
+    # the skew, and the worst of those is kept.
+    skew = assumptions.NEIGHBOUR_SKEW_PS
+    candidates = list(worst_neighbours(prepared))
+    candidates += [_shifts([first, second], dt) for first in (-skew, 0.0, skew)
+                   for second in (-skew, 0.0, skew)]
+    eyes = []
+    for shifts in candidates:
+        if all(shifts != eye.neighbour_shifts for eye in eyes):
+            eyes.append(statistical_eye(prepared, shifts, clock_shifts))
+    height = min(eyes, key=lambda eye: min(side.height_mv for side in eye.sides.values()))
+    width = min(eyes, key=lambda eye: (min(side.width_ui for side in eye.sides.values()),
+                                       min(side.height_mv for side in eye.sides.values())))
     return {"height": height, "width": width}
 
 
