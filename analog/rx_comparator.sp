@@ -14,10 +14,8 @@ Ninp xp in t2 vdd pmos_lvt l=20n nfin=20 $ integration current at low headroom
 Ninn xn vref t2 vdd pmos_lvt l=20n nfin=20 $ matches Ninp
 
 * integration nodes
-* About 3.5 fF a side at mid code with the trim DAC and devices. This sets the
-* integration time and so the noise bandwidth.
-Cintp xp vss {0.5f*cap_scale}
-Cintn xn vss {0.5f*cap_scale}
+* The trim DAC's MOS capacitors load each side with about 3 fF at mid code, which sets
+* the integration time and so the noise bandwidth.
 Nrxp xp ckn vss vss nmos_lvt l=20n nfin=6 $ clears the trim load within the low phase at ss
 Nrxn xn ckn vss vss nmos_lvt l=20n nfin=6 $ clears the trim load within the low phase at ss
 Xtrim trim0 trim1 trim2 trim3 trim4 trim5 xp xn vdd vss rx_trim_dac

@@ -1,52 +1,56 @@
-* rx_trim_dac: switched-capacitor offset trim on the comparator integration nodes
+* rx_trim_dac: MOS-capacitor offset trim on the comparator integration nodes
 .subckt rx_trim_dac trim0 trim1 trim2 trim3 trim4 trim5 xp xn vdd vss
 
-* bit complements
-Ninv0p trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv0n trimb0 trim0 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Ninv1p trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv1n trimb1 trim1 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Ninv2p trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv2n trimb2 trim2 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Ninv3p trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv3n trimb3 trim3 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Ninv4p trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv4n trimb4 trim4 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Ninv5p trimb5 trim5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
-Ninv5n trimb5 trim5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+* Each bit is a PMOS capacitor with its gate on an integration node and its source and
+* drain on a plate driven to vdd (inverted channel, about 0.067 fF a fin at tt) or to vss
+* (off, overlap only, about 0.023 fF a fin). No plate floats, so the plates' wire loads
+* take no weight. A set bit turns its xn fins on and its xp fins off. Every bit toggles
+* two fins per LSB, so the weights are binary by construction.
+* Bits 3 to 5 put 1.29 times as many fins on xp as on xn, and Nfixn re-centres the range.
+* This trims the excess of the low-code steps, which comes from the input moving while
+* vref stays. Each plate driver has one fin for each fin it drives: with smaller drivers
+* the plates of the large bits bounce with the integration nodes and those bits lose weight.
 
-* A set bit loads xn, its complement loads xp, so a higher code raises the trip point.
-* A floating bottom plate still couples through its own wire load, so each value is
-* chosen to make its on-minus-off step binary rather than the capacitor itself.
-* The MSB pair sits about 6% below that rule, set from the 31 to 32 step at ss.
-* The xp side is 1.3 times the xn side and Cfix re-centres the range. The extra
-* capacitance at low codes offsets the input pair's higher gain there, where the
-* input common mode is lower, and keeps the steps even over the code range.
-Cfix xn vss {0.585f*cap_scale}
-Cn0 xn bn0 {0.084f*cap_scale}
-Cp0 xp bp0 {0.123f*cap_scale}
-Nsn0 bn0 trim0 vss vss nmos_lvt l=20n nfin=1 $ 0.5 ps with 0.084 fF
-Nsp0 bp0 trimb0 vss vss nmos_lvt l=20n nfin=1 $ 0.7 ps with 0.123 fF
-Cn1 xn bn1 {0.129f*cap_scale}
-Cp1 xp bp1 {0.195f*cap_scale}
-Nsn1 bn1 trim1 vss vss nmos_lvt l=20n nfin=1 $ 0.7 ps with 0.129 fF
-Nsp1 bp1 trimb1 vss vss nmos_lvt l=20n nfin=1 $ 1.1 ps with 0.195 fF
-Cn2 xn bn2 {0.205f*cap_scale}
-Cp2 xp bp2 {0.32f*cap_scale}
-Nsn2 bn2 trim2 vss vss nmos_lvt l=20n nfin=1 $ 1.1 ps with 0.205 fF
-Nsp2 bp2 trimb2 vss vss nmos_lvt l=20n nfin=1 $ 1.7 ps with 0.32 fF
-Cn3 xn bn3 {0.339f*cap_scale}
-Cp3 xp bp3 {0.551f*cap_scale}
-Nsn3 bn3 trim3 vss vss nmos_lvt l=20n nfin=1 $ 1.8 ps with 0.339 fF
-Nsp3 bp3 trimb3 vss vss nmos_lvt l=20n nfin=1 $ 3.0 ps with 0.551 fF
-Cn4 xn bn4 {0.593f*cap_scale}
-Cp4 xp bp4 {1.0f*cap_scale}
-Nsn4 bn4 trim4 vss vss nmos_lvt l=20n nfin=2 $ 1.6 ps with 0.593 fF
-Nsp4 bp4 trimb4 vss vss nmos_lvt l=20n nfin=2 $ 2.7 ps with 1.0 fF
-Cn5 xn bn5 {1.025f*cap_scale}
-Cp5 xp bp5 {1.775f*cap_scale}
-Nsn5 bn5 trim5 vss vss nmos_lvt l=20n nfin=4 $ 1.4 ps with 1.025 fF
-Nsp5 bp5 trimb5 vss vss nmos_lvt l=20n nfin=4 $ 2.4 ps with 1.775 fF
+* plate drivers, one fin for every capacitor fin they drive
+Ninvp0 trimb0 trim0 vdd vdd pmos_lvt l=20n nfin=1 $ drives 1 xp fin
+Ninvn0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=1 $ drives 1 xp fin
+Nbufp0 trimt0 trimb0 vdd vdd pmos_lvt l=20n nfin=1 $ drives 1 xn fin
+Nbufn0 trimt0 trimb0 vss vss nmos_lvt l=20n nfin=1 $ drives 1 xn fin
+Ninvp1 trimb1 trim1 vdd vdd pmos_lvt l=20n nfin=2 $ drives 2 xp fins
+Ninvn1 trimb1 trim1 vss vss nmos_lvt l=20n nfin=2 $ drives 2 xp fins
+Nbufp1 trimt1 trimb1 vdd vdd pmos_lvt l=20n nfin=2 $ drives 2 xn fins
+Nbufn1 trimt1 trimb1 vss vss nmos_lvt l=20n nfin=2 $ drives 2 xn fins
+Ninvp2 trimb2 trim2 vdd vdd pmos_lvt l=20n nfin=4 $ drives 4 xp fins
+Ninvn2 trimb2 trim2 vss vss nmos_lvt l=20n nfin=4 $ drives 4 xp fins
+Nbufp2 trimt2 trimb2 vdd vdd pmos_lvt l=20n nfin=4 $ drives 4 xn fins
+Nbufn2 trimt2 trimb2 vss vss nmos_lvt l=20n nfin=4 $ drives 4 xn fins
+Ninvp3 trimb3 trim3 vdd vdd pmos_lvt l=20n nfin=9 $ drives 9 xp fins
+Ninvn3 trimb3 trim3 vss vss nmos_lvt l=20n nfin=9 $ drives 9 xp fins
+Nbufp3 trimt3 trimb3 vdd vdd pmos_lvt l=20n nfin=7 $ drives 7 xn fins
+Nbufn3 trimt3 trimb3 vss vss nmos_lvt l=20n nfin=7 $ drives 7 xn fins
+Ninvp4 trimb4 trim4 vdd vdd pmos_lvt l=20n nfin=18 $ drives 18 xp fins
+Ninvn4 trimb4 trim4 vss vss nmos_lvt l=20n nfin=18 $ drives 18 xp fins
+Nbufp4 trimt4 trimb4 vdd vdd pmos_lvt l=20n nfin=14 $ drives 14 xn fins
+Nbufn4 trimt4 trimb4 vss vss nmos_lvt l=20n nfin=14 $ drives 14 xn fins
+Ninvp5 trimb5 trim5 vdd vdd pmos_lvt l=20n nfin=36 $ drives 36 xp fins
+Ninvn5 trimb5 trim5 vss vss nmos_lvt l=20n nfin=36 $ drives 36 xp fins
+Nbufp5 trimt5 trimb5 vdd vdd pmos_lvt l=20n nfin=28 $ drives 28 xn fins
+Nbufn5 trimt5 trimb5 vss vss nmos_lvt l=20n nfin=28 $ drives 28 xn fins
+
+* capacitors
+Nvn0 trimt0 xn trimt0 vdd pmos_lvt l=20n nfin=1 $ bit 0, 2 fins
+Nvp0 trimb0 xp trimb0 vdd pmos_lvt l=20n nfin=1 $ bit 0, 2 fins
+Nvn1 trimt1 xn trimt1 vdd pmos_lvt l=20n nfin=2 $ bit 1, 4 fins
+Nvp1 trimb1 xp trimb1 vdd pmos_lvt l=20n nfin=2 $ bit 1, 4 fins
+Nvn2 trimt2 xn trimt2 vdd pmos_lvt l=20n nfin=4 $ bit 2, 8 fins
+Nvp2 trimb2 xp trimb2 vdd pmos_lvt l=20n nfin=4 $ bit 2, 8 fins
+Nvn3 trimt3 xn trimt3 vdd pmos_lvt l=20n nfin=7 $ bit 3, 16 fins
+Nvp3 trimb3 xp trimb3 vdd pmos_lvt l=20n nfin=9 $ bit 3, 16 fins
+Nvn4 trimt4 xn trimt4 vdd pmos_lvt l=20n nfin=14 $ bit 4, 32 fins
+Nvp4 trimb4 xp trimb4 vdd pmos_lvt l=20n nfin=18 $ bit 4, 32 fins
+Nvn5 trimt5 xn trimt5 vdd pmos_lvt l=20n nfin=28 $ bit 5, 64 fins
+Nvp5 trimb5 xp trimb5 vdd pmos_lvt l=20n nfin=36 $ bit 5, 64 fins
+Nfixn vdd xn vdd vdd pmos_lvt l=20n nfin=10 $ puts codes 31 and 32 either side of 0 mV
 
 * wire loads
 Cw_trimb0 trimb0 vss {0.15f*wire_scale*cap_scale}
@@ -55,16 +59,10 @@ Cw_trimb2 trimb2 vss {0.15f*wire_scale*cap_scale}
 Cw_trimb3 trimb3 vss {0.15f*wire_scale*cap_scale}
 Cw_trimb4 trimb4 vss {0.15f*wire_scale*cap_scale}
 Cw_trimb5 trimb5 vss {0.15f*wire_scale*cap_scale}
-Cw_bn0 bn0 vss {0.15f*wire_scale*cap_scale}
-Cw_bp0 bp0 vss {0.15f*wire_scale*cap_scale}
-Cw_bn1 bn1 vss {0.15f*wire_scale*cap_scale}
-Cw_bp1 bp1 vss {0.15f*wire_scale*cap_scale}
-Cw_bn2 bn2 vss {0.15f*wire_scale*cap_scale}
-Cw_bp2 bp2 vss {0.15f*wire_scale*cap_scale}
-Cw_bn3 bn3 vss {0.15f*wire_scale*cap_scale}
-Cw_bp3 bp3 vss {0.15f*wire_scale*cap_scale}
-Cw_bn4 bn4 vss {0.15f*wire_scale*cap_scale}
-Cw_bp4 bp4 vss {0.15f*wire_scale*cap_scale}
-Cw_bn5 bn5 vss {0.15f*wire_scale*cap_scale}
-Cw_bp5 bp5 vss {0.15f*wire_scale*cap_scale}
+Cw_trimt0 trimt0 vss {0.15f*wire_scale*cap_scale}
+Cw_trimt1 trimt1 vss {0.15f*wire_scale*cap_scale}
+Cw_trimt2 trimt2 vss {0.15f*wire_scale*cap_scale}
+Cw_trimt3 trimt3 vss {0.15f*wire_scale*cap_scale}
+Cw_trimt4 trimt4 vss {0.15f*wire_scale*cap_scale}
+Cw_trimt5 trimt5 vss {0.15f*wire_scale*cap_scale}
 .ends rx_trim_dac

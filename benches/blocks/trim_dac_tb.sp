@@ -1,20 +1,24 @@
-rx_comparator trip point against trim code
+rx_comparator trip against every trim code, range and steps
 * cells: analog/rx_bias.sp analog/rx_trim_dac.sp analog/rx_comparator.sp
 * kit: INVx2_ASAP7_75t_L INVx8_ASAP7_75t_L
 
-.param offset=0 code=32
-.options noinit
+.param offset=0 code=0
 .param vmid=0.175
+.csparam limit={0.25*vdd} vhalf={vdd/2}
+.options noinit
 
 * supplies and bias
 Vdd vdd 0 {vdd}
 Ibias ibias 0 20u
 Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
+Cw_bias bias_cmp 0 {0.15f*wire_scale*cap_scale}
 
 * clock, 8 GHz through kit inverters
+* The run starts in reset, and the decision of the first evaluation is read.
 Vck cksrc 0 PULSE(0 {vdd} 20p 10p 10p 52.5p 125p)
 Xck1 0 vdd cksrc ck1 INVx2_ASAP7_75t_L
 Xck2 0 vdd ck1 ck INVx8_ASAP7_75t_L
+Cw_ck ck 0 {0.15f*wire_scale*cap_scale}
 
 * reference through 1 kohm and decap, input through the pad impedance
 Vref vrefsrc 0 {vmid}
@@ -22,6 +26,7 @@ Rref vrefsrc vref 1k
 Cref vref 0 1p
 Vin insrc 0 {vmid+offset}
 Rin insrc in 25
+Cw_in in 0 {0.15f*wire_scale*cap_scale}
 
 * trim code from DC levels
 Vt0 trim0 0 {vdd*(code-2*floor(code/2))}
@@ -32,49 +37,246 @@ Vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vt5 trim5 0 {vdd*floor(code/32)}
 
 Xcmp in vref ck trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp q qb vdd 0 rx_comparator
+* The SR latch is pulled to q low until evaluation starts, so every decision read follows
+* a 0. Its last state moves the trip by up to 1 mV at ss, which would show in the steps.
+Ipreset q 0 PWL(0 100u 15p 100u 20p 0)
 Xloadq 0 vdd q qload INVx2_ASAP7_75t_L
 Xloadqb 0 vdd qb qbload INVx2_ASAP7_75t_L
 
 .control
-* Bisection on the input at each code, reading the second decision. A run
-* that starts from the same operating point every time keeps the search exact.
-let codes = vector(5)
-let codes[0] = 0
-let codes[1] = 16
-let codes[2] = 32
-let codes[3] = 48
-let codes[4] = 63
-let trips = vector(5)
-let n = 0
-repeat 5
-  let c = codes[n]
-  alterparam code = $&c
-  let lo = -0.15
-  let hi = 0.15
-  repeat 12
-    let mid = (lo + hi)/2
-    alterparam offset = $&mid
-    reset
-    tran 0.5p 285p
-    meas tran qsample find v(q) at=280p
-    meas tran qbsample find v(qb) at=280p
-    if qsample > qbsample
-      let hi = mid
-    else
-      let lo = mid
-    end
+* Code 0 is found by bisection. Every later code starts from a 1.2 mV bracket around
+* its predicted trip (the last step seen at a code with the same lowest set bit), moved
+* until its two ends decide apart. Inside the bracket the trip is interpolated on the
+* latch's lp - ln, read at the latest instant at which both ends are still below a
+* quarter of vdd, where lp - ln is nearly proportional to the input's distance from the trip.
+* Every variable is made here, before the first analysis, so that it lives in the
+* const plot and each later let updates it rather than a copy in a transient plot.
+let half = 0.6e-3
+let lo = 0
+let hi = 0
+let mid = 0
+let centre = 0
+let guess = 0
+let j = 0
+let k = 0
+let b = 0
+let r = 0
+let s = 0
+let t = 0
+let a = 0
+let z = 0
+let at = 0
+let trip = 0
+let linear = 0
+let halvings = 0
+let lo_ok = 0
+let hi_ok = 0
+let tries = 0
+let profile = vector(23)
+let max_step_mv = 0
+let min_step_mv = 0
+let code0_mv = 0
+let code63_mv = 0
+let mv_per_code = 0
+let reads = 23
+let trips = vector(64)
+let steps = vector(6)
+let known = vector(6)
+let lowest = vector(64)
+let n = 1
+let c = 0
+repeat 63
+  let k = n
+  let b = 0
+  while k - 2*floor(k/2) = 0
+    let k = k/2
+    let b = b + 1
   end
-  let trip = 500*(lo + hi)
-  let trips[n] = trip
-  echo "trip_mv_code$&c = $&trip"
+  let lowest[n] = b
   let n = n + 1
 end
+let runs = 0
+let moves = 0
+let failed = 0
+let coarse = 0
+let lo_d = vector(23)
+let hi_d = vector(23)
+repeat 64
+  alterparam code = $&c
+  if c = 0
+    let lo = -0.2
+    let hi = 0.1
+    repeat 9
+      let mid = (lo + hi)/2
+      alterparam offset = $&mid
+      reset
+      tran 0.5p 110p 0 1p
+      let runs = runs + 1
+      meas tran qs find v(q) at=108p
+      meas tran qbs find v(qb) at=108p
+      if qs > qbs
+        let hi = mid
+      else
+        let lo = mid
+      end
+    end
+    let centre = (lo + hi)/2
+  else
+    let j = lowest[c]
+    let guess = trips[c - 1]/1000 + 2e-3
+    if known[j] > 0
+      let guess = trips[c - 1]/1000 + steps[j]/1000
+    end
+    let centre = guess
+  end
 
-* step, range and linearity from the end codes
-let mv_per_code = (trips[4] - trips[0])/63
-let range_low_mv = trips[0]
-let range_high_mv = trips[4]
-let mid_mv = trips[2]
-print mv_per_code range_low_mv range_high_mv mid_mv
+  * bracket the trip, each end read as a decision and a latch profile
+  let lo = centre - half
+  let hi = centre + half
+  let lo_ok = 0
+  let hi_ok = 0
+  let tries = 0
+  while lo_ok*hi_ok = 0
+    if tries > 40
+      let failed = failed + 1
+      break
+    end
+    let tries = tries + 1
+    if lo_ok = 0
+      alterparam offset = $&lo
+    else
+      alterparam offset = $&hi
+    end
+    reset
+    tran 0.5p 110p 0 1p
+    let runs = runs + 1
+    meas tran qs find v(q) at=108p
+    meas tran qbs find v(qb) at=108p
+    meas tran ckedge when v(ck)=$&vhalf rise=1
+    let r = 0
+    repeat $&reads
+      let at = ckedge + 4e-12 + 2.5e-12*r
+      meas tran dl find v(xcmp.lp) at=$&at
+      meas tran dn find v(xcmp.ln) at=$&at
+      let profile[r] = dl - dn
+      let r = r + 1
+    end
+    if lo_ok = 0
+      if qs > qbs
+        * the low end decided 1, so the whole bracket moves down
+        let hi = lo
+        let hi_ok = 1
+        let hi_d = profile
+        let lo = lo - 2*half
+        let moves = moves + 1
+      else
+        let lo_ok = 1
+        let lo_d = profile
+      end
+    else
+      if qs > qbs
+        let hi_ok = 1
+        let hi_d = profile
+      else
+        let lo = hi
+        let lo_d = profile
+        let hi = hi + 2*half
+        let moves = moves + 1
+      end
+    end
+  end
+
+  * interpolate at the latest linear read; without one, halve the bracket and try again
+  let linear = 0
+  let halvings = 0
+  while linear = 0
+    let trip = (lo + hi)/2
+    let r = 0
+    repeat $&reads
+      let a = lo_d[r]
+      let z = hi_d[r]
+      if a < 0
+        if z > 0
+          if abs(a) < limit
+            if abs(z) < limit
+              let trip = lo + (hi - lo)*(0 - a)/(z - a)
+              let linear = 1
+            end
+          end
+        end
+      end
+      let r = r + 1
+    end
+    if linear = 0
+      if halvings > 3
+        let coarse = coarse + 1
+        echo "no linear read at code $&c"
+        break
+      end
+      let halvings = halvings + 1
+      let mid = (lo + hi)/2
+      alterparam offset = $&mid
+      reset
+      tran 0.5p 110p 0 1p
+      let runs = runs + 1
+      meas tran qs find v(q) at=108p
+      meas tran qbs find v(qb) at=108p
+      meas tran ckedge when v(ck)=$&vhalf rise=1
+      let r = 0
+      repeat $&reads
+        let at = ckedge + 4e-12 + 2.5e-12*r
+        meas tran dl find v(xcmp.lp) at=$&at
+        meas tran dn find v(xcmp.ln) at=$&at
+        let profile[r] = dl - dn
+        let r = r + 1
+      end
+      if qs > qbs
+        let hi = mid
+        let hi_d = profile
+      else
+        let lo = mid
+        let lo_d = profile
+      end
+    end
+  end
+  let trips[c] = 1000*trip
+  if c > 0
+    let j = lowest[c]
+    let steps[j] = trips[c] - trips[c - 1]
+    let known[j] = 1
+  end
+  let c = c + 1
+end
+
+* range and steps
+let k = 0
+let max_step_mv = -1e3
+let min_step_mv = 1e3
+repeat 63
+  let s = trips[k + 1] - trips[k]
+  if s > max_step_mv
+    let max_step_mv = s
+  end
+  if s < min_step_mv
+    let min_step_mv = s
+  end
+  let k = k + 1
+end
+let code0_mv = trips[0]
+let code63_mv = trips[63]
+let mv_per_code = (trips[63] - trips[0])/63
+let k = 0
+repeat 64
+  let t = trips[k]
+  echo "trip_code$&k = $&t"
+  let k = k + 1
+end
+* A search that could not bracket or interpolate a code leaves no figures.
+if failed + coarse > 0
+  echo "Error: trim search failed at $&failed codes and was coarse at $&coarse"
+else
+  print code0_mv code63_mv mv_per_code min_step_mv max_step_mv
+end
+print runs moves
 .endc
 .end
