@@ -178,11 +178,11 @@ def static_input(name, level):
             f"R{name}_source {name}_source {name} 1k\n")
 
 
-def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None):
+def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neighbours=False):
     """Supplies, clocks, stimulus, neighbours and receiver controls around the two levels.
 
     bias maps lane nodes to their running voltages (see running_bias), used as initial
-    conditions.
+    conditions. With idle_neighbours, every neighbour driver holds its first level.
     """
     text = "* supplies, one for each block group\n"
     for name in SUPPLIES:
@@ -212,6 +212,8 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None):
 
     text += "\n* neighbour drivers on the shared vddq\n"
     patterns = neighbour_patterns(NEIGHBOURS, len(bits))
+    if idle_neighbours:
+        patterns = [np.full(len(bits), index % 2) for index in range(NEIGHBOURS)]
     for index, pattern in enumerate(patterns):
         # Half of them start high, so the package starts near its mean current.
         levels = [index % 2] + [int(bit) for bit in pattern]
@@ -325,7 +327,7 @@ def running_bias(folder, corner):
     return bias
 
 
-def lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias=None):
+def lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias=None, idle_neighbours=False):
     """Header and leaf cells as signoff gives them, then the levels and the bench.
 
     A kit cell that the leaf cells already bring is not defined again, because ngspice keeps
@@ -336,7 +338,7 @@ def lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias=None):
     netlist = spice.bench_netlist(corner, LEAF_CELLS)
     levels = "".join(f".include {ROOT / path}\n" for path in LEVELS)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
-    body, patterns = lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias)
+    body, patterns = lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias, idle_neighbours)
     return "bhalane lane\n" + netlist + _kit_text(netlist) + levels + body + ".end\n", patterns
 
 
@@ -427,7 +429,7 @@ def duty_range(t, v, level, start, stop, period, periods=DUTY_WINDOW_PERIODS):
 
 
 def transistor_lane(folder, corner, delay_code, trim_a, trim_b, compared_bits=COMPARED_BITS,
-                    netlist_filter=None):
+                    netlist_filter=None, idle_neighbours=False):
     """Runs the whole transistor deck and returns its figures.
 
     delay_code is binary and goes onto the delay line's pins in Gray code.
@@ -440,7 +442,7 @@ def transistor_lane(folder, corner, delay_code, trim_a, trim_b, compared_bits=CO
     bits = prbs.prbs7(count)
     stop = first_bit + (count - 8) * UI
     bias = running_bias(folder, corner)
-    text, _ = lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias)
+    text, _ = lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias, idle_neighbours)
     if netlist_filter is not None:
         text = netlist_filter(text)
         if not isinstance(text, str) or not text.strip():

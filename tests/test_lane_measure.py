@@ -292,3 +292,12 @@ def test_bias_point_of_the_receiver(tmp_path, monkeypatch):
     monkeypatch.setitem(lane.BIAS_NODES, "xline.absent", "xrx.xline.absent")
     with pytest.raises(spice.SimulationError):
         lane.running_bias(tmp_path / "garbled", "tt")
+
+
+def test_idle_neighbours_hold_their_levels():
+    bits = prbs_bits(64)
+    _, switching = lane.lane_deck(bits, 5, 32, 32, 3e-9, "tt")
+    _, idle = lane.lane_deck(bits, 5, 32, 32, 3e-9, "tt", idle_neighbours=True)
+    assert any(len(set(pattern)) == 2 for pattern in switching)
+    assert all(len(set(pattern)) == 1 for pattern in idle)
+    assert sorted(int(pattern[0]) for pattern in idle) == sorted(index % 2 for index in range(len(idle)))
