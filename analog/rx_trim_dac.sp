@@ -6,7 +6,7 @@
 * (off, overlap only, about 0.023 fF a fin). No plate floats, so the plates' wire loads
 * take no weight. A set bit turns its xn fins on and its xp fins off. Every bit toggles
 * two fins per LSB, so the weights are binary by construction.
-* Bits 3 to 5 put 1.29 times as many fins on xp as on xn, and Nfixn re-centres the range.
+* Bits 3 to 5 put 1.29 times as many fins on xp as on xn, and Nfixn and Nfixp centre the range.
 * This trims the excess of the low-code steps, which comes from the input moving while
 * vref stays. Each plate driver has one fin for each fin it drives: with smaller drivers
 * the plates of the large bits bounce with the integration nodes and those bits lose weight.
@@ -50,7 +50,8 @@ Nvn4 trimt4 xn trimt4 vdd pmos_lvt l=20n nfin=14 $ bit 4, 32 fins
 Nvp4 trimb4 xp trimb4 vdd pmos_lvt l=20n nfin=18 $ bit 4, 32 fins
 Nvn5 trimt5 xn trimt5 vdd pmos_lvt l=20n nfin=28 $ bit 5, 64 fins
 Nvp5 trimb5 xp trimb5 vdd pmos_lvt l=20n nfin=36 $ bit 5, 64 fins
-Nfixn vdd xn vdd vdd pmos_lvt l=20n nfin=10 $ puts codes 31 and 32 either side of 0 mV
+Nfixn vdd xn vdd vdd pmos_lvt l=20n nfin=14 $ centres the range, 10 fins more than Nfixp
+Nfixp vdd xp vdd vdd pmos_lvt l=20n nfin=4 $ with Nfixn, cuts the ff step to 2.84 mV
 
 * wire loads
 Cw_trimb0 trimb0 vss {0.15f*wire_scale*cap_scale}
