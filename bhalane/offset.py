@@ -564,18 +564,23 @@ def case_entry(curve, noise_mv, found):
 def write_case(corner, folder, seeds, path):
     """Trip curves of the comparator figures and the codes the ngspice search kept, per seed."""
     folder = Path(folder)
+    digests = cell_digests()
     netlist = spice.bench_netlist(corner, bench.CELLS)
     document = {"corner": corner,
                 "source": f"schematic, comparator figures and offset bench at {corner}; written by "
                           f"python3 -m bhalane.offset --corner {corner} --seeds "
                           f"{' '.join(str(seed) for seed in seeds)} --case {Path(path).name}",
-                "cells": cell_digests(), "seeds": []}
+                "cells": digests, "seeds": []}
     for seed in seeds:
         figures = comparator_figures.measure(corner, folder / f"figures{seed:02d}", seed)
         result, _, _ = measure_seed(netlist, seed, folder)
         document["seeds"].append({"seed": int(seed), **{
             side: case_entry(figures[side]["trip_mv"], figures[side]["noise_mv"], result[side])
             for side in bench.SIDES}})
+    # The comparator figures read the cells afresh for every seed, so a cell edited during
+    # the run would mix two netlists in one file.
+    if cell_digests() != digests:
+        raise ValueError("a cell changed while the case was written; write it again")
     Path(path).write_text(json.dumps(document, indent=1) + "\n")
     return document
 

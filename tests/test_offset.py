@@ -212,3 +212,33 @@ def test_search_in_ngspice_matches_the_rule(tmp_path, offsets):
         assert found["trip_code32_mv"] == pytest.approx(curve[32], abs=0.55)
         assert found["trip_code0_mv"] == pytest.approx(curve[0], abs=0.55)
         assert found["trip_code63_mv"] == pytest.approx(curve[63], abs=0.55)
+
+
+# Case file
+
+def stub_case_runs(monkeypatch, digests):
+    curve = list(trim_curve(-9.7, mv_per_code=2.0))
+    found = {"previous": 36, "last": 37, "kept": 36, "beyond": 0, "trip_kept_mv": -0.7}
+    monkeypatch.setattr(offset, "cell_digests", lambda: next(digests))
+    monkeypatch.setattr(offset.spice, "bench_netlist", lambda corner, cells: "* netlist\n")
+    monkeypatch.setattr(offset.comparator_figures, "measure", lambda corner, folder, seed: {
+        side: {"trip_mv": curve, "noise_mv": 0.9} for side in bench.SIDES})
+    monkeypatch.setattr(offset, "measure_seed", lambda netlist, seed, folder: (
+        {side: found for side in bench.SIDES}, [], 0.0))
+
+
+def test_case_is_written_with_the_rule_on_each_curve(tmp_path, monkeypatch):
+    stub_case_runs(monkeypatch, iter([{"rx_trim_dac": "same"}] * 2))
+    document = offset.write_case("tt", tmp_path, [1, 2], tmp_path / "case.json")
+    assert [entry["seed"] for entry in document["seeds"]] == [1, 2]
+    assert document["seeds"][0]["a"]["rule_on_curve"] == 36
+    assert document["seeds"][1]["b"]["search"]["kept"] == 36
+    assert (tmp_path / "case.json").is_file()
+
+
+def test_case_written_across_a_cell_change_raises(tmp_path, monkeypatch):
+    stub_case_runs(monkeypatch, iter([{"rx_trim_dac": "before"}, {"rx_trim_dac": "after"}]))
+    path = tmp_path / "case.json"
+    with pytest.raises(ValueError, match="changed"):
+        offset.write_case("tt", tmp_path, [1], path)
+    assert not path.exists()
