@@ -62,7 +62,13 @@ GRID = 1.0
 # Wire R and C a um, from the set_wire_rc lines of the kit's platforms/asap7/setRC.tcl
 # (there in kohm/um and fF/um): signal 3.23151E-02 and 1.73323E-01, clock 5.13971E-02 and
 # 1.44549E-01
-WIRE = {"signal": (32.3151, 0.173323e-15), "clock": (51.3971, 0.144549e-15)}
+WIRE = {"signal": (32.3151, 0.173323e-15), "clock": (51.3971, 0.144549e-15),
+        "spine": (0.4010, 0.347e-15)}
+# The RX clock spine is a 1 um M9 wire between grounded M9 shields at minimum spacing.
+# setRC.tcl stops at M7, so M9 takes M7's sheet resistance (12.53 ohm/um at 32 nm, 0.40
+# ohm/sq), which is pessimistic for a top layer. Its capacitance is M7's 0.147 fF/um for the
+# two sidewalls plus 0.20 fF/um^2 of plate to M8 (relative permittivity 2.7 over 0.12 um).
+SPINE_LAYER = "M9, 1 um wide, shielded"
 
 BLOCKS = {
     "tx": {"driver": ["tx_driver"], "predriver": ["tx_predriver"], "mux2": ["tx_mux2"],
@@ -102,6 +108,14 @@ NETS = {
     "rx_wire_divider_demux": ("rx", "clock", ["div4", "demux_a", "demux_b", "div2"],
                               "ck4 from its divider to both demuxes and the next divider"),
 }
+
+
+# The spine runs along the slice row from the clock receiver to the delay lines of the
+# other 15 lanes. Each lane's line sits at the same offset from its data bump as lane 6's,
+# mirrored right of the clock bump, and the second-row lanes hang on a drop from the row.
+SPINE = {"rx_wire_clock_spine_left": "clock spine from the receiver to the lines left of it",
+         "rx_wire_clock_spine_right": "clock spine from the receiver to the lines right of it",
+         "rx_wire_clock_spine_drop": "one drop from the spine to a second-row lane's line"}
 
 
 @dataclass
@@ -325,17 +339,58 @@ def pin(name, blocks, bumps):
     return (block.x, block.y)
 
 
+def wire(die, kind, about, length, segments):
+    ohms_per_um, farads_per_um = WIRE[kind]
+    resistance, load = ohms_per_um * length, farads_per_um * length
+    return {"die": die, "about": about, "kind": kind, "length_um": length, "farads": load,
+            "ohms": resistance, "elmore_ps": 0.5 * resistance * load * 1e12,
+            "segments": segments}
+
+
+def lane_lines(blocks, bumps):
+    """Delay-line centre of every data lane but the slice's own, by the slice's offset."""
+    own = blocks["delay_line"]
+    offset = (own.x - bumps[DATA_BUMP][0], own.y - bumps[DATA_BUMP][1])
+    clock_x = bumps[CLOCK_BUMP][0]
+    lines = {}
+    for name, (x, y) in bumps.items():
+        if name in (DATA_BUMP, CLOCK_BUMP):
+            continue
+        side = 1 if x < clock_x else -1
+        lines[name] = (x + side * offset[0], y + offset[1])
+    return lines
+
+
+def spine(blocks, bumps):
+    """Left and right runs of the spine along the slice row, and one drop to the next row."""
+    receiver = (blocks["receiver"].x, blocks["receiver"].y)
+    lines = lane_lines(blocks, bumps)
+    row = [point for point in lines.values() if point[1] == receiver[1]]
+    below = [point for point in lines.values() if point[1] != receiver[1]]
+    if len(row) + len(below) != 15 or len(below) != 8:
+        raise SystemExit(f"rx: spine expects 7 lines on the slice row and 8 below, "
+                         f"found {len(row)} and {len(below)}")
+    left = min(x for x, _ in row)
+    right = max(x for x, _ in row)
+    drop = below[0][1] - receiver[1]
+    if any(y - receiver[1] != drop for _, y in below):
+        raise SystemExit("rx: the second-row lines do not sit on one row")
+    drops = [((x, receiver[1]), (x, y)) for x, y in below]
+    return {"rx_wire_clock_spine_left": (receiver[0] - left, [(receiver, (left, receiver[1]))]),
+            "rx_wire_clock_spine_right": (right - receiver[0], [(receiver, (right, receiver[1]))]),
+            "rx_wire_clock_spine_drop": (drop, drops)}
+
+
 def measure_nets(plans):
     nets = {}
     for name, (die, kind, pins, about) in NETS.items():
         blocks, bumps = plans[die]
         points = [pin(item, blocks, bumps) for item in pins]
-        length = spanning_length(points)
-        ohms_per_um, farads_per_um = WIRE[kind]
-        resistance, load = ohms_per_um * length, farads_per_um * length
-        nets[name] = {"about": about, "kind": kind, "length_um": length, "farads": load,
-                      "ohms": resistance, "elmore_ps": 0.5 * resistance * load * 1e12,
-                      "points": points}
+        nets[name] = wire(die, kind, about, spanning_length(points),
+                          list(zip(points, points[1:])))
+    if "rx" in plans:
+        for name, (length, segments) in spine(*plans["rx"]).items():
+            nets[name] = wire("rx", "spine", SPINE[name], length, segments)
     return nets
 
 
@@ -349,6 +404,9 @@ def include_text(nets):
              "* Wire per um from the set_wire_rc lines of the kit's platforms/asap7/setRC.tcl:",
              f"* signal nets {WIRE['signal'][1] * 1e15:.6f} fF and {WIRE['signal'][0]:.4f} ohm,"
              f" clock nets {WIRE['clock'][1] * 1e15:.6f} fF and {WIRE['clock'][0]:.4f} ohm.",
+             f"* The RX clock spine is on {SPINE_LAYER}: {WIRE['spine'][1] * 1e15:.3f} fF and"
+             f" {WIRE['spine'][0]:.3f} ohm a um,",
+             "* estimated in floorplan/floorplan.py. Its eight drops are alike, one is given.",
              "* elmore is r c L^2 / 2 of the wire alone; a load C at its far end adds r L C.",
              "*",
              "* net                          length_um  load_fF  wire_ohm  elmore_ps"]
@@ -378,11 +436,10 @@ def library(plans, nets):
             x0, y0, x1, y1 = block.box()
             cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layers["block"]))
             cell.add(gdstk.Label(block.name, (block.x, block.y), layer=layers["text"]))
-        for name, net in nets.items():
-            if NETS[name][0] != die:
+        for net in nets.values():
+            if net["die"] != die:
                 continue
-            points = net["points"]
-            for first, second in zip(points, points[1:]):
+            for first, second in net["segments"]:
                 corner = (second[0], first[1])
                 cell.add(gdstk.FlexPath([first, corner, second], 0.5, layer=layers["net"]))
     return lib
@@ -413,13 +470,13 @@ def plot(plans, nets, path):
             if block.name != "decap":
                 zoom.text(block.x, block.y, block.name.replace("_", " "), fontsize=6,
                           ha="center", va="center", rotation=90)
-        for name, net in nets.items():
-            if NETS[name][0] != die:
+        for net in nets.values():
+            if net["die"] != die:
                 continue
-            points = net["points"]
-            for first, second in zip(points, points[1:]):
-                zoom.plot([first[0], second[0], second[0]], [first[1], first[1], second[1]],
-                          color="#2e9c4f" if net["kind"] == "clock" else "#1f4e9c", lw=0.8)
+            for first, second in net["segments"]:
+                for axis in (zoom, whole) if net["kind"] == "spine" else (zoom,):
+                    axis.plot([first[0], second[0], second[0]], [first[1], first[1], second[1]],
+                              color="#1f4e9c" if net["kind"] == "signal" else "#2e9c4f", lw=0.8)
         whole.set_title(f"{die.upper()} die: bump map and slice (y = 0 is the facing edge)",
                         fontsize=9)
         whole.set_xlim(0, COLUMNS * PITCH)

@@ -130,3 +130,48 @@ def test_wire_scale_from_the_tool(monkeypatch):
     monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "two")
     with pytest.raises(ValueError):
         floorplan_loads.wire_scale()
+
+
+# Clock spine
+
+def _rx_plan():
+    blocks = {"receiver": floorplan.Block("receiver", 1.0, 460.0, 55.0),
+              "delay_line": floorplan.Block("delay_line", 1.0, 445.0, 55.0)}
+    return blocks, floorplan.bump_centres("rx")
+
+
+def test_other_lines_sit_at_the_slice_offset_mirrored_right_of_the_clock():
+    blocks, bumps = _rx_plan()
+    lines = floorplan.lane_lines(blocks, bumps)
+    assert len(lines) == 15 and floorplan.DATA_BUMP not in lines
+    # d6 at x = 385 puts its line 60 um right of its bump
+    assert lines["d4"] == pytest.approx((275 + 60, 55))
+    assert lines["d7"] == pytest.approx((385 + 60, 165))
+    assert lines["d8"] == pytest.approx((605 - 60, 55))
+    assert lines["d15"] == pytest.approx((935 - 60, 165))
+
+
+def test_spine_runs_and_drops():
+    blocks, bumps = _rx_plan()
+    runs = floorplan.spine(blocks, bumps)
+    # left to d0's line at 115, right to d14's at 875, one row pitch down to the second row
+    assert runs["rx_wire_clock_spine_left"][0] == pytest.approx(460 - 115)
+    assert runs["rx_wire_clock_spine_right"][0] == pytest.approx(875 - 460)
+    assert runs["rx_wire_clock_spine_drop"][0] == pytest.approx(110)
+    assert len(runs["rx_wire_clock_spine_drop"][1]) == 8
+
+
+def test_spine_without_its_lines_raises():
+    blocks, bumps = _rx_plan()
+    del bumps["d15"]
+    with pytest.raises(SystemExit):
+        floorplan.spine(blocks, bumps)
+
+
+def test_committed_include_gives_the_spine():
+    table = floorplan_loads.loads()
+    _, farads = floorplan.WIRE["spine"]
+    total = (table["rx_wire_clock_spine_left"] + table["rx_wire_clock_spine_right"]
+             + 8 * table["rx_wire_clock_spine_drop"])
+    # about 1.6 mm of spine along the row and down to the second row
+    assert 1400 < total / farads < 1800
