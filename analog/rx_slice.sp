@@ -1,5 +1,72 @@
 * rx_slice: far-end pads, comparators, demuxes and the forwarded-clock path
 * Long-net loads are the floorplan's: a deck with this level includes analog/floorplan_loads.sp.
+
+* One other lane's delay-line input: the line's first stage with its starving devices
+* held on, loaded by about the next stage's gate.
+.subckt rx_clock_spine_tap in vdd vss
+Npstarve sp vss vdd vdd pmos_lvt l=20n nfin=14 $ as the line's first stage
+Npswitch out in sp vdd pmos_lvt l=20n nfin=8 $ as the line's first stage
+Nnswitch out in sn vss nmos_lvt l=20n nfin=6 $ as the line's first stage
+Nnstarve sn vdd vss vss nmos_lvt l=20n nfin=13 $ as the line's first stage
+Cnext out vss {1f*cap_scale}
+Cw_sp sp vss {0.15f*wire_scale*cap_scale}
+Cw_sn sn vss {0.15f*wire_scale*cap_scale}
+Cw_out out vss {0.15f*wire_scale*cap_scale}
+.ends rx_clock_spine_tap
+
+.subckt rx_clock_spine_drop top line vdd vss
+Rdrop top line {rx_wire_clock_spine_drop*1.156e15*res_scale}
+Cw_top top vss {rx_wire_clock_spine_drop/2*wire_scale*cap_scale}
+Cw_line line vss {rx_wire_clock_spine_drop/2*wire_scale*cap_scale}
+Xtap line vdd vss rx_clock_spine_tap
+.ends rx_clock_spine_drop
+
+* Clock spine from the receiver's output (root, where the slice's own line hangs) to the
+* other 15 lanes' lines, with the floorplan's wire loads. One pi section runs to each
+* column of lanes: three to the left, four to the right, and a drop from each to its
+* second-row lane. Wire resistance is the spine layer's 0.401 ohm for each 0.347 fF.
+.subckt rx_clock_spine root vdd vss
+
+* left run
+Rl1 root l1 {rx_wire_clock_spine_left/3*1.156e15*res_scale}
+Rl2 l1 l2 {rx_wire_clock_spine_left/3*1.156e15*res_scale}
+Rl3 l2 l3 {rx_wire_clock_spine_left/3*1.156e15*res_scale}
+Cw_l0 root vss {rx_wire_clock_spine_left/6*wire_scale*cap_scale}
+Cw_l1 l1 vss {rx_wire_clock_spine_left/3*wire_scale*cap_scale}
+Cw_l2 l2 vss {rx_wire_clock_spine_left/3*wire_scale*cap_scale}
+Cw_l3 l3 vss {rx_wire_clock_spine_left/6*wire_scale*cap_scale}
+
+* right run
+Rr1 root r1 {rx_wire_clock_spine_right/4*1.156e15*res_scale}
+Rr2 r1 r2 {rx_wire_clock_spine_right/4*1.156e15*res_scale}
+Rr3 r2 r3 {rx_wire_clock_spine_right/4*1.156e15*res_scale}
+Rr4 r3 r4 {rx_wire_clock_spine_right/4*1.156e15*res_scale}
+Cw_r0 root vss {rx_wire_clock_spine_right/8*wire_scale*cap_scale}
+Cw_r1 r1 vss {rx_wire_clock_spine_right/4*wire_scale*cap_scale}
+Cw_r2 r2 vss {rx_wire_clock_spine_right/4*wire_scale*cap_scale}
+Cw_r3 r3 vss {rx_wire_clock_spine_right/4*wire_scale*cap_scale}
+Cw_r4 r4 vss {rx_wire_clock_spine_right/8*wire_scale*cap_scale}
+
+* lines on the slice row
+Xl1 l1 vdd vss rx_clock_spine_tap
+Xl2 l2 vdd vss rx_clock_spine_tap
+Xl3 l3 vdd vss rx_clock_spine_tap
+Xr1 r1 vdd vss rx_clock_spine_tap
+Xr2 r2 vdd vss rx_clock_spine_tap
+Xr3 r3 vdd vss rx_clock_spine_tap
+Xr4 r4 vdd vss rx_clock_spine_tap
+
+* second-row lines, the first beside the slice's own lane
+Xd0 root d0 vdd vss rx_clock_spine_drop
+Xdl1 l1 dl1 vdd vss rx_clock_spine_drop
+Xdl2 l2 dl2 vdd vss rx_clock_spine_drop
+Xdl3 l3 dl3 vdd vss rx_clock_spine_drop
+Xdr1 r1 dr1 vdd vss rx_clock_spine_drop
+Xdr2 r2 dr2 vdd vss rx_clock_spine_drop
+Xdr3 r3 dr3 vdd vss rx_clock_spine_drop
+Xdr4 r4 dr4 vdd vss rx_clock_spine_drop
+.ends rx_clock_spine
+
 .subckt rx_slice pad_data pad_clock vref ibias cal
 + trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
 + code0 code1 code2 code3 code4 rst
@@ -17,8 +84,10 @@ Xbias ibias bias_cmp bias_dly vdd_data vss rx_bias
 
 * forwarded clock
 Xreceiver pad_clock ck_rx vdd_clock vss rx_clock_receiver
+Xspine ck_rx vdd_clock vss rx_clock_spine
 Xline ck_rx code0 code1 code2 code3 code4 bias_dly ck_line vdd_data vss rx_delay_line
-Xbuffer ck_line ck ckb vdd_data vss rx_clock_buffer
+* The receiver inverts, so the buffer's complement output is the slice's ck.
+Xbuffer ck_line ckb ck vdd_data vss rx_clock_buffer
 
 * RX dividers
 Xdiv4 ck ckb rst ck4 ck4b vdd_data vss clock_divider

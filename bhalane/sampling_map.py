@@ -1,8 +1,8 @@
 """Where each comparator samples at each delay code, against the pad-eye centre.
 
 One transient drives the far clock pad from an 8 GHz sine through 50 ohm and the data pad from
-a data source through 50 ohm, with the real clock receiver, delay line, clock buffer, RX divider
-and both comparators behind their calibration switches in data mode.
+a data source through 50 ohm, with the real clock receiver and its spine, delay line, clock
+buffer, RX divider and both comparators behind their calibration switches in data mode.
 
 The Gray code steps from 0 to 31, HOLD cycles a code, and each code's clock edge at each
 comparator's clock pin is read on the line edge that clocks the next code into the line's
@@ -57,6 +57,7 @@ MISMATCH_ALLOWED = 2
 CELLS = ["pad", "rx_termination", "rx_bias", "rx_clock_receiver", "rx_delay_line",
          "rx_clock_buffer", "clock_divider", "rx_input_switch", "rx_comparator", "rx_trim_dac"]
 KIT = ["INVx1_ASAP7_75t_L"]
+SLICE = Path(__file__).resolve().parent.parent / "analog" / "rx_slice.sp"
 REGISTER = [f"xline.g{bit}" for bit in range(5)]
 SAVED = ["pad_clock", "pad_data", "ck_line", "ck", "ckb", "da", "db"] + REGISTER
 
@@ -123,7 +124,8 @@ def code_sources():
                 points.append(f"{change * 1e12:.1f}p {old} {(change + 10e-12) * 1e12:.1f}p {new}")
                 level = value
         text += (f"Vcode{bit} code{bit}_n 0 PWL({' '.join(points)})\n"
-                 f"Xcode{bit} 0 vdd code{bit}_n code{bit} INVx1_ASAP7_75t_L\n")
+                 f"Xcode{bit} 0 vdd code{bit}_n code{bit} INVx1_ASAP7_75t_L\n"
+                 f"Cw_code{bit} code{bit} 0 {{0.15f*wire_scale*cap_scale}}\n")
     return text
 
 
@@ -158,8 +160,10 @@ Vcal cal 0 0
 {trims}
 * clock path
 Xreceiver pad_clock ck_rx vdd 0 rx_clock_receiver
+Xspine ck_rx vdd 0 rx_clock_spine
 Xline ck_rx code0 code1 code2 code3 code4 bias_dly ck_line vdd 0 rx_delay_line
-Xbuffer ck_line ck ckb vdd 0 rx_clock_buffer
+* The receiver inverts, so the buffer's complement output is comparator A's clock.
+Xbuffer ck_line ckb ck vdd 0 rx_clock_buffer
 Cw_ck_rx ck_rx 0 {{rx_wire_receiver_line*wire_scale*cap_scale}}
 Cw_ck_line ck_line 0 {{rx_wire_line_buffer*wire_scale*cap_scale}}
 Cw_ck ck 0 {{rx_wire_clock_tree*wire_scale*cap_scale}}
@@ -174,10 +178,14 @@ Cw_in_a in_a 0 {{0.15f*wire_scale*cap_scale}}
 Cw_in_b in_b 0 {{0.15f*wire_scale*cap_scale}}
 Cw_da da 0 {{0.15f*wire_scale*cap_scale}}
 Cw_db db 0 {{0.15f*wire_scale*cap_scale}}
+Cw_da_n da_n 0 {{0.15f*wire_scale*cap_scale}}
+Cw_db_n db_n 0 {{0.15f*wire_scale*cap_scale}}
 
 * RX divider on ck and ckb, running
 Vrst rst 0 0
 Xdivider ck ckb rst ck4 ck4b vdd 0 clock_divider
+Cw_ck4 ck4 0 {{rx_wire_divider_demux*wire_scale*cap_scale}}
+Cw_ck4b ck4b 0 {{rx_wire_divider_demux*wire_scale*cap_scale}}
 
 * demux clock and data inputs
 Nda_p dka_n ck vdd vdd pmos_lvt l=20n nfin=2
@@ -190,6 +198,10 @@ Nqa_p qa_n da vdd vdd pmos_lvt l=20n nfin=2
 Nqa_n qa_n da 0 0 nmos_lvt l=20n nfin=2
 Nqb_p qb_n db vdd vdd pmos_lvt l=20n nfin=2
 Nqb_n qb_n db 0 0 nmos_lvt l=20n nfin=2
+* Every net that the bench's own devices drive carries a wire load. Unloaded, these
+* outputs switched in about 2 ps and stalled the time step at ff.
+Cw_qa_n qa_n 0 {{0.15f*wire_scale*cap_scale}}
+Cw_qb_n qb_n 0 {{0.15f*wire_scale*cap_scale}}
 
 * At ff, Newton failed on near-metastable comparator decisions with 2 ps steps
 * (time step too small). A tighter truncation-error limit, which shortens the
@@ -220,7 +232,16 @@ def deck(corner, vdd, temp=None, vdd_override=None):
     cells = (Path(netlist_path).read_text() if netlist_path
              else spice.cells_text([f"analog/{name}.sp" for name in CELLS]))
     return ("bhalane sampling map\n" + header(corner, temp, vdd_override) + cells
-            + floorplan_loads.include() + spice.kit_schematic_cells(KIT) + bench(vdd) + ".end\n")
+            + floorplan_loads.include() + spine_include() + spice.kit_schematic_cells(KIT)
+            + bench(vdd) + ".end\n")
+
+
+def spine_include(path=SLICE):
+    """The clock spine's subcircuits come with the slice level, which the deck includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no slice level at {path}")
+    return f".include {path}\n"
 
 
 # Readings
@@ -325,6 +346,26 @@ def next_edges(edges, after):
     return edges[index]
 
 
+def clocking_direction(ck_rises, line_rises, line_falls):
+    """"rise" when ck rises follow line output rises within half a period, else "fall".
+
+    The buffer may take either edge of the line output to a ck rise, depending on how many
+    inversions the receiver and buffer hold, and a code's edge must be read on that one.
+    """
+    ck_rises = np.asarray(ck_rises, dtype=float)
+    lags = []
+    for edges in (np.asarray(line_rises, dtype=float), np.asarray(line_falls, dtype=float)):
+        edges = edges[edges < ck_rises[-1]] if ck_rises.size else edges[:0]
+        if edges.size < 8:
+            raise ValueError("too few line output edges to tell which one ck follows")
+        lags.append(float(np.median(next_edges(ck_rises, edges) - edges)))
+    follows = [lag < PERIOD / 2 for lag in lags]
+    if follows[0] == follows[1]:
+        raise ValueError(f"ck rises follow line rises by {lags[0] * 1e12:.1f} ps and falls by "
+                         f"{lags[1] * 1e12:.1f} ps: no single clocking edge")
+    return "rise" if follows[0] else "fall"
+
+
 def register_captures(t, bits, vdd):
     """For each code 0..31, when the register took the next one (for 31, a hold later).
 
@@ -401,12 +442,16 @@ def readings(raw, vdd):
     ckb_rises = traces.crossings(t, raw["v(ckb)"], level, "rise")
 
     captures = register_captures(t, [raw[f"v({name})"] for name in REGISTER], vdd)
-    line_rises, line_falls = read_edges(traces.crossings(t, raw["v(ck_line)"], level, "rise"),
-                                        traces.crossings(t, raw["v(ck_line)"], level, "fall"),
-                                        captures)
-    a = comparator_map(t, pad_data, vdd, pad_rises, ck_rises, next_edges(ck_rises, line_rises),
+    all_rises = traces.crossings(t, raw["v(ck_line)"], level, "rise")
+    all_falls = traces.crossings(t, raw["v(ck_line)"], level, "fall")
+    line_rises, line_falls = read_edges(all_rises, all_falls, captures)
+    if clocking_direction(ck_rises, all_rises, all_falls) == "rise":
+        a_after, b_after = line_rises, line_falls
+    else:
+        a_after, b_after = line_falls, line_rises
+    a = comparator_map(t, pad_data, vdd, pad_rises, ck_rises, next_edges(ck_rises, a_after),
                        raw["v(da)"])
-    b = comparator_map(t, pad_data, vdd, pad_falls, ckb_rises, next_edges(ckb_rises, line_falls),
+    b = comparator_map(t, pad_data, vdd, pad_falls, ckb_rises, next_edges(ckb_rises, b_after),
                        raw["v(db)"])
     spans = [side["sample_ps"][-1] - side["sample_ps"][0] for side in (a, b)]
     steps = np.concatenate([np.diff(side["sample_ps"]) for side in (a, b)])

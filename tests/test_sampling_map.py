@@ -40,7 +40,7 @@ def held(t, times, values):
 
 
 def lane(lag_a=9e-12, lag_b=11.5e-12, trip_a=-0.012, trip_b=0.008, delay=211e-12, step=2e-12,
-         a_on_fall=False, invert_a=False):
+         a_on_fall=False, invert_a=False, inverted_line=False):
     """Waveforms of a clock path whose delay grows by step a code and two ideal comparators.
 
     Comparator A decides pad_data > VREF + trip_a at lag_a after each ck rise (or ck fall,
@@ -59,7 +59,7 @@ def lane(lag_a=9e-12, lag_b=11.5e-12, trip_a=-0.012, trip_b=0.008, delay=211e-12
         rise = crossing + delay + step * code - LINE_TO_CK
         line_rises.append(rise)
         if code + 1 < sm.CODES and changes[code] < rise - 30e-12:
-            captures.append(rise + CAPTURE_DELAY)
+            captures.append(rise + (sm.UI if inverted_line else 0) + CAPTURE_DELAY)
             code += 1
     line_rises = np.array(line_rises)
     line_falls = line_rises + sm.UI
@@ -76,7 +76,8 @@ def lane(lag_a=9e-12, lag_b=11.5e-12, trip_a=-0.012, trip_b=0.008, delay=211e-12
         a = ~a
     b = np.interp(ck_falls + 1e-12 + lag_b, t, pad_data) > sm.VREF + trip_b
     raw = {"time": t, "v(pad_clock)": pad_clock, "v(pad_data)": pad_data,
-           "v(ck_line)": square(t, line_rises[keep], line_falls[keep]),
+           "v(ck_line)": (square(t, line_falls[keep], line_rises[keep]) if inverted_line
+                          else square(t, line_rises[keep], line_falls[keep])),
            "v(ck)": square(t, ck_rises, ck_falls),
            "v(ckb)": square(t, ck_falls + 1e-12, ck_rises[1:] + 1e-12),
            "v(da)": held(t, a_edges + 30e-12, a.astype(float)),
@@ -161,3 +162,49 @@ def test_register_moves_out_of_gray_order_fail():
     raw["v(xline.g0)"], raw["v(xline.g1)"] = raw["v(xline.g1)"], raw["v(xline.g0)"]
     with pytest.raises(ValueError, match="Gray"):
         sm.readings(raw, VDD)
+
+
+def test_every_net_the_bench_drives_carries_a_load():
+    # Nets driven only by the bench's own inverters, with no capacitance, stalled the time
+    # step at ff.
+    import re
+    text = sm.bench(VDD)
+    loaded = set(re.findall(r"^C\S*\s+(\S+)\s+0\s", text, re.M))
+    driven = set(re.findall(r"^N\S*\s+(\S+)\s", text, re.M))
+    driven |= set(re.findall(r"^Xcode\d\s+\S+\s+\S+\s+\S+\s+(\S+)\s", text, re.M))
+    driven |= {"ck4", "ck4b", "da_n", "db_n"}
+    assert {"qa_n", "qb_n", "code0", "code4"} <= driven
+    assert driven - loaded == set()
+
+
+def test_the_clock_receiver_drives_the_spine():
+    assert "Xspine ck_rx vdd 0 rx_clock_spine" in sm.bench(VDD)
+
+
+def test_a_path_that_inverts_before_the_buffer_gives_the_same_map(known):
+    # the line output is inverted and ck rises follow its falls; the register still
+    # takes each code on the line's own rise, now half a period later
+    result = sm.readings(lane(inverted_line=True), VDD)
+    for side in ("a", "b"):
+        assert result[side]["sample_ps"] == pytest.approx(known[side]["sample_ps"], abs=0.3)
+        assert result[side]["centre_code"] == known[side]["centre_code"]
+
+
+def test_clocking_direction_in_both_senses():
+    line_rises = np.arange(20) * sm.PERIOD
+    line_falls = line_rises + sm.UI
+    assert sm.clocking_direction(line_rises + 13e-12, line_rises, line_falls) == "rise"
+    assert sm.clocking_direction(line_falls + 13e-12, line_rises, line_falls) == "fall"
+    # a ck at twice the rate follows both, which no buffer gives
+    both = np.sort(np.concatenate([line_rises, line_falls])) + 13e-12
+    with pytest.raises(ValueError, match="no single clocking edge"):
+        sm.clocking_direction(both, line_rises, line_falls)
+    with pytest.raises(ValueError, match="too few"):
+        sm.clocking_direction(line_rises[:3] + 13e-12, line_rises[:3], line_falls[:3])
+
+
+def test_the_spine_comes_with_the_slice_level(tmp_path):
+    assert sm.spine_include().strip().endswith("analog/rx_slice.sp")
+    assert ".subckt rx_clock_spine " in sm.SLICE.read_text()
+    with pytest.raises(FileNotFoundError):
+        sm.spine_include(tmp_path / "absent.sp")

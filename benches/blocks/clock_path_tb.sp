@@ -3,6 +3,7 @@ rx clock path, pad to ck and ckb
 * kit: INVx1_ASAP7_75t_L
 
 .include $ROOT/analog/floorplan_loads.sp
+.include $ROOT/analog/rx_slice.sp
 .param low=0.05 high=0.30
 
 Vdd vdd 0 {vdd}
@@ -29,10 +30,12 @@ Xc3 0 vdd nc code3 INVx1_ASAP7_75t_L
 Xc4 0 vdd nc code4 INVx1_ASAP7_75t_L
 
 Xrx pad ckr vrx 0 rx_clock_receiver
+Xspine ckr vdd 0 rx_clock_spine
 Cw_ckr ckr 0 {rx_wire_receiver_line*wire_scale*cap_scale}
 Xline ckr code0 code1 code2 code3 code4 bias_dly ckd vline 0 rx_delay_line
 Cw_ckd ckd 0 {rx_wire_line_buffer*wire_scale*cap_scale}
-Xbuf ckd ck ckb vbuf 0 rx_clock_buffer
+* The receiver inverts, so the buffer's complement output is ck.
+Xbuf ckd ckb ck vbuf 0 rx_clock_buffer
 
 * comparator clock inputs, each driving its 64-fin tail switch and reset devices
 Nca_p cka_n ck vdd vdd pmos_lvt l=20n nfin=16
@@ -70,10 +73,11 @@ let mid = 0.175
 * segments (receiver, line, buffer) that are each shorter than one.
 meas tran pr when v(pad)=$&mid rise=1 td=3n
 meas tran pf when v(pad)=$&mid fall=1 td=$&pr
-meas tran rr when v(ckr)=$&th rise=1 td=$&pr
-meas tran rf when v(ckr)=$&th fall=1 td=$&pf
-meas tran lr when v(ckd)=$&th rise=1 td=$&rr
-meas tran lf when v(ckd)=$&th fall=1 td=$&rf
+* ckr and ckd are inverted
+meas tran rr when v(ckr)=$&th fall=1 td=$&pr
+meas tran rf when v(ckr)=$&th rise=1 td=$&pf
+meas tran lr when v(ckd)=$&th fall=1 td=$&rr
+meas tran lf when v(ckd)=$&th rise=1 td=$&rf
 meas tran cr when v(ck)=$&th rise=1 td=$&lr
 meas tran cf when v(ck)=$&th fall=1 td=$&lf
 let path_delay_ps = (cr - pr + cf - pf)*0.5e12
@@ -85,11 +89,11 @@ meas tran ra when v(ck)=$&th rise=1 td=3n
 meas tran fa when v(ck)=$&th fall=1 td=$&ra
 meas tran re when v(ck)=$&th rise=4 td=3n
 let duty_ck_pct = 100*(fa - ra)/((re - ra)/3)
-* duty after each block
+* duty after each block, of the phase that follows the pad's high phase
 foreach node ckr ckd
-  meas tran a1 when v($node)=$&th rise=1 td=3n
-  meas tran b1 when v($node)=$&th fall=1 td=$&a1
-  meas tran a2 when v($node)=$&th rise=1 td=$&b1
+  meas tran a1 when v($node)=$&th fall=1 td=3n
+  meas tran b1 when v($node)=$&th rise=1 td=$&a1
+  meas tran a2 when v($node)=$&th fall=1 td=$&b1
   let duty_{$node}_pct = 100*(b1 - a1)/(a2 - a1)
 end
 let t0 = cr - 30p

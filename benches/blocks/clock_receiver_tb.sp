@@ -2,6 +2,9 @@ rx_clock_receiver settling and duty cycle
 * cells: analog/rx_clock_receiver.sp
 * kit: INVx3_ASAP7_75t_L
 
+.include $ROOT/analog/floorplan_loads.sp
+.include $ROOT/analog/rx_slice.sp
+
 Vdd vdd 0 {vdd}
 
 * pad sources through the line and termination (25 ohm), pad at 0 V before the clock starts
@@ -21,13 +24,16 @@ X0 pad0 ck0 vdd 0 rx_clock_receiver
 X1 pad1 ck1 vdd 0 rx_clock_receiver
 X2 pad2 ck2 vdd 0 rx_clock_receiver
 
-* kit inverters with the input capacitance of the delay line
+* the clock spine, and a kit inverter with the input capacitance of the slice's own line
+XS0 ck0 vdd 0 rx_clock_spine
+XS1 ck1 vdd 0 rx_clock_spine
+XS2 ck2 vdd 0 rx_clock_spine
 XL0 0 vdd ck0 y0 INVx3_ASAP7_75t_L
 XL1 0 vdd ck1 y1 INVx3_ASAP7_75t_L
 XL2 0 vdd ck2 y2 INVx3_ASAP7_75t_L
-Cw0 ck0 0 {1f*wire_scale*cap_scale}
-Cw1 ck1 0 {1f*wire_scale*cap_scale}
-Cw2 ck2 0 {1f*wire_scale*cap_scale}
+Cw0 ck0 0 {rx_wire_receiver_line*wire_scale*cap_scale}
+Cw1 ck1 0 {rx_wire_receiver_line*wire_scale*cap_scale}
+Cw2 ck2 0 {rx_wire_receiver_line*wire_scale*cap_scale}
 
 .control
 tran 0.5p 5n
