@@ -53,11 +53,14 @@ def test_worst_phase_is_no_better_than_fixed_phases(slow):
 
 
 def test_clock_crosstalk_costs_width_and_more_when_edge_aligned(slow):
-    quadrature = slow["eye_width_no_clock_crosstalk_ui"] - slow["eye_width_ui"]
+    # the same neighbour phases in both, so only the clock launch differs
+    phases = slow["neighbour_phase_ps"]["width"]
+    launched = model.evaluate(corner_figures("ss"), "ss", neighbour_phases_ps=phases)
+    quadrature = launched["eye_width_no_clock_crosstalk_ui"] - launched["eye_width_ui"]
     assert quadrature >= 0
-    aligned = model.evaluate(corner_figures("ss"), "ss", clock_launch_ui=0.0)
+    aligned = model.evaluate(corner_figures("ss"), "ss", clock_launch_ui=0.0, neighbour_phases_ps=phases)
     assert aligned["eye_width_no_clock_crosstalk_ui"] == pytest.approx(
-        slow["eye_width_no_clock_crosstalk_ui"], abs=1e-9)
+        launched["eye_width_no_clock_crosstalk_ui"], abs=1e-9)
     assert aligned["eye_width_no_clock_crosstalk_ui"] - aligned["eye_width_ui"] > 2 * quadrature
 
 
