@@ -13,7 +13,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the floorplan's include is built afresh, so the tool can hold the committed one to it
 signoff:
+	$(PYTHON) floorplan/floorplan.py --include build/floorplan/floorplan_loads.sp
 	signoff run $(CONFIG)
 
 lane:
