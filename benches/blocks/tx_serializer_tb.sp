@@ -19,7 +19,7 @@ Xckqba 0 vdd ckqb_source ckqb_mid INVx2_ASAP7_75t_L
 Xckqbb 0 vdd ckqb_mid ckqb INVx4_ASAP7_75t_L
 
 * divider reset
-Vrst_source rst_source 0 PWL(0 {vdd} 950p {vdd} 960p 0)
+Vrst_source rst_source 0 PWL(0p {vdd} 950p {vdd} 960p 0)
 Xrsta 0 vdd rst_source rst_mid INVx1_ASAP7_75t_L
 Xrstb 0 vdd rst_mid rst INVx2_ASAP7_75t_L
 
