@@ -84,8 +84,11 @@ Plan review
      - Trim range shrinks below +-60 mV at ff, where the mV per code is lowest.
      - Medium
      - The DAC reaches +-60 mV at the corner where it is smallest.
-     - ``benches/blocks/trim_dac_tb.sp`` prints the range at each corner. The offset bench is
-       pending.
+     - The ``trim_dac`` bench (``benches/blocks/trim_dac_tb.sp``) finds the trip at all 64
+       codes at every corner with wire_scale 1 and 2, held by the project rows ``trim_low``,
+       ``trim_high``, ``trim_monotonic`` and ``trim_step``. The ``offset`` bench trims 40
+       mismatched comparators at every corner (rows ``offset_trimmed``, ``offset_samples``,
+       ``mismatch_sigma`` and ``offset_beyond_reach``).
    * - 9
      - A delay-code change mid-edge shortens a clock half-period below what the dividers take,
        which corrupts ck1 and the sequencer.
@@ -174,8 +177,7 @@ Review of the first lane
 The landed lane was read as a design review: netlists, benches and measurement code, with
 short block benches at one corner where a claim needed one, and an independent NumPy
 calculation of the channel and pad eye. The revised plan was then read again by one reviewer
-who had no part in it. Rows 14, 19 and 24 belong to the floorplan and release work, and say so
-until then.
+who had no part in it. Row 24 belongs to the release work, and says so until then.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +202,11 @@ until then.
        each bit's weight rests on a floating bottom plate and its wire load.
      - High
      - Bit weights that do not rest on floating plates, or a range sized for doubled wires.
-     - Not built yet. It belongs to the floorplan and doubled-wire work, with the 40-sample
-       offset bench.
+     - Each bit is now a PMOS capacitor whose plate an inverter drives to vdd or vss, 2 fins
+       a code, so no plate floats. The ``trim_dac`` bench gives -62.8/+61.6 mV at ss with
+       wire_scale 2 (the smallest range) and 2.84 mV as the largest step (ff, wire_scale 1),
+       every step positive. The offset bench at ff with wire_scale 2 trims all 40 mismatched
+       comparators to within 2.0 mV, where the old DAC left two beyond reach.
    * - 15
      - A data step swept against the clock shows the comparator sampling 7.5, 10.3 and 5.8 ps
        after its clock edge at tt, ss and ff, so with delay code 24 the eye centre lies near code
