@@ -40,8 +40,9 @@ views:
 	    --training-view tests/cases/training_view_$$corner.json || exit 1; \
 	done
 
-# Every bench at every corner with wire loads as drawn and doubled; the lane trains again at each
-WIRE_BENCHES := lane delay comparator driver calibration sampling model offset trim_dac channel
+# Every bench at every corner with wire loads as drawn and doubled; the lane trains again at each.
+# The driver's DC impedance, the channel table and the RTL carry no wire load, so they sit out.
+WIRE_BENCHES := lane delay comparator calibration sampling model offset trim_dac
 wires:
 	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_scale=1,2 -j $(JOBS) --out build/wires
 	$(PYTHON) benches/wire_sweep.py build/wires --write doc/wire_sweep.md
