@@ -4,7 +4,7 @@ CONFIG := signoff/bhalane.toml
 JOBS ?= 6
 PYTHON ?= python3
 
-.PHONY: all test unit signoff lane plots views floorplan wires clean
+.PHONY: all test unit signoff lane plots views floorplan wires crossed clean
 
 all: test
 
@@ -46,3 +46,7 @@ WIRE_BENCHES := lane delay comparator calibration sampling model offset trim_dac
 wires:
 	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_scale=1,2 -j $(JOBS) --out build/wires
 	$(PYTHON) benches/wire_sweep.py build/wires --write doc/wire_sweep.md
+
+# Each block's shortest bench at the crossed corners: ss cold, ff hot at low supply, passives against devices
+crossed:
+	$(PYTHON) benches/crossed.py -j $(JOBS)

@@ -14,8 +14,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--folder", default=None, help="run folder (default build/sim/DECK/CORNER)")
-    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, overrides a corner parameter")
-    parser.add_argument("--temp", type=float, default=None, help="overrides the corner's temperature, C")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, overrides a corner parameter, vdd or temp")
     args = parser.parse_args(argv)
 
     deck = Path(args.deck)
@@ -23,10 +22,11 @@ def main(argv=None):
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(spice.ROOT), deck.read_text())
     title, _, body = text.partition("\n")
     header = spice.corner_header(args.corner, seed=args.seed)
-    if args.temp is not None:
-        header = re.sub(r"^\.temp .*$", f".temp {args.temp:g}", header, flags=re.M)
     for item in args.param:
         name, value = item.split("=", 1)
+        if name == "temp":
+            header = re.sub(r"^\.temp .*$", f".temp {float(value):g}", header, flags=re.M)
+            continue
         header = re.sub(rf"^\.param {name}=.*$", f".param {name}={value}", header, flags=re.M)
         if f".param {name}=" not in header:
             header += f".param {name}={value}\n"

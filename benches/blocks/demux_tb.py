@@ -145,7 +145,7 @@ def margins(time, data, clock, level, edge, start):
 def check(folder, corner, bits, expect=None):
     waves = spice.read_raw(Path(folder, "demux_tb.raw"))
     time = waves["time"]
-    vdd = spice.corner_values(corner)["vdd"]
+    vdd = float(dict(item.split("=", 1) for item in params).get("vdd", spice.corner_values(corner)["vdd"]))
     half = vdd / 2
     result = {}
 
@@ -247,7 +247,7 @@ def run(corner, delay_a, delay_b, bits_count, folder, params=(), expect=None, st
     # the runner writes its composed deck under the same name into the run folder
     path = folder / "deck" / "demux_tb.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    vdd = spice.corner_values(corner)["vdd"]
+    vdd = float(dict(item.split("=", 1) for item in params).get("vdd", spice.corner_values(corner)["vdd"]))
     path.write_text(deck_text(delay_a, delay_b, bits_count, start, vdd))
     argv = [str(path), "--corner", corner, "--folder", str(folder)]
     for item in params:

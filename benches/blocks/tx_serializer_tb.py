@@ -206,7 +206,7 @@ def phases(raw, vdd):
 def run(corner, bits, folder, start=None, params=()):
     """Writes and runs one deck, then checks it; a forced start's deck stays in its run folder."""
     folder = Path(folder)
-    vdd = spice.corner_values(corner)["vdd"]
+    vdd = float(dict(item.split("=", 1) for item in params).get("vdd", spice.corner_values(corner)["vdd"]))
     deck = DECK if start is None else folder / "deck" / DECK.name
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(deck_text(bits, start, vdd))
