@@ -133,23 +133,92 @@ Trip search per code
    before the next edge, like the sequencer does, in 55 to 65 CPU seconds a corner.
 
 Trim DAC steps back at each 8-code carry
-   The nominal DAC at tt steps back 0.59 mV from code 7 to 8 and 0.66 mV from 23 to 24,
-   because bit 3 is light against bits 0 to 2. The sequencer still lands within a code of
-   the trip, but the DAC is not monotonic. It is left for the trim DAC's rework for doubled
-   wires.
+   The first DAC at tt stepped back 0.59 mV from code 7 to 8 and 0.66 mV from 23 to 24,
+   because each bit was sized to make up its own plate loss and bit 3 ended up light against
+   bits 0 to 2. Every bit now switches exactly 2 fins a code of the same device, so the
+   weights are binary by construction. The smallest step is 1.80 mV (``trim_dac`` bench, ss,
+   wire_scale 2, schematic).
+
+Trim range shrank with doubled wires
+   At ff with wire_scale 2 the range was -52.1/+46.5 mV, and doubled wires took 1.31 times
+   the mV per code off at every corner, because each bit's weight was Cu^2/(Cu + Cpar) on a
+   floating bottom plate. Each bit is now a PMOS capacitor whose gate sits on xp or xn and
+   whose source and drain form a plate that an inverter drives to vdd (on, 0.067 fF a fin
+   at tt) or vss (off, 0.023 fF). Nothing floats, and doubled wires move the range by 4 to
+   5% (2.09 to 2.00 mV a code at tt). Sizing the old DAC up was no way out, because its mV
+   per code spread 1.55 times over corners and wire scales against the 1.52 that the
+   step and range rows leave.
+
+MOS capacitors follow the corner
+   The kit's gate capacitance is 0.057, 0.067 and 0.082 fF a fin at ss, tt and ff, so the
+   mV per code is highest at ff (2.37) and lowest at ss with doubled wires (1.97). Fixed fins
+   (14 on xn, 4 on xp) set the level between those two cases, with 1.6 mV of range margin
+   and 0.06 mV of step margin. The comparator's 0.5 fF integration capacitors went, because
+   the DAC's capacitors now load the integration nodes. The noise at ss rose from 1.01 to
+   1.09 mV rms.
+
+Large bits light with small plate drivers
+   With 2, 4 and 8 fins driving the plates of bits 3 to 5, the plates followed the
+   integration nodes and the 7 to 8 step was 1.3 mV against about 3 mV elsewhere at ff.
+   Each plate driver now has one fin for each capacitor fin it drives.
+
+Uneven steps across the code range
+   With equal fins on xp and xn, the step at code 0 was 35% larger than at code 63 at ff,
+   because the input moves while vref does not. Bits 3 to 5 carry 1.29 times the fins on xp.
+
+SR latch history in a trip search
+   Trips from a search started at the operating point scattered by up to 0.6 mV at ss,
+   because the output latch's state there varied from run to run. The trim DAC bench pulls
+   q low until evaluation starts, so every decision follows a 0.
+
+Offset search on a changing DAC
+   A trip-curve case written while the DAC file changed kept code 10 where its own curve
+   gives 8, because the curves and the search read the cells at different times. The case
+   writer now refuses when a cell's hash changes during the run, and a test compares the
+   file's hashes with the current cells.
+
+Beyond reach but within the trimmed row
+   On the first DAC at ff with doubled wires, two comparators of the 40 walked to code 63
+   with residuals of -7.75 and -6.25 mV, inside the 10 mV row, although calibration fails on
+   them. The offset bench counts those comparators, and the project row
+   ``offset_beyond_reach`` holds the count at 0.
+
+Systematic offset in the lane's surroundings
+   With no mismatch, the comparator behind its calibration switch and the floorplan's clock
+   loads trips at -10.5, -12.0 and -9.9 mV at code 32 (offset bench, tt, ss, ff, schematic),
+   so code 63 reaches only +51.1, +48.2 and +60.1 mV there, while the trim DAC bench, without
+   the switch, reaches +61.6 mV at worst. The worst comparator of the 40 still keeps 11.6 mV
+   of headroom at ss. The cause is not found yet, and the item is on the pending list.
 
 Demultiplexer
 -------------
 
 ck4 captured too early
    B's bit changes about 16 ps after ck rising and ck4 arrived only 26 ps after ck, leaving B
-   about 6 ps of setup at tt and 19 bit errors. Six inverters of delay on ck4 inside the block
+   about 6 ps of setup at tt and 19 bit errors. Six inverters on ck4 inside the block first
    put the capture halfway between A's and B's relaunch.
 
-Delay chain against corners
-   Seven inverters balanced tt but left 15 ps of A hold at ss, because inverter delays grow
-   with the corner while the 62.5 ps window does not. Six inverters balance ss and ff. With
-   doubled wire loads at ss, A's hold at the ck4 rank is still only 6.7 ps.
+ck4 hold shrank at slow corners
+   The six inverters left demux A 6.6 ps of ck4 hold at ss with doubled wires, because the
+   chain's delay grows with the corner and wire load while A's relaunched bit ends a fixed
+   half period after ck rises. No chain suits both demuxes, because every divider edge
+   follows ck rising and B's bits are centred on ck falling. Each demux now passes ck4 and
+   ck4b through latches that are open while its own clock is high, so its ck4 rank samples
+   a few gates after its own clock rises. The worst ck4 hold is 36.2 ps and setup 43.9 ps at
+   ss with doubled wires (demux bench, schematic).
+
+ck4 take latch in demux B
+   In demux B, ck4 moves just after ckb falls, while the new latch closes. The latch closes
+   on ck and ckn, so ck4 moves 10.1, 12.8 and 8.3 ps after ckn rises at tt, ss and ff (demux
+   bench, schematic). Both sides are gate delays and track over corners, but skew that
+   delays ckb's fall comes off this margin.
+
+Divider start
+   Reset is released without regard to the clock, so a divider may leave it in either
+   phase. With each divider's latches forced both ways (8 starts), the demux bench recovers
+   every word at tt and ss with the word boundary 2 bits later per ck period of ck2's phase,
+   and the serializer sends the PRBS with the same slip once its word lines follow the TX ck2
+   (32 cases, 0 failed, block benches). Word alignment removes the slip.
 
 Clock receiver, delay line and buffer
 -------------------------------------
@@ -234,6 +303,50 @@ Sampling bench aborted at ff
    mean must also sit on vref in that bench, because an offset moves the rising and falling
    crossings in opposite directions (about 8 ps of false A/B split at ff 105 C).
 
+Sampling bench aborted again with the floorplan loads
+   With the floorplan's 5.42 fF on the clock pad the bench stopped at ff with a time step too
+   small at pad_clock. The named node was a bystander. The bench's own inverter, divider and
+   comparator outputs carried no capacitance and switched in about 2 ps. Every net the bench
+   drives now carries a wire load.
+
+Eye centre past code 31 with the floorplan loads
+   The floorplan's clock-path loads (1.6, 0.9 and 4.8 fF against estimates of 5, 4 and
+   10 fF) made the clock arrive earlier, and the centre moved to codes 16/16 at tt and past
+   code 31 at ff. The slice also lacked the spine to the other 15 lanes' delay lines. The
+   receiver now drives the spine (1.64 mm, 568 fF) and the other lines' first stages, with
+   its gain stage widened from 16 to 80 fins, and the centres are 7/8, 16/18 and 24/25 at
+   tt, ss and ff (sampling bench, schematic).
+
+Inverting receiver
+   Three receiver stages would keep the clock's polarity but cost about 8 ps that the
+   centring cannot spare, so the receiver inverts and the slice takes ck from the buffer's
+   complement output. The sampling map first read a mid-flight edge and showed irregular ff
+   steps; it now reads each code on the edge that the buffer follows.
+
+Spine skew between lanes
+   On the spine the farthest lane's line gets the clock about 23 ps (tt) and 28 ps (ss)
+   after the slice's own line (scratch deck, schematic), 12 codes or more. A balanced tree
+   would add 20 ps or more to every lane, which the line's range cannot take today. It is on
+   the pending list.
+
+Floorplan
+---------
+
+Pad nets at minimum width
+   With the kit's set_wire_rc figures (32.3 ohm and 0.173 fF a um), the 34 um from the
+   driver to its bump is about 1.1 kohm in series with the 150 fF pad, about 168 ps. The pad
+   nets are meant as straps a few um wide on the top metals (about 1 ohm over the run) and
+   the clock trees at several times minimum width, so the include carries their capacitance
+   as a lumped load. A wide strap carries more capacitance a um than set_wire_rc says, which
+   is one reason for the doubled-wire sweep.
+
+A slice placed on the core side of its bumps
+   With the slice in the row behind the bump field, the driver-to-pad and pad-to-comparator
+   nets grow from 34 and 40 um to about 475 um (82 fF each), and the model's eye width at ss
+   falls from 0.44 to 0.37 UI, below the 0.4 UI row (model bench on a patched copy). Training
+   moves the clock, not the pad's bandwidth, so it cannot win this back. This is the planted
+   floorplan fault.
+
 Lane
 ----
 
@@ -313,6 +426,13 @@ Worst neighbour phase
    late give 0.514 UI. At -10 ps the crosstalk lobes land on the eye centre, and at +10 ps on
    its edges. The model now picks one pair of phases for the height and one for the width,
    each with its own statistical eye.
+
+Bounded search missed the worst statistical pair
+   After the floorplan loads the bounded search picked (-10, +10) ps for 118.74 mV at ss,
+   while both neighbours at -10 ps gave 117.91 mV at 1e-12, because the search takes every
+   term at its peak. The statistical eye is now built for the search's two pairs and for the
+   nine pairs of the skew's ends and middle, and the worst is kept. A model evaluation takes
+   about 13 s instead of 4 s.
 
 Reflection split
    Dividing out 1/(1 - rho) put the whole DC level into the reflection term, because the DC
