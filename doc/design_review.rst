@@ -54,8 +54,10 @@ Plan review
      - High
      - Every divider has a reset to a defined state. The 4:2 inputs come from flip-flops on the
        TX ck2 (kit cells in this lane). The word former captures on the opposite ck2 edge.
-     - The lane releases both divider chains from reset and compares bit by bit. Forcing each
-       divider's start both ways and the flow's boundary paths are pending (word former, flow).
+     - The lane releases both divider chains from reset and compares bit by bit. The serializer
+       and demux benches start each divider unreset in all eight phases at tt and ss (32 cases,
+       0 failed, a fixed slip that word alignment removes; ``--start all``, outside CI). The
+       flow's boundary paths are pending (flow).
    * - 5
      - An edge-aligned forwarded clock collects far-end crosstalk on its own edges, about 9 ps
        peak-to-peak at ss.
