@@ -142,10 +142,10 @@ def margins(time, data, clock, level, edge, start):
     return min(setup), min(hold)
 
 
-def check(folder, corner, bits, expect=None):
+def check(folder, corner, bits, expect=None, vdd=None):
     waves = spice.read_raw(Path(folder, "demux_tb.raw"))
     time = waves["time"]
-    vdd = float(dict(item.split("=", 1) for item in params).get("vdd", spice.corner_values(corner)["vdd"]))
+    vdd = vdd or spice.corner_values(corner)["vdd"]
     half = vdd / 2
     result = {}
 
@@ -256,7 +256,7 @@ def run(corner, delay_a, delay_b, bits_count, folder, params=(), expect=None, st
         raise SystemExit(f"simulation failed in {folder}")
     if "demux_tb_done" not in Path(folder, "demux_tb.log").read_text():
         raise SystemExit(f"ngspice stopped early in {folder}")
-    return check(folder, corner, bits, expect)
+    return check(folder, corner, bits, expect, vdd)
 
 
 def main():
