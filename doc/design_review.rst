@@ -294,3 +294,76 @@ who had no part in it. Row 24 belongs to the release work, and says so until the
      - Plant a slip that puts one bit's capacitor on the opposite node, and check any planted
        slip by arithmetic against the 40 drawn offsets.
      - Not built yet. It belongs to the release work, with the offset bench's 40 samples.
+
+Review of the floorplan work
+----------------------------
+
+The floorplan, the clock spine, the trim DAC on driven plates, the demux take latches, the
+offset bench and the channel refit were read again by a reviewer who had no part in them,
+with scratch decks at ss and tt where a claim needed one. None of these rows is mended yet.
+Each stands on the pending list with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The far lanes on the RX clock spine get a weak, late and distorted clock. At ss with
+       wire_scale 2 the far second-row lane's line input swings only 0.25 to 0.40 V on
+       0.665 V, 39 ps after the spine's root, with 57.4% duty (53.4% at the nearest lane). At
+       tt it is 23.6 ps late, at ss 28.1 ps, so the far lane's eye centre would sit near code
+       -6 at tt and -13 at ss with doubled wires. A lumped spine capacitance hides an Elmore
+       delay of about 29 ps with the drops and taps.
+     - High
+     - Repeat the clock at each lane with a local buffer on a tree balanced on the top metal,
+       so no RC tail sits on a line input, and size the fixed path with the tree's delay.
+     - Not built. Pending item ``rx_clock_spine_skew``. A spine bench printing skew, swing
+       and duty at every tap at ss and ff with both wire scales would cover it.
+   * - 26
+     - The spine is drawn at y = 55 um straight through the landing pads of d2 to d12 and ck.
+       The floorplan checks blocks for overlap but not nets. A legal route about 35 um
+       lower, with stubs to the taps, adds about 0.56 mm (34% more spine R and C).
+     - Medium
+     - Route the spine around the landing pads, and check nets as well as blocks.
+     - Not built. Pending item ``floorplan_spine_route``.
+   * - 27
+     - The long-net loads use minimum-width capacitance a um (5.9 fF from driver to pad), while
+       the notes assume straps of about 1 ohm. By the floorplan's own top-metal figures such a
+       strap is about 13.6 um wide and 98 fF, and even a 2.5 ohm strap is 42 fF, 3.5 times the
+       doubled-wire sweep. At minimum width the series R is far from a lumped load instead
+       (1.93 kohm from the clock bump into the receiver's 200 fF coupling capacitor).
+     - Medium
+     - Give each long net a width, and write its R and C for that width, pad straps as R in
+       series with C. Run the pad eye at ss again.
+     - Not built. Pending item ``floorplan_net_widths``.
+   * - 28
+     - Long RX nets missing from the floorplan: the eight demux outputs run 65 to 71 um to the
+       logic (about 12 fF and 2.2 kohm each, from 2-fin inverters), ck1 to the logic (50 um),
+       the ck2 tree (21 um) and the Gray delay code from the logic to the line (61.5 um).
+     - Medium
+     - Add those nets, and load the demux outputs and ck1 with them in the lane and the demux
+       bench.
+     - Not built. Pending item ``floorplan_logic_nets``.
+   * - 29
+     - Calibration fails on about 1.2% of comparators at ss. In the offset bench the code-32
+       trip has mean -12.1 mV and sigma 21.8 mV at ss (the plan assumed 17.5 mV), and the reach
+       above code 32 is 56.3 mV at worst, so the upward margin is about 2.25 sigma, and about
+       a third of 16-lane dies (32 comparators) would hold one comparator beyond reach.
+     - High
+     - Take the systematic -12 mV out (rebalance the fixed fins with the calibration switch
+       in the trim DAC bench's loop), and size the reach against the measured sigma.
+     - Not built. Pending item ``trim_reach_systematic``. The offset bench would print the mean,
+       sigma and reach margin in sigma.
+   * - 30
+     - The channel refit takes 3.24 of its 4.0 dB at 8 GHz from the dielectric, a loss tangent
+       of 0.21, and the line's capacitance falls 29% from 0.1 to 16 GHz. An organic build-up
+       dielectric has a loss tangent of about 0.005 to 0.02 and a few percent of dispersion.
+     - Medium
+     - Take the loss from length and conductor loss (a longer or narrower trace), with a loss
+       tangent of 0.02 or less, keeping Z0 within 50 +- 5 ohm.
+     - Not built. Pending item ``channel_dielectric``.
