@@ -1,8 +1,10 @@
 """Each block's shortest bench at the crossed corners that the specification's ranges allow."""
 
 import argparse
+import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,12 +36,41 @@ DECKS = [
 ]
 
 
-def tool_command(corner, changes, folder, jobs):
-    command = ["signoff", "sim", CONFIG, *CONFIGURED, "--corner", corner, "-j", str(jobs),
-               "--out", str(folder)]
-    for key, value in changes.items():
-        command += ["--at", f"{key}={value}"]
-    return command
+def deck_parameters(bench):
+    """Parameters that a deck bench's own text uses, or None for a command bench."""
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    for entry in config.get("bench", []):
+        if entry["name"] == bench:
+            if "deck" not in entry:
+                return None
+            return set(re.findall(r"\b(\w+_scale)\b", (ROOT / entry["deck"]).read_text()))
+    raise ValueError(f"no bench {bench} in {CONFIG}")
+
+
+def tool_commands(corner, changes, folder, jobs):
+    """One run for the command benches and one for each deck bench with the overrides it takes.
+
+    The tool refuses a parameter that a deck never uses, so a deck bench gets only the
+    parameters it holds (a deck without resistors takes cap_scale alone) and sits out when
+    none of the crossing's changes bears on it.
+    """
+    groups = {"commands": ([], dict(changes))}
+    for bench in CONFIGURED:
+        used = deck_parameters(bench)
+        if used is None:
+            groups["commands"][0].append(bench)
+            continue
+        kept = {key: value for key, value in changes.items() if key in ("temp", "vdd") or key in used}
+        if kept:
+            groups[bench] = ([bench], kept)
+    commands = []
+    for label, (benches, kept) in groups.items():
+        command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "-j", str(jobs),
+                   "--out", str(folder / label)]
+        for key, value in kept.items():
+            command += ["--at", f"{key}={value}"]
+        commands.append((label, command))
+    return commands
 
 
 def deck_command(script, corner, changes, folder):
@@ -61,6 +92,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossed")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--only", default=None, help="one crossing by name")
+    parser.add_argument("--part", choices=("all", "tool", "decks"), default="all")
+    parser.add_argument("--deck", default=None, help="only the block deck whose script name holds this")
     args = parser.parse_args(argv)
     out = ROOT / args.out
 
@@ -68,9 +101,12 @@ def main(argv=None):
     for name, corner, changes in CROSSINGS:
         if args.only and name != args.only:
             continue
-        tools.append((name, "configured benches", tool_command(corner, changes, out / name / "tool", args.jobs),
-                      out / name / "tool.log"))
-        for label, script in DECKS:
+        if args.part in ("all", "tool"):
+            for label, command in tool_commands(corner, changes, out / name / "tool", args.jobs):
+                tools.append((name, f"configured: {label}", command, out / name / f"tool_{label}.log"))
+        for label, script in DECKS if args.part in ("all", "decks") else []:
+            if args.deck and args.deck not in script[0]:
+                continue
             stem = Path(next(part for part in script if part.endswith((".sp", ".py")))).stem
             decks.append((name, label, deck_command(script, corner, changes, out / name / stem),
                           out / name / f"{stem}.log"))
