@@ -43,9 +43,11 @@ views:
 # Every bench at every corner with wire loads as drawn and doubled; the lane trains again at each.
 # The driver's DC impedance, the channel table and the RTL carry no wire load, so they sit out.
 WIRE_BENCHES := lane delay comparator calibration sampling model offset trim_dac
+# The table is written even when a row misses, and the target then fails.
 wires:
-	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_scale=1,2 -j $(JOBS) --out build/wires
-	$(PYTHON) benches/wire_sweep.py build/wires --write doc/wire_sweep.md
+	signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at wire_scale=1,2 -j $(JOBS) \
+	  --out build/wires; status=$$?; \
+	$(PYTHON) benches/wire_sweep.py build/wires --write doc/wire_sweep.md && exit $$status
 
 # Each block's shortest bench at the crossed corners: ss cold, ff hot at low supply, passives against devices
 crossed:

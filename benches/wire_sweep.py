@@ -4,6 +4,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 SCALES = ("1.0", "2.0")
@@ -41,6 +42,47 @@ def read_values(path):
     return values, units
 
 
+RUN = re.compile(r"^(\w+)_wire_scale_([\d.]+)$")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def spec_rows(config="signoff/bhalane.toml"):
+    """{row: (bench, figure, unit)} of the configuration and the files it includes."""
+    root = Path(config).resolve().parent.parent
+    found, files = {}, [Path(config)]
+    while files:
+        data = tomllib.loads(files.pop().read_text())
+        if "include" in data:
+            files.append(root / data["include"])
+        for spec in data.get("spec", []):
+            bench, figure = spec["figure"].split(".", 1)
+            found[spec["name"]] = (bench, figure, spec.get("unit", ""))
+    return found
+
+
+def read_runs(folder, values, units, specs):
+    """Adds the rows that values.csv leaves out, from each command bench run's own log.
+
+    The tool leaves a row out of values.csv when one of its runs gave no value, so the runs
+    that did are read from their command.log, a 'name = value' line each.
+    """
+    for row, (bench, figure, unit) in specs.items():
+        for run in sorted(Path(folder, "spec", bench).glob("*_wire_scale_*")):
+            corner, scale = RUN.match(run.name).groups()
+            scale = f"{float(scale):.1f}"
+            if scale in values.get((row, corner), {}):
+                continue
+            log = run / "command.log"
+            if not log.is_file():
+                continue
+            printed = dict(match.groups() for match in map(PRINTED.match, log.read_text().splitlines())
+                           if match)
+            if figure in printed:
+                values.setdefault((row, corner), {})[scale] = float(printed[figure])
+                units[row] = unit
+    return values, units
+
+
 def read_status(path):
     """{row about: status} from the tool's table.md, the verdict over both wire scales."""
     path = Path(path)
@@ -55,23 +97,32 @@ def read_status(path):
     return status
 
 
-def rows(values):
-    """(row, corner, value at 1, value at 2, move), in row then corner order."""
+def rows(values, allow_missing=False):
+    """(row, corner, value at 1, value at 2, move), in row then corner order.
+
+    With allow_missing, a scale whose run gave no value (the bench failed there) is None.
+    """
     order = {"tt": 0, "ss": 1, "ff": 2}
     out = []
     for (row, corner), by_scale in sorted(values.items(), key=lambda item: (item[0][0], order.get(item[0][1], 9))):
         missing = [scale for scale in SCALES if scale not in by_scale]
-        if missing:
+        if missing and not allow_missing:
             raise SweepError(f"{row} at {corner} has no value at wire_scale {', '.join(missing)}")
-        single, double = by_scale["1.0"], by_scale["2.0"]
-        out.append((row, corner, single, double, double - single))
+        single, double = by_scale.get("1.0"), by_scale.get("2.0")
+        move = None if missing else double - single
+        out.append((row, corner, single, double, move))
     return out
+
+
+def _cell(value, form):
+    return "no value, the run failed" if value is None else format(value, form)
 
 
 def table(values, units, status=None):
     lines = ["| Row | Corner | Wires x1 | Wires x2 | Move | Unit |", "|---|---|---|---|---|---|"]
-    for row, corner, single, double, move in rows(values):
-        lines.append(f"| {row} | {corner} | {single:.4g} | {double:.4g} | {move:+.3g} | {units[row]} |")
+    for row, corner, single, double, move in rows(values, allow_missing=True):
+        lines.append(f"| {row} | {corner} | {_cell(single, '.4g')} | {_cell(double, '.4g')} | "
+                     f"{_cell(move, '+.3g')} | {units[row]} |")
     if status:
         lines += ["", "The tool's verdict on each row over both wire scales:", "",
                   "| Row | Limit | Status |", "|---|---|---|"]
@@ -86,7 +137,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     spec = Path(args.folder, "spec")
     try:
-        values, units = read_values(spec / "values.csv")
+        values, units = read_runs(args.folder, *read_values(spec / "values.csv"), spec_rows())
         text = table(values, units, read_status(spec / "table.md"))
     except SweepError as error:
         print(error, file=sys.stderr)

@@ -64,3 +64,31 @@ def test_missing_or_empty_file_fails(tmp_path):
     (tmp_path / "table.md").write_text("| Row |\n|---|\n| garbled |\n")
     with pytest.raises(wire_sweep.SweepError):
         wire_sweep.read_status(tmp_path / "table.md")
+
+
+def test_failed_run_shows_in_the_table(tmp_path):
+    values, units = wire_sweep.read_values(write(tmp_path, "a,ss wire_scale=1.0,5,ps,schematic\n"
+                                                           "a,tt wire_scale=1.0,1,ps,schematic\n"
+                                                           "a,tt wire_scale=2.0,2,ps,schematic\n"))
+    [first, second] = wire_sweep.rows(values, allow_missing=True)
+    assert first == ("a", "tt", 1, 2, 1)
+    assert second == ("a", "ss", 5, None, None)
+    text = wire_sweep.table(values, units)
+    assert "| a | ss | 5 | no value, the run failed | no value, the run failed | ps |" in text
+
+
+def test_runs_fill_rows_that_values_leave_out(tmp_path):
+    for scale, errors in (("1.0", "0"), ("2.0", "3")):
+        run = tmp_path / "spec" / "lane" / f"ss_wire_scale_{scale}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"prbs_bits = 128\nprbs_errors = {errors}\nnote = text\n")
+    specs = {"prbs": ("lane", "prbs_errors", "bits"), "other": ("lane", "missing_figure", "")}
+    values, units = wire_sweep.read_runs(tmp_path, {}, {}, specs)
+    assert values == {("prbs", "ss"): {"1.0": 0.0, "2.0": 3.0}}
+    assert units == {"prbs": "bits"}
+
+
+def test_spec_rows_read_the_included_limits():
+    rows = wire_sweep.spec_rows()
+    assert rows["prbs"] == ("lane", "prbs_errors", "bits")
+    assert rows["trim_step"] == ("trim_dac", "max_step_mv", "mV")

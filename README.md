@@ -76,6 +76,46 @@ reflections, 10.5 of crosstalk and 5.0 of droop, which leaves a pad eye of 163.3
 leaves 111.6 at 1e-12 (the model bench's run at ss above). Clock-line crosstalk costs 0.02 UI
 at ss (0.534 UI without it).
 
+## Floorplan
+
+![Floorplan of both dies](doc/plots/floorplan.png)
+
+Nothing analog is drawn on ASAP7, so the floorplan is the slice's one layout step.
+`floorplan/floorplan.py` (gdstk) places 9 x 4 bumps at 110 um pitch on each die (16 data lanes,
+the clock lane, vddq or vdd and vss), puts the slice of data lane d6 and the clock lane in the
+50 um channel between their bumps' landing pads, and sizes each block from its devices (the
+kit's INVx4 density at 25% for analog blocks and 70% for logic, capacitors at 2 fF/um^2, the
+100 pF driver decap at 10 fF/um^2). Each long net is the rectilinear spanning tree of its pins,
+and its load is written to `analog/floorplan_loads.sp` with the kit's set_wire_rc figures
+(0.173 fF/um for signals, 0.145 fF/um for clocks, `setRC.tcl` of the asap7 platform). The RX
+clock spine to the other 15 lanes' delay lines (1.64 mm, 568 fF) is taken as 1 um of shielded
+M9. Every bench that models a long net reads that include, and CI rebuilds it and holds the
+committed copy to it.
+
+| Net | Length | Load |
+|---|---|---|
+| TX driver to the data bump | 34.0 um | 5.89 fF |
+| 8:4 stage to the 4:2 mux, each line | 5.0 um | 0.87 fF |
+| TX ck4 tree | 9.0 um | 1.30 fF |
+| RX data bump to both calibration switches | 41.5 um | 7.19 fF |
+| RX clock bump to the receiver | 37.5 um | 5.42 fF |
+| Receiver to delay line | 11.0 um | 1.59 fF |
+| Delay line to clock buffer | 6.5 um | 0.94 fF |
+| ck and ckb trees to comparators, demuxes and dividers | 34.0 and 28.0 um | 4.92 and 4.05 fF |
+| Spine left and right of the receiver | 341 and 416 um | 118 and 144 fF |
+
+The slice is 10,048 um^2 on the TX die, of which 10,000 um^2 is the 100 pF of driver decap, and
+332 um^2 on the RX die with a 120 um^2 placeholder for the receive logic until the flow gives
+its area (`make floorplan`). The review of this step found faults that are not mended yet and
+stand in `signoff/pending` (rows 25 to 30 of `doc/design_review.rst`): the far lanes on the
+spine get a late, small and distorted clock, the spine is drawn through landing pads, the pad
+nets carry minimum-width capacitance while they are meant as wide straps, and the demux
+outputs, ck1 and the Gray code lines to the logic carry no floorplan load yet.
+
+The planted floorplan fault (`tests/faults/floorplan_slice_row.patch`) places the slice on the
+core side of the bump field. Its pad nets grow to about 475 um (82 fF), and the model's eye at
+ss narrows from 0.44 to 0.37 UI, below the 0.4 UI row, which training cannot win back.
+
 ## Blocks
 
 | Block | File | Subcircuit ports |
