@@ -144,8 +144,9 @@ def main(argv=None):
         return 1
     header = ("<!-- Written by benches/wire_sweep.py from `make wires`; do not edit. -->\n\n"
               "# Rows with every wire load doubled\n\n"
-              "Schematic figures (the lane's model figures are the model's) from "
-              "`signoff sim signoff/bhalane.toml ... --at wire_scale=1,2`, codes trained again at each scale.\n\n")
+              "Figures of `signoff sim signoff/bhalane.toml ... --at wire_scale=1,2`, schematic "
+              "except the model rows (model_*, training), with the lane and model trained again at "
+              "each scale. A run that failed gives no value.\n\n")
     if args.write:
         Path(args.write).write_text(header + text)
     print(text, end="")

@@ -36,45 +36,51 @@ transistor deck on the codes the logic found, with the comparator mismatch of th
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, 15 neighbours switching | 0 | 0 of 128 | 0 of 128 | 0 of 128 | lane, schematic |
-| Pad eye height at the far pad | at least 80 mV at ss | 222.8 mV | 186.6 mV | 239.1 mV | lane, schematic |
-| Pad eye width at vref | at least 0.5 UI at ss | 0.81 UI | 0.73 UI | 0.80 UI | lane, schematic |
-| Driver supply ripple | at most 40 mV | 14.4 mV | 12.5 mV | 15.8 mV | lane, schematic |
-| Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit at tt | 0.215 pJ/bit | 0.173 | 0.269 | lane, schematic |
-| RX clock duty over the compared bits | 48 to 52% | 51.2 to 51.3% | 50.6 to 51.2% | 51.6 to 51.7% | lane, schematic |
-| Trained delay code (centre of the error-free run) | | 10 | 15 | 21 (run touches code 31) | model bench, logic on the model |
-| Where A and B sample at that code, after the pad-eye centre | | 1.6, 6.2 ps | 0.3, 1.8 ps | -12.5, -6.6 ps | lane and sampling map |
-| Trained trims A, B | | 28, 29 | 27, 29 | 29, 32 | logic on the model |
-| Offset before trim (code 32), A and B, lane seed | reported | 9.7, 4.5 mV | 13.2, 8.1 mV | 6.2, 0.8 mV | comparator figures, schematic |
-| Offset after trim, A and B, lane seed | | 1.0, -1.6 mV | 0.8, 0.3 mV | 0.7, 0.8 mV | comparator figures, schematic |
-| Eye height at 1e-12 | at least 30 mV | 174.1 mV | 111.6 mV | 175.7 mV | model |
-| Eye width at 1e-12 | at least 0.4 UI | 0.61 UI | 0.52 UI | 0.61 UI | model |
-| Model against transistors, pad-eye height | at most 20% | 4.5% | 6.5% | 4.4% | lane |
-| Calibration trip against data trip | at most 2 mV | 0.78 mV | 0.59 mV | 0.68 mV | calibration, schematic |
-| Eye-centre code, A and B | 4 to 27 | 7, 6 | 13, 13 | 26, 26 | sampling, schematic |
-| Delay-line largest step | at most 3 ps at ss | 1.98 ps | 2.82 ps | 1.45 ps | delay, schematic |
-| Delay-line span | at least 40 ps at ff | 55.8 ps | 72.6 ps | 41.5 ps | delay, schematic |
-| Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | | 44.0 ps | | comparator, schematic |
+| Pad eye height at the far pad | at least 80 mV at ss | 230.6 mV | 194.9 mV | 243.4 mV | lane, schematic |
+| Pad eye width at vref | at least 0.5 UI at ss | 0.78 UI | 0.73 UI | 0.77 UI | lane, schematic |
+| Driver supply ripple | at most 40 mV | 14.4 mV | 12.4 mV | 16.0 mV | lane, schematic |
+| Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit at tt | 0.222 pJ/bit | 0.177 | 0.279 | lane, schematic |
+| RX clock duty over the compared bits | 48 to 52% | 50.8 to 51.0% | 50.3 to 50.7% | 51.6 to 51.7% | lane, schematic |
+| Trained delay code (centre of the error-free run) | | 10 | 18 | 20 | model bench, logic on the model |
+| Where A and B sample at that code, after the pad-eye centre | | 0.6, 2.2 ps | 0.6, -3.7 ps | -10.8, -5.6 ps | lane and sampling map |
+| Trained trims A, B | | 27, 28 | 28, 29 | 27, 28 | logic on the model |
+| Offset before trim (code 32), A and B, lane seed | reported | 10.3, 5.8 mV | 9.5, 4.6 mV | 11.2, 6.4 mV | comparator figures, schematic |
+| Offset after trim, A and B, lane seed | | 0.3, -0.5 mV | 1.3, -0.1 mV | -0.2, -0.8 mV | comparator figures, schematic |
+| Offset after trim, worst of 40 (20 seeds, both comparators) | at most 10 mV | 1.75 mV | 1.57 mV | 2.00 mV | offset, schematic |
+| Offset before trim, worst of 40 | reported | 51.4 mV | 53.7 mV | 50.3 mV | offset, schematic |
+| Sigma of the threshold offsets drawn | 11.5 to 12.5 mV | 11.79 mV | 11.79 mV | 11.79 mV | offset |
+| Trim range, code 0 / 63 | beyond +-60 mV (project) | -67.3 / +64.1 mV | -66.7 / +64.8 mV | -76.3 / +72.9 mV | trim_dac, schematic |
+| Trim step, smallest / largest | above 0, at most 2.9 mV (project) | 1.90 / 2.48 mV | 1.91 / 2.43 mV | 2.08 / 2.84 mV | trim_dac, schematic |
+| Eye height at 1e-12 | at least 30 mV | 179.3 mV | 118.4 mV | 179.1 mV | model |
+| Eye width at 1e-12 | at least 0.4 UI | 0.57 UI | 0.44 UI | 0.54 UI | model |
+| Model against transistors, pad-eye height | at most 20% | 3.6% | 5.8% | 3.2% | lane |
+| Calibration trip against data trip | at most 2 mV | 0.78 mV | 0.59 mV | 1.07 mV | calibration, schematic |
+| Eye-centre code, A and B | 4 to 27 | 7, 8 | 16, 18 | 24, 25 | sampling, schematic |
+| Delay-line largest step | at most 3 ps at ss | 1.99 ps | 2.86 ps | 1.46 ps | delay, schematic |
+| Delay-line span | at least 40 ps at ff | 55.0 ps | 71.2 ps | 41.0 ps | delay, schematic |
+| Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | 32.4 ps | 43.0 ps | 26.3 ps | comparator, schematic |
 | Driver pull-up / pull-down | reported | 49.7 / 50.0 ohm | 64.2 / 60.8 ohm | 40.2 / 41.8 ohm | driver, schematic |
-| Lane CPU time per compared bit | at most 4 s at tt (plan) | 2.81 s | 2.52 s | 3.24 s | lane |
+| Channel Z0, 100 MHz to 16 GHz | 45 to 55 ohm (project) | 47.1 to 53.3 ohm | | | channel, model |
+| Lane CPU time per compared bit | at most 4 s at tt (plan) | 3.40 s | 3.05 s | 3.68 s | lane |
 
-Every figure in the table comes from one whole `signoff run signoff/bhalane.toml`, run by
-`.ci/run` on a clean clone of commit 2a731cc with two cores (`taskset -c 0,1`). The whole `.ci/run` took 36 minutes of wall time and 4,120 CPU
-seconds there. The lane compares 128 bits after 24 settling bits, so it shows no low error
-rate, and ngspice's devices carry no noise in a transient. The centre codes at the
-crossed corners (ss at 0 C, ff at 105 C and 0.665 V) were 17/16 and 16/15, from the sampling
-bench run outside CI. At ff the error-free run on the model reaches code 31, so the logic sets
-its end-of-line warning and the trained code samples about 12 ps before the centre, and the
-lane was still error-free there.
+The figures in the table come from `make wires` on commit d27fe01 at wire_scale 1, which runs
+the same benches at the same corners as CI, on 5 cores; the driver row is from the `driver`
+bench, whose circuit did not change. CI_RUN_SENTENCE The lane compares 128 bits after 24
+settling bits, so it shows no low error rate, and ngspice's devices carry no noise in a
+transient. At tt and ff the error-free run on the model touches an end of the line, so the
+logic sets its end-of-line warning and settles in the middle of the run. With the neighbours
+idle at the same tt codes (10, 27, 28) the lane gives 0.2218 pJ/bit against 0.2217 with them
+switching, so the split of the shared vddq measures the data lane's own energy.
 
 The model's eye at 1e-12 is an estimate. It assumes 0.3 ps rms of random jitter on each of the
 data and clock launch edges, 5 ps peak-to-peak of deterministic jitter (dual Dirac), each
-comparator's input-referred noise from a `.noise` run (0.86, 1.01 and 0.85 mV rms at tt, ss
-and ff), the neighbours at their worst phase within +-10 ps, and independent, equally likely
-neighbour bits. Its breakdown at ss, in mV, is a swing of 319.1 less 140.4 of ISI, -0.1 of
-reflections, 10.5 of crosstalk and 5.0 of droop, which leaves a pad eye of 163.3, and less
-51.7 for the sampler (reference off the eye centre, residual offset, noise and jitter), which
-leaves 111.6 at 1e-12 (the model bench's run at ss above). Clock-line crosstalk costs 0.02 UI
-at ss (0.534 UI without it).
+comparator's input-referred noise from a `.noise` run (about 1.1 mV rms at ss with the MOS
+capacitor trim DAC), the neighbours at their worst phase within +-10 ps, and independent,
+equally likely neighbour bits. Its breakdown at ss, in mV, is a swing of 319.1 less 115.1 of
+ISI, 3.9 of reflections, 20.1 of crosstalk and 5.1 of droop, which leaves a pad eye of 174.9,
+and less 56.5 for the sampler (reference off the eye centre, residual offset, noise and
+jitter), which leaves 118.4 at 1e-12. Clock-line crosstalk costs 0.08 UI at ss (0.52 UI
+without it), against 0.02 UI before the channel refit.
 
 ## Floorplan
 
@@ -115,6 +121,62 @@ outputs, ck1 and the Gray code lines to the logic carry no floorplan load yet.
 The planted floorplan fault (`tests/faults/floorplan_slice_row.patch`) places the slice on the
 core side of the bump field. Its pad nets grow to about 475 um (82 fF), and the model's eye at
 ss narrows from 0.44 to 0.37 UI, below the 0.4 UI row, which training cannot win back.
+
+## Doubled wires
+
+`make wires` runs every bench that carries wire loads at tt, ss and ff with every wire load as
+drawn and doubled (wire_scale 1 and 2), the lane and model training again at each, and writes
+the whole table to `doc/wire_sweep.md`. The run below is `make wires` on commit d27fe01
+(schematic, and model for the model rows). Rows that move most, and every failure:
+
+| Row | Corner | Wires x1 | Wires x2 | Limit |
+|---|---|---|---|---|
+| PRBS7 errors, lane | tt, ff | 0, 0 of 128 | 0, 0 of 128 | 0 |
+| Pad eye height, lane | ss | 194.9 mV | no figure, the run stopped (below) | at least 80 mV |
+| Model eye height / width | ss | 118.4 mV / 0.444 UI | no figure, the run stopped (below) | 30 mV / 0.4 UI |
+| Model eye height / width | tt | 179.3 mV / 0.566 UI | 177.4 mV / 0.556 UI | 30 mV / 0.4 UI |
+| Energy | tt | 0.222 pJ/bit | 0.231 pJ/bit | 0.9 pJ/bit |
+| Comparator, 10 mV resolved (stretch) | ss | 43.0 ps | **48.1 ps** | 45 ps |
+| Delay-line span | ff | 41.0 ps | **33.5 ps** | at least 40 ps |
+| Delay-line largest step | ss | 2.86 ps | 2.34 ps | at most 3 ps |
+| Eye-centre code A / B | tt | 7 / 8 | **31 / 0** | 4 to 27 |
+| Eye-centre code A / B | ss | 16 / 18 | 4 / 5 | 4 to 27 |
+| Eye-centre code A / B | ff | 24 / 25 | 15 / 17 | 4 to 27 |
+| Trim range, code 0 / 63 | ss | -66.7 / +64.8 mV | -62.8 / +61.6 mV | beyond +-60 mV |
+| Offset after trim, 40 comparators | ss | 1.58 mV | 3.06 mV | at most 10 mV |
+
+With doubled wires the lane and model benches stop at ss: the comparator figures find code 25
+deciding 1 at -7.44 mV and 0 at -5.06 mV, the history effect on the pending list
+(`comparator_hysteresis_ss`), so neither trains there. The delay line's span falls below
+40 ps at ff, the comparator's resolve time passes 45 ps at ss, and at tt the sampling bench
+puts the two comparators' centres at the two ends of the line (31 and 0), so the doubled
+clock-path load moves the centre past a whole UI of the line there. Everything else holds.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench at ss and 0 C, at ff with 105 C and 0.665 V,
+and with the passives against the devices (ss devices with res_scale and cap_scale 0.85, ff
+devices with 1.15), outside CI; the configured benches go through `signoff sim` with `--at`.
+Runs on commit d27fe01, schematic:
+
+| Block or row | ss, 0 C | ff, 105 C, 0.665 V | ss, passives -15% | ff, passives +15% |
+|---|---|---|---|---|
+| Serializer (tx_mux4, tx_mux2), errors | 0 of 80 | 0 of 80 | 0 of 80 | 0 of 80 |
+| Demux, errors and worst ck4 setup / hold | 0, 51.3 / 43.4 ps | 0, 54.7 / 47.1 ps | 0, 51.3 / 41.8 ps | 0, 55.6 / 49.7 ps |
+| Clock receiver settling, duty | 0.85 ns, 50.3% | 0.47 ns, 50.5% | 0.48 ns, 50.9% | 0.72 ns, 49.8% |
+| Clock path to ck, duty | 122 ps, 50.1% | 94 ps, 50.2% | 120 ps, 50.2% | 91 ps, 50.9% |
+| Driver edges, 20 to 80% | 9.9 / 11.5 ps | 6.9 / 7.2 ps | 9.1 / 9.4 ps | 8.0 / 8.6 ps |
+| Eye-centre code A / B | 20 / 21 | 14 / 15 | PASSIVES_SS_CENTRE | PASSIVES_FF_CENTRE |
+| Delay-line step / span | 2.78 / 72.7 ps | 1.54 / 43.1 ps | PASSIVES_SS_DELAY | PASSIVES_FF_DELAY |
+| Calibration trip shift | 0.68 mV | 1.27 mV | PASSIVES_SS_CAL | PASSIVES_FF_CAL |
+| Comparator, 10 mV resolved | 39.8 ps | 32.4 ps | PASSIVES_SS_RESOLVE | PASSIVES_FF_RESOLVE |
+| Trim range, code 0 / 63 | **-52.2 / +49.9 mV** | -77.7 / +75.4 mV | PASSIVES_SS_TRIM | PASSIVES_FF_TRIM |
+| Trim largest step | 1.89 mV | **2.92 mV** | PASSIVES_SS_STEP | PASSIVES_FF_STEP |
+
+Two rows miss at the crossings, and both stand in `signoff/pending`: the trim DAC's MOS
+capacitors reach only -52.2/+49.9 mV at ss and 0 C (-49.1/+47.3 mV with doubled wires), and
+its largest step is 2.92 mV at ff, 105 C and 0.665 V against 2.9 mV. Every other block works
+at every crossing.
 
 ## Blocks
 

@@ -2,7 +2,7 @@
 
 # Rows with every wire load doubled
 
-Schematic figures (the lane's model figures are the model's) from `signoff sim signoff/bhalane.toml ... --at wire_scale=1,2`, codes trained again at each scale.
+Figures of `signoff sim signoff/bhalane.toml ... --at wire_scale=1,2`, schematic except the model rows (model_*, training), with the lane and model trained again at each scale. A run that failed gives no value.
 
 | Row | Corner | Wires x1 | Wires x2 | Move | Unit |
 |---|---|---|---|---|---|
