@@ -23,7 +23,7 @@ integration nodes, and a 5-bit current-starved delay line centres the clock in t
 ## Results
 
 Every figure below names its run. "Schematic" means ngspice on the hand-written transistor
-netlists with estimated wire loads; nothing is extracted from a layout. "Model" means the
+netlists with the floorplan's wire loads; nothing is extracted from a layout. "Model" means the
 statistical-eye model, whose rates are estimates. Rows of the specification that are not met
 yet, and parts not built yet, are listed in `signoff/pending`.
 
@@ -247,8 +247,8 @@ measures the far pad eye (height at the best phase, width at vref), the vddq rip
 energy of the data lane plus a sixteenth of the clock lane, the RX clock duty in windows of
 10 ck8 periods over the compared bits, the neighbour pads that toggle, where each comparator
 samples at the trained code, the residual offsets, and the model's pad eye for the same bits
-and neighbour phases (`model_eye_error_pct`). `python3 benches/lane.py --codes 10 28 29` skips
-training, for design work.
+and neighbour phases (`model_eye_error_pct`). `python3 benches/lane.py --codes 10 27 28` skips
+training, for design work, and `--idle-neighbours` with it holds every neighbour driver still.
 
 The deck has no DC operating point that ngspice can find, so it starts from initial
 conditions at the running values, with the package inductor at the drivers' mean current.
