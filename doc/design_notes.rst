@@ -347,6 +347,22 @@ A slice placed on the core side of its bumps
    moves the clock, not the pad's bandwidth, so it cannot win this back. This is the planted
    floorplan fault.
 
+Crossed corners
+---------------
+
+Trim range at ss and 0 C
+   The MOS-capacitor DAC reaches only -52.2/+49.9 mV at ss and 0 C (-49.1/+47.3 mV with
+   doubled wires), against +-60 mV (``make crossed``, trim_dac bench, schematic). Not mended.
+
+Trim step at ff, hot, low supply
+   The largest step is 2.92 mV at ff, 105 C and 0.665 V, and 3.16 mV at ff with passives +15%
+   and doubled wires, against 2.9 mV. Not mended.
+
+Eye centre with the passives against the devices
+   The centre codes move to 28/29 at ss with passives -15% and to 13/14 at ff with passives
+   +15%, about 12 codes each way from the locked corners (sampling bench). The cause is not
+   isolated. Not mended.
+
 Lane
 ----
 

@@ -166,17 +166,24 @@ Runs on commit d27fe01, schematic:
 | Clock receiver settling, duty | 0.85 ns, 50.3% | 0.47 ns, 50.5% | 0.48 ns, 50.9% | 0.72 ns, 49.8% |
 | Clock path to ck, duty | 122 ps, 50.1% | 94 ps, 50.2% | 120 ps, 50.2% | 91 ps, 50.9% |
 | Driver edges, 20 to 80% | 9.9 / 11.5 ps | 6.9 / 7.2 ps | 9.1 / 9.4 ps | 8.0 / 8.6 ps |
-| Eye-centre code A / B | 20 / 21 | 14 / 15 | PASSIVES_SS_CENTRE | PASSIVES_FF_CENTRE |
-| Delay-line step / span | 2.78 / 72.7 ps | 1.54 / 43.1 ps | PASSIVES_SS_DELAY | PASSIVES_FF_DELAY |
-| Calibration trip shift | 0.68 mV | 1.27 mV | PASSIVES_SS_CAL | PASSIVES_FF_CAL |
-| Comparator, 10 mV resolved | 39.8 ps | 32.4 ps | PASSIVES_SS_RESOLVE | PASSIVES_FF_RESOLVE |
-| Trim range, code 0 / 63 | **-52.2 / +49.9 mV** | -77.7 / +75.4 mV | PASSIVES_SS_TRIM | PASSIVES_FF_TRIM |
-| Trim largest step | 1.89 mV | **2.92 mV** | PASSIVES_SS_STEP | PASSIVES_FF_STEP |
+| Eye-centre code A / B | 20 / 21 | 14 / 15 | **28 / 29** | 13 / 14 |
+| Delay-line step / span | 2.78 / 72.7 ps | 1.54 / 43.1 ps | 2.18 / 57.3 ps | 1.95 / 54.6 ps |
+| Calibration trip shift | 0.68 mV | 1.27 mV | 0.78 mV | 0.98 mV |
+| Comparator, 10 mV resolved | 39.8 ps | 32.4 ps | 41.6 ps | 27.1 ps |
+| Trim range, code 0 / 63 | **-52.2 / +49.9 mV** | -77.7 / +75.4 mV | -67.9 / +65.7 mV | -75.1 / +72.0 mV |
+| Trim largest step | 1.89 mV | **2.92 mV** | 2.48 mV | 2.81 mV |
 
-Two rows miss at the crossings, and both stand in `signoff/pending`: the trim DAC's MOS
-capacitors reach only -52.2/+49.9 mV at ss and 0 C (-49.1/+47.3 mV with doubled wires), and
-its largest step is 2.92 mV at ff, 105 C and 0.665 V against 2.9 mV. Every other block works
-at every crossing.
+Three rows miss at the crossings, and each stands in `signoff/pending`. The trim DAC's MOS
+capacitors reach only -52.2/+49.9 mV at ss and 0 C (-49.1/+47.3 mV with doubled wires). Its
+largest step is 2.92 mV at ff, 105 C and 0.665 V, and 3.16 mV at ff with passives +15% and
+doubled wires, against 2.9 mV. The eye centre moves to codes 28/29 at ss with passives -15%
+and to 13/14 at ff with passives +15%, about 12 codes each way from the locked corners. The
+cause is not isolated yet; the spine's 568 fF, which scales with cap_scale, is the largest
+load on the fixed clock path. The
+trim DAC bench also stopped at ss with passives -15% and doubled wires (time step too small
+at the comparator's xp node), so that case has no figure. Every block works at every
+crossing: the serializer, demux, receiver, clock path and driver benches ran at all four
+without an error or a duty outside 50 +- 1%.
 
 ## Blocks
 
