@@ -61,11 +61,11 @@ transistor deck on the codes the logic found, with the comparator mismatch of th
 | Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | 32.4 ps | 43.0 ps | 26.3 ps | comparator, schematic |
 | Driver pull-up / pull-down | reported | 49.7 / 50.0 ohm | 64.2 / 60.8 ohm | 40.2 / 41.8 ohm | driver, schematic |
 | Channel Z0, 100 MHz to 16 GHz | 45 to 55 ohm (project) | 47.1 to 53.3 ohm | | | channel, model |
-| Lane CPU time per compared bit | at most 4 s at tt (plan) | 3.40 s | 3.05 s | 3.68 s | lane |
+| Lane CPU time per compared bit, under the tool on 2 cores | at most 4 s at tt (plan) | 3.10 s | 2.60 s | 3.52 s | lane, CI run |
 
 The figures in the table come from `make wires` on commit d27fe01 at wire_scale 1, which runs
 the same benches at the same corners as CI, on 5 cores; the driver row is from the `driver`
-bench, whose circuit did not change. CI_RUN_SENTENCE The lane compares 128 bits after 24
+bench, whose circuit did not change. A whole `.ci/run` on a clean clone of commit d27fe01 with two cores (`taskset -c 0,1`, empty HOME) gave the same figures at every corner, ended `SIGNOFF OPEN` with only the six flow rows open, caught the floorplan fault, and took 75.5 minutes of wall time. The lane compares 128 bits after 24
 settling bits, so it shows no low error rate, and ngspice's devices carry no noise in a
 transient. At tt and ff the error-free run on the model touches an end of the line, so the
 logic sets its end-of-line warning and settles in the middle of the run. With the neighbours
