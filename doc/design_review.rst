@@ -317,8 +317,9 @@ Each stands on the pending list with its failing case.
        wire_scale 2 the far second-row lane's line input swings only 0.25 to 0.40 V on
        0.665 V, 39 ps after the spine's root, with 57.4% duty (53.4% at the nearest lane). At
        tt it is 23.6 ps late, at ss 28.1 ps, so the far lane's eye centre would sit near code
-       -6 at tt and -13 at ss with doubled wires. A lumped spine capacitance hides an Elmore
-       delay of about 29 ps with the drops and taps.
+       -6 at tt and -13 at ss with doubled wires. The spine's pi sections in
+       ``rx_slice.sp`` carry its wire resistance, and its Elmore delay with the drops and taps
+       is about 29 ps.
      - High
      - Repeat the clock at each lane with a local buffer on a tree balanced on the top metal,
        so no RC tail sits on a line input, and size the fixed path with the tree's delay.
