@@ -1,5 +1,7 @@
 """Training cases of rx_logic around the plant: calibration, centring, time-outs and resets."""
 
+import json
+import os
 from pathlib import Path
 
 import cocotb
@@ -60,11 +62,28 @@ def expect_centred(view, result, centre, codes_per_ui=None):
         f"code {code} errs at {view['error_probability'][code]:.2g}"
 
 
+def write_trace(name, view, bench, result):
+    folder = os.environ.get("BHALANE_RESULT_DIR")
+    if not folder:
+        return
+    trace = {"case": name, "source": view.get("source"),
+             "calibration": {side: [list(step) for step in steps]
+                             for side, steps in bench.trace["calibration"].items()},
+             "window_errors": {str(code): count
+                               for code, count in sorted(bench.trace["window_errors"].items())},
+             "clean": {str(code): flag for code, flag in sorted(bench.trace["clean"].items())},
+             "result": {key: result.get(key) for key in ("trim_a", "trim_b", "delay_code",
+                                                         "end_of_line", "fail_code")}}
+    (Path(folder) / "training_trace.json").write_text(json.dumps(trace, indent=1) + "\n")
+
+
 async def check_training(dut, view, centre, codes_per_ui=None, end_of_line=None,
-                         pattern="prbs7"):
+                         pattern="prbs7", trace_name=None):
     bench = await started(dut, view, transmitter=Transmitter(pattern, latency_words=10, slip=3))
     result = await bench.train(pattern)
     bench.stop()
+    if trace_name:
+        write_trace(trace_name, view, bench, result)
     expect_done(result)
     expect_clean_line(result)
     expect_trims_near_search(view, result)
@@ -82,7 +101,9 @@ async def train_on_model_view(dut, corner):
     view = logic_plant.load_view(CASES / f"training_view_{corner}.json")
     centre = logic_plant.view_eye_centre(view)
     assert centre is not None, f"the {corner} view has no code erring below 1e-6"
-    await check_training(dut, view, centre)
+    # the ss case leaves its trace for the plots
+    await check_training(dut, view, centre,
+                         trace_name=f"train_on_model_view {corner}" if corner == "ss" else None)
 
 
 # Eye placed across the line
