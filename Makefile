@@ -4,7 +4,8 @@ CONFIG := signoff/bhalane.toml
 JOBS ?= 6
 PYTHON ?= python3
 
-.PHONY: all test unit signoff lane plots views floorplan wires crossed clean
+.PHONY: all test unit signoff lane plots plots-lane views floorplan wires crossed clean \
+        bathtub datasheet signoff-values
 
 all: test
 
@@ -21,9 +22,27 @@ signoff:
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-plots:
+# The statistical eye reuses the ss model run of make bathtub, and the training trace the
+# logic bench's own run of the ss case.
+plots: build/bathtub/ss/model.json build/logic/training_trace.json
 	$(PYTHON) benches/plots_channel.py
-	$(PYTHON) benches/plots_eye.py
+	$(PYTHON) benches/plots_statistical_eye.py --model build/bathtub/ss/model.json
+	$(PYTHON) benches/plots_training.py build/logic/training_trace.json
+
+build/bathtub/%/model.json:
+	$(PYTHON) -m bhalane.model --corner $* --folder build/bathtub/$* --json $@
+
+build/logic/training_trace.json:
+	$(PYTHON) benches/logic.py
+
+# Pad eyes from whole-lane runs, about 12 CPU minutes a corner
+LANE_CORNERS := tt ss ff
+plots-lane:
+	for corner in $(LANE_CORNERS); do \
+	  signoff sim $(CONFIG) lane --corner $$corner --out build/plots/lane_$$corner || exit 1; \
+	  $(PYTHON) benches/plots_eye.py --corner $$corner \
+	    --folder build/plots/lane_$$corner/spec/lane/$$corner/lane || exit 1; \
+	done
 
 clean:
 	rm -rf build
@@ -52,3 +71,21 @@ wires:
 # Each block's shortest bench at the crossed corners: ss cold, ff hot at low supply, passives against devices
 crossed:
 	$(PYTHON) benches/crossed.py -j $(JOBS)
+
+# Bathtubs at the three corners from fresh model runs, about 5 CPU minutes a corner
+bathtub:
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m bhalane.model --corner $$corner --folder build/bathtub/$$corner \
+	    --json build/bathtub/$$corner/model.json || exit 1; \
+	done
+	$(PYTHON) benches/bathtub.py build/bathtub
+
+# The datasheet reads the last sign-off run when there is one, else doc/signoff_values.csv
+datasheet:
+	$(PYTHON) -m bhalane.datasheet
+
+# Keeps the values of the last sign-off run as the datasheet's record
+signoff-values:
+	test -f build/signoff/bhalane/spec/values.csv
+	(echo "# spec/values.csv of the last sign-off run in this tree, copied at commit $$(git rev-parse --short HEAD)"; \
+	  cat build/signoff/bhalane/spec/values.csv) > doc/signoff_values.csv
