@@ -53,7 +53,7 @@ def main(argv=None):
         print(f"plots_statistical_eye: {error}", file=sys.stderr)
         return 1
 
-    side = "a"
+    side = min(analysis.sides, key=lambda name: analysis.sides[name].width_ui)
     log_rate = rate_map(analysis, side)
     ui_ps = assumptions.UI * 1e12
     time_ui = 1e12 * (analysis.eye.times - analysis.centre) / ui_ps
