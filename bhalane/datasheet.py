@@ -101,7 +101,7 @@ def value_source(run_path=RUN_VALUES, record_path=RECORD):
     comments, values = read_values(record_path)
     if not comments:
         raise DatasheetError(f"{record_path} has no header naming its run")
-    return values, f"the record `doc/{Path(record_path).name}` ({' '.join(comments)})"
+    return values, f"the record `doc/{Path(record_path).name}`, {' '.join(comments)}"
 
 
 def spec_rows(config=CONFIG):
@@ -179,13 +179,16 @@ def floorplan_areas():
     """{die: (slice um2, {block: um2})} as floorplan/floorplan.py places them."""
     spec = importlib.util.spec_from_file_location("floorplan", ROOT / "floorplan" / "floorplan.py")
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    areas = module.block_areas()
-    found = {}
-    for die in module.BLOCKS:
-        blocks, _ = module.place(die, areas)
-        found[die] = (sum(block.area for block in blocks.values()),
-                      {name: block.area for name, block in blocks.items()})
+    try:
+        spec.loader.exec_module(module)
+        areas = module.block_areas()
+        found = {}
+        for die in module.BLOCKS:
+            blocks, _ = module.place(die, areas)
+            found[die] = (sum(block.area for block in blocks.values()),
+                          {name: block.area for name, block in blocks.items()})
+    except (KeyError, ValueError, OSError, SystemExit) as error:
+        raise DatasheetError(f"the floorplan gave no areas: {error!r}") from None
     return found
 
 
@@ -452,8 +455,7 @@ first post-cursor is {100 * bare.values[2] / bare.values[1]:.0f}% of the main cu
 driver cannot raise its swing, so a de-emphasis tap [1 - c, -c] removes that post-cursor only by
 taking the same share off the main cursor. The best tap (c = {bare_tap:.3f}) raises the
 worst-case eye from {bare.eye * 1e3:.0f} to {bare_shaped * 1e3:.0f} mV, which is not worth a
-second driver segment with its own pre-driver and 8 GHz timing. The model's ISI figure at ss is
-larger than this table because it includes the driver's edges and both pads.
+second driver segment with its own pre-driver and 8 GHz timing.
 
 ## Area
 
@@ -507,7 +509,7 @@ def main(argv=None):
     try:
         if args.values:
             comments, values = read_values(args.values)
-            source = f"`{args.values}`" + (f" ({' '.join(comments)})" if comments else "")
+            source = f"`{args.values}`" + (f", {' '.join(comments)}" if comments else "")
         else:
             values, source = value_source()
         text = document(values, source, spec_rows(),
