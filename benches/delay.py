@@ -1,10 +1,13 @@
 """Delay-line code sweep through the clock buffer: python3 benches/delay.py
 
-Every code from 0 to 31 is held for five cycles in one transient. The code pins change
-between clock edges and the line's own register takes them on its next output edge. At ss
-the line holds almost two cycles of edges, so each code is read on the input edges of the
-third cycle of its hold: they enter after the loads have switched and leave before the
-next code does.
+Every code from 0 to 31 is held for four cycles in one transient. The code pins change
+40 ps before a hold and the line's own register takes them on its next rising output edge.
+Edges that enter in the first cycle after that can still meet settling loads (reading them
+moved the fall delay of codes 29 and 30 by 0.28 ps, delay bench at tt, schematic), so each
+code is read on the input edges of the third cycle of its hold. The register takes the next
+code on the first rising output edge after the pins change again, which must not come
+before both read edges have left the line. At ss with doubled wires the line holds about
+1.5 cycles of edges against about 2 allowed.
 """
 
 import os
@@ -20,8 +23,10 @@ from bhalane import floorplan_loads, measure, spice  # noqa: E402
 
 PERIOD = 125e-12
 EDGE = 15e-12
-HOLD = 5
+HOLD = 4
 READ_CYCLE = 2
+# The code pins change this long before each hold.
+PIN_LEAD = 40e-12
 START = 0.5e-9
 CODES = list(range(32))
 CELLS = ["rx_bias", "rx_delay_line", "rx_clock_buffer", "clock_divider"]
@@ -60,12 +65,16 @@ def gray(code):
     return code ^ (code >> 1)
 
 
+def pin_change(index):
+    return START + index * HOLD * PERIOD - PIN_LEAD
+
+
 def code_source(bit):
-    """Gray code pin source, inverted by its kit driver; it changes 40 ps before each hold."""
+    """Gray code pin source, inverted by its kit driver."""
     points, level = [], None
     for index, code in enumerate(CODES):
         value = "0" if (gray(code) >> bit) & 1 else "{vdd}"
-        change = START + index * HOLD * PERIOD - 40e-12
+        change = pin_change(index)
         if level is None:
             points.append(f"0 {value}")
         elif value != level:
@@ -102,6 +111,7 @@ Xbuffer ck_line ck ckb vbuffer 0 rx_clock_buffer
         text += code_source(bit)
     text += f"""
 .control
+save v(ck_in) v(ck) v(ckb)
 tran 0.5p {stop:.4e} 0 1p
 write delay.raw v(ck_in) v(ck) v(ckb)
 .endc
@@ -130,9 +140,14 @@ def edge_delays(t, source, output, level, direction):
 
 
 def code_table(t, ck_in, ck, ckb, level):
-    """(code, rise delay, fall delay, duty, skew) for every code, read on the settled cycle."""
+    """(code, rise delay, fall delay, duty, skew) for every code, read on the settled cycle.
+
+    Raises when a rising ck edge between the next code's pin change and the read edges' exit
+    would have loaded the next code while a read edge was still in the line.
+    """
     rise_in, rise = edge_delays(t, ck_in, ck, level, "rise")
     fall_in, fall = edge_delays(t, ck_in, ck, level, "fall")
+    ck_rises = rise_in + rise
     ckb_fall = measure.crossings(t, ckb, level, "fall")
     ckb_rise = measure.crossings(t, ckb, level, "rise")
     table = []
@@ -146,6 +161,9 @@ def code_table(t, ck_in, ck, ckb, level):
             picked.append((float(times[inside][-1]), float(delays[inside][-1])))
         (rise_time, rise_delay), (fall_time, fall_delay) = picked
         ck_rise, ck_fall = rise_time + rise_delay, fall_time + fall_delay
+        early = (ck_rises > pin_change(index + 1)) & (ck_rises < max(ck_rise, ck_fall) - EDGE)
+        if np.any(early):
+            raise ValueError(f"code {code + 1} reached the loads while code {code} was read")
         duty = np.mod(ck_fall - ck_rise, PERIOD) / PERIOD
         skew_rise = ckb_fall[np.argmin(abs(ckb_fall - ck_rise))] - ck_rise
         skew_fall = ckb_rise[np.argmin(abs(ckb_rise - ck_fall))] - ck_fall

@@ -96,3 +96,10 @@ def test_a_dead_output_fails():
     t, ck_in, ck, ckb = clocks(lambda code: 100e-12, lambda code: 100e-12)
     with pytest.raises(ValueError):
         delay.summary(delay.code_table(t, ck_in, np.zeros_like(ck), ckb, LEVEL))
+
+
+def test_a_line_too_slow_for_the_hold_fails():
+    # At 300 ps the edge before the read rise leaves after the next code's pin change.
+    with pytest.raises(ValueError, match="reached the loads"):
+        figures(lambda code: 300e-12, lambda code: 300e-12)
+    figures(lambda code: 170e-12, lambda code: 170e-12)
