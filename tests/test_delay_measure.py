@@ -99,7 +99,7 @@ def test_a_dead_output_fails():
 
 
 def test_a_line_too_slow_for_the_hold_fails():
-    # At 300 ps the edge before the read rise leaves after the next code's pin change.
+    # At 300 ps a rising edge leaves after the next pin change while the read fall is in the line.
     with pytest.raises(ValueError, match="reached the loads"):
         figures(lambda code: 300e-12, lambda code: 300e-12)
     figures(lambda code: 170e-12, lambda code: 170e-12)
