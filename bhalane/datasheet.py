@@ -12,6 +12,7 @@ import io
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -367,6 +368,16 @@ def commit():
     return head
 
 
+def reflow(text, width=96):
+    """Fills every plain paragraph to width; tables, headings and comments stay as they are."""
+    blocks = []
+    for block in text.split("\n\n"):
+        if block.strip() and not block.lstrip().startswith(("|", "#", "<!--", "!", "-")):
+            block = textwrap.fill(" ".join(block.split()), width)
+        blocks.append(block)
+    return "\n\n".join(blocks)
+
+
 def table_text(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
@@ -450,7 +461,7 @@ every other cursor's magnitude.
 {table_text(("Channel", "Pre-cursor", "Main", "Post 1", "Post 2", "Post 3", "Later, sum",
              "Worst-case eye", "Eye with best de-emphasis"), cursor_rows)}
 
-The pre-cursor is under 1% of the main cursor, so a pre-cursor tap has nothing to cancel. The
+The pre-cursor is {100 * bare.values[0] / bare.values[1]:.1f}% of the main cursor, so a pre-cursor tap has nothing to cancel. The
 first post-cursor is {100 * bare.values[2] / bare.values[1]:.0f}% of the main cursor. A voltage-mode
 driver cannot raise its swing, so a de-emphasis tap [1 - c, -c] removes that post-cursor only by
 taking the same share off the main cursor. The best tap (c = {bare_tap:.3f}) raises the
@@ -519,7 +530,7 @@ def main(argv=None):
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(text)
+    Path(args.out).write_text(reflow(text))
     print(args.out)
     return 0
 
