@@ -373,7 +373,8 @@ def reflow(text, width=96):
     blocks = []
     for block in text.split("\n\n"):
         if block.strip() and not block.lstrip().startswith(("|", "#", "<!--", "!", "-")):
-            block = textwrap.fill(" ".join(block.split()), width)
+            block = textwrap.fill(" ".join(block.split()), width, break_on_hyphens=False,
+                                  break_long_words=False)
         blocks.append(block)
     return "\n\n".join(blocks)
 
