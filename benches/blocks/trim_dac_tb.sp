@@ -4,7 +4,7 @@ rx_comparator trip against every trim code, range and steps
 
 .param offset=0 code=0
 .param vmid=0.175
-.csparam limit={0.25*vdd} vhalf={vdd/2}
+.csparam limit={0.25*vdd} vhalf={vdd/2} vdd_level={vdd} vmid_level={vmid}
 .options noinit
 
 * supplies and bias
@@ -51,6 +51,8 @@ Xloadqb 0 vdd qb qbload INVx2_ASAP7_75t_L
 * quarter of vdd, where lp - ln is nearly proportional to the input's distance from the trip.
 * Every variable is made here, before the first analysis, so that it lives in the
 * const plot and each later let updates it rather than a copy in a transient plot.
+* The input and the code are set by altering their sources, since alterparam needs a
+* reset, and a reset parses the deck and the models again before every run.
 let half = 0.6e-3
 let lo = 0
 let hi = 0
@@ -72,6 +74,7 @@ let halvings = 0
 let lo_ok = 0
 let hi_ok = 0
 let tries = 0
+let level = 0
 let profile = vector(23)
 let max_step_mv = 0
 let min_step_mv = 0
@@ -101,15 +104,27 @@ let failed = 0
 let coarse = 0
 let lo_d = vector(23)
 let hi_d = vector(23)
+save v(q) v(qb) v(ck) v(xcmp.lp) v(xcmp.ln)
 repeat 64
-  alterparam code = $&c
+  let level = vdd_level*(floor(c/1) - 2*floor(c/2))
+  alter vt0 dc = $&level
+  let level = vdd_level*(floor(c/2) - 2*floor(c/4))
+  alter vt1 dc = $&level
+  let level = vdd_level*(floor(c/4) - 2*floor(c/8))
+  alter vt2 dc = $&level
+  let level = vdd_level*(floor(c/8) - 2*floor(c/16))
+  alter vt3 dc = $&level
+  let level = vdd_level*(floor(c/16) - 2*floor(c/32))
+  alter vt4 dc = $&level
+  let level = vdd_level*(floor(c/32) - 2*floor(c/64))
+  alter vt5 dc = $&level
   if c = 0
     let lo = -0.2
     let hi = 0.1
     repeat 9
       let mid = (lo + hi)/2
-      alterparam offset = $&mid
-      reset
+      let level = vmid_level + mid
+      alter vin dc = $&level
       tran 0.5p 110p 0 1p
       let runs = runs + 1
       meas tran qs find v(q) at=108p
@@ -142,12 +157,11 @@ repeat 64
       break
     end
     let tries = tries + 1
+    let level = vmid_level + hi
     if lo_ok = 0
-      alterparam offset = $&lo
-    else
-      alterparam offset = $&hi
+      let level = vmid_level + lo
     end
-    reset
+    alter vin dc = $&level
     tran 0.5p 110p 0 1p
     let runs = runs + 1
     meas tran qs find v(q) at=108p
@@ -215,8 +229,8 @@ repeat 64
       end
       let halvings = halvings + 1
       let mid = (lo + hi)/2
-      alterparam offset = $&mid
-      reset
+      let level = vmid_level + mid
+      alter vin dc = $&level
       tran 0.5p 110p 0 1p
       let runs = runs + 1
       meas tran qs find v(q) at=108p
