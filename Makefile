@@ -74,6 +74,8 @@ crossed:
 
 # Bathtubs at the three corners from fresh model runs, about 5 CPU minutes a corner
 bathtub:
+	mkdir -p build/bathtub
+	git describe --always --dirty=" with local changes" > build/bathtub/commit.txt
 	for corner in tt ss ff; do \
 	  $(PYTHON) -m bhalane.model --corner $$corner --folder build/bathtub/$$corner \
 	    --json build/bathtub/$$corner/model.json || exit 1; \

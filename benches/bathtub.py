@@ -23,7 +23,11 @@ COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 RATES = (1e-12, 1e-15)
 
 
-def commit():
+def commit(folder):
+    """The commit the model runs were made on, as make bathtub noted it, else the current one."""
+    noted = Path(folder, "commit.txt")
+    if noted.is_file():
+        return noted.read_text().strip()
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                               capture_output=True, text=True).stdout.strip()
@@ -32,6 +36,10 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "unknown commit"
     return f"{head} with local changes" if dirty.strip() else head
+
+
+def power(rate):
+    return f"1e{round(np.log10(rate))}"
 
 
 def load(path):
@@ -83,7 +91,7 @@ def plot(curves, results, path):
     for rate in RATES:
         axis.axhline(np.log10(rate), color="0.6", linewidth=0.7, linestyle=":")
     axis.set_ylim(-16, 0)
-    axis.set_xlim(-0.6, 0.6)
+    axis.set_xlim(-0.5, 0.5)
     axis.set_yticks(range(-15, 1, 3))
     axis.set_yticklabels([f"1e{power}" if power else "1" for power in range(-15, 1, 3)])
     axis.set_xlabel("sampling instant from eye centre (UI)")
@@ -91,9 +99,14 @@ def plot(curves, results, path):
     axis.set_title("bathtub, statistical model", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(loc="upper center", fontsize=7)
-    axis.text(0.5, 0.04, "\n".join(assumption_lines(results)), transform=axis.transAxes,
-              fontsize=6, ha="center", va="bottom",
-              bbox={"facecolor": "white", "edgecolor": "0.8"})
+    noise = ", ".join(f"{corner} {results[corner]['noise_mv']:.2f}" for corner in results)
+    note = [f"random jitter {assumptions.RANDOM_JITTER_PS} ps rms",
+            "on each of the data and clock edges",
+            f"deterministic {assumptions.DETERMINISTIC_JITTER_PS:g} ps pp, dual Dirac",
+            "comparator noise, mV rms:", noise,
+            f"neighbours within +-{assumptions.NEIGHBOUR_SKEW_PS:g} ps, worst phase"]
+    axis.text(0.5, 0.42, "\n".join(note), transform=axis.transAxes, fontsize=6, ha="center",
+              va="center", bbox={"facecolor": "white", "edgecolor": "0.8"})
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, pil_kwargs={"optimize": True})
@@ -118,7 +131,7 @@ Each curve is the bit error rate of one comparator against its sampling instant,
 statistical eye of the model (`bhalane.model`) built on block figures measured in ngspice at
 that corner. The plot shows the comparator whose eye is narrower at 1e-12. The runs were
 `python3 -m bhalane.model --corner X --json {folder}/X/model.json` at tt, ss and ff on commit
-{commit()}.
+{commit(folder)}.
 
 | Corner | Comparator | Width at 1e-12, UI | Width at 1e-15, UI | 1e-15 from the fitted tails, UI | Fitted edge sigma, ps | Model eye width, UI |
 |---|---|---|---|---|---|---|
@@ -127,9 +140,8 @@ that corner. The plot shows the comparator whose eye is narrower at 1e-12. The r
 The last column is the model's own eye width at 1e-12 (the `eye_width_ui` that the sign-off
 row holds to 0.4 UI). It is a little narrower than the curve's, because it needs the tail of
 the ones and the tail of the zeros each under 1e-12, while the curve averages them into a bit
-error rate. The fitted column fits each
-edge with rho Q((t - mu) / sigma) between {bathtub.FIT_RANGE[0]:g} and
-{bathtub.FIT_RANGE[1]:g} and carries it down to 1e-15.
+error rate. The fitted column fits each edge with rho Q((t - mu) / sigma) between
+{power(bathtub.FIT_RANGE[0])} and {power(bathtub.FIT_RANGE[1])} and carries it down to 1e-15.
 
 Every rate here is an estimate. The model's timing and voltage tails are Gaussian by
 assumption, so the widths at 1e-15 extrapolate those Gaussian tails far below anything the
