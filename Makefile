@@ -72,7 +72,7 @@ wires:
 crossed:
 	$(PYTHON) benches/crossed.py -j $(JOBS)
 
-# Bathtubs at the three corners from fresh model runs, about 5 CPU minutes a corner
+# Bathtubs at the three corners from fresh model runs, about 6 CPU minutes a corner
 bathtub:
 	mkdir -p build/bathtub
 	git describe --always --dirty=" with local changes" > build/bathtub/commit.txt

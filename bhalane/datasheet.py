@@ -278,11 +278,14 @@ def registers(rst_path, sv_path):
     rules = [number for number in range(start, len(lines)) if lines[number].startswith("=====")]
     if len(rules) < 3:
         raise DatasheetError(f"{rst_path}: the register table is not a simple table")
+    starts = [match.start() for match in re.finditer(r"=+", lines[rules[0]])]
+    if len(starts) != 3:
+        raise DatasheetError(f"{rst_path}: the register table has {len(starts)} columns, not 3")
     table = []
     for line in lines[rules[1] + 1:rules[2]]:
         if line[:1].strip():
-            name, address, fields = line[:9].strip(), line[9:18].strip(), line[18:].strip()
-            table.append([name, address, fields])
+            table.append([line[starts[0]:starts[1]].strip(), line[starts[1]:starts[2]].strip(),
+                          line[starts[2]:].strip()])
         elif table and line.strip():
             table[-1][2] += " " + line.strip()
 

@@ -105,3 +105,37 @@ def test_channel_cursors_leave_most_of_the_eye():
     assert item.values[0] < 0.01 * item.values[1]
     assert 0.05 < item.values[2] / item.values[1] < 0.2
     assert 0.7 < item.eye / item.values[1] < 0.95
+
+
+RST = """Registers
+---------
+
+=========  =======  ======
+Register   Address  Fields
+=========  =======  ======
+CTRL       0x0      0 start
+                    training
+WORD_SLIP  0x6      3:0 slip
+=========  =======  ======
+"""
+
+
+def test_registers_are_checked_against_the_rtl(tmp_path):
+    rst, sv = tmp_path / "logic.rst", tmp_path / "regs.sv"
+    rst.write_text(RST)
+    sv.write_text("localparam logic [2:0] Ctrl = 3'h0, WordSlip = 3'h6;\n")
+    assert datasheet.registers(rst, sv) == [("CTRL", "0x0", "0 start training"),
+                                            ("WORD_SLIP", "0x6", "3:0 slip")]
+    sv.write_text("localparam logic [2:0] Ctrl = 3'h0, WordSlip = 3'h5;\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.registers(rst, sv)
+
+
+def test_every_port_needs_a_description():
+    described = {"a b": "pair", "vss": "ground"}
+    assert datasheet.group_ports(["a", "b", "vss"], described, "cell") == \
+        [("`a`, `b`", "pair"), ("`vss`", "ground")]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.group_ports(["a", "b", "c", "vss"], described, "cell")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.group_ports(["a", "vss"], described, "cell")
