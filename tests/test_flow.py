@@ -1,0 +1,131 @@
+"""Readings of the flow bench's reports."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import flow  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TIMING = (CASES / "flow_timing.log").read_text()
+
+
+def drop_section(text, title):
+    return re.sub(rf"^== {title}\n.*?(?=^== |\Z)", "", text, flags=re.M | re.S)
+
+
+# Worst slack
+
+def test_worst_slacks_known():
+    assert flow.worst_slacks(flow.section(TIMING, "worst slack")) == {"setup": 12.345, "hold": 3.5}
+
+
+def test_worst_slacks_either_order():
+    lines = ["worst slack min -7.25", "worst slack max 40"]
+    assert flow.worst_slacks("\n".join(lines)) == {"setup": 40.0, "hold": -7.25}
+    assert flow.worst_slacks("\n".join(reversed(lines))) == {"setup": 40.0, "hold": -7.25}
+
+
+@pytest.mark.parametrize("text", [
+    "worst slack max 12.3",
+    "worst slack max 12.3\nworst slack min INF",
+    "worst slack max 1\nworst slack max 2\nworst slack min 3",
+    "",
+])
+def test_worst_slacks_missing_or_garbled(text):
+    with pytest.raises(flow.FlowError):
+        flow.worst_slacks(text)
+
+
+# Word line arrivals
+
+def test_word_arrivals_known():
+    # the latest is d[3] launched by the falling edge, the earliest d[0] by the rising edge
+    assert flow.word_arrivals(TIMING) == pytest.approx({"min": 40.0, "max": 71.0})
+
+
+def test_path_arrivals_take_off_edge_and_source_latency():
+    arrivals = flow.path_arrivals(flow.section(TIMING, "word fall max"))
+    assert arrivals == pytest.approx({"d[0]": 61.0, "d[1]": 63.0, "d[2]": 65.0, "d[3]": 71.0})
+
+
+def reverse_paths(text, title):
+    section = flow.section(text, title)
+    first, *paths = section.split("Startpoint:")
+    return text.replace(section, first + "".join("Startpoint:" + path for path in reversed(paths)))
+
+
+def test_word_arrivals_worst_in_either_order():
+    reordered = reverse_paths(reverse_paths(TIMING, "word fall max"), "word rise min")
+    assert flow.word_arrivals(reordered) == pytest.approx({"min": 40.0, "max": 71.0})
+
+
+def test_word_arrivals_missing_section():
+    with pytest.raises(flow.FlowError):
+        flow.word_arrivals(drop_section(TIMING, "word fall min"))
+
+
+def test_word_arrivals_missing_line():
+    section = flow.section(TIMING, "word rise max")
+    short = "Startpoint:".join(section.split("Startpoint:")[:-1])
+    with pytest.raises(flow.FlowError):
+        flow.word_arrivals(TIMING.replace(section, short))
+
+
+def test_word_arrivals_garbled_path():
+    with pytest.raises(flow.FlowError):
+        flow.word_arrivals(TIMING.replace("data arrival time", "data arival time", 1))
+
+
+# Derate read back from the timer
+
+def test_derate_known():
+    assert flow.derate_pct((CASES / "flow_readback.sdc").read_text()) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("lines", [
+    ["set_timing_derate -early -cell_delay 0.97", "set_timing_derate -early -net_delay 0.95",
+     "set_timing_derate -late 1.05"],
+    ["set_timing_derate -early 0.95", "set_timing_derate -late -net_delay 1.05",
+     "set_timing_derate -late -cell_delay 1.03"],
+])
+def test_derate_smallest_in_either_order(lines):
+    assert flow.derate_pct("\n".join(lines)) == pytest.approx(3.0)
+    assert flow.derate_pct("\n".join(reversed(lines))) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("text", [
+    "set_timing_derate -early 0.95",
+    "set_timing_derate -early -cell_delay 0.95\nset_timing_derate -late 1.05",
+    "",
+])
+def test_derate_missing(text):
+    with pytest.raises(flow.FlowError):
+        flow.derate_pct(text)
+
+
+# Route
+
+def test_route_violations():
+    metrics = json.loads((CASES / "flow_route.json").read_text())
+    assert flow.route_violations(metrics) == 0
+    assert flow.route_violations(dict(metrics, detailedroute__route__drc_errors=3)) == 3
+
+
+def test_route_violations_missing():
+    with pytest.raises(flow.FlowError):
+        flow.route_violations({"detailedroute__route__wirelength": 9876})
+
+
+# Bench
+
+def test_bench_fails_without_flow(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
+    assert flow.main() == 1
+    assert capsys.readouterr().out == ""
