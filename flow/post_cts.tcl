@@ -1,0 +1,7 @@
+# Timing repair after the tree, with the clocks propagated
+set ::clock_tree_built 1
+source $::env(BHALANE_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
