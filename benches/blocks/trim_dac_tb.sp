@@ -5,7 +5,10 @@ rx_comparator trip against every trim code, range and steps
 .param offset=0 code=0
 .param vmid=0.175
 .csparam limit={0.25*vdd} vhalf={vdd/2} vdd_level={vdd} vmid_level={vmid}
-.options noinit
+* Each run's operating point meets a singular matrix at internal nodes of the trim DAC
+* devices and falls back to gmin stepping. With KLU it takes about 490 Newton iterations
+* against 1,130 and never falls through to source stepping (trim_dac at tt, schematic).
+.options noinit klu
 
 * supplies and bias
 Vdd vdd 0 {vdd}
