@@ -2,6 +2,8 @@
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
+# The slice is built on the kit's LVT devices, and the logic takes the LVT cells with them.
+# With RVT cells the checker's error count missed 1 GHz at the slow corner by 139 ps.
 export PLATFORM        = asap7
 export ASAP7_USE_VT    = LVT
 export DESIGN_NAME     = bhalane_logic
@@ -13,8 +15,8 @@ export VERILOG_FILES      = $(FLOW_DIR)/bhalane_logic.sv \
         training_sequencer.sv delay_stepper.sv register_block.sv tx_word_path.sv prbs_generator.sv)
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
-# Adders are left to abc, because the kit's full-adder chains in the checker's error count
-# miss 1 GHz at the slow corner by about 0.7 ns.
+# Adders are left to abc. Mapped to the kit's full-adder cells, the checker's error count
+# became a ripple chain that missed 1 GHz at the slow corner by 0.68 ns.
 export ADDER_MAP_FILE =
 
 # Synthesis sees the slow cells, repair sees both corners
@@ -33,7 +35,7 @@ export PLACE_DENSITY = 0.45
 # 20 ps on the word lines to the 4:2 mux at the slow corner.
 export BUFFER_PORTS_ARGS = -inputs
 
-# Port budgets are set again once the tree is built
+# Repair after the tree reads the SDC again, with the clocks propagated
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export BHALANE_SDC = $(SDC_FILE)

@@ -6,7 +6,7 @@ set derate_pct 5
 set divider_min 12
 set divider_max 23
 
-# 4:2 mux d latch window around ck4 rising, until the tx_mux4 window bench lands
+# 4:2 mux d latch window around ck4 rising, assumed until the tx_mux4 window bench gives it
 set mux_setup 30
 set mux_hold 15
 
