@@ -133,7 +133,7 @@ async def word_at_slip(dut, pattern, slip):
 
     def sent_at(index):
         word, offset = divmod(index - boundary, 16)
-        return None if offset else sent[4 + word]
+        return sent[4 + word] if offset == 0 and 0 <= 4 + word < len(sent) else None
 
     # The RX boundary sits slip bits ahead of the TX's, so alignment must pick slip
     start = (boundary - slip) % 16 + 64
