@@ -6,9 +6,11 @@ set derate_pct 5
 set divider_min 12
 set divider_max 23
 
-# 4:2 mux d latch window around ck4 rising, assumed until the tx_mux4 window bench gives it
+# 4:2 mux d latch window around ck4 rising at the mux, tx_mux4 window bench (schematic),
+# worst of tt, ss and ff: setup 29.1 ps at ss, hold -8.0 ps at ff. A negative hold lets
+# d move up to 8 ps before the edge.
 set mux_setup 30
-set mux_hold 15
+set mux_hold -8
 
 # RX clocks, ck1 one divider delay after a ck2 rising edge
 create_clock -name rx_ck2 -period 500 -waveform {0 250} [get_ports rx_ck2]
