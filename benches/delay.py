@@ -110,6 +110,7 @@ Xbuffer ck_line ck ckb vbuffer 0 rx_clock_buffer
     for bit in range(5):
         text += code_source(bit)
     text += f"""
+.options klu
 .control
 save v(ck_in) v(ck) v(ckb)
 tran 0.5p {stop:.4e} 0 1p
