@@ -421,7 +421,7 @@ def deck(netlist, copies):
                             switches=tuple(f"rx_input_switch_{side}" for side in bench.SIDES))
     return ("comparator offset before and after trim, one mismatch seed\n" + netlist + copies
             + spice.kit_schematic_cells(bench.KIT) + front
-            + ".csparam vdd_level={vdd}\n.options noinit klu\n" + control() + ".end\n")
+            + ".csparam vdd_level={vdd}\n.options noinit\n" + control() + ".end\n")
 
 
 # Reading one seed back
