@@ -17,6 +17,7 @@ RUNS = [
     ("reset", "rx_logic", ["test_reset"]),
     ("cases", "rx_logic", ["test_training", "test_alignment", "test_checker", "test_offset_search"]),
     ("prbs", "prbs_loop", ["test_prbs_loop"]),
+    ("word_path", "word_path_loop", ["test_word_path"]),
 ]
 
 

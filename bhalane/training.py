@@ -23,6 +23,9 @@ def sources(toplevel):
         return sorted(rtl.glob("*.sv"))
     if toplevel == "prbs_loop":
         return [rtl / "prbs_generator.sv", rtl / "prbs_checker.sv", BENCH / "prbs_loop.sv"]
+    if toplevel == "word_path_loop":
+        return [rtl / "prbs_generator.sv", rtl / "tx_word_path.sv", rtl / "word_former.sv",
+                BENCH / "word_path_loop.sv"]
     raise ValueError(f"unknown toplevel {toplevel!r}")
 
 
