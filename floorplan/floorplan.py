@@ -203,13 +203,18 @@ def contents(name, cells, params=None):
     return fins, farads
 
 
-def kit_fins(path, cdl):
-    """Fins of the kit cells that a netlist instantiates."""
+def kit_fins(path, cdl, name="word_stage_core"):
+    """Fins of the kit cells that one subcircuit of a netlist instantiates."""
     cells = subcircuits([cdl])
+    body = subcircuits([path]).get(name)
+    if body is None:
+        raise SystemExit(f"{path} defines no subcircuit {name}")
     fins = 0
-    for line in Path(path).read_text().splitlines():
+    for line in body[1]:
         if line.startswith("X"):
             cell = line.split()[-1].lower()
+            if cell not in cells:
+                raise SystemExit(f"{name} instantiates {cell}, which is not a kit cell")
             fins += sum(int(value) for value in
                         re.findall(r"\bnfin=(\d+)", "\n".join(cells[cell][1])))
     return fins
