@@ -46,6 +46,8 @@ PATTERN_LIMIT = 12
 # SR output then settles about 85 ps after the crossing. The input and code move here, about
 # 28 ps before the next clock crossing.
 PAUSE_AFTER_EDGE = 115e-12
+# Keep the step at 1 ps. At 1.5 ps and at 2 ps the decisions near the trip turn erratic
+# and about 120 of the 128 codes end unbracketed (trip search, tt, schematic).
 MAX_STEP = "1p"
 # The calibration input idles with the pad at ground.
 PAD_LEVEL = 0.0
