@@ -40,12 +40,17 @@ CODES = 32
 
 CLOCK_AMPLITUDE = 0.13
 SETTLE_CYCLES = 4
+# The lag comes from a best-fit window about 0.5 ps wide, so it moves with the vernier's
+# phases. HOLD = 3 with VERNIER_STEP = 1.6 ps, the same slide a code, moved sample_ps by up
+# to 0.35 ps (sampling map, tt, schematic).
 HOLD = 4
 VERNIER_STEP = 1.2e-12
 RAMP_CYCLES = 16
 DATA_EDGE = 10e-12
 RAMP = 0.03
 READ_DELAY = 0.8 * PERIOD
+# A 4 ps limit stops the run on pad_data at 0.55 ns (time step too small, tt), and
+# at 3 ps the truncation error already sets most steps, for 5% fewer iterations.
 MAX_STEP = "2p"
 
 # A lag outside this window means a swapped clock edge or an inverted output, which
