@@ -39,7 +39,10 @@ SLOPE_LIMITS = (1e-3, 4e-3)
 SPAN = 0.3
 TASK_CYCLES = 24
 MAX_CYCLES = 320
-# A 2 ps or 4 ps step limit aborts the paused transient with "timestep too small" at tt.
+# The step limit stays at 1 ps. With the load inverters' outputs bare, 2 ps and 4 ps abort the
+# paused transient with "timestep too small" at tt. With every bench net loaded, 2 ps needs half
+# the time points but is not accurate enough (offset bench, schematic, tt, against a 0.5 ps run:
+# 11 of 40 residuals off by more than 0.3 mV and 2 kept codes changed, where 1 ps has one of each).
 MAX_STEP = "1p"
 # The switches leave calibration while A's next decision is under way, so that decision is
 # dropped. B starts at its own pause.
