@@ -2,8 +2,8 @@
 
 import os
 import re
-import resource
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -144,19 +144,31 @@ def run(deck, folder, name="deck", minutes=30, cpu=False):
         spiceinit(folder)
         env["SPICE_USERINIT_DIR"] = str(folder)
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice ran past {minutes} minutes on {path}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = result.stdout + result.stderr
-    log.write_text(text)
+    # The run's own rusage, from wait4, so that runs made side by side from threads do not
+    # count each other's CPU time
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        expired = threading.Event()
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, expire)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"ngspice ran past {minutes} minutes on {path}")
+    seconds = usage.ru_utime + usage.ru_stime
+    text = log.read_text()
     check_log(text, path)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {path}; see {log}")
     return (text, seconds) if cpu else text
 
 
