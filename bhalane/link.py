@@ -1,6 +1,8 @@
 """Link training at one corner: block figures, the model, and the logic trained on it."""
 
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,15 +13,20 @@ from bhalane.model import figures as model_figures
 from bhalane.model import training as model_training
 
 
+# Two ngspice runs at a time, one thread each. The comparator and sampling-map runs are the
+# long ones, and a bench left alone on a two-core machine would otherwise idle a core.
+BLOCK_JOBS = min(2, os.cpu_count() or 1)
+
+
 def block_figures(corner, folder):
     """Transistor figures the model takes, each from its own bench in its own folder."""
     folder = Path(folder)
-    return {
-        "driver": driver_figures.measure(corner, folder / "driver"),
-        "package": package_figures.measure(corner, folder / "package"),
-        "comparator": comparator_figures.measure(corner, folder / "comparator"),
-        "sampling": sampling_map.measure(corner, folder / "sampling"),
-    }
+    benches = {"sampling": sampling_map.measure, "comparator": comparator_figures.measure,
+               "driver": driver_figures.measure, "package": package_figures.measure}
+    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as pool:
+        running = {name: pool.submit(measure, corner, folder / name)
+                   for name, measure in benches.items()}
+        return {name: running[name].result() for name in ("driver", "package", "comparator", "sampling")}
 
 
 def train(corner, folder):

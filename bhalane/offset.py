@@ -15,6 +15,7 @@ import hashlib
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ import numpy as np
 from bhalane import comparator_bench as bench, comparator_figures, spice
 
 SEEDS = tuple(range(1, 21))
+SEED_JOBS = min(2, os.cpu_count() or 1)
 CODES = 64
 START_CODE = 32
 
@@ -538,8 +540,11 @@ def measure(corner, folder, seeds=SEEDS):
     folder = Path(folder)
     netlist = spice.bench_netlist(corner, bench.CELLS)
     comparators, drawn, cpu = [], [], 0.0
-    for seed in seeds:
-        result, values, seconds = measure_seed(netlist, seed, folder)
+    # Seeds run two at a time, one ngspice thread each, so that a corner left alone on a
+    # two-core machine does not idle a core. Results keep the seeds' order.
+    with ThreadPoolExecutor(max_workers=SEED_JOBS) as pool:
+        results = list(pool.map(lambda seed: measure_seed(netlist, seed, folder), seeds))
+    for seed, (result, values, seconds) in zip(seeds, results):
         for side in bench.SIDES:
             comparators.append({"seed": int(seed), "side": side, "cycles": result["cycles"],
                                 **result[side]})
