@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Flow bench: the logic through the kit's ORFS flow, timed at its slow and fast Liberty corners."""
+"""Flow bench: the logic through the kit's ORFS flow, timed at its slow, fast and typical Liberty corners."""
 
 import json
 import os
@@ -16,6 +16,9 @@ SDC = ROOT / "flow" / "constraint.sdc"
 TIMING_SCRIPT = ROOT / "flow" / "timing.tcl"
 DESIGN = ("asap7", "bhalane_logic", "base")
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
+# The lane at tt takes the word lines' arrival from the typical cells; no row holds its slack.
+TYPICAL = ("typical", "TC_NLDM_LIB_FILES")
+LANE_CORNERS = {"typical": "tt", "slow": "ss", "fast": "ff"}
 WORD_LINES = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -117,6 +120,23 @@ def route_violations(metrics):
     return int(metrics[key])
 
 
+def arrival_gap(figures, table):
+    """Largest gap (ps) between the routed latest word-line arrival and the lane's table."""
+    gaps = []
+    for corner, lane_corner in LANE_CORNERS.items():
+        key = f"word_arrival_{corner}_max_ps"
+        if key not in figures or table.get(lane_corner) is None:
+            raise FlowError(f"no {key} or no lane arrival at {lane_corner}")
+        gaps.append(abs(figures[key] - float(table[lane_corner])))
+    return max(gaps)
+
+
+def lane_table():
+    sys.path.insert(0, str(ROOT))
+    from bhalane import lane
+    return lane.ROUTED_WORD_ARRIVAL_PS
+
+
 # Flow runs
 
 def make_command(flow_home, folder, cores, *targets):
@@ -199,7 +219,7 @@ def main():
         figures["route_violations"] = route_violations(json.loads(metrics.read_text()))
 
         derates = []
-        for corner, variable in CORNERS.items():
+        for corner, variable in [*CORNERS.items(), TYPICAL]:
             files = library_files(flow_home, folder, cores, variable, env)
             slacks, arrivals, derate = time_corner(corner, files, folder, results, env)
             figures[f"setup_slack_{corner}_ps"] = slacks["setup"]
@@ -208,6 +228,7 @@ def main():
             figures[f"word_arrival_{corner}_max_ps"] = arrivals["max"]
             derates.append(derate)
         figures["derate_pct"] = min(derates)
+        figures["lane_arrival_gap_ps"] = arrival_gap(figures, lane_table())
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -4,156 +4,13 @@
 Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss word_stage_core
 .ends kit_word_stage
 
-* Same stage behind N inverter pairs on ck2 and ck2b, to stand for the routed clock
-* tree's latency. The lane swaps kit_word_stage for kit_word_stage_delayN.
-.subckt word_clock_pair ck2 ck2b late late_b vdd vss
-Xck2a vss vdd ck2 ck2_mid INVx2_ASAP7_75t_L
-Xck2b vss vdd ck2_mid late INVx2_ASAP7_75t_L
-Xck2ba vss vdd ck2b ck2b_mid INVx2_ASAP7_75t_L
-Xck2bb vss vdd ck2b_mid late_b INVx2_ASAP7_75t_L
-Cw_ck2_mid ck2_mid vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_mid ck2b_mid vss {0.15f*wire_scale*cap_scale}
+* One inverter pair on ck2. The lane chains them ahead of the stage, with one inverter
+* for ck2b at the end, to give the routed clock tree's latency at each corner.
+.subckt word_clock_pair ck2 late vdd vss
+Xfirst vss vdd ck2 middle INVx2_ASAP7_75t_L
+Xsecond vss vdd middle late INVx2_ASAP7_75t_L
+Cw_middle middle vss {0.15f*wire_scale*cap_scale}
 .ends word_clock_pair
-
-.subckt kit_word_stage_delay1 w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss
-Xpair1 ck2 ck2b ck2_1 ck2b_1 vdd vss word_clock_pair
-Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2_1 ck2b_1 d0 d1 d2 d3 vdd vss word_stage_core
-Cw_ck2_1 ck2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_1 ck2b_1 vss {0.15f*wire_scale*cap_scale}
-.ends kit_word_stage_delay1
-
-.subckt kit_word_stage_delay2 w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss
-Xpair1 ck2 ck2b ck2_1 ck2b_1 vdd vss word_clock_pair
-Xpair2 ck2_1 ck2b_1 ck2_2 ck2b_2 vdd vss word_clock_pair
-Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2_2 ck2b_2 d0 d1 d2 d3 vdd vss word_stage_core
-Cw_ck2_1 ck2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_1 ck2b_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_2 ck2_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_2 ck2b_2 vss {0.15f*wire_scale*cap_scale}
-.ends kit_word_stage_delay2
-
-.subckt kit_word_stage_delay3 w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss
-Xpair1 ck2 ck2b ck2_1 ck2b_1 vdd vss word_clock_pair
-Xpair2 ck2_1 ck2b_1 ck2_2 ck2b_2 vdd vss word_clock_pair
-Xpair3 ck2_2 ck2b_2 ck2_3 ck2b_3 vdd vss word_clock_pair
-Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2_3 ck2b_3 d0 d1 d2 d3 vdd vss word_stage_core
-Cw_ck2_1 ck2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_1 ck2b_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_2 ck2_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_2 ck2b_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_3 ck2_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_3 ck2b_3 vss {0.15f*wire_scale*cap_scale}
-.ends kit_word_stage_delay3
-
-.subckt kit_word_stage_delay4 w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss
-Xpair1 ck2 ck2b ck2_1 ck2b_1 vdd vss word_clock_pair
-Xpair2 ck2_1 ck2b_1 ck2_2 ck2b_2 vdd vss word_clock_pair
-Xpair3 ck2_2 ck2b_2 ck2_3 ck2b_3 vdd vss word_clock_pair
-Xpair4 ck2_3 ck2b_3 ck2_4 ck2b_4 vdd vss word_clock_pair
-Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2_4 ck2b_4 d0 d1 d2 d3 vdd vss word_stage_core
-Cw_ck2_1 ck2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_1 ck2b_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_2 ck2_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_2 ck2b_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_3 ck2_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_3 ck2b_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_4 ck2_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_4 ck2b_4 vss {0.15f*wire_scale*cap_scale}
-.ends kit_word_stage_delay4
-
-.subckt kit_word_stage_delay5 w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss
-Xpair1 ck2 ck2b ck2_1 ck2b_1 vdd vss word_clock_pair
-Xpair2 ck2_1 ck2b_1 ck2_2 ck2b_2 vdd vss word_clock_pair
-Xpair3 ck2_2 ck2b_2 ck2_3 ck2b_3 vdd vss word_clock_pair
-Xpair4 ck2_3 ck2b_3 ck2_4 ck2b_4 vdd vss word_clock_pair
-Xpair5 ck2_4 ck2b_4 ck2_5 ck2b_5 vdd vss word_clock_pair
-Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2_5 ck2b_5 d0 d1 d2 d3 vdd vss word_stage_core
-Cw_ck2_1 ck2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_1 ck2b_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_2 ck2_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_2 ck2b_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_3 ck2_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_3 ck2b_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_4 ck2_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_4 ck2b_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_5 ck2_5 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_5 ck2b_5 vss {0.15f*wire_scale*cap_scale}
-.ends kit_word_stage_delay5
-
-.subckt kit_word_stage_delay6 w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss
-Xpair1 ck2 ck2b ck2_1 ck2b_1 vdd vss word_clock_pair
-Xpair2 ck2_1 ck2b_1 ck2_2 ck2b_2 vdd vss word_clock_pair
-Xpair3 ck2_2 ck2b_2 ck2_3 ck2b_3 vdd vss word_clock_pair
-Xpair4 ck2_3 ck2b_3 ck2_4 ck2b_4 vdd vss word_clock_pair
-Xpair5 ck2_4 ck2b_4 ck2_5 ck2b_5 vdd vss word_clock_pair
-Xpair6 ck2_5 ck2b_5 ck2_6 ck2b_6 vdd vss word_clock_pair
-Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2_6 ck2b_6 d0 d1 d2 d3 vdd vss word_stage_core
-Cw_ck2_1 ck2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_1 ck2b_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_2 ck2_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_2 ck2b_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_3 ck2_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_3 ck2b_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_4 ck2_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_4 ck2b_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_5 ck2_5 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_5 ck2b_5 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_6 ck2_6 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_6 ck2b_6 vss {0.15f*wire_scale*cap_scale}
-.ends kit_word_stage_delay6
-
-.subckt kit_word_stage_delay7 w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss
-Xpair1 ck2 ck2b ck2_1 ck2b_1 vdd vss word_clock_pair
-Xpair2 ck2_1 ck2b_1 ck2_2 ck2b_2 vdd vss word_clock_pair
-Xpair3 ck2_2 ck2b_2 ck2_3 ck2b_3 vdd vss word_clock_pair
-Xpair4 ck2_3 ck2b_3 ck2_4 ck2b_4 vdd vss word_clock_pair
-Xpair5 ck2_4 ck2b_4 ck2_5 ck2b_5 vdd vss word_clock_pair
-Xpair6 ck2_5 ck2b_5 ck2_6 ck2b_6 vdd vss word_clock_pair
-Xpair7 ck2_6 ck2b_6 ck2_7 ck2b_7 vdd vss word_clock_pair
-Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2_7 ck2b_7 d0 d1 d2 d3 vdd vss word_stage_core
-Cw_ck2_1 ck2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_1 ck2b_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_2 ck2_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_2 ck2b_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_3 ck2_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_3 ck2b_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_4 ck2_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_4 ck2b_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_5 ck2_5 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_5 ck2b_5 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_6 ck2_6 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_6 ck2b_6 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_7 ck2_7 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_7 ck2b_7 vss {0.15f*wire_scale*cap_scale}
-.ends kit_word_stage_delay7
-
-.subckt kit_word_stage_delay8 w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss
-Xpair1 ck2 ck2b ck2_1 ck2b_1 vdd vss word_clock_pair
-Xpair2 ck2_1 ck2b_1 ck2_2 ck2b_2 vdd vss word_clock_pair
-Xpair3 ck2_2 ck2b_2 ck2_3 ck2b_3 vdd vss word_clock_pair
-Xpair4 ck2_3 ck2b_3 ck2_4 ck2b_4 vdd vss word_clock_pair
-Xpair5 ck2_4 ck2b_4 ck2_5 ck2b_5 vdd vss word_clock_pair
-Xpair6 ck2_5 ck2b_5 ck2_6 ck2b_6 vdd vss word_clock_pair
-Xpair7 ck2_6 ck2b_6 ck2_7 ck2b_7 vdd vss word_clock_pair
-Xpair8 ck2_7 ck2b_7 ck2_8 ck2b_8 vdd vss word_clock_pair
-Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2_8 ck2b_8 d0 d1 d2 d3 vdd vss word_stage_core
-Cw_ck2_1 ck2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_1 ck2b_1 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_2 ck2_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_2 ck2b_2 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_3 ck2_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_3 ck2b_3 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_4 ck2_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_4 ck2b_4 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_5 ck2_5 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_5 ck2b_5 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_6 ck2_6 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_6 ck2b_6 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_7 ck2_7 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_7 ck2b_7 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2_8 ck2_8 vss {0.15f*wire_scale*cap_scale}
-Cw_ck2b_8 ck2b_8 vss {0.15f*wire_scale*cap_scale}
-.ends kit_word_stage_delay8
 
 * The word lines of the benches change on both ck2 edges, so both halves are held
 * first. Lines d0..d3 then change only through r (ck2 rising) or f (ck2 falling) and

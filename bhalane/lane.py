@@ -11,6 +11,7 @@ from bhalane import measure, prbs, spice, tx_stimulus
 ROOT = spice.ROOT
 UI = 62.5e-12
 CK8_PERIOD = 2 * UI
+CK2_PERIOD = 8 * UI
 VREF = 0.175
 EDGE = 10e-12
 NEIGHBOURS = 15
@@ -117,6 +118,15 @@ BIAS_CURRENT = 20e-6
 RX_RESET_RELEASE = 1.2e-9
 MAX_STEP = 2e-12
 DUTY_WINDOW_PERIODS = 10
+# Latest arrival (ps) of the routed 8:4 stage's word lines after its ck2 port edge, clock
+# tree included, from the flow bench's timing with the kit's typical, slow and fast cells
+# (word_arrival_*_max_ps). The flow bench prints its gap to these figures.
+ROUTED_WORD_ARRIVAL_PS = {"tt": 132.1, "ss": 191.7, "ff": 99.2}
+# Inverter pairs on ck2 ahead of the kit-cell word stage, so that its lines arrive as late as
+# the routed stage's. A pair adds about 6.3, 8.3 and 5.1 ps at tt, ss and ff (kit-cell deck,
+# schematic), and the lane prints the arrival it gets (word_arrival_ps).
+WORD_CLOCK_PAIRS = {"tt": 14, "ss": 16, "ff": 13}
+WORD_LINES = ["d0", "d1", "d2", "d3"]
 
 LEAF_CELLS = ["clock_divider", "tx_mux4", "tx_mux2", "tx_predriver", "tx_driver", "pad",
               "rx_termination", "rx_input_switch", "rx_comparator", "rx_trim_dac", "rx_bias",
@@ -178,7 +188,54 @@ def static_input(name, level):
             f"R{name}_source {name}_source {name} 1k\n")
 
 
-def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neighbours=False):
+def word_stage(pairs):
+    """The kit-cell word stage behind a chain of inverter pairs on ck2.
+
+    With no pair the stage takes the divider's own ck2 and ck2b. Behind a chain, ck2b is the
+    chain's end through one more inverter.
+    """
+    if isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < 0:
+        raise ValueError(f"pairs must be a non-negative integer, got {pairs!r}")
+    if pairs == 0:
+        return "Xword w0 w1 w2 w3 w4 w5 w6 w7 ck2_tx ck2b_tx d0 d1 d2 d3 vdd_bench 0 kit_word_stage\n"
+    text, clock = "", "ck2_tx"
+    for index in range(1, pairs + 1):
+        late = f"ck2_word{index}"
+        text += f"Xword_pair{index} {clock} {late} vdd_bench 0 word_clock_pair\n"
+        text += f"Cw_{late} {late} 0 {{0.15f*wire_scale*cap_scale}}\n"
+        clock = late
+    text += (f"Xword_ck2b 0 vdd_bench {clock} ck2b_word INVx2_ASAP7_75t_L\n"
+             "Cw_ck2b_word ck2b_word 0 {0.15f*wire_scale*cap_scale}\n")
+    return text + f"Xword w0 w1 w2 w3 w4 w5 w6 w7 {clock} ck2b_word d0 d1 d2 d3 vdd_bench 0 kit_word_stage\n"
+
+
+def word_arrival(t, ck2, lines, level, start, stop):
+    """Latest time (s) from a ck2 edge to the next change of any word line, in [start, stop].
+
+    Each line change is paired with the last ck2 edge, either way, before it. A change that
+    follows its edge by half a ck2 period or more leaves the pairing ambiguous and raises.
+    """
+    edges = measure.crossings(t, ck2, level, "both")
+    latest = None
+    for v in lines:
+        changes = measure.crossings(t, v, level, "both")
+        changes = changes[(changes >= start) & (changes <= stop)]
+        for change in changes:
+            before = edges[edges < change]
+            if before.size == 0:
+                raise ValueError(f"a word line changes at {change:.4g} s before any ck2 edge")
+            delay = change - before[-1]
+            if delay >= CK2_PERIOD / 2:
+                raise ValueError(f"a word line changes {delay * 1e12:.1f} ps after its ck2 edge, "
+                                 "half a period or more")
+            latest = delay if latest is None else max(latest, delay)
+    if latest is None:
+        raise ValueError("no word line changes in the window")
+    return latest
+
+
+def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neighbours=False,
+               word_pairs=0):
     """Supplies, clocks, stimulus, neighbours and receiver controls around the two levels.
 
     bias maps lane nodes to their running voltages (see running_bias), used as initial
@@ -205,7 +262,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neig
     # The word-stage sources' own kit inverters sit on a rail named after the vdd parameter.
     text += "Vvdd_word_sources vdd 0 {vdd}\n"
     text += tx_stimulus.word_stage_sources(bits, vdd="vdd", breakpoints=False)
-    text += "Xword w0 w1 w2 w3 w4 w5 w6 w7 ck2_tx ck2b_tx d0 d1 d2 d3 vdd_bench 0 kit_word_stage\n"
+    text += word_stage(word_pairs)
     text += ("Xtx d0 d1 d2 d3 ck8i ck8ib ck8q ck8qb rst_tx ck4_tx ck4b_tx ck2_tx ck2b_tx "
              "ck1_tx ck1b_tx pad_near_data pad_near_clock vdd_tx_data vdd_tx_clock "
              "vddq_data vddq_clock 0 tx_slice\n")
@@ -263,7 +320,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neig
     text += "".join(f"Cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}\n" for net in wired)
 
     saved = ["pad_far_data", "pad_near_data", "pad_far_clock", "vddq", "ck_rx", "ck2_rx",
-             "d0", "w0", "ck2_tx", "rst_tx", "rst_rx"]
+             "w0", "ck2_tx", "rst_tx", "rst_rx"] + WORD_LINES
     saved += DEMUX_OUTPUTS + NEIGHBOUR_PADS
     currents = ["vsense_data", "vsense_clock"] + [f"v{name}" for name in SUPPLIES[1:]]
     vectors = " ".join([f"v({node})" for node in saved] + [f"i({source})" for source in currents])
@@ -338,7 +395,8 @@ def lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias=None, idle_ne
     netlist = spice.bench_netlist(corner, LEAF_CELLS)
     levels = "".join(f".include {ROOT / path}\n" for path in LEVELS)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_values(corner)["vdd"])
-    body, patterns = lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias, idle_neighbours)
+    body, patterns = lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias, idle_neighbours,
+                                WORD_CLOCK_PAIRS[corner])
     return "bhalane lane\n" + netlist + _kit_text(netlist) + levels + body + ".end\n", patterns
 
 
@@ -450,6 +508,11 @@ def transistor_lane(folder, corner, delay_code, trim_a, trim_b, compared_bits=CO
     log, cpu = spice.run(text, folder, "lane", minutes=60, cpu=True)
     raw = spice.read_raw(Path(folder) / "lane.raw")
     figures = lane_figures(raw, bits, vdd, compared_bits)
+    settle = first_bit + SETTLE_BITS * UI
+    arrival = word_arrival(raw["time"], raw["v(ck2_tx)"], [raw[f"v({line})"] for line in WORD_LINES],
+                           vdd / 2, settle, settle + figures["prbs_bits"] * UI)
+    figures["word_arrival_ps"] = arrival * 1e12
+    figures["word_arrival_gap_ps"] = abs(arrival * 1e12 - ROUTED_WORD_ARRIVAL_PS[corner])
     figures.update({"delay_code": delay_code, "trim_a_code": trim_a, "trim_b_code": trim_b,
                     "cpu_s": cpu, "cpu_s_per_bit": cpu / figures["prbs_bits"]})
     return figures

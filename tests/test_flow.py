@@ -129,3 +129,17 @@ def test_bench_fails_without_flow(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
     assert flow.main() == 1
     assert capsys.readouterr().out == ""
+
+
+def test_arrival_gap_takes_the_worst_corner():
+    figures = {"word_arrival_typical_max_ps": 130.0, "word_arrival_slow_max_ps": 200.0,
+               "word_arrival_fast_max_ps": 99.0}
+    table = {"tt": 132.1, "ss": 191.7, "ff": 99.2}
+    assert flow.arrival_gap(figures, table) == pytest.approx(8.3)
+    swapped = {"tt": 191.7, "ss": 132.1, "ff": 99.2}
+    assert flow.arrival_gap(figures, swapped) == pytest.approx(67.9)
+
+
+def test_arrival_gap_without_a_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.arrival_gap({"word_arrival_slow_max_ps": 200.0}, {"tt": 1, "ss": 2, "ff": 3})

@@ -301,3 +301,60 @@ def test_idle_neighbours_hold_their_levels():
     assert any(len(set(pattern)) == 2 for pattern in switching)
     assert all(len(set(pattern)) == 1 for pattern in idle)
     assert sorted(int(pattern[0]) for pattern in idle) == sorted(index % 2 for index in range(len(idle)))
+
+
+# Word-line arrival after ck2
+
+def _square(t, edges, start_high=False):
+    """A 0/1 trace that toggles at each time in edges, with 1 ps ramps."""
+    level = 1.0 if start_high else 0.0
+    out = np.empty(t.size)
+    times = np.sort(np.asarray(edges, dtype=float))
+    for index, time in enumerate(t):
+        count = np.searchsorted(times, time - 0.5e-12)
+        out[index] = level if count % 2 == 0 else 1.0 - level
+    return out
+
+
+def _word_traces(delays):
+    """ck2 toggling every 250 ps; line j changes delays[j] after every ck2 edge."""
+    t = np.arange(0.0, 3e-9, 0.5e-12)
+    ck2_edges = np.arange(100e-12, 3e-9, 250e-12)
+    ck2 = _square(t, ck2_edges)
+    lines = [_square(t, ck2_edges + delay) for delay in delays]
+    return t, ck2, lines
+
+
+def test_word_arrival_is_the_latest_line():
+    t, ck2, lines = _word_traces([40e-12, 95e-12, 60e-12, 20e-12])
+    arrival = lane.word_arrival(t, ck2, lines, 0.5, 0.5e-9, 2.5e-9)
+    assert arrival == pytest.approx(95e-12, abs=1e-12)
+
+
+def test_word_arrival_in_either_order_of_lines():
+    t, ck2, lines = _word_traces([95e-12, 40e-12])
+    forward = lane.word_arrival(t, ck2, lines, 0.5, 0.5e-9, 2.5e-9)
+    backward = lane.word_arrival(t, ck2, lines[::-1], 0.5, 0.5e-9, 2.5e-9)
+    assert forward == pytest.approx(backward) == pytest.approx(95e-12, abs=1e-12)
+
+
+def test_word_arrival_with_a_stopped_ck2_fails():
+    t, ck2, lines = _word_traces([60e-12])
+    ck2 = np.where(t > 1.2e-9, ck2[np.searchsorted(t, 1.2e-9)], ck2)
+    with pytest.raises(ValueError):
+        lane.word_arrival(t, ck2, lines, 0.5, 0.5e-9, 2.5e-9)
+
+
+def test_word_arrival_without_changes_fails():
+    t, ck2, _ = _word_traces([])
+    with pytest.raises(ValueError):
+        lane.word_arrival(t, ck2, [np.zeros(t.size)], 0.5, 0.5e-9, 2.5e-9)
+
+
+def test_word_stage_chain():
+    assert lane.word_stage(0).count("word_clock_pair") == 0
+    text = lane.word_stage(3)
+    assert text.count("word_clock_pair") == 3
+    assert "ck2_word3 ck2b_word d0 d1 d2 d3" in text
+    with pytest.raises(ValueError):
+        lane.word_stage(-1)
