@@ -72,9 +72,22 @@ Divider reset fights the open latch
    rising and d1 is retimed by a latch, which gives about 95 ps of setup and 30 ps of hold at
    tt.
 
-Word stage glitch
-   A kit flop that drives the output while it updates would glitch. ck2 high passes the ck2b
-   flop, so each flop changes only after it has been deselected.
+Word stage used ck2 as data
+   The first kit-cell word stage picked its two flop banks with ck2 and ck2b in an AOI22,
+   which a static timer cannot time against ck4 at the 4:2 mux. The RTL and the stand-in now
+   use the XOR double-data-rate form: a register on each ck2 edge and d = r XOR f, so every
+   change of a word line is one register's edge through one XOR.
+
+XOR stage on the bench's word lines sent 4 bits early
+   The bench's lines w0 to w3 change at ck2 falling and w4 to w7 at ck2 rising, so the
+   falling-edge register could not take w0 to w3 directly. Each half is held on its own
+   capture edge first (16 flops), which keeps the serial latency. The RTL's byte lines change
+   only after ck2 rises, so it holds the last four bits only.
+
+4:2 input window
+   The tx_mux4 capture latches need up to 29.1 ps of setup at ss, and their hold is negative at
+   every corner (-8.0 ps at ff is the worst), from ``benches/blocks/tx_mux4_window_tb.py``
+   (schematic). The flow's constraints take 30 ps and -8 ps.
 
 Comparator and trim DAC
 -----------------------
@@ -110,7 +123,8 @@ Calibration switch pole
 
 1 mV decisions at ss
    At ss 4 of 24 decisions of the functional bench fail, all of them 1 mV inputs after an
-   opposite 100 mV bit. Every 10 mV and 100 mV decision is right. This is still open.
+   opposite 100 mV bit. Every 10 mV and 100 mV decision is right. On the MOS-capacitor trim
+   DAC 1 of 24 still fails (``comparator_tb.sp`` at ss). This is still open.
 
 Calibration moved the trip
    The input pair kicks ``in`` by about 115 mV at each clock edge. With a 1-fin shunt the
@@ -477,3 +491,85 @@ Bench reads raced the clock edges
 Icarus and SystemVerilog names
    ``checker`` is a SystemVerilog keyword, so the instance is ``pattern_checker``. Icarus
    wants explicit casts for enum ternaries, so next-state logic uses if/else.
+
+PRBS7 word check passed at every slip
+   A shifted PRBS7 is the same sequence later, so matching a received word against any run of
+   sent words proved nothing about the order. The word-path case compares each received word
+   with the sent word that its stream position gives.
+
+Logic flow
+----------
+
+Error count missed 1 GHz at slow by 0.68 ns
+   The kit's adder map turned the checker's popcount and saturating add into ripple chains of
+   full-adder cells. ``ADDER_MAP_FILE`` is left empty, so abc builds the adders.
+
+Error count still 139 ps short with RVT cells
+   At the slow corner (0.63 V, 100 C) the RVT cells missed by 138.6 ps. The logic now takes the
+   LVT cells, the threshold of the slice's own devices.
+
+Word lines 9.9 ps short at slow
+   The output port buffer added about 23 ps to about 67 ps of ck2 tree, a 70 ps clock-to-Q of
+   the asynchronous-reset flop and the XOR. The outputs are driven straight from their XOR,
+   which leaves 5.3 ps of setup slack at slow (flow bench).
+
+Lane driven with the routed arrival
+   The routed 8:4 stage's latest word line arrives 132.1, 191.7 and 99.2 ps after its ck2 port
+   edge with typical, slow and fast cells, while the bare kit-cell stand-in arrives after
+   72.6, 102.9 and 54.2 ps (tt, ss, ff, schematic). The lane puts six kit inverter pairs on
+   ck2 ahead of the stand-in at every corner (10.3, 14.2 and 8.1 ps a pair), prints the arrival
+   it sees, and the flow bench holds the lane's table to the routed figures.
+
+Hold repair inserted about 230 buffers
+   Host inputs have a 0 ps minimum budget from the ideal edge, while the capture side carries
+   60 to 90 ps of clock tree. The repair is correct, but it costs area and routing time. Port
+   budgets that follow the tree would save it if the area is ever needed.
+
+Planted faults
+--------------
+
+Pre-driver fin count
+   ``Nup2_p`` at 7 fins instead of 72 slows the pad's fall from 11.7 to 68.5 ps at ss
+   (driver figures, schematic), and the model's eye at ss narrows from 0.444 to 0.145 UI
+   (0.456 UI at tt and 0.442 at ff, still above 0.4), so the fault is caught by
+   ``model_eye_width`` at ss. Slips in ``Nup2_n`` or ``Nup1_p`` that stop the pad from
+   finishing a 1010 pulse make the driver bench's measure fail, which is a crash and no catch.
+
+Trim DAC capacitor on the wrong node
+   A halved bit weight would be caught only about 6% of the time, because the walk still stops
+   across a small step. With bit 4's xp capacitor on xn the whole curve moves (code 0 from
+   -67 mV to -1 mV at tt) and codes 31 and 32 lie 36 mV apart. Worked out from the 40 drawn
+   offsets and the patched trim DAC's curve, 12, 11 and 9 comparators end above 10 mV at tt,
+   ss and ff, the worst at 43.8, 45.1 and 40.0 mV, and the offset bench on a patched copy gave
+   45.0, 46.25 and 41.25 mV. Bit 3 on the wrong node misses by only 1 to 3 mV, and bit 5
+   breaks nearly every comparator.
+
+Checker tap
+   The checker's PRBS7 feedback on register bit 4 instead of bit 5 never locks on the
+   generator's stream. The logic bench on a patched copy failed 11 of 46 cases, among them
+   training at every corner.
+
+Bench run time
+--------------
+
+Trim DAC operating points
+   Each of the trim DAC bench's 140 runs needed about 1,130 Newton iterations of gmin stepping
+   for its operating point (a third also source stepping), because the first Newton step is
+   singular at internal nodes of the DAC devices, and a ``reset`` re-parsed the deck before
+   each run. The sources are now altered without a reset and the solver is KLU (about 490
+   iterations). Every trip stayed within 0.0012 mV at tt, ss and ff, and a run costs 64 to 95
+   CPU s instead of about 210.
+
+Delay bench read after a code change
+   Reading the first cycle after a code change moved fall delays by up to 0.28 ps, because the
+   register takes the code on the line's own rising output edge, which can come just before
+   that cycle's first edge. The bench holds each code for 4 cycles and reads the third, and
+   fails if the next code could load while a read edge is still in the line (19% fewer time
+   points, every delay within 0.02 ps).
+
+Step limits of the comparator and sampling decks
+   With a step limit of 1.5 or 2 ps about 120 of the 128 trip searches ended without a
+   bracket, and the sampling map aborted at 4 ps and gained 5% at 3 ps. Holding each code for
+   3 cycles moved the map by up to 0.35 ps, because the lag is quantised by the vernier's
+   phases. Both decks keep their settings.
+

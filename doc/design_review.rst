@@ -57,7 +57,8 @@ Plan review
      - The lane releases both divider chains from reset and compares bit by bit. The serializer
        and demux benches start each divider unreset in all eight phases at tt and ss (32 cases,
        0 failed, a fixed slip that word alignment removes; ``--start all``, outside CI). The
-       flow's boundary paths are pending (flow).
+       ``flow`` bench times the word lines into the 4:2 mux and the demux bits into the word
+       former (taken on rx ck2 falling) at slow and fast.
    * - 5
      - An edge-aligned forwarded clock collects far-end crosstalk on its own edges, about 9 ps
        peak-to-peak at ss.
@@ -170,8 +171,10 @@ Second review
      - The setup and hold window at the 4:2 inputs against ck4 is budgeted from the mux bench,
        the flow's outputs are constrained to it including clock-tree latency, and the lane is
        driven with the routed arrival times at each corner.
-     - Not built yet (8:4 stage, flow). The first lane drives the 4:2 inputs from kit flip-flops
-       on the TX ck2.
+     - ``flow`` bench: d[3:0] constrained against ck4 with the tx_mux4 window bench's 30 ps
+       setup and -8 ps hold, clocks propagated, 5.3 ps of setup slack at slow. The lane's
+       kit-cell stage is delayed to the routed arrival at each corner (rows
+       ``word_arrival_table`` and ``word_arrival_match``).
 
 Review of the first lane
 ------------------------

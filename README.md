@@ -10,7 +10,7 @@ integration nodes, and a 5-bit current-starved delay line centres the clock in t
 
 ```
  near die                                                                  far die
- word stage (kit flops on TX ck2) -> 4:2 latch mux (ck4) -> 2:1 latch mux (ck8 I)
+ 8:4 word stage (XOR DDR on TX ck2) -> 4:2 latch mux (ck4) -> 2:1 latch mux (ck8 I)
    -> pre-driver -> driver -> pad ==== data line (neighbours 0, 1) ====> pad, 150 fF, 50 ohm
                                                                            |-> switch -> comparator A (ck)  -> 1:4 demux -+
                                                                            +-> switch -> comparator B (ckb) -> 1:4 demux -+-> 8 bits at 2 GHz
@@ -210,21 +210,27 @@ without an error or a duty outside 50 +- 1%.
 Every subcircuit ends with `vdd vss` (the driver with `vddq vss`). The levels
 `analog/tx_slice.sp` and `analog/rx_slice.sp` instantiate these leaf blocks, and the RX level
 also holds the clock spine to the other 15 lanes' delay lines. Long nets take their loads from
-`analog/floorplan_loads.sp`, which `floorplan/floorplan.py` writes (see Floorplan below). `benches/kit_word_stage.sp` is made of kit cells and stands in for
-the synthesised 8:4 stage.
+`analog/floorplan_loads.sp`, which `floorplan/floorplan.py` writes (see Floorplan below).
+`benches/kit_word_stage.sp` is made of kit cells and stands in for the synthesised 8:4 stage
+in the transistor benches.
 
 ## Running
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`,
-Icarus Verilog, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and
-the sign-off tool `signoff`, which is installed on the project's machines and is not part of
-this repository.
+Icarus Verilog, Python 3.11 with the packages in `requirements.txt` (cocotb and gdstk among
+them), Yosys and OpenROAD with OpenROAD-flow-scripts and its asap7 platform in `$FLOW_HOME`
+(for the `flow` bench), and the sign-off tool `signoff`, which is installed on the project's
+machines and is not part of this repository.
 
 | Command | What it does |
 |---|---|
 | `make test` | the unit tests, then `signoff run signoff/bhalane.toml`; this is what CI runs |
 | `make lane CORNER=tt` | the whole transistor lane at one corner through `signoff sim` |
-| `make plots` | the channel-loss and pad-eye plots in `doc/plots/` |
+| `make plots` | the channel-loss, statistical-eye and training-trace plots in `doc/plots/` |
+| `make plots-lane` | lane runs at tt, ss and ff and their pad-eye plots |
+| `make bathtub` | the model's bathtub curves at every corner to 1e-15, `doc/bathtub.md` |
+| `make datasheet` | `doc/datasheet.md` from the last sign-off run or the recorded values |
+| `make signoff-values` | keeps the last sign-off run's values as the datasheet's record |
 | `make views` | the model's training views of tt, ss and ff in `tests/cases/`, which the logic bench reads |
 | `make floorplan` | the floorplan's long-net include, `doc/plots/floorplan.png` and each die's slice area |
 | `make wires` | every bench that carries wire loads at every corner with wire_scale 1 and 2, and `doc/wire_sweep.md` |
@@ -279,9 +285,108 @@ error-free run, and word alignment is a command of its own.
 | ERRORS | 0x5 | 15:0 saturating PRBS error count |
 | WORD_SLIP | 0x6 | 3:0 slip, writable with the slip override |
 
-The `logic` bench (`benches/logic.py`) runs 42 cocotb cases around a plant in
+The `logic` bench (`benches/logic.py`) runs 46 cocotb cases around a plant in
 `bhalane/logic_plant.py`, among them training on the model's views of tt, ss and ff in
 `tests/cases/` (written by `make views`), offsets beyond trim reach, the eye centre at codes 4,
-10, 21 and 27 and straddling both ends, all 16 word slips, and reset in every state, plus a
-reset test that counts unknown outputs. Its last run gave 0 failed of 42 and 0 unknown
+10, 21 and 27 and straddling both ends, all 16 word slips, the offset bench's transistor trip
+curves, and reset in every state, plus a reset test that counts unknown outputs. It also runs
+the 32 cases of the transmit word path below. Its last run (commit 2bd8337, `python3
+benches/logic.py`) gave 0 failed of 78 and 0 unknown outputs.
+
+## Transmit word path
+
+`rtl/tx_word_path.sv` takes a 16-bit word on the TX ck1 from the PRBS7 or PRBS15 generator or
+from the fixed alignment word, and drives the 4:2 latch mux's d[3:0] on the TX ck2. Both the
+16:8 and the 8:4 stage are XOR double-data-rate pairs: a register on each clock edge, with the
+line taken as their XOR, so every change of a line is one register's edge through one XOR and
+no clock is used as data. The static timer can then time each line into the 4:2 mux as an
+ordinary register-to-output path. The serial order is the one the lane has always used, bit 0
+of the word first.
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| ck1 | in | 1 | TX ck1, 1 GHz |
+| ck2 | in | 1 | TX ck2, 2 GHz |
+| reset | in | 1 | asynchronous, active high |
+| pattern | in | 2 | static: 0 PRBS7, 1 PRBS15, 2 fixed word (3 acts as PRBS7) |
+| fixed_word | in | 16 | alignment word, bit 0 sent first |
+| word | out | 16 | word being sent, on ck1 |
+| d | out | 4 | to tx_mux4 d0..d3, changes only after a ck2 edge |
+
+The logic bench's word-path cases drive the path from a ck4 divider model, serialise d[3:0] as
+tx_mux4 and tx_mux2 do, deserialise into the two demux outputs and feed `rtl/word_former.sv`.
+At every slip from 0 to 15, for PRBS7 and for the alignment word, exactly one slip of the word
+former must give the sent words, each at the index its stream position gives.
+
+In the transistor lane the path is `benches/kit_word_stage.sp`, the same XOR form in kit
+cells, behind six kit inverter pairs on ck2 that stand for the routed clock tree. Its lines
+then arrive as late as the routed stage's at each corner (see Logic flow), which the lane
+measures and prints as `word_arrival_ps`.
+
+## Logic flow
+
+The `flow` bench (`benches/flow.py`) takes the receive logic and the transmit word path as one
+design (`flow/bhalane_logic.sv`) through the kit's stock OpenROAD flow for asap7
+(`flow/config.mk`, LVT cells, synthesis at the slow corner, repair at slow and fast, the
+constraints read again after the clock tree with the clocks propagated). It then times the
+routed database with one Liberty corner loaded at a time, slow, fast and typical, with a 5%
+derate on cell and net delays, and prints the routing violations, the worst setup and hold
+slack at slow and fast, the derate the timer holds, and the word lines' arrival after their
+ck2 port edge. A missing tool, a failed step or a report section it cannot read fails the
+bench.
+
+| Clock or path | Constraint (`flow/constraint.sdc`, ps) |
+|---|---|
+| rx_ck2, rx_ck1 | 500 and 1000, ck1 one divider delay (12 to 23 ps) after ck2 |
+| tx_ck4 (virtual) | 250, rising where the 4:2 mux's d latches close |
+| tx_ck2, tx_ck1 | 500 and 1000, one and two divider delays after ck4 |
+| TX and RX clocks | asynchronous to each other |
+| demux bits | in 10 to 50 after rx ck2 rising, taken on ck2 falling |
+| d[3:0] to the 4:2 mux | 30 of setup and -8 of hold against ck4 rising, from the tx_mux4 window bench |
+| host ports | 200 and 0 against their own ck1 |
+| derate | 0.95 early, 1.05 late |
+
+A run on 2 cores (NUM_CORES=2) took about 9 minutes and gave, with the design at 2,933 cells
+and 379 um^2:
+
+| Figure | Slow (WC) | Fast (BC) | Typical (TC) |
+|---|---|---|---|
+| Worst setup slack | 5.3 ps | 73.0 ps | 58.1 ps |
+| Worst hold slack | 41.2 ps | 10.5 ps | 25.0 ps |
+| Word lines' arrival after ck2, earliest to latest | 137.7 to 191.7 ps | 76.3 to 99.2 ps | 98.9 to 132.1 ps |
+
+Routing violations were 0. The tightest setup path is d[3] into the 4:2 mux launched on ck2
+falling, and the tightest hold path a word bit on tx_ck1 at fast. The lane's kit-cell stage is
+delayed to the latest arrival at each corner (`bhalane/lane.py`, `ROUTED_WORD_ARRIVAL_PS`),
+and the project rows `word_arrival_table` (flow) and `word_arrival_match` (lane) hold the
+table to the routed figures and the lane to the table.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off tool applies to a copy of the
+project, and must turn a passing row into a failing one.
+
+| Fault | Slip | Row that catches it | Figure on the patched copy |
+|---|---|---|---|
+| `floorplan_slice_row.patch` | the slice on the core side of the bump field | `model_eye_width_slow` | 0.37 UI at ss |
+| `predriver_pullup_fins.patch` | the pull-up branch's last PMOS at 7 fins, not 72 | `model_eye_width_slow` | 0.145 UI at ss (pad fall 68.5 ps) |
+| `trim_dac_bit4_node.patch` | bit 4's xp capacitor on xn | `offset_trimmed` | 45.0, 46.3, 41.3 mV at tt, ss, ff |
+| `prbs_checker_tap.patch` | the checker's PRBS7 tap on bit 4, not 5 | `logic_failures` | 11 of 46 cases failed |
+
+The figures are from runs of the row's bench on a patched copy (schematic, and model for the
+eye). The design notes give the arithmetic that chose each slip. Both slips that close the
+model's eye do so at ss only, where it is narrowest, so they are aimed at the project row
+`model_eye_width_slow` (the locked row's figure and limit at ss), and their faults rerun the
+model at that corner alone.
+
+## Datasheet, bathtub and plots
+
+`make datasheet` writes `doc/datasheet.md` from the last sign-off run's values, or from the
+record `doc/signoff_values.csv` when there is none, with the floorplan's areas, the ports and
+registers, the case for a forwarded clock and the channel's cursors that make pre-emphasis
+unnecessary. `make bathtub` runs the model at tt, ss and ff and writes `doc/bathtub.md` and
+`doc/plots/bathtub.png` down to 1e-15, which is a Gaussian-tail estimate. `make plots` draws
+the channel loss, the model's statistical eye at ss and a training trace from the logic bench,
+and `make plots-lane` the pad eyes of lane runs at the three corners.
+ Its last run gave 0 failed of 42 and 0 unknown
 outputs.
