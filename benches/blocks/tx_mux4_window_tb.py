@@ -11,6 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from bhalane import sim, spice, tx_stimulus  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tx_serializer_tb import crossings  # noqa: E402
+
 DECK = ROOT / "benches" / "blocks" / "tx_mux4_window_tb.sp"
 CK4_PERIOD = 2 * tx_stimulus.CK8_PERIOD
 UNIT = tx_stimulus.UNIT_INTERVAL
@@ -122,13 +125,6 @@ write tx_mux4_window_tb.raw {vectors}
 .end
 """
 
-
-def crossings(time, wave, level):
-    """Linear-interpolated crossing times and directions (+1 rising, -1 falling)."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
 
 
 def periods(raw, vdd, plan):
