@@ -382,6 +382,9 @@ def reflow(text, width=96):
     return "\n\n".join(blocks)
 
 
+PERFORMANCE_HEADER = ("Figure", "Unit", "Limit", "tt", "ss", "ff", "Run")
+
+
 def table_text(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
@@ -437,7 +440,7 @@ Values are from {source}. "Schematic" is ngspice on the hand-written transistor 
 the floorplan's wire loads (nothing is extracted). "Model" is the statistical eye, whose error
 rates are estimates. The lane compares 128 PRBS7 bits, so it shows no low error rate.
 
-{table_text(("Figure", "Unit", "Limit", "tt", "ss", "ff", "Run"), performance_rows)}
+{table_text(PERFORMANCE_HEADER, performance_rows)}
 {missing_text}
 The trim rows also run with every wire load doubled (`make wires`, `doc/wire_sweep.md`). Widths
 at 1e-15 and the assumptions behind every rate are in `doc/bathtub.md`.
@@ -520,6 +523,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--values", help="values.csv to use in place of the run or the record")
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--table", action="store_true",
+                        help="print the performance table alone, as the README's results take it")
     args = parser.parse_args(argv)
     try:
         if args.values:
@@ -527,6 +532,13 @@ def main(argv=None):
             source = f"`{args.values}`" + (f", {' '.join(comments)}" if comments else "")
         else:
             values, source = value_source()
+        if args.table:
+            rows, missing = performance(values, spec_rows())
+            print(f"<!-- {source} -->")
+            print(table_text(PERFORMANCE_HEADER, rows))
+            if missing:
+                print(f"\nNo value: {', '.join(missing)}")
+            return 0
         text = document(values, source, spec_rows(),
                         floorplan_areas(),
                         [cursors("line alone"),

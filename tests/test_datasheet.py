@@ -139,3 +139,11 @@ def test_every_port_needs_a_description():
         datasheet.group_ports(["a", "b", "c", "vss"], described, "cell")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.group_ports(["a", "vss"], described, "cell")
+
+
+def test_results_table_alone(tmp_path, capsys):
+    path = write(tmp_path, "prbs,tt,0,bits,schematic\nprbs,ss,2,bits,schematic\n", comment="# a run\n")
+    assert datasheet.main(["--table", "--values", str(path)]) == 0
+    text = capsys.readouterr().out
+    assert "| Figure | Unit | Limit | tt | ss | ff | Run |" in text
+    assert "| 0 | 2 |" in text
