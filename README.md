@@ -24,53 +24,91 @@ integration nodes, and a 5-bit current-starved delay line centres the clock in t
 
 Every figure below names its run. "Schematic" means ngspice on the hand-written transistor
 netlists with the floorplan's wire loads; nothing is extracted from a layout. "Model" means the
-statistical-eye model, whose rates are estimates. Rows of the specification that are not met
-yet, and parts not built yet, are listed in `signoff/pending`.
+statistical-eye model, whose rates are estimates. Rows of the specification that are not met,
+and design faults not mended, are listed in `signoff/pending`.
 
-The lane now trains itself. At each corner the `model` and `lane` benches measure the driver,
+The lane trains itself. At each corner the `model` and `lane` benches measure the driver,
 package, comparators and sampling map in transistors, build the statistical eye, and run the
 SystemVerilog training logic in Icarus against it. The `lane` bench then runs the whole
 transistor deck on the codes the logic found, with the comparator mismatch of the lane seed
-(seed 1, 12 mV sigma on every comparator, trim DAC and switch device).
+(seed 1, 12 mV sigma on every comparator, trim DAC and switch device), and drives the 4:2
+mux from the kit-cell word stage delayed to the routed 8:4 stage's arrival.
 
-| Figure | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| PRBS7 bit errors, 15 neighbours switching | 0 | 0 of 128 | 0 of 128 | 0 of 128 | lane, schematic |
-| Pad eye height at the far pad | at least 80 mV at ss | 230.6 mV | 194.9 mV | 243.4 mV | lane, schematic |
-| Pad eye width at vref | at least 0.5 UI at ss | 0.78 UI | 0.73 UI | 0.77 UI | lane, schematic |
-| Driver supply ripple | at most 40 mV | 14.4 mV | 12.4 mV | 16.0 mV | lane, schematic |
-| Energy, data lane plus a sixteenth of the clock lane | at most 0.9 pJ/bit at tt | 0.222 pJ/bit | 0.177 | 0.279 | lane, schematic |
-| RX clock duty over the compared bits | 48 to 52% | 50.8 to 51.0% | 50.3 to 50.7% | 51.6 to 51.7% | lane, schematic |
-| Trained delay code (centre of the error-free run) | | 10 | 18 | 20 | model bench, logic on the model |
-| Where A and B sample at that code, after the pad-eye centre | | 0.6, 2.2 ps | 0.6, -3.7 ps | -10.8, -5.6 ps | lane and sampling map |
-| Trained trims A, B | | 27, 28 | 28, 29 | 27, 28 | logic on the model |
-| Offset before trim (code 32), A and B, lane seed | reported | 10.3, 5.8 mV | 9.5, 4.6 mV | 11.2, 6.4 mV | comparator figures, schematic |
-| Offset after trim, A and B, lane seed | | 0.3, -0.5 mV | 1.3, -0.1 mV | -0.2, -0.8 mV | comparator figures, schematic |
-| Offset after trim, worst of 40 (20 seeds, both comparators) | at most 10 mV | 1.75 mV | 1.57 mV | 2.00 mV | offset, schematic |
-| Offset before trim, worst of 40 | reported | 51.4 mV | 53.7 mV | 50.3 mV | offset, schematic |
-| Sigma of the threshold offsets drawn | 11.5 to 12.5 mV | 11.79 mV | 11.79 mV | 11.79 mV | offset |
-| Trim range, code 0 / 63 | beyond +-60 mV (project) | -67.3 / +64.1 mV | -66.7 / +64.8 mV | -76.3 / +72.9 mV | trim_dac, schematic |
-| Trim step, smallest / largest | above 0, at most 2.9 mV (project) | 1.90 / 2.48 mV | 1.91 / 2.43 mV | 2.08 / 2.84 mV | trim_dac, schematic |
-| Eye height at 1e-12 | at least 30 mV | 179.3 mV | 118.4 mV | 179.1 mV | model |
-| Eye width at 1e-12 | at least 0.4 UI | 0.57 UI | 0.44 UI | 0.54 UI | model |
-| Model against transistors, pad-eye height | at most 20% | 3.6% | 5.8% | 3.2% | lane |
-| Calibration trip against data trip | at most 2 mV | 0.78 mV | 0.59 mV | 1.07 mV | calibration, schematic |
-| Eye-centre code, A and B | 4 to 27 | 7, 8 | 16, 18 | 24, 25 | sampling, schematic |
-| Delay-line largest step | at most 3 ps at ss | 1.99 ps | 2.86 ps | 1.46 ps | delay, schematic |
-| Delay-line span | at least 40 ps at ff | 55.0 ps | 71.2 ps | 41.0 ps | delay, schematic |
-| Comparator, 10 mV resolved (stretch) | at most 45 ps at ss | 32.4 ps | 43.0 ps | 26.3 ps | comparator, schematic |
-| Driver pull-up / pull-down | reported | 49.7 / 50.0 ohm | 64.2 / 60.8 ohm | 40.2 / 41.8 ohm | driver, schematic |
-| Channel Z0, 100 MHz to 16 GHz | 45 to 55 ohm (project) | 47.1 to 53.3 ohm | | | channel, model |
-| Lane CPU time per compared bit, under the tool on 2 cores | at most 4 s at tt (plan) | 3.10 s | 2.60 s | 3.52 s | lane, CI run |
+The table holds every row of the specification and the project's own rows at the corners
+where each applies, as `python3 -m bhalane.datasheet --table` prints them from the values of
+`signoff run signoff/bhalane.toml --release` on commit 46c2ee3 (a clean clone, 6 cores). That
+run ended `SIGNOFF PASS`, and the CI run below gave the same figures, which
+`doc/signoff_values.csv` records for the datasheet. The trim rows are shown with wire
+loads as drawn. With doubled wires (wire_scale 2) they give -64.4 / +61.6, -62.8 / +61.6 and
+-74.1 / +70.8 mV at codes 0 / 63, smallest steps 1.82, 1.80 and 2.05 mV and largest steps
+2.35, 2.29 and 2.77 mV at tt, ss and ff.
 
-The figures in the table come from `make wires` on commit d27fe01 at wire_scale 1, which runs
-the same benches at the same corners as CI, on 5 cores; the driver row is from the `driver`
-bench, whose circuit did not change. A whole `.ci/run` on a clean clone of commit d27fe01 with two cores (`taskset -c 0,1`, empty HOME) gave the same figures at every corner, ended `SIGNOFF OPEN` with only the six flow rows open, caught the floorplan fault, and took 75.5 minutes of wall time. The lane compares 128 bits after 24
-settling bits, so it shows no low error rate, and ngspice's devices carry no noise in a
-transient. At tt and ff the error-free run on the model touches an end of the line, so the
-logic sets its end-of-line warning and settles in the middle of the run. With the neighbours
-idle at the same tt codes (10, 27, 28) the lane gives 0.2218 pJ/bit against 0.2217 with them
-switching, so the split of the shared vddq measures the data lane's own energy.
+| Figure | Unit | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors with neighbours switching | bits | at most 0 | 0 | 0 | 0 | lane, schematic |
+| PRBS7 bits compared | bits | at least 127 | 128 | 128 | 128 | lane, schematic |
+| Neighbour drivers switching their own patterns |  | at least 15 | 15 | 15 | 15 | lane, schematic |
+| Eye height at the receiver pad | mV | at least 80 at ss |  | 194.9 |  | lane, schematic |
+| Eye width at the receiver pad | UI | at least 0.5 at ss |  | 0.7344 |  | lane, schematic |
+| Offset after trim, worst over the mismatch run | mV | at most 10 | 1.75 | 1.575 | 2 | offset, schematic |
+| Comparators trimmed in the mismatch run |  | at least 40 | 40 | 40 | 40 | offset, schematic |
+| Sigma of the threshold offsets drawn | mV | 11.5 to 12.5 | 11.79 | 11.79 | 11.79 | offset, schematic |
+| Offset before trim, worst over the mismatch run (reported) | mV | reported | 51.39 | 53.66 | 50.3 | offset, schematic |
+| Largest delay-line step | ps | at most 3 at ss |  | 2.861 |  | delay, schematic |
+| Delay-line span, code 0 to 31 | ps | at least 40 at ff |  |  | 41.02 | delay, schematic |
+| Smallest delay-line step (monotonic when not negative) | ps | at least 0 | 1.472 | 0.726 | 1.126 | delay, schematic |
+| Driver supply ripple, all neighbours switching | mV | at most 40 | 14.32 | 12.44 | 15.99 | lane, schematic |
+| Estimated eye height at 1e-12, 16 lanes, crosstalk and droop | mV | at least 30 | 179.3 | 118.4 | 179.1 | model bench, model |
+| Estimated eye width at 1e-12, 16 lanes, crosstalk and droop | UI | at least 0.4 | 0.5657 | 0.4438 | 0.5437 | model bench, model |
+| Training failures of the logic on the model |  | at most 0 | 0 | 0 | 0 | model bench, RTL on the model |
+| Model against transistors, pad eye height | % | at most 20 | 3.648 | 5.821 | 3.25 | lane, schematic |
+| Data lane and a sixteenth of the clock lane | pJ/bit | at most 0.9 at tt; at most 0.55 at tt | 0.2215 |  |  | lane, schematic |
+| Time to resolve 10 mV | ps | at most 45 at ss |  | 42.96 |  | comparator, schematic |
+| Driver pull-up impedance (reported) | ohm | reported | 49.74 | 64.17 | 40.22 | driver, schematic |
+| Driver pull-down impedance (reported) | ohm | reported | 49.99 | 60.79 | 41.76 | driver, schematic |
+| Failed cases of the logic bench around the model |  | at most 0 at tt | 0 |  |  | logic bench, RTL in Icarus |
+| Cases run by the logic bench |  | at least 6 at tt | 78 |  |  | logic bench, RTL in Icarus |
+| Unknown outputs after reset in Icarus |  | at most 0 at tt | 0 |  |  | logic bench, RTL in Icarus |
+| Routing violations in the stock flow |  | at most 0 at tt | 0 |  |  | flow bench, routed logic in OpenROAD |
+| Setup slack, slow corner, 5% derate | ps | at least 0 at tt | 5.298 |  |  | flow bench, routed logic in OpenROAD |
+| Hold slack, slow corner, 5% derate | ps | at least 0 at tt | 41.21 |  |  | flow bench, routed logic in OpenROAD |
+| Setup slack, fast corner, 5% derate | ps | at least 0 at tt | 72.99 |  |  | flow bench, routed logic in OpenROAD |
+| Hold slack, fast corner, 5% derate | ps | at least 0 at tt | 10.54 |  |  | flow bench, routed logic in OpenROAD |
+| Timing derate applied in the flow | % | at least 5 at tt | 5 |  |  | flow bench, routed logic in OpenROAD |
+| Comparator trip in calibration mode against data mode, both comparators | mV | at most 2 | 0.781 | 0.586 | 1.074 | calibration, schematic |
+| Delay code whose sampling instant lies nearest the pad-eye centre, comparator A | code | 4 to 27 | 7 | 16 | 24 | sampling, schematic |
+| Delay code whose sampling instant lies nearest the pad-eye centre, comparator B | code | 4 to 27 | 8 | 18 | 25 | sampling, schematic |
+| Lowest RX clock duty cycle over the compared bits | % | at least 48 | 50.82 | 50.29 | 51.55 | lane, schematic |
+| Highest RX clock duty cycle over the compared bits | % | at most 52 | 50.98 | 50.65 | 51.63 | lane, schematic |
+| Victim insertion loss at 8 GHz, ngspice ladder | dB | -4.2 to -3.8 | -4 | -4 | -4 | channel bench, model and ngspice ladder |
+| Far-end coupling from line 1 at 8 GHz, ngspice ladder | dB | -25 to -23 | -24 | -24 | -24 | channel bench, model and ngspice ladder |
+| Far-end coupling from line 3 at 8 GHz, ngspice ladder | dB | -25 to -23 | -24 | -24 | -24 | channel bench, model and ngspice ladder |
+| Lowest victim \|Z0\| from 100 MHz to 16 GHz, model | ohm | at least 45 | 47.15 | 47.15 | 47.15 | channel bench, model and ngspice ladder |
+| Highest victim \|Z0\| from 100 MHz to 16 GHz, model | ohm | at most 55 | 53.27 | 53.27 | 53.27 | channel bench, model and ngspice ladder |
+| Series inductance the skin branches add at 100 MHz, share of ch_l | % | at most 20 | 14.96 | 14.96 | 14.96 | channel bench, model and ngspice ladder |
+| Rms difference between the ngspice and model victim pulses, share of the peak | % | at most 1 | 0.001749 | 0.001749 | 0.001749 | channel bench, model and ngspice ladder |
+| Comparator trip at trim code 0 | mV | at most -60 | -67.32 | -66.71 | -76.33 | trim_dac, schematic |
+| Comparator trip at trim code 63 | mV | at least 60 | 64.15 | 64.78 | 72.88 | trim_dac, schematic |
+| Smallest trip step between neighbouring trim codes | mV | at least 0 | 1.896 | 1.905 | 2.084 | trim_dac, schematic |
+| Largest trip step between neighbouring trim codes | mV | at most 2.9 | 2.478 | 2.435 | 2.837 | trim_dac, schematic |
+| Comparators of the mismatch run whose trim walk reaches code 0 or 63 without a flip, which fails calibration |  | at most 0 | 0 | 0 | 0 | offset, schematic |
+| Largest gap between the routed word lines' latest arrival and the lane's table, over the three Liberty corners | ps | at most 5 at tt | 0.042 |  |  | flow bench, routed logic in OpenROAD |
+| Gap between the word lines' latest arrival in the lane and the routed stage's | ps | at most 10 | 0.3182 | 0.3523 | 3.587 | lane, schematic |
+
+| Other figures | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Trained delay code, trims A and B | 10; 27, 28 | 18; 28, 29 | 20; 27, 28 | model bench, logic on the model |
+| Where A and B sample at that code, after the pad-eye centre | 0.6, 2.2 ps | 0.6, -3.7 ps | -10.8, -5.6 ps | lane and sampling map |
+| Word lines' latest arrival after ck2, lane / routed | 132.4 / 132.1 ps | 192.1 / 191.7 ps | 102.8 / 99.2 ps | lane, schematic; flow bench |
+| Energy, data lane plus a sixteenth of the clock lane | 0.222 pJ/bit | 0.176 pJ/bit | 0.278 pJ/bit | lane, schematic |
+| Lane CPU time per compared bit, under the tool on 2 cores | 3.20 s | 2.98 s | 4.71 s | lane, CI run |
+
+CI (`.ci/run` on a clean clone of commit 46c2ee3 beside a copy of shared, empty HOME,
+`taskset -c 0,1`) ended `SIGNOFF PASS` with 48 of 48 spec items and 4 of 4 faults caught, and
+took 5,435 s (90.6 minutes) of wall time. The lane compares 128 bits
+after 24 settling bits, so it shows no low error rate, and ngspice's devices carry no noise in
+a transient. At tt and ff the error-free run on the model touches an end of the line, so the
+logic sets its end-of-line warning and settles in the middle of the run.
 
 The model's eye at 1e-12 is an estimate. It assumes 0.3 ps rms of random jitter on each of the
 data and clock launch edges, 5 ps peak-to-peak of deterministic jitter (dual Dirac), each
