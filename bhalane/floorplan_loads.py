@@ -8,31 +8,60 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = ROOT / "analog" / "floorplan_loads.sp"
 
-_PARAM = re.compile(r"\.param\s+(\w+)\s*=\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)f")
+_NUMBER = r"(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+# a net's capacitance in fF, and its resistance in ohms under the net's name with _r
+_CAPACITANCE = re.compile(r"\.param\s+(\w+)\s*=\s*" + _NUMBER + "f")
+_RESISTANCE = re.compile(r"\.param\s+(\w+)_r\s*=\s*" + _NUMBER)
 
 
-def loads(path=INCLUDE):
-    """Net name -> load in farads at nominal. A missing, empty or garbled include raises."""
-    found = {}
+def parse(path=INCLUDE):
+    """(net -> farads, net -> ohms) at nominal. A missing, empty or garbled include raises, as
+    does a resistance whose net has no capacitance."""
+    farads, ohms = {}, {}
     for line in Path(path).read_text().splitlines():
         if not line.lower().startswith(".param"):
             continue
-        match = _PARAM.fullmatch(line.strip())
-        if not match:
-            raise ValueError(f"{path}: garbled load line {line.strip()!r}")
-        name, value = match.group(1), float(match.group(2)) * 1e-15
-        if name in found:
+        text = line.strip()
+        resistance = _RESISTANCE.fullmatch(text)
+        capacitance = _CAPACITANCE.fullmatch(text)
+        if resistance:
+            name, table, value = resistance.group(1), ohms, float(resistance.group(2))
+        elif capacitance and not capacitance.group(1).endswith("_r"):
+            name, table, value = capacitance.group(1), farads, float(capacitance.group(2)) * 1e-15
+        else:
+            raise ValueError(f"{path}: garbled load line {text!r}")
+        if name in table:
             raise ValueError(f"{path}: {name} is given twice")
-        found[name] = value
-    if not found:
+        table[name] = value
+    if not farads:
         raise ValueError(f"{path} gives no loads")
-    return found
+    orphans = sorted(set(ohms) - set(farads))
+    if orphans:
+        raise ValueError(f"{path}: resistance without a load for {', '.join(orphans)}")
+    return farads, ohms
+
+
+def loads(path=INCLUDE):
+    """Net name -> load in farads at nominal."""
+    return parse(path)[0]
+
+
+def resistances(path=INCLUDE):
+    """Net name -> wire resistance in ohms at nominal."""
+    return parse(path)[1]
 
 
 def load(name, path=INCLUDE):
     table = loads(path)
     if name not in table:
         raise KeyError(f"{path} has no load {name}")
+    return table[name]
+
+
+def resistance(name, path=INCLUDE):
+    table = resistances(path)
+    if name not in table:
+        raise KeyError(f"{path} has no resistance {name}_r")
     return table[name]
 
 
