@@ -3,16 +3,18 @@
 
 Both dies carry the same 110 um bump map at the die edge (y = 0 is the edge that faces the
 other die). The slice is data lane 6 and the clock lane, whose bumps sit side by side in the
-first row, and its blocks are placed in the channel between those two bumps. Each long net is
-routed as the rectilinear minimum spanning tree of its pins, and its capacitance is written
-as a SPICE include of .param lines.
+first row, and its blocks are placed in the channel between those two bumps. The pad nets are
+straps on the top metal, the RX clock reaches every lane's delay line through a balanced tree
+in the row channel, and the nets inside the slice are the rectilinear spanning trees of their
+pins. Every net is checked against the landing pads and the other nets, and its width, R and
+C are written as a SPICE include of .param lines.
 """
 
 import argparse
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
@@ -26,7 +28,7 @@ KIT_CDL = Path("asap7") / "netlist" / "asap7sc7p5t_28_L.cdl"
 PITCH = 110.0
 COLUMNS = 9
 ROWS = 4
-# landing pad with the ESD diodes under it; no block is placed on it
+# landing pad with the ESD diodes under it; no block is placed on it and no net crosses it
 LANDING = 60.0
 BUMP_MAP = {
     "tx": [["d0", "d2", "d4", "d6", "ck", "d8", "d10", "d12", "d14"],
@@ -59,16 +61,50 @@ RX_LOGIC_AREA = 120.0
 GAP = 2.0
 GRID = 1.0
 
-# Wire R and C a um, from the set_wire_rc lines of the kit's platforms/asap7/setRC.tcl
-# (there in kohm/um and fF/um): signal 3.23151E-02 and 1.73323E-01, clock 5.13971E-02 and
-# 1.44549E-01
-WIRE = {"signal": (32.3151, 0.173323e-15), "clock": (51.3971, 0.144549e-15),
-        "spine": (0.4010, 0.347e-15)}
-# The RX clock spine is a 1 um M9 wire between grounded M9 shields at minimum spacing.
-# setRC.tcl stops at M7, so M9 takes M7's sheet resistance (12.53 ohm/um at 32 nm, 0.40
-# ohm/sq), which is pessimistic for a top layer. Its capacitance is M7's 0.147 fF/um for the
-# two sidewalls plus 0.20 fF/um^2 of plate to M8 (relative permittivity 2.7 over 0.12 um).
-SPINE_LAYER = "M9, 1 um wide, shielded"
+# Nets inside the slice: R and C a um from the set_wire_rc lines of the kit's
+# platforms/asap7/setRC.tcl (there in kohm/um and fF/um), signal 3.23151E-02 and 1.73323E-01,
+# clock 5.13971E-02 and 1.44549E-01, at minimum width. They are drawn across on M4 and up on
+# M5, at those layers' width and pitch in the kit's 1x tech LEF.
+WIRE = {"signal": (32.3151, 0.173323e-15), "clock": (51.3971, 0.144549e-15)}
+LOWER_ACROSS = "M4"
+LOWER_UP = "M5"
+LOWER_WIDTH = 0.024
+LOWER_PITCH = 0.048
+LOWER_TRACKS = 16
+
+# Top metal. setRC.tcl stops at M7, so M8 and M9 take M7's sheet resistance (12.53 ohm/um at
+# 32 nm, 0.40 ohm/sq), which is pessimistic for the top layers. A shielded wire has M7's
+# 0.147 fF/um for its two sidewalls to grounded shields at minimum spacing, plus 0.20 fF/um^2
+# of plate to the layer below (relative permittivity 2.7 over 0.12 um). An unshielded strap
+# keeps the plate and takes 0.15 fF/um of fringe for its two edges, about the shielded
+# sidewalls, because an open edge couples down to the layer below and across to whatever
+# runs beside it.
+TOP_SHEET = 12.5311 * 0.032
+SHIELDED_SIDEWALL = 0.147e-15
+TOP_PLATE = 0.20e-15
+STRAP_FRINGE = 0.15e-15
+# M8 and M9 minimum width and spacing; a shield is one minimum-width wire
+TOP_SPACE = 0.04
+SHIELD_WIDTH = 0.04
+
+# Pad straps on M9, um wide. The TX straps carry the termination current, so their R adds
+# to the driver's 50 ohm source impedance: 7 um holds the 34 um run to about 2 ohm. The RX
+# straps carry no DC current because the termination sits at the bump. Their R only feeds
+# the switches' or the receiver's input (about 8 ohm into the receiver's 200 fF is 1.5 ps),
+# so 2 um is enough, and it puts about a third of a 7 um strap's capacitance on the pad.
+STRAP_WIDTH = {"tx_wire_driver_pad": 7.0, "tx_wire_clock_driver_pad": 7.0,
+               "rx_wire_pad_comparator": 2.0, "rx_wire_clock_pad_receiver": 2.0}
+
+# RX clock tree, shielded, um wide a level
+TREE_WIDTH = {"trunk": 4.0, "level1": 4.0, "level2": 2.0, "level3": 1.0, "level4": 1.0}
+# The tree's runs across the row channel sit on their own tracks, 5 um apart, which clears
+# a 4 um run and its shields from the next.
+TREE_TRACK = 5.0
+# The tree runs across on M8 and up on M9, the kit's preferred directions. M9 alone cannot
+# hold it: every column's drops span the row channel and would cross the runs above them.
+TREE_ACROSS = "M8"
+TREE_UP = "M9"
+STRAP_LAYER = "M9"
 
 BLOCKS = {
     "tx": {"driver": ["tx_driver"], "predriver": ["tx_predriver"], "mux2": ["tx_mux2"],
@@ -84,38 +120,74 @@ BLOCKS = {
            "buffer": ["rx_clock_buffer"], "logic": ["logic"]},
 }
 
-# name: (die, kind, pins, what it is); a pin is a block or a bump
+
+@dataclass
+class NetPlan:
+    die: str
+    kind: str          # signal, clock or strap
+    routes: list       # pins of each wire that the name stands for
+    about: str
+    period_ps: float   # bit time or clock period of the signal
+
+
+def copies(count, pins):
+    return [list(pins) for _ in range(count)]
+
+
+# A pin is a block or a bump. A name that stands for several alike wires carries the longest.
 NETS = {
-    "tx_wire_driver_pad": ("tx", "signal", ["driver", DATA_BUMP], "driver to the data bump"),
-    "tx_wire_clock_driver_pad": ("tx", "signal", ["clock_driver", CLOCK_BUMP],
-                                 "clock driver to the clock bump"),
-    "tx_wire_word_stage": ("tx", "signal", ["word_stage", "mux4"],
-                           "8:4 stage to the 4:2 mux, each of d0 to d3"),
-    "tx_wire_clock_tree": ("tx", "clock", ["div4", "mux4", "div2"],
-                           "ck4 from its divider to the 4:2 mux and the next divider"),
-    "rx_wire_pad_comparator": ("rx", "signal", [DATA_BUMP, "switch_a", "switch_b"],
-                               "data bump to both calibration switches"),
-    "rx_wire_clock_pad_receiver": ("rx", "clock", [CLOCK_BUMP, "receiver"],
-                                   "clock bump to the clock receiver"),
-    "rx_wire_receiver_line": ("rx", "clock", ["receiver", "delay_line"],
-                              "clock receiver to the delay line"),
-    "rx_wire_line_buffer": ("rx", "clock", ["delay_line", "buffer"],
-                            "delay line to the clock buffer"),
-    "rx_wire_clock_tree": ("rx", "clock", ["buffer", "comparator_a", "demux_a", "div4"],
-                           "ck from the buffer to comparator A, demux A and the divider"),
-    "rx_wire_clock_tree_b": ("rx", "clock", ["buffer", "comparator_b", "demux_b", "div4"],
-                             "ckb from the buffer to comparator B, demux B and the divider"),
-    "rx_wire_divider_demux": ("rx", "clock", ["div4", "demux_a", "demux_b", "div2"],
-                              "ck4 from its divider to both demuxes and the next divider"),
+    "tx_wire_driver_pad": NetPlan("tx", "strap", [[DATA_BUMP, "driver"]],
+                                  "driver to the data bump", 62.5),
+    "tx_wire_clock_driver_pad": NetPlan("tx", "strap", [[CLOCK_BUMP, "clock_driver"]],
+                                        "clock driver to the clock bump", 125.0),
+    "tx_wire_word_stage": NetPlan("tx", "signal", copies(4, ["word_stage", "mux4"]),
+                                  "8:4 stage to the 4:2 mux, each of d0 to d3", 250.0),
+    "tx_wire_clock_tree": NetPlan("tx", "clock", copies(2, ["div4", "mux4", "div2"]),
+                                  "ck4 from its divider to the 4:2 mux and the next divider,"
+                                  " and ck4b alike", 250.0),
+    "rx_wire_pad_comparator": NetPlan("rx", "strap", [[DATA_BUMP, "switch_a", "switch_b"]],
+                                      "data bump to both calibration switches", 62.5),
+    "rx_wire_clock_pad_receiver": NetPlan("rx", "strap", [[CLOCK_BUMP, "receiver"]],
+                                          "clock bump to the clock receiver", 125.0),
+    "rx_wire_receiver_line": NetPlan("rx", "clock", [["receiver", "delay_line"]],
+                                     "clock receiver to the delay line", 125.0),
+    "rx_wire_line_buffer": NetPlan("rx", "clock", [["delay_line", "buffer"]],
+                                   "delay line to the clock buffer", 125.0),
+    "rx_wire_clock_tree": NetPlan("rx", "clock",
+                                  [["buffer", "comparator_a", "demux_a", "div4"]],
+                                  "ck from the buffer to comparator A, demux A and the divider",
+                                  125.0),
+    "rx_wire_clock_tree_b": NetPlan("rx", "clock",
+                                    [["buffer", "comparator_b", "demux_b", "div4"]],
+                                    "ckb from the buffer to comparator B, demux B and the"
+                                    " divider", 125.0),
+    "rx_wire_divider_demux": NetPlan("rx", "clock",
+                                     copies(2, ["div4", "demux_a", "demux_b", "div2"]),
+                                     "ck4 from its divider to both demuxes and the next"
+                                     " divider, and ck4b alike", 250.0),
+    "rx_wire_demux_logic": NetPlan("rx", "signal",
+                                   copies(4, ["demux_a", "logic"])
+                                   + copies(4, ["demux_b", "logic"]),
+                                   "each demux output to the logic, the longest of the eight",
+                                   500.0),
+    "rx_wire_ck1_logic": NetPlan("rx", "clock", [["div1", "logic"]],
+                                 "ck1 from its divider to the logic", 1000.0),
+    "rx_wire_ck2_tree": NetPlan("rx", "clock",
+                                copies(2, ["div2", "demux_a", "demux_b", "div1", "logic"]),
+                                "ck2 from its divider to both demuxes, the ck1 divider and the"
+                                " logic, and ck2b alike", 500.0),
+    "rx_wire_code_line": NetPlan("rx", "signal", copies(5, ["logic", "delay_line"]),
+                                 "each Gray delay-code line from the logic to the delay line",
+                                 1000.0),
 }
 
-
-# The spine runs along the slice row from the clock receiver to the delay lines of the
-# other 15 lanes. Each lane's line sits at the same offset from its data bump as lane 6's,
-# mirrored right of the clock bump, and the second-row lanes hang on a drop from the row.
-SPINE = {"rx_wire_clock_spine_left": "clock spine from the receiver to the lines left of it",
-         "rx_wire_clock_spine_right": "clock spine from the receiver to the lines right of it",
-         "rx_wire_clock_spine_drop": "one drop from the spine to a second-row lane's line"}
+TREE_ABOUT = {
+    "trunk": "clock tree trunk from the receiver to the root",
+    "level1": "one clock tree level-1 segment, root to a group of four columns",
+    "level2": "one clock tree level-2 segment, group to a pair of columns",
+    "level3": "one clock tree level-3 segment, pair to a column",
+    "level4": "one clock tree level-4 drop, row channel to a lane's delay line",
+}
 
 
 @dataclass
@@ -133,6 +205,37 @@ class Block:
     def box(self):
         half = self.side / 2
         return (self.x - half, self.y - half, self.x + half, self.y + half)
+
+
+@dataclass
+class Segment:
+    """A straight piece of wire; clearance is kept on both sides for its shields."""
+    layer: str
+    start: tuple
+    end: tuple
+    width: float
+    clearance: float = 0.0
+
+    @property
+    def length(self):
+        return manhattan(self.start, self.end)
+
+    def box(self, clear=True):
+        half = self.width / 2 + (self.clearance if clear else 0.0)
+        (x0, y0), (x1, y1) = self.start, self.end
+        return (min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+@dataclass
+class Wire:
+    """One drawn wire: its name for messages, the blocks and bumps it joins, its pieces."""
+    name: str
+    pins: set
+    segments: list = field(default_factory=list)
+
+    @property
+    def length(self):
+        return sum(segment.length for segment in self.segments)
 
 
 # Block sizes
@@ -253,6 +356,17 @@ def bump_centres(die):
             if name.startswith(("d", "ck"))}
 
 
+def landing_pads(die):
+    """(bump name, centre) of every bump, supplies included."""
+    return [(name, (PITCH / 2 + PITCH * column, PITCH / 2 + PITCH * row))
+            for row, names in enumerate(BUMP_MAP[die]) for column, name in enumerate(names)]
+
+
+def landing_box(centre):
+    half = LANDING / 2
+    return (centre[0] - half, centre[1] - half, centre[0] + half, centre[1] + half)
+
+
 def abut(blocks, names, start, y, direction):
     """Places blocks in a row at height y from start, each GAP after the last, along direction."""
     edge = start
@@ -298,42 +412,81 @@ def place(die, areas):
         bias.x = blocks["comparator_b"].x
         bias.y = blocks["comparator_b"].box()[3] + GAP + bias.side / 2
         abut(blocks, ["div4", "div2", "div1"], bias.box()[2], bias.y, +1)
+        # logic in the row channel beside the slice
         logic = blocks["logic"]
-        logic.x, logic.y = (data_x + clock_x) / 2, PITCH
-    check_overlaps(die, blocks, bumps)
+        logic.x, logic.y = (data_x + clock_x) / 2, data_y + PITCH / 2
+    check_overlaps(die, blocks, landing_pads(die))
     return blocks, bumps
 
 
-def check_overlaps(die, blocks, bumps):
+def overlap(first, second):
+    """The common part of two boxes (x0, y0, x1, y1), or None where they share no area."""
+    common = (max(first[0], second[0]), max(first[1], second[1]),
+              min(first[2], second[2]), min(first[3], second[3]))
+    return common if common[0] < common[2] and common[1] < common[3] else None
+
+
+def inside(box, outer):
+    return (outer[0] <= box[0] and outer[1] <= box[1]
+            and box[2] <= outer[2] and box[3] <= outer[3])
+
+
+def check_overlaps(die, blocks, pads):
     """No two blocks overlap, and no block but the decap sits on a landing pad."""
     boxes = [(name, block.box()) for name, block in blocks.items()]
     for index, (name, box) in enumerate(boxes):
         for other, second in boxes[index + 1:]:
-            if box[0] < second[2] and second[0] < box[2] and box[1] < second[3] and second[1] < box[3]:
+            if overlap(box, second):
                 raise SystemExit(f"{die}: {name} overlaps {other}")
         if name == "decap":
             continue
-        for bump, (x, y) in bumps.items():
-            half = LANDING / 2
-            if box[0] < x + half and x - half < box[2] and box[1] < y + half and y - half < box[3]:
-                raise SystemExit(f"{die}: {name} sits on the landing pad of bump {bump}")
+        for bump, centre in pads:
+            if overlap(box, landing_box(centre)):
+                raise SystemExit(f"{die}: {name} sits on the landing pad of bump {bump} "
+                                 f"at {centre}")
 
 
-# Nets
+# Routing
 
 def manhattan(first, second):
     return abs(first[0] - second[0]) + abs(first[1] - second[1])
 
 
-def spanning_length(points):
-    """Length of the rectilinear minimum spanning tree over points (Prim)."""
-    inside, outside, total = [points[0]], list(points[1:]), 0.0
+def spanning_edges(points):
+    """Edges of the rectilinear minimum spanning tree over points (Prim), each from the
+    point already in the tree."""
+    inside_tree, outside, edges = [points[0]], list(points[1:]), []
     while outside:
-        length, point = min((manhattan(a, b), b) for a in inside for b in outside)
-        total += length
-        inside.append(point)
-        outside.remove(point)
-    return total
+        _, first, second = min((manhattan(a, b), a, b) for a in inside_tree for b in outside)
+        edges.append((first, second))
+        inside_tree.append(second)
+        outside.remove(second)
+    return edges
+
+
+def spanning_length(points):
+    return sum(manhattan(a, b) for a, b in spanning_edges(points))
+
+
+def pieces(points, across, up, width, clearance=0.0):
+    """Straight segments along a polyline, across on one layer and up on the other."""
+    found = []
+    for start, end in zip(points, points[1:]):
+        if start == end:
+            continue
+        if start[0] != end[0] and start[1] != end[1]:
+            raise ValueError(f"{start} to {end} is not straight")
+        layer = across if start[1] == end[1] else up
+        found.append(Segment(layer, start, end, width, clearance))
+    return found
+
+
+def spanning_route(points, across, up, width):
+    """The spanning tree's edges as L routes, across from the first point, then up."""
+    found = []
+    for first, second in spanning_edges(points):
+        found += pieces([first, (second[0], first[1]), second], across, up, width)
+    return found
 
 
 def pin(name, blocks, bumps):
@@ -344,13 +497,80 @@ def pin(name, blocks, bumps):
     return (block.x, block.y)
 
 
-def wire(die, kind, about, length, segments):
-    ohms_per_um, farads_per_um = WIRE[kind]
-    resistance, load = ohms_per_um * length, farads_per_um * length
-    return {"die": die, "about": about, "kind": kind, "length_um": length, "farads": load,
-            "ohms": resistance, "elmore_ps": 0.5 * resistance * load * 1e12,
-            "segments": segments}
+# Net checks. No net is checked against the blocks: a block sits on the lower metals, so the
+# top-metal nets pass over it, and the slice's own M4 and M5 nets are left to the block router.
 
+def crossing(wire, pads):
+    """(segment, bump, centre) where the wire crosses a landing pad other than its own bump's."""
+    for segment in wire.segments:
+        for bump, centre in pads:
+            if bump not in wire.pins and overlap(segment.box(), landing_box(centre)):
+                return segment, bump, centre
+    return None
+
+
+def clash(wire, other, blocks):
+    """A segment of each wire that overlap on one layer, or None. Pins are block centres, so
+    two nets of one block meet inside it; overlap inside a block that both wires join is
+    not counted, since the block's own pins lie apart."""
+    shared = [blocks[name].box() for name in wire.pins & other.pins if name in blocks]
+    for segment in wire.segments:
+        for second in other.segments:
+            if segment.layer != second.layer:
+                continue
+            common = overlap(segment.box(), second.box())
+            if common and not any(inside(common, box) for box in shared):
+                return segment, second
+    return None
+
+
+def check_nets(die, wires, blocks, pads):
+    """No net crosses a landing pad, and no two nets overlap on one layer."""
+    for wire in wires:
+        found = crossing(wire, pads)
+        if found:
+            segment, bump, centre = found
+            raise SystemExit(f"{die}: net {wire.name} crosses the landing pad of bump {bump} "
+                             f"at {centre} on {segment.layer}")
+    for index, wire in enumerate(wires):
+        for other in wires[index + 1:]:
+            found = clash(wire, other, blocks)
+            if found:
+                raise SystemExit(f"{die}: net {wire.name} overlaps net {other.name} on "
+                                 f"{found[0].layer} near {found[0].start}")
+
+
+def shift_fits(name, shift, blocks, bumps):
+    """A pin moved by shift in x and y stays inside its block or landing pad."""
+    if name in bumps:
+        return abs(shift) < LANDING / 2
+    return abs(shift) < blocks[name].side / 2
+
+
+def track_order():
+    yield 0
+    for step in range(1, LOWER_TRACKS + 1):
+        yield step
+        yield -step
+
+
+def lower_wire(name, pins, blocks, bumps, placed):
+    """A net inside the slice on the first free track. Nets that share a block would share
+    its centre, so each is moved by a whole number of M4/M5 pitches in x and y until it
+    clears every net already drawn; its length does not change."""
+    points = [pin(item, blocks, bumps) for item in pins]
+    for step in track_order():
+        shift = step * LOWER_PITCH
+        if not all(shift_fits(item, shift, blocks, bumps) for item in pins):
+            break
+        moved = [(x + shift, y + shift) for x, y in points]
+        wire = Wire(name, set(pins), spanning_route(moved, LOWER_ACROSS, LOWER_UP, LOWER_WIDTH))
+        if not any(clash(wire, other, blocks) for other in placed):
+            return wire
+    raise SystemExit(f"no free track for net {name} within its pins' blocks")
+
+
+# RX clock tree
 
 def lane_lines(blocks, bumps):
     """Delay-line centre of every data lane but the slice's own, by the slice's offset."""
@@ -366,134 +586,345 @@ def lane_lines(blocks, bumps):
     return lines
 
 
-def spine(blocks, bumps):
-    """Left and right runs of the spine along the slice row, and one drop to the next row."""
+def centre(columns):
+    """x of the tree node over columns: halfway between its two halves' nodes."""
+    if len(columns) == 1:
+        return columns[0]
+    half = len(columns) // 2
+    return (centre(columns[:half]) + centre(columns[half:])) / 2
+
+
+@dataclass
+class Tree:
+    root: tuple
+    tracks: dict           # level -> y of its runs
+    segments: dict         # level -> [[Segment, ...] for each segment of the level]
+    paths: dict            # lane -> um of tree from the receiver to its line
+    distances: dict        # lane -> straight (Manhattan) um from the receiver to its line
+
+    def lengths(self, level):
+        return [sum(piece.length for piece in segment) for segment in self.segments[level]]
+
+
+def clock_tree(blocks, bumps):
+    """H-tree from the clock receiver to the delay line of every lane, the slice's own too.
+
+    The root sits in the row channel between the two rows of lines, above the middle of the
+    columns. Level 1 runs to the centre of each group of four columns, level 2 to each pair,
+    level 3 to each column, and level 4 drops from the channel to the row-0 and row-1 lines.
+    Each level runs across the channel on its own track and steps onto the next level's track
+    at its far end, so no run lies on top of another. Level 3 runs on the channel's centre
+    line, which makes the two drops of a column equal. The trunk rises from the receiver to
+    a track of its own below the levels, crosses to under the root and rises into it, since
+    the levels' tracks are taken and the clock bump's landing pad lies below the root."""
     receiver = (blocks["receiver"].x, blocks["receiver"].y)
     lines = lane_lines(blocks, bumps)
-    row = [point for point in lines.values() if point[1] == receiver[1]]
-    below = [point for point in lines.values() if point[1] != receiver[1]]
-    if len(row) + len(below) != 15 or len(below) != 8:
-        raise SystemExit(f"rx: spine expects 7 lines on the slice row and 8 below, "
-                         f"found {len(row)} and {len(below)}")
-    left = min(x for x, _ in row)
-    right = max(x for x, _ in row)
-    drop = below[0][1] - receiver[1]
-    if any(y - receiver[1] != drop for _, y in below):
-        raise SystemExit("rx: the second-row lines do not sit on one row")
-    drops = [((x, receiver[1]), (x, y)) for x, y in below]
-    return {"rx_wire_clock_spine_left": (receiver[0] - left, [(receiver, (left, receiver[1]))]),
-            "rx_wire_clock_spine_right": (right - receiver[0], [(receiver, (right, receiver[1]))]),
-            "rx_wire_clock_spine_drop": (drop, drops)}
+    lines[DATA_BUMP] = (blocks["delay_line"].x, blocks["delay_line"].y)
+    columns = sorted({x for x, _ in lines.values()})
+    rows = sorted({y for _, y in lines.values()})
+    if len(lines) != 16 or len(columns) != 8 or len(rows) != 2:
+        raise SystemExit(f"rx: the clock tree expects 16 lines in 8 columns and 2 rows, found "
+                         f"{len(lines)} lines in {len(columns)} columns and {len(rows)} rows")
+    channel = (rows[0] + rows[1]) / 2
+    toward = 1 if receiver[1] < channel else -1
+    tracks = {level: channel + toward * (3 - level) * TREE_TRACK for level in (1, 2, 3)}
+    tracks[4] = channel
+    jog = channel - toward * TREE_TRACK
+    clearance = TOP_SPACE + SHIELD_WIDTH
+
+    def route(points, level):
+        return pieces(points, TREE_ACROSS, TREE_UP, TREE_WIDTH[level], clearance)
+
+    root = (centre(columns), tracks[1])
+    trunk = route([receiver, (receiver[0], jog), (root[0], jog), root], "trunk")
+    segments = {"trunk": [trunk], "level1": [], "level2": [], "level3": [], "level4": []}
+    paths = {}
+    by_column = {}
+    for lane, (x, y) in lines.items():
+        by_column.setdefault(x, []).append((lane, y))
+    if any(len(found) != 2 for found in by_column.values()):
+        raise SystemExit("rx: every column of the clock tree must hold a row-0 and a row-1 line")
+
+    def branch(part, level, start, reached):
+        x = start[0]
+        half = len(part) // 2
+        for group in (part[:half], part[half:]):
+            child = centre(group)
+            segment = route([(x, tracks[level]), (child, tracks[level]),
+                             (child, tracks[level + 1])], f"level{level}")
+            segments[f"level{level}"].append(segment)
+            length = reached + sum(piece.length for piece in segment)
+            if len(group) > 1:
+                branch(group, level + 1, (child, tracks[level + 1]), length)
+                continue
+            for lane, y in by_column[child]:
+                drop = route([(child, channel), (child, y)], "level4")
+                segments["level4"].append(drop)
+                paths[lane] = length + sum(piece.length for piece in drop)
+
+    branch(columns, 1, root, sum(piece.length for piece in trunk))
+    distances = {lane: manhattan(receiver, point) for lane, point in lines.items()}
+    tree = Tree(root, tracks, segments, paths, distances)
+    check_tree(tree)
+    return tree
+
+
+def check_tree(tree):
+    """The tree's own pieces on one layer meet only at the ends they share, so that no run
+    shorts past a branch point and the levels stay as drawn."""
+    every = [piece for level in tree.segments.values() for segment in level for piece in segment]
+    for index, piece in enumerate(every):
+        for other in every[index + 1:]:
+            if piece.layer != other.layer:
+                continue
+            common = overlap(piece.box(False), other.box(False))
+            if not common:
+                continue
+            half = max(piece.width, other.width) / 2
+            shared = {piece.start, piece.end} & {other.start, other.end}
+            if not any(inside(common, (x - half, y - half, x + half, y + half))
+                       for x, y in shared):
+                raise SystemExit(f"rx: the clock tree's piece from {piece.start} to "
+                                 f"{piece.end} overlaps its piece from {other.start} to "
+                                 f"{other.end} on {piece.layer}")
+
+
+def near_and_far(tree):
+    """Lanes whose lines are nearest and farthest from the receiver along the tree; equal
+    paths go by the straight distance."""
+    def key(lane):
+        return (round(tree.paths[lane], 6), tree.distances[lane])
+    return min(tree.paths, key=key), max(tree.paths, key=key)
+
+
+# Net figures
+
+def top_figures(width, shielded):
+    """(ohm, farad) a um of a top-metal wire of this width."""
+    sidewall = SHIELDED_SIDEWALL if shielded else STRAP_FRINGE
+    return TOP_SHEET / width, sidewall + TOP_PLATE * width
+
+
+def figures(die, about, layer, width, length, ohms_per_um, farads_per_um):
+    resistance, load = ohms_per_um * length, farads_per_um * length
+    return {"die": die, "about": about, "layer": layer, "width_um": width,
+            "length_um": length, "farads": load, "ohms": resistance,
+            "elmore_ps": 0.5 * resistance * load * 1e12}
+
+
+def check_rc(name, net, period_ps):
+    """A minimum-width net's own R C must stay under a tenth of its signal's period."""
+    rc_ps = net["ohms"] * net["farads"] * 1e12
+    if rc_ps > period_ps / 10:
+        raise SystemExit(f"{net['die']}: net {name} at minimum width has R C {rc_ps:.1f} ps, "
+                         f"over a tenth of its {period_ps:.1f} ps period; widen it")
+
+
+def wire_name(name, plan, index):
+    return name if len(plan.routes) == 1 else f"{name}[{index}]"
 
 
 def measure_nets(plans):
-    nets = {}
-    for name, (die, kind, pins, about) in NETS.items():
-        blocks, bumps = plans[die]
-        points = [pin(item, blocks, bumps) for item in pins]
-        nets[name] = wire(die, kind, about, spanning_length(points),
-                          list(zip(points, points[1:])))
+    """Figures of every long net by name, the wires of each die, and the RX clock tree."""
+    nets, wires, tree = {}, {die: [] for die in plans}, None
+    for name, plan in NETS.items():
+        if plan.die not in plans or plan.kind != "strap":
+            continue
+        blocks, bumps = plans[plan.die]
+        width = STRAP_WIDTH[name]
+        drawn = [Wire(wire_name(name, plan, index), set(pins),
+                      spanning_route([pin(item, blocks, bumps) for item in pins],
+                                     STRAP_LAYER, STRAP_LAYER, width))
+                 for index, pins in enumerate(plan.routes)]
+        wires[plan.die] += drawn
+        nets[name] = figures(plan.die, plan.about, STRAP_LAYER, width,
+                             max(wire.length for wire in drawn), *top_figures(width, False))
+
     if "rx" in plans:
-        for name, (length, segments) in spine(*plans["rx"]).items():
-            nets[name] = wire("rx", "spine", SPINE[name], length, segments)
-    return nets
+        tree = clock_tree(*plans["rx"])
+        blocks, _ = plans["rx"]
+        every = [piece for level in tree.segments.values() for segment in level
+                 for piece in segment]
+        wires["rx"].append(Wire("rx_clock_tree", {"receiver", "delay_line"}, every))
+        for level, width in TREE_WIDTH.items():
+            nets[f"rx_tree_{level}"] = figures("rx", TREE_ABOUT[level], "M8/M9 sh", width,
+                                               max(tree.lengths(level)),
+                                               *top_figures(width, True))
+
+    for name, plan in NETS.items():
+        if plan.die not in plans or plan.kind == "strap":
+            continue
+        blocks, bumps = plans[plan.die]
+        drawn = []
+        for index, pins in enumerate(plan.routes):
+            wire = lower_wire(wire_name(name, plan, index), pins, blocks, bumps,
+                              wires[plan.die])
+            wires[plan.die].append(wire)
+            drawn.append(wire)
+        ohms, farads = WIRE[plan.kind]
+        nets[name] = figures(plan.die, plan.about, plan.kind, LOWER_WIDTH,
+                             max(wire.length for wire in drawn), ohms, farads)
+        check_rc(name, nets[name], plan.period_ps)
+
+    for die, (blocks, _) in plans.items():
+        check_nets(die, wires[die], blocks, landing_pads(die))
+    order = [name for name in NETS if name in nets] + [name for name in nets if name not in NETS]
+    return {name: nets[name] for name in order}, wires, tree
 
 
 # Outputs
 
-def include_text(nets):
+def tree_lines(tree):
+    """Comment lines of the include on the tree's shape, levels and lanes."""
+    counts = ", ".join(f"{len(tree.segments[level])} {level}" for level in TREE_WIDTH)
+    tracks = ", ".join(f"{tree.tracks[level]:.1f}" for level in (1, 2, 3))
+    lines = [f"* RX clock tree: root at ({tree.root[0]:.1f}, {tree.root[1]:.1f}) um, levels 1 to 3 "
+             f"across the row channel",
+             f"* at y = {tracks} um. Segments: {counts}."]
+    unequal = [level for level in TREE_WIDTH if len(set(tree.lengths(level))) > 1]
+    for level in unequal:
+        lengths = ", ".join(f"{length:.1f}" for length in tree.lengths(level))
+        lines.append(f"* The {level} segments are not equal ({lengths} um); the longest is given.")
+    if not unequal:
+        lines.append("* The segments of each level are equal in length.")
+    near, far = near_and_far(tree)
+    if tree.paths[near] == tree.paths[far]:
+        lines += [f"* Every line is {tree.paths[near]:.1f} um of tree from the receiver, so the "
+                  f"straight distance from the receiver",
+                  f"* decides: near lane {near} ({tree.distances[near]:.1f} um), far lane {far} "
+                  f"({tree.distances[far]:.1f} um)."]
+    else:
+        lines.append(f"* Near lane {near} ({tree.paths[near]:.1f} um of tree from the receiver),"
+                     f" far lane {far} ({tree.paths[far]:.1f} um).")
+    return lines
+
+
+def include_text(nets, tree=None):
+    signal_ohms, signal_farads = WIRE["signal"]
+    clock_ohms, clock_farads = WIRE["clock"]
     lines = ["* Generated by floorplan/floorplan.py from the floorplan; do not edit, run make floorplan.",
-             "* Long-net loads in farads at nominal. A user writes {NAME*wire_scale*cap_scale}.",
+             "* Long-net loads at nominal. NAME is the wire's capacitance in farads, used as",
+             "* {NAME*wire_scale*cap_scale}, and NAME_r its resistance in ohms, used as {NAME_r*res_scale}.",
              "*",
              "* Each net is the rectilinear spanning tree of its pins (bump and block centres).",
-             "* Wire per um from the set_wire_rc lines of the kit's platforms/asap7/setRC.tcl:",
-             f"* signal nets {WIRE['signal'][1] * 1e15:.6f} fF and {WIRE['signal'][0]:.4f} ohm,"
-             f" clock nets {WIRE['clock'][1] * 1e15:.6f} fF and {WIRE['clock'][0]:.4f} ohm.",
-             f"* The RX clock spine is on {SPINE_LAYER}: {WIRE['spine'][1] * 1e15:.3f} fF and"
-             f" {WIRE['spine'][0]:.3f} ohm a um,",
-             "* estimated in floorplan/floorplan.py. Its eight drops are alike, one is given.",
-             "* elmore is r c L^2 / 2 of the wire alone; a load C at its far end adds r L C.",
+             "* A name that stands for several alike wires gives the longest of them.",
+             "* Layers:",
+             f"*   signal, clock  inside the slice at minimum width, on M4 and M5, with the kit's set_wire_rc",
+             f"*                  figures (platforms/asap7/setRC.tcl): signal {signal_farads * 1e15:.6f} fF"
+             f" and {signal_ohms:.4f} ohm a um,",
+             f"*                  clock {clock_farads * 1e15:.6f} fF and {clock_ohms:.4f} ohm a um",
+             f"*   M9             unshielded strap: {TOP_SHEET:.3f}/w ohm, {TOP_PLATE * 1e15:.2f} fF/um^2"
+             f" of plate and {STRAP_FRINGE * 1e15:.2f} fF of fringe a um",
+             f"*   M8/M9 sh       RX clock tree between grounded shields, across on M8 and up on M9:",
+             f"*                  {TOP_SHEET:.3f}/w ohm, {TOP_PLATE * 1e15:.2f} fF/um^2 of plate and"
+             f" {SHIELDED_SIDEWALL * 1e15:.3f} fF of sidewall a um",
+             "* The top-metal figures are estimated in floorplan/floorplan.py.",
+             "* elmore is R C / 2 of the wire alone; a load C at its far end adds R C.",
              "*",
-             "* net                          length_um  load_fF  wire_ohm  elmore_ps"]
+             "* net                         layer     width_um length_um  load_fF  wire_ohm elmore_ps"]
     for name, net in nets.items():
-        lines.append(f"* {name:<28} {net['length_um']:9.1f} {net['farads'] * 1e15:8.3f} "
-                     f"{net['ohms']:9.0f} {net['elmore_ps']:10.2f}")
+        lines.append(f"* {name:<27} {net['layer']:<9} {net['width_um']:8.3f} {net['length_um']:9.1f} "
+                     f"{net['farads'] * 1e15:8.3f} {net['ohms']:9.3f} {net['elmore_ps']:9.3f}")
+    if tree is not None:
+        lines.append("*")
+        lines += tree_lines(tree)
     lines.append("")
     for name, net in nets.items():
         lines.append(f"* {net['about']}")
         lines.append(f".param {name}={net['farads'] * 1e15:.3f}f")
+        lines.append(f".param {name}_r={net['ohms']:.3f}")
     return "\n".join(lines) + "\n"
 
 
-def library(plans, nets):
-    layers = {"bump": 1, "landing": 2, "block": 10, "net": 20, "text": 30}
+METAL_LAYERS = {"M4": 24, "M5": 25, "M8": 28, "M9": 29}
+
+
+def library(plans, wires):
+    layers = {"bump": 1, "landing": 2, "block": 10, "text": 30}
     lib = gdstk.Library("bhalane_floorplan", unit=1e-6, precision=1e-9)
-    for die, (blocks, bumps) in plans.items():
+    for die, (blocks, _) in plans.items():
         cell = lib.new_cell(f"{die}_slice")
-        for row, names in enumerate(BUMP_MAP[die]):
-            for column, name in enumerate(names):
-                x, y = PITCH / 2 + PITCH * column, PITCH / 2 + PITCH * row
-                cell.add(gdstk.ellipse((x, y), 25, layer=layers["bump"]))
-                cell.add(gdstk.rectangle((x - LANDING / 2, y - LANDING / 2),
-                                         (x + LANDING / 2, y + LANDING / 2), layer=layers["landing"]))
-                cell.add(gdstk.Label(name, (x, y), layer=layers["text"]))
+        for name, (x, y) in landing_pads(die):
+            cell.add(gdstk.ellipse((x, y), 25, layer=layers["bump"]))
+            cell.add(gdstk.rectangle(*_corners(landing_box((x, y))), layer=layers["landing"]))
+            cell.add(gdstk.Label(name, (x, y), layer=layers["text"]))
         for block in blocks.values():
-            x0, y0, x1, y1 = block.box()
-            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layers["block"]))
+            cell.add(gdstk.rectangle(*_corners(block.box()), layer=layers["block"]))
             cell.add(gdstk.Label(block.name, (block.x, block.y), layer=layers["text"]))
-        for net in nets.values():
-            if net["die"] != die:
-                continue
-            for first, second in net["segments"]:
-                corner = (second[0], first[1])
-                cell.add(gdstk.FlexPath([first, corner, second], 0.5, layer=layers["net"]))
+        for wire in wires[die]:
+            for segment in wire.segments:
+                cell.add(gdstk.rectangle(*_corners(segment.box(False)),
+                                         layer=METAL_LAYERS[segment.layer]))
     return lib
 
 
-def plot(plans, nets, path):
+def _corners(box):
+    return (box[0], box[1]), (box[2], box[3])
+
+
+NET_COLOURS = {"M4": "#1f4e9c", "M5": "#2e9c4f", "M8": "#8e44ad", "M9": "#c0392b"}
+
+
+def plot(plans, wires, tree, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
     from matplotlib.patches import Circle, Rectangle
 
-    figure, axes = plt.subplots(2, 2, figsize=(11, 7.5), dpi=80)
-    for column, (die, (blocks, bumps)) in enumerate(plans.items()):
+    figure, axes = plt.subplots(2, 2, figsize=(11, 8), dpi=80)
+    for column, (die, (blocks, _)) in enumerate(plans.items()):
         whole, zoom = axes[0][column], axes[1][column]
-        for row, names in enumerate(BUMP_MAP[die]):
-            for index, name in enumerate(names):
-                x, y = PITCH / 2 + PITCH * index, PITCH / 2 + PITCH * row
-                colour = {"v": "#d9534f", "d": "#5b8dd6", "c": "#2e9c4f"}.get(name[0], "#999999")
-                if name == "vss":
-                    colour = "#555555"
-                for axis in (whole, zoom):
-                    axis.add_patch(Circle((x, y), 25, color=colour, alpha=0.35, lw=0))
-                    axis.text(x, y, name, ha="center", va="center", fontsize=7, clip_on=True)
+        for name, (x, y) in landing_pads(die):
+            colour = {"v": "#d9534f", "d": "#5b8dd6", "c": "#2e9c4f"}.get(name[0], "#999999")
+            if name == "vss":
+                colour = "#555555"
+            for axis in (whole, zoom):
+                axis.add_patch(Rectangle((x - LANDING / 2, y - LANDING / 2), LANDING, LANDING,
+                                         fc="none", ec=colour, lw=0.4, alpha=0.5))
+                axis.add_patch(Circle((x, y), 25, color=colour, alpha=0.3, lw=0))
+                axis.text(x, y, name, ha="center", va="center", fontsize=7, clip_on=True)
         for block in blocks.values():
             x0, y0, x1, y1 = block.box()
             for axis in (whole, zoom):
-                axis.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, fc="#f0ad4e", ec="k", lw=0.4))
+                axis.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, fc="#f0ad4e", ec="k",
+                                         lw=0.4, alpha=0.8))
             if block.name != "decap":
-                zoom.text(block.x, block.y, block.name.replace("_", " "), fontsize=6,
-                          ha="center", va="center", rotation=90)
-        for net in nets.values():
-            if net["die"] != die:
-                continue
-            for first, second in net["segments"]:
-                for axis in (zoom, whole) if net["kind"] == "spine" else (zoom,):
-                    axis.plot([first[0], second[0], second[0]], [first[1], first[1], second[1]],
-                              color="#1f4e9c" if net["kind"] == "signal" else "#2e9c4f", lw=0.8)
-        whole.set_title(f"{die.upper()} die: bump map and slice (y = 0 is the facing edge)",
-                        fontsize=9)
+                zoom.text(block.x, block.y, block.name.replace("_", " "), fontsize=5.5,
+                          ha="center", va="center", rotation=90, clip_on=True)
+        for wire in wires[die]:
+            for segment in wire.segments:
+                colour = NET_COLOURS[segment.layer]
+                (x0, y0), (x1, y1) = segment.start, segment.end
+                if segment.layer in ("M8", "M9"):
+                    x, y, right, top = segment.box(False)
+                    zoom.add_patch(Rectangle((x, y), right - x, top - y, fc=colour, lw=0,
+                                             alpha=0.35))
+                    whole.plot([x0, x1], [y0, y1], color=colour,
+                               lw=0.5 + 0.35 * segment.width, solid_capstyle="butt")
+                else:
+                    zoom.plot([x0, x1], [y0, y1], color=colour, lw=0.6)
+        whole.set_title(f"{die.upper()} die: bumps, landing pads, slice and top-metal nets "
+                        f"(y = 0 is the facing edge)", fontsize=8)
         whole.set_xlim(0, COLUMNS * PITCH)
         whole.set_ylim(ROWS * PITCH, 0)
         zoom.set_title(f"{die.upper()} slice between bumps d6 and ck", fontsize=9)
-        zoom.set_xlim(400, 480)
-        zoom.set_ylim(75, 35) if die == "tx" else zoom.set_ylim(120, 35)
+        if die == "tx":
+            zoom.set_xlim(400, 480)
+            zoom.set_ylim(75, 35)
+        else:
+            zoom.set_xlim(400, 505)
+            zoom.set_ylim(125, 35)
         for axis in (whole, zoom):
             axis.set_aspect("equal")
             axis.tick_params(labelsize=7)
             axis.set_xlabel("um", fontsize=7)
-    figure.subplots_adjust(left=0.05, right=0.98, top=0.95, bottom=0.07, hspace=0.25, wspace=0.15)
+    handles = [Line2D([], [], color=colour, lw=2, label=label) for label, colour in
+               [("M4, across", NET_COLOURS["M4"]), ("M5, up", NET_COLOURS["M5"]),
+                ("M8, tree across", NET_COLOURS["M8"]),
+                ("M9, straps and tree up", NET_COLOURS["M9"])]]
+    figure.legend(handles=handles, fontsize=7, loc="lower center", ncol=4, frameon=False)
+    figure.subplots_adjust(left=0.05, right=0.98, top=0.96, bottom=0.08, hspace=0.15, wspace=0.15)
     figure.savefig(path)
     plt.close(figure)
 
@@ -507,24 +938,27 @@ def main(argv=None):
 
     areas = block_areas()
     plans = {die: place(die, areas) for die in BLOCKS}
-    nets = measure_nets(plans)
+    nets, wires, tree = measure_nets(plans)
 
     Path(args.include).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.include).write_text(include_text(nets))
+    Path(args.include).write_text(include_text(nets, tree))
     if args.gds:
         Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
-        library(plans, nets).write_gds(args.gds)
+        library(plans, wires).write_gds(args.gds)
     if args.plot:
         Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
-        plot(plans, nets, args.plot)
+        plot(plans, wires, tree, args.plot)
 
     for die, (blocks, _) in plans.items():
         print(f"{die}_slice_area_um2 = {sum(block.area for block in blocks.values()):.1f}")
         if "decap" in blocks:
             print(f"{die}_decap_area_um2 = {blocks['decap'].area:.1f}")
     for name, net in nets.items():
-        print(f"{name}: {net['length_um']:.1f} um, {net['farads'] * 1e15:.3f} fF, "
-              f"{net['elmore_ps']:.2f} ps")
+        print(f"{name}: {net['layer']} {net['width_um']:g} um wide, {net['length_um']:.1f} um, "
+              f"{net['farads'] * 1e15:.3f} fF, {net['ohms']:.3f} ohm, {net['elmore_ps']:.3f} ps")
+    near, far = near_and_far(tree)
+    print(f"rx_tree_near_lane = {near}")
+    print(f"rx_tree_far_lane = {far}")
     return 0
 
 
