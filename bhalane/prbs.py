@@ -7,6 +7,11 @@ import numpy as np
 # (register width, second tap) for x^width + x^tap + 1
 POLYNOMIALS = {"prbs7": (7, 6), "prbs15": (15, 14)}
 
+# Lane k sends lane 0's stream advanced by k steps. Sixteen PRBS15 phases 2048 bits apart fill
+# its period, while PRBS7's 127 bits leave room for steps of 8 only.
+LANES = 16
+LANE_STEP = {"prbs7": 8, "prbs15": 2048}
+
 
 @lru_cache(maxsize=None)
 def _period(kind, seed):
@@ -73,3 +78,27 @@ def period(kind):
     if kind not in POLYNOMIALS:
         raise ValueError(f"unknown pattern {kind!r}; expected one of {sorted(POLYNOMIALS)}")
     return (1 << POLYNOMIALS[kind][0]) - 1
+
+
+def _lane_checked(kind, lane):
+    if kind not in POLYNOMIALS:
+        raise ValueError(f"unknown pattern {kind!r}; expected one of {sorted(POLYNOMIALS)}")
+    if isinstance(lane, bool) or not isinstance(lane, (int, np.integer)) or not 0 <= lane < LANES:
+        raise ValueError(f"lane must be an integer from 0 to {LANES - 1}, got {lane!r}")
+    return int(lane) * LANE_STEP[kind]
+
+
+def lane_pattern(kind, count, lane):
+    """count bits of the 'prbs7' or 'prbs15' stream of a lane, all lanes leaving one reset."""
+    return prbs_phase(kind, count, _lane_checked(kind, lane))
+
+
+def lane_register(kind, lane):
+    """Register of a lane's generator as its stream starts: its last bits sent, newest in bit 0.
+
+    Lane 0 starts from all ones, so this is the register after LANE_STEP * lane bits of lane 0.
+    """
+    offset = _lane_checked(kind, lane)
+    bits = _period(kind, (1 << POLYNOMIALS[kind][0]) - 1)
+    width = POLYNOMIALS[kind][0]
+    return sum(int(bits[(offset - 1 - j) % bits.size]) << j for j in range(width))

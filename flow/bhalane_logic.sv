@@ -31,7 +31,8 @@ module bhalane_logic (
       .cal, .trim_a, .trim_b, .delay_gray, .word(rx_word), .status
   );
 
-  tx_word_path transmit (
+  // The slice is lane d6
+  tx_word_path #(.LANE(6)) transmit (
       .ck1(tx_ck1), .ck2(tx_ck2), .reset(tx_reset),
       .pattern, .fixed_word, .word(tx_word), .d
   );

@@ -3,7 +3,10 @@
 // The 16:8 stage puts the low byte on its eight lines while ck1 is low and the high byte
 // while ck1 is high. The 8:4 stage sends the first four bits of a byte after ck2 falls and
 // the last four after ck2 rises, in the line order that tx_mux4 reads (d0 d2 d1 d3).
-module tx_word_path (
+// LANE picks the generator's phase, so the 16 lanes of a die send streams of their own.
+module tx_word_path #(
+    parameter int unsigned LANE = 0
+) (
     input  logic        ck1,
     input  logic        ck2,
     input  logic        reset,
@@ -19,7 +22,7 @@ module tx_word_path (
   logic [7:0]  byte_rise, byte_fall, byte_lines;
   logic [3:0]  first_bits, last_bits, last_held, rise_lines, fall_lines;
 
-  prbs_generator generator (
+  prbs_generator #(.LANE(LANE)) generator (
       .ck1, .reset,
       .long_pattern(pattern == Prbs15),
       .word(prbs_word)
