@@ -18,6 +18,7 @@ RUNS = [
     ("cases", "rx_logic", ["test_training", "test_alignment", "test_checker", "test_offset_search"]),
     ("prbs", "prbs_loop", ["test_prbs_loop"]),
     ("word_path", "word_path_loop", ["test_word_path"]),
+    ("lane_streams", "lane_generators", ["test_lane_streams"]),
 ]
 
 

@@ -26,6 +26,8 @@ def sources(toplevel):
     if toplevel == "word_path_loop":
         return [rtl / "prbs_generator.sv", rtl / "tx_word_path.sv", rtl / "word_former.sv",
                 BENCH / "word_path_loop.sv"]
+    if toplevel == "lane_generators":
+        return [rtl / "prbs_generator.sv", BENCH / "lane_generators.sv"]
     raise ValueError(f"unknown toplevel {toplevel!r}")
 
 
@@ -41,8 +43,9 @@ def build(toplevel, folder):
     build_dir.mkdir(parents=True, exist_ok=True)
     log = folder / f"{toplevel}_build.log"
     try:
-        _runner().build(sources=sources(toplevel), hdl_toplevel=toplevel, build_dir=build_dir,
-                        timescale=TIMESCALE, log_file=log, always=True)
+        _runner().build(sources=sources(toplevel), includes=[ROOT / "rtl"],
+                        hdl_toplevel=toplevel, build_dir=build_dir, timescale=TIMESCALE,
+                        log_file=log, always=True)
     except (RuntimeError, SystemExit, subprocess.CalledProcessError) as error:
         raise SimulationError(f"{toplevel} did not compile ({error}); see {log}") from error
     return build_dir
