@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bhalane import measure, prbs, spice, tx_stimulus
+from bhalane import lane_streams, measure, spice, tx_stimulus
 
 ROOT = spice.ROOT
 UI = 62.5e-12
@@ -16,6 +16,11 @@ VREF = 0.175
 EDGE = 10e-12
 NEIGHBOURS = 15
 SOURCE_OHMS = 50.0
+
+# RTL lanes of the victim and of nb0..nb14: lanes 5 and 7 run beside d6's trace in the package,
+# and lanes 8 and 9 beside the clock's.
+VICTIM_LANE = 6
+NEIGHBOUR_LANES = (5, 7, 8, 9, 0, 1, 2, 3, 4, 10, 11, 12, 13, 14, 15)
 
 
 def _level_points(levels, start, ui, edge):
@@ -37,16 +42,15 @@ def pwl(name, node, levels, start, ui, high="vdd", edge=EDGE):
     return f"{name} {node} 0 PWL({body})\n"
 
 
-def neighbour_patterns(count, length):
-    """Own PRBS15 segments and PRBS7 phases, never the victim's PRBS7 phase."""
-    patterns = []
-    for index in range(count):
-        if index % 2 == 0:
-            skip = 1000 * (index + 1)
-            patterns.append(np.asarray(prbs.prbs15(length + skip)[skip:]))
-        else:
-            patterns.append(np.asarray(prbs.prbs_phase("prbs7", length, offset=9 * index + 17)))
-    return patterns
+def victim_bits(length):
+    """The victim's PRBS7 bits, as the RTL's lane sends them after the TX reset."""
+    return lane_streams.streams("prbs7", length)[VICTIM_LANE]
+
+
+def neighbour_bits(length, count=NEIGHBOURS):
+    """PRBS7 bits of the first count neighbour drivers, nb0 first, from the same reset."""
+    streams = lane_streams.streams("prbs7", length)
+    return [streams[index] for index in NEIGHBOUR_LANES[:count]]
 
 
 def behavioural_bench(bits, start, stop, neighbours=True):
@@ -54,7 +58,7 @@ def behavioural_bench(bits, start, stop, neighbours=True):
     text = "* victim and its two neighbours on the data channel\n"
     text += pwl("Vdata", "src_data", bits, start, UI, edge=15e-12)
     text += f"Rdata src_data pad_near_data {SOURCE_OHMS}\n"
-    patterns = neighbour_patterns(2, len(bits)) if neighbours else [np.zeros(len(bits))] * 2
+    patterns = neighbour_bits(len(bits), 2) if neighbours else [np.zeros(len(bits))] * 2
     for index, pattern in enumerate(patterns):
         text += pwl(f"Vnb{index}", f"src_nb{index}", pattern, start, UI, edge=15e-12)
         text += f"Rnb{index} src_nb{index} nb{index}_near {SOURCE_OHMS}\n"
@@ -84,7 +88,7 @@ def behavioural_lane(folder, corner="tt", count=200, settle=16, neighbours=True,
     invert flips the sampler's decisions; the tests use it to show that the comparison sees
     a sign slip.
     """
-    bits = prbs.prbs7(count)
+    bits = victim_bits(count)
     start = 50e-12
     stop = start + count * UI
     log, cpu = spice.run(behavioural_deck(bits, corner, start, stop, neighbours), folder, "lane",
@@ -268,7 +272,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neig
              "vddq_data vddq_clock 0 tx_slice\n")
 
     text += "\n* neighbour drivers on the shared vddq\n"
-    patterns = neighbour_patterns(NEIGHBOURS, len(bits))
+    patterns = neighbour_bits(len(bits))
     if idle_neighbours:
         patterns = [np.full(len(bits), index % 2) for index in range(NEIGHBOURS)]
     for index, pattern in enumerate(patterns):
@@ -497,7 +501,7 @@ def transistor_lane(folder, corner, delay_code, trim_a, trim_b, compared_bits=CO
     first_bit = tx_stimulus.FIRST_BIT_TIME
     count = SETTLE_BITS + compared_bits + DEMUX_MARGIN
     count += -count % tx_stimulus.GROUP
-    bits = prbs.prbs7(count)
+    bits = victim_bits(count)
     stop = first_bit + (count - 8) * UI
     bias = running_bias(folder, corner)
     text, _ = lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias, idle_neighbours)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bhalane import (comparator_figures, driver_figures, lane, measure, mismatch, model,
-                     package_figures, prbs, sampling_map, spice, training, tx_stimulus)
+                     package_figures, sampling_map, spice, training, tx_stimulus)
 from bhalane.model import figures as model_figures
 from bhalane.model import training as model_training
 
@@ -149,8 +149,8 @@ def run_lane(corner, folder, seed=mismatch.LANE_SEED):
                                netlist_filter=mismatch_filter(seed))
 
     raw = spice.read_raw(lane_folder / "lane.raw")
-    bits = prbs.prbs7(bit_count(lane.COMPARED_BITS))
-    neighbours = lane.neighbour_patterns(lane.NEIGHBOURS, bits.size)[:2]
+    bits = lane.victim_bits(bit_count(lane.COMPARED_BITS))
+    neighbours = lane.neighbour_bits(bits.size, 2)
     start = tx_stimulus.FIRST_BIT_TIME + lane.SETTLE_BITS * lane.UI
     stop = start + out["prbs_bits"] * lane.UI
     phases = neighbour_phases_ps(raw, ["nb0_pad", "nb1_pad"], "pad_near_data", start, stop)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bhalane import lane, prbs, spice
+from bhalane import lane, spice
 from bhalane.driver_figures import block_deck
 
 UI = 62.5e-12
@@ -68,10 +68,12 @@ def package_impedance(corner, folder, count, step):
 
 
 def patterns(count):
-    """Levels of the 17 drivers a bit and their launch offsets: data, clock and 15 neighbours."""
-    data = prbs.prbs7(count)
+    """Levels of the 17 drivers a bit and their launch offsets: data, clock and 15 neighbours.
+
+    The data lane and its neighbours send the RTL's PRBS7 streams of their lanes.
+    """
     clock = np.arange(count) % 2 == 0
-    levels = [data, clock.astype(np.uint8)] + lane.neighbour_patterns(lane.NEIGHBOURS, count)
+    levels = [lane.victim_bits(count), clock.astype(np.uint8)] + lane.neighbour_bits(count)
     offsets = [0, SAMPLES_PER_UI // 2] + [0] * lane.NEIGHBOURS
     return levels, offsets
 
@@ -101,7 +103,7 @@ def droop(current, impedance, samples):
 
 
 def measure(corner, folder):
-    """vddq ripple and droop with 17 drivers on their own patterns.
+    """vddq ripple and droop with 17 drivers on the RTL's lane streams.
 
     One pre-driver and driver run into a pad and 50 ohm (driver_current_tb), and a step
     response of its vddq current is cut for each edge. The current of all 17 drivers is

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bhalane import channel, lane, measure, prbs
+from bhalane import channel, lane, measure
 
 pytestmark = pytest.mark.spice
 
@@ -23,7 +23,7 @@ def superposed_eye(count=200, settle=16):
     samples = 32
     t, pulse = channel.pulse_response(lane.UI, samples, edge=15e-12, span=64,
                                       c_near=150e-15, c_far=150e-15)
-    bits = prbs.prbs7(count)
+    bits = lane.victim_bits(count)
     wave = np.zeros(count * samples + pulse.size)
     for index, bit in enumerate(bits):
         if bit:

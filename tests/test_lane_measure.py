@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from bhalane import lane, prbs, spice
+from bhalane import lane, lane_streams, prbs, spice
 
 VDD = 0.7
 CK2_PERIOD = 8 * lane.UI
@@ -301,6 +301,22 @@ def test_idle_neighbours_hold_their_levels():
     assert any(len(set(pattern)) == 2 for pattern in switching)
     assert all(len(set(pattern)) == 1 for pattern in idle)
     assert sorted(int(pattern[0]) for pattern in idle) == sorted(index % 2 for index in range(len(idle)))
+
+
+def test_victim_and_neighbours_send_the_rtl_streams_of_their_lanes(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert sorted(lane.NEIGHBOUR_LANES + (lane.VICTIM_LANE,)) == list(range(16))
+    assert lane.NEIGHBOUR_LANES[:4] == (5, 7, 8, 9)
+    streams = lane_streams.streams("prbs7", 64)
+    bits = lane.victim_bits(64)
+    assert np.array_equal(bits, streams[6])
+    _, patterns = lane.lane_deck(bits, 5, 32, 32, 3e-9, "tt")
+    sent = [[index for index in range(16) if np.array_equal(pattern, streams[index])]
+            for pattern in patterns]
+    assert sent == [[index] for index in lane.NEIGHBOUR_LANES]
+    assert [list(pattern) for pattern in lane.neighbour_bits(64, 2)] == \
+        [list(streams[5]), list(streams[7])]
 
 
 # Word-line arrival after ck2
