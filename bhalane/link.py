@@ -40,6 +40,9 @@ def train(corner, folder):
 
     analyses = model.analyse(figures, corner)
     results = model.summary(analyses)
+    # vddq ripple over one PRBS15 period, with the RTL's lane streams and with one stream on all
+    results["supply_ripple_rtl_mv"] = figures["package"]["ripple_rtl_mv"]
+    results["supply_ripple_same_data_mv"] = figures["package"]["ripple_same_data_mv"]
 
     width = analyses["width"]
     view = model_training.view(corner, width.setup.source_text,
