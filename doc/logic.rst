@@ -12,7 +12,7 @@ Module                    Contents
 ========================  ================================================================
 ``word_former``           first rank on ck2, raw word and slipped word on ck1
 ``prbs_checker``          self-locking checker, 16-bit saturating error counter
-``prbs_generator``        PRBS7 or PRBS15 source, 16 bits a cycle (for the TX side and tests)
+``prbs_generator``        PRBS7 or PRBS15 source, 16 bits a cycle, phase set by ``LANE``
 ``training_sequencer``    calibration, centring and alignment, with their time-outs
 ``delay_stepper``         one delay step per 8 cycles, Gray-coded output register
 ``register_block``        synchronous register bus
@@ -102,6 +102,29 @@ of the next word is exact. From then on it runs on its own prediction, so each w
 once. Four words in a row with at least four wrong bits (a slipped stream gives about eight) send
 it back to search.
 
+Lane streams
+------------
+
+The PRBS generator sits on the TX side in ``tx_word_path``. Both take a parameter ``LANE``, and the
+slice is lane 6 (``flow/bhalane_logic.sv``).
+
+=========  =======  ==========================================================================
+Parameter  Default  Use
+=========  =======  ==========================================================================
+``LANE``   0        lane index, 0 to 15; lane k sends lane 0's stream advanced by 8k bits of
+                    PRBS7 or 2048k bits of PRBS15
+=========  =======  ==========================================================================
+
+All 16 lanes leave one TX reset on one clock, so with one stream they would send the same bits in
+phase and all 16 drivers would switch together on the shared vddq. The PRBS15 offsets spread the
+lanes evenly over its period of 32,767 bits, and lanes 15 and 0 are 2,047 bits apart. PRBS7
+repeats every 127 bits, which leaves room for 16 phases only about 8 bits apart, so its lanes
+step by 8. Lane 0 starts from all ones, as it always has. Reset clears the register, and a
+cleared register restarts at the lane's seed for the pattern in use, because an asynchronous
+reset value cannot depend on the pattern input. ``python3 -m bhalane.prbs_seeds`` writes the seed
+tables into ``rtl/prbs_lane_seeds.svh`` from ``bhalane/prbs.py``. The checker takes no lane
+index. It loads its register from the received word, so it locks at any phase.
+
 Logic bench
 -----------
 
@@ -112,6 +135,11 @@ training view's trip curves and noise while ``cal`` is high, and otherwise sends
 through the channel with the view's error probability at the code the line decodes from
 ``delay_gray``. The line flags any move of more than one pin, or one that comes less than 8 cycles
 after the last. The TX sits at least 8 words away, at any of 16 bit offsets. All seeds are fixed.
+
+``benches/logic/lane_generators.sv`` releases the generators of lanes 0 to 15 from one reset. Its
+case checks, in PRBS7 and PRBS15, that each lane is lane 0 advanced by its offset and that every
+pair of lanes differs in 64 of 127 or 16,384 of 32,767 bits. ``bhalane.lane_streams`` runs the
+same generators in Icarus and hands their bits to the lane and model benches.
 
 ``bhalane.training.train(view_path, folder)`` runs the same logic and plant on one view and returns
 the trims, the delay code, the status and a trace of the calibration counts and per-code error
