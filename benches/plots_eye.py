@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bhalane import lane, measure, prbs, spice, tx_stimulus  # noqa: E402
+from bhalane import lane, measure, spice, tx_stimulus  # noqa: E402
 
 
 def main(argv=None):
@@ -29,7 +29,7 @@ def main(argv=None):
     start = tx_stimulus.FIRST_BIT_TIME + lane.SETTLE_BITS * lane.UI
     stop = start + lane.COMPARED_BITS * lane.UI
     keep = (t >= start) & (t <= stop)
-    bits = prbs.prbs7(int(np.ceil(t[-1] / lane.UI)) + 8)
+    bits = lane.victim_bits(int(np.ceil(t[-1] / lane.UI)) + 8)
     t0 = measure.find_t0(t[keep], pad[keep], bits, lane.UI, lane.VREF,
                          tx_stimulus.FIRST_BIT_TIME, 4 * lane.UI)
     height, width, _ = measure.pad_eye(t[keep], pad[keep], bits, t0, lane.UI, lane.VREF)
