@@ -473,6 +473,16 @@ Droop at the pad
    A vddq change reaches the pad through the driver and termination divider and only on
    ones, so 15 to 21 mV of ripple costs 5 to 8 mV of eye, not the 20 mV of the budget.
 
+Every lane sent the same PRBS in phase
+   Every lane's generator reset to all ones with no lane index, so 16 lanes leaving one TX
+   reset sent the same bits at the same time. The lane and the model drove their neighbours
+   with patterns of their own, so neither saw it. Over a whole PRBS15 period in periodic
+   steady state the model gives 40.6, 29.7 and 55.9 mV of vddq ripple at tt, ss and ff with one
+   stream on all 16 lanes, against 40 mV. Each lane now sends its own phase (``LANE`` in
+   ``prbs_generator``, see ``logic.rst``), the lane and the model take the RTL's streams, and the
+   ripple is 23.5, 18.6 and 29.5 mV. The same-data case is still printed as the worst case a
+   system can send.
+
 Logic
 -----
 
@@ -491,6 +501,11 @@ Bench reads raced the clock edges
 Icarus and SystemVerilog names
    ``checker`` is a SystemVerilog keyword, so the instance is ``pattern_checker``. Icarus
    wants explicit casts for enum ternaries, so next-state logic uses if/else.
+
+Icarus and the seed tables
+   Icarus 13 has no packed or unpacked array parameters, so each seed table is one flat
+   vector read with an indexed part-select. By default it also looks for an include only in
+   its ``-I`` folders, not beside the including file, so every build passes ``-I rtl``.
 
 PRBS7 word check passed at every slip
    A shifted PRBS7 is the same sequence later, so matching a received word against any run of
