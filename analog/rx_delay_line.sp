@@ -202,12 +202,13 @@ Xen29 row3 col3_n en29_n vdd vss rx_delay_line_nand2
 Xen30 row3 col2_n en30_n vdd vss rx_delay_line_nand2
 Xen31 row3 col1_n en31_n vdd vss rx_delay_line_nand2
 
-* Unit loads in code order, spread over the seven stage nodes in turn, so that
-* most consecutive steps fall on nodes of opposite polarity and move the two clock
-* edges by about the same amount. At ss a unit on an even node moves the rising
-* edge more and one on an odd node the falling edge, so the even units are 5%
-* smaller. Node g drives the output inverter and is the most sensitive, so its
-* units are 18% smaller (delay bench, ss).
+* Unit loads in code order, odd codes on the odd nodes (a c e g) in turn and even
+* codes on the even nodes (b d f) in turn, so that every step alternates polarity
+* and no code holds more than one unit on either side. A unit on an odd node moves
+* the falling edge of ck_out and one on an even node the rising edge, so an uneven
+* count would pull the duty with the code. At ss an even-node unit moves its edge
+* more, so the even units are 5% smaller. Node g drives the output inverter and is
+* the most sensitive, so its units are 18% smaller (delay bench, ss).
 Xload1 a en1 vdd vss rx_delay_line_load_n
 Xload2 b en2 vdd vss rx_delay_line_load_n unit=0.57f
 Xload3 c en3 vdd vss rx_delay_line_load_n
@@ -215,30 +216,30 @@ Xload4 d en4 vdd vss rx_delay_line_load_n unit=0.57f
 Xload5 e en5 vdd vss rx_delay_line_load_n
 Xload6 f en6 vdd vss rx_delay_line_load_n unit=0.57f
 Xload7 g en7 vdd vss rx_delay_line_load_n unit=0.49f
-Xload8 a row1 vdd vss rx_delay_line_load_n
-Xload9 b en9_n vdd vss rx_delay_line_load_p unit=0.57f
-Xload10 c en10_n vdd vss rx_delay_line_load_p
-Xload11 d en11_n vdd vss rx_delay_line_load_p unit=0.57f
-Xload12 e en12_n vdd vss rx_delay_line_load_p
-Xload13 f en13_n vdd vss rx_delay_line_load_p unit=0.57f
-Xload14 g en14_n vdd vss rx_delay_line_load_p unit=0.49f
-Xload15 a en15_n vdd vss rx_delay_line_load_p
-Xload16 b g4 vdd vss rx_delay_line_load_n unit=0.57f
-Xload17 c en17 vdd vss rx_delay_line_load_n
-Xload18 d en18 vdd vss rx_delay_line_load_n unit=0.57f
-Xload19 e en19 vdd vss rx_delay_line_load_n
-Xload20 f en20 vdd vss rx_delay_line_load_n unit=0.57f
-Xload21 g en21 vdd vss rx_delay_line_load_n unit=0.49f
-Xload22 a en22 vdd vss rx_delay_line_load_n
-Xload23 b en23 vdd vss rx_delay_line_load_n unit=0.57f
-Xload24 c row3 vdd vss rx_delay_line_load_n
-Xload25 d en25_n vdd vss rx_delay_line_load_p unit=0.57f
-Xload26 e en26_n vdd vss rx_delay_line_load_p
-Xload27 f en27_n vdd vss rx_delay_line_load_p unit=0.57f
-Xload28 g en28_n vdd vss rx_delay_line_load_p unit=0.49f
-Xload29 a en29_n vdd vss rx_delay_line_load_p
-Xload30 b en30_n vdd vss rx_delay_line_load_p unit=0.57f
-Xload31 c en31_n vdd vss rx_delay_line_load_p
+Xload8 b row1 vdd vss rx_delay_line_load_n unit=0.57f
+Xload9 a en9_n vdd vss rx_delay_line_load_p
+Xload10 d en10_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload11 c en11_n vdd vss rx_delay_line_load_p
+Xload12 f en12_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload13 e en13_n vdd vss rx_delay_line_load_p
+Xload14 b en14_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload15 g en15_n vdd vss rx_delay_line_load_p unit=0.49f
+Xload16 d g4 vdd vss rx_delay_line_load_n unit=0.57f
+Xload17 a en17 vdd vss rx_delay_line_load_n
+Xload18 f en18 vdd vss rx_delay_line_load_n unit=0.57f
+Xload19 c en19 vdd vss rx_delay_line_load_n
+Xload20 b en20 vdd vss rx_delay_line_load_n unit=0.57f
+Xload21 e en21 vdd vss rx_delay_line_load_n
+Xload22 d en22 vdd vss rx_delay_line_load_n unit=0.57f
+Xload23 g en23 vdd vss rx_delay_line_load_n unit=0.49f
+Xload24 f row3 vdd vss rx_delay_line_load_n unit=0.57f
+Xload25 a en25_n vdd vss rx_delay_line_load_p
+Xload26 b en26_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload27 c en27_n vdd vss rx_delay_line_load_p
+Xload28 d en28_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload29 e en29_n vdd vss rx_delay_line_load_p
+Xload30 f en30_n vdd vss rx_delay_line_load_p unit=0.57f
+Xload31 g en31_n vdd vss rx_delay_line_load_p unit=0.49f
 
 * wire loads
 Cw_pbias pbias vss {0.15f*wire_scale*cap_scale}

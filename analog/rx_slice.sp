@@ -3,7 +3,7 @@
 
 * One other lane's delay-line input: the line's first stage with its starving devices
 * held on, loaded by about the next stage's gate.
-.subckt rx_clock_spine_tap in vdd vss
+.subckt rx_clock_tree_load in vdd vss
 Npstarve sp vss vdd vdd pmos_lvt l=20n nfin=14 $ as the line's first stage
 Npswitch out in sp vdd pmos_lvt l=20n nfin=8 $ as the line's first stage
 Nnswitch out in sn vss nmos_lvt l=20n nfin=6 $ as the line's first stage
@@ -12,60 +12,39 @@ Cnext out vss {1f*cap_scale}
 Cw_sp sp vss {0.15f*wire_scale*cap_scale}
 Cw_sn sn vss {0.15f*wire_scale*cap_scale}
 Cw_out out vss {0.15f*wire_scale*cap_scale}
-.ends rx_clock_spine_tap
+.ends rx_clock_tree_load
 
-.subckt rx_clock_spine_drop top line vdd vss
-Rdrop top line {rx_wire_clock_spine_drop*1.156e15*res_scale}
-Cw_top top vss {rx_wire_clock_spine_drop/2*wire_scale*cap_scale}
-Cw_line line vss {rx_wire_clock_spine_drop/2*wire_scale*cap_scale}
-Xtap line vdd vss rx_clock_spine_tap
-.ends rx_clock_spine_drop
+* Forwarded clock from the clock pad to every lane's delay-line input. Lane k's line
+* hangs on ck_lane<k>.
+.subckt rx_clock_distribution pad_clock ck_lane0 ck_lane1 ck_lane2 ck_lane3 ck_lane4
++ ck_lane5 ck_lane6 ck_lane7 ck_lane8 ck_lane9 ck_lane10 ck_lane11 ck_lane12 ck_lane13
++ ck_lane14 ck_lane15 vdd vss
+Xreceiver receiver_in ck_rx vdd vss rx_clock_receiver
+Xtree ck_rx ck_lane0 ck_lane1 ck_lane2 ck_lane3 ck_lane4 ck_lane5 ck_lane6 ck_lane7
++ ck_lane8 ck_lane9 ck_lane10 ck_lane11 ck_lane12 ck_lane13 ck_lane14 ck_lane15 vdd vss rx_clock_tree
+Rstrap pad_clock receiver_in {rx_wire_clock_pad_receiver_r*res_scale}
+Cw_pad_clock pad_clock vss {rx_wire_clock_pad_receiver/2*wire_scale*cap_scale}
+Cw_receiver_in receiver_in vss {rx_wire_clock_pad_receiver/2*wire_scale*cap_scale}
+.ends rx_clock_distribution
 
-* Clock spine from the receiver's output (root, where the slice's own line hangs) to the
-* other 15 lanes' lines, with the floorplan's wire loads. One pi section runs to each
-* column of lanes: three to the left, four to the right, and a drop from each to its
-* second-row lane. Wire resistance is the spine layer's 0.401 ohm for each 0.347 fF.
-.subckt rx_clock_spine root vdd vss
+* One lane's clock behind its tree tap: delay line, clock buffer and the lane's clock nets.
+* The receiver inverts and the tree keeps that polarity, so the buffer's complement output
+* is the lane's ck.
+.subckt rx_lane_clock ck_lane code0 code1 code2 code3 code4 bias_dly ck ckb vdd vss
+Xline ck_lane code0 code1 code2 code3 code4 bias_dly ck_line vdd vss rx_delay_line
+Xbuffer ck_line ckb ck vdd vss rx_clock_buffer
+Cw_ck_lane ck_lane vss {rx_wire_receiver_line*wire_scale*cap_scale}
+Cw_ck_line ck_line vss {rx_wire_line_buffer*wire_scale*cap_scale}
+Cw_ck ck vss {rx_wire_clock_tree*wire_scale*cap_scale}
+Cw_ckb ckb vss {rx_wire_clock_tree_b*wire_scale*cap_scale}
+.ends rx_lane_clock
 
-* left run
-Rl1 root l1 {rx_wire_clock_spine_left/3*1.156e15*res_scale}
-Rl2 l1 l2 {rx_wire_clock_spine_left/3*1.156e15*res_scale}
-Rl3 l2 l3 {rx_wire_clock_spine_left/3*1.156e15*res_scale}
-Cw_l0 root vss {rx_wire_clock_spine_left/6*wire_scale*cap_scale}
-Cw_l1 l1 vss {rx_wire_clock_spine_left/3*wire_scale*cap_scale}
-Cw_l2 l2 vss {rx_wire_clock_spine_left/3*wire_scale*cap_scale}
-Cw_l3 l3 vss {rx_wire_clock_spine_left/6*wire_scale*cap_scale}
-
-* right run
-Rr1 root r1 {rx_wire_clock_spine_right/4*1.156e15*res_scale}
-Rr2 r1 r2 {rx_wire_clock_spine_right/4*1.156e15*res_scale}
-Rr3 r2 r3 {rx_wire_clock_spine_right/4*1.156e15*res_scale}
-Rr4 r3 r4 {rx_wire_clock_spine_right/4*1.156e15*res_scale}
-Cw_r0 root vss {rx_wire_clock_spine_right/8*wire_scale*cap_scale}
-Cw_r1 r1 vss {rx_wire_clock_spine_right/4*wire_scale*cap_scale}
-Cw_r2 r2 vss {rx_wire_clock_spine_right/4*wire_scale*cap_scale}
-Cw_r3 r3 vss {rx_wire_clock_spine_right/4*wire_scale*cap_scale}
-Cw_r4 r4 vss {rx_wire_clock_spine_right/8*wire_scale*cap_scale}
-
-* lines on the slice row
-Xl1 l1 vdd vss rx_clock_spine_tap
-Xl2 l2 vdd vss rx_clock_spine_tap
-Xl3 l3 vdd vss rx_clock_spine_tap
-Xr1 r1 vdd vss rx_clock_spine_tap
-Xr2 r2 vdd vss rx_clock_spine_tap
-Xr3 r3 vdd vss rx_clock_spine_tap
-Xr4 r4 vdd vss rx_clock_spine_tap
-
-* second-row lines, the first beside the slice's own lane
-Xd0 root d0 vdd vss rx_clock_spine_drop
-Xdl1 l1 dl1 vdd vss rx_clock_spine_drop
-Xdl2 l2 dl2 vdd vss rx_clock_spine_drop
-Xdl3 l3 dl3 vdd vss rx_clock_spine_drop
-Xdr1 r1 dr1 vdd vss rx_clock_spine_drop
-Xdr2 r2 dr2 vdd vss rx_clock_spine_drop
-Xdr3 r3 dr3 vdd vss rx_clock_spine_drop
-Xdr4 r4 dr4 vdd vss rx_clock_spine_drop
-.ends rx_clock_spine
+* one net between the slice and the logic, as a pi section
+.subckt rx_logic_wire a b vss params: r=1 c=1f
+Rwire a b {r*res_scale}
+Cw_a a vss {c/2*wire_scale*cap_scale}
+Cw_b b vss {c/2*wire_scale*cap_scale}
+.ends rx_logic_wire
 
 .subckt rx_slice pad_data pad_clock vref ibias cal
 + trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
@@ -82,35 +61,68 @@ Xterm_clock pad_clock vss rx_termination
 * bias
 Xbias ibias bias_cmp bias_dly vdd_data vss rx_bias
 
-* forwarded clock
-Xreceiver pad_clock ck_rx vdd_clock vss rx_clock_receiver
-Xspine ck_rx vdd_clock vss rx_clock_spine
-Xline ck_rx code0 code1 code2 code3 code4 bias_dly ck_line vdd_data vss rx_delay_line
-* The receiver inverts, so the buffer's complement output is the slice's ck.
-Xbuffer ck_line ckb ck vdd_data vss rx_clock_buffer
+* forwarded clock: the slice is lane 6, and the other lanes' lines load their taps
+Xclock pad_clock ck_lane0 ck_lane1 ck_lane2 ck_lane3 ck_lane4 ck_lane5 ck_lane6 ck_lane7
++ ck_lane8 ck_lane9 ck_lane10 ck_lane11 ck_lane12 ck_lane13 ck_lane14 ck_lane15 vdd_clock vss
++ rx_clock_distribution
+Xlane_clock ck_lane6 line_code0 line_code1 line_code2 line_code3 line_code4 bias_dly ck ckb
++ vdd_data vss rx_lane_clock
+Xload0 ck_lane0 vdd_clock vss rx_clock_tree_load
+Xload1 ck_lane1 vdd_clock vss rx_clock_tree_load
+Xload2 ck_lane2 vdd_clock vss rx_clock_tree_load
+Xload3 ck_lane3 vdd_clock vss rx_clock_tree_load
+Xload4 ck_lane4 vdd_clock vss rx_clock_tree_load
+Xload5 ck_lane5 vdd_clock vss rx_clock_tree_load
+Xload7 ck_lane7 vdd_clock vss rx_clock_tree_load
+Xload8 ck_lane8 vdd_clock vss rx_clock_tree_load
+Xload9 ck_lane9 vdd_clock vss rx_clock_tree_load
+Xload10 ck_lane10 vdd_clock vss rx_clock_tree_load
+Xload11 ck_lane11 vdd_clock vss rx_clock_tree_load
+Xload12 ck_lane12 vdd_clock vss rx_clock_tree_load
+Xload13 ck_lane13 vdd_clock vss rx_clock_tree_load
+Xload14 ck_lane14 vdd_clock vss rx_clock_tree_load
+Xload15 ck_lane15 vdd_clock vss rx_clock_tree_load
 
 * RX dividers
 Xdiv4 ck ckb rst ck4 ck4b vdd_data vss clock_divider
-Xdiv2 ck4 ck4b rst ck2 ck2b vdd_data vss clock_divider
-Xdiv1 ck2 ck2b rst ck1 ck1b vdd_data vss clock_divider
+Xdiv2 ck4 ck4b rst ck2_near ck2b vdd_data vss clock_divider
+Xdiv1 ck2_near ck2b rst ck1_near ck1b vdd_data vss clock_divider
 
-* comparator A on ck, B on ckb
-Xswitch_a pad_data vref cal in_a vdd_data vss rx_input_switch
-Xswitch_b pad_data vref cal in_b vdd_data vss rx_input_switch
+* comparator A on ck, B on ckb, behind the pad strap
+Xswitch_a switch_in vref cal in_a vdd_data vss rx_input_switch
+Xswitch_b switch_in vref cal in_b vdd_data vss rx_input_switch
 Xcomp_a in_a vref ck trima0 trima1 trima2 trima3 trima4 trima5 bias_cmp da da_n vdd_data vss rx_comparator
 Xcomp_b in_b vref ckb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 bias_cmp db db_n vdd_data vss rx_comparator
 
 * demuxes
-Xdemux_a da ck ck4 ck4b ck2 ck2b qa0 qa1 qa2 qa3 vdd_data vss rx_demux
-Xdemux_b db ckb ck4 ck4b ck2 ck2b qb0 qb1 qb2 qb3 vdd_data vss rx_demux
+Xdemux_a da ck ck4 ck4b ck2_near ck2b da0 da1 da2 da3 vdd_data vss rx_demux
+Xdemux_b db ckb ck4 ck4b ck2_near ck2b db0 db1 db2 db3 vdd_data vss rx_demux
 
-* long nets
-Cw_pad pad_data vss {rx_wire_pad_comparator*wire_scale*cap_scale}
-Cw_pad_clock pad_clock vss {rx_wire_clock_pad_receiver*wire_scale*cap_scale}
-Cw_ck_rx ck_rx vss {rx_wire_receiver_line*wire_scale*cap_scale}
-Cw_ck_line ck_line vss {rx_wire_line_buffer*wire_scale*cap_scale}
-Cw_ck ck vss {rx_wire_clock_tree*wire_scale*cap_scale}
-Cw_ckb ckb vss {rx_wire_clock_tree_b*wire_scale*cap_scale}
+* pad strap, bump to both switches, one pi section
+Rstrap pad_data switch_in {rx_wire_pad_comparator_r*res_scale}
+Cw_pad pad_data vss {rx_wire_pad_comparator/2*wire_scale*cap_scale}
+Cw_switch_in switch_in vss {rx_wire_pad_comparator/2*wire_scale*cap_scale}
+
+* Nets to and from the logic, one pi section each. The slice's ports for them sit at the
+* logic's end. The ck2 tree's demux and divider branches are short, so its wire is taken
+* as the logic's branch alone.
+Xwire_qa0 da0 qa0 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
+Xwire_qa1 da1 qa1 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
+Xwire_qa2 da2 qa2 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
+Xwire_qa3 da3 qa3 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
+Xwire_qb0 db0 qb0 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
+Xwire_qb1 db1 qb1 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
+Xwire_qb2 db2 qb2 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
+Xwire_qb3 db3 qb3 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
+Xwire_ck2 ck2_near ck2 vss rx_logic_wire r={rx_wire_ck2_tree_r} c={rx_wire_ck2_tree}
+Xwire_ck1 ck1_near ck1 vss rx_logic_wire r={rx_wire_ck1_logic_r} c={rx_wire_ck1_logic}
+Xwire_code0 code0 line_code0 vss rx_logic_wire r={rx_wire_code_line_r} c={rx_wire_code_line}
+Xwire_code1 code1 line_code1 vss rx_logic_wire r={rx_wire_code_line_r} c={rx_wire_code_line}
+Xwire_code2 code2 line_code2 vss rx_logic_wire r={rx_wire_code_line_r} c={rx_wire_code_line}
+Xwire_code3 code3 line_code3 vss rx_logic_wire r={rx_wire_code_line_r} c={rx_wire_code_line}
+Xwire_code4 code4 line_code4 vss rx_logic_wire r={rx_wire_code_line_r} c={rx_wire_code_line}
+
+* local nets
 Cw_bias_cmp bias_cmp vss {0.15f*wire_scale*cap_scale}
 Cw_bias_dly bias_dly vss {0.15f*wire_scale*cap_scale}
 Cw_ck4 ck4 vss {rx_wire_divider_demux*wire_scale*cap_scale}

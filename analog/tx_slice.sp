@@ -12,18 +12,24 @@ Xdiv1 ck2 ck2b rst ck1 ck1b vdd_data vss clock_divider
 Xmux4 d0 d1 d2 d3 ck4 ck4b m0 m1 vdd_data vss tx_mux4
 Xmux2 m0 m1 ck8i ck8ib serial vdd_data vss tx_mux2
 Xpre serial pu_n pd vdd_data vss tx_predriver
-Xdrv pu_n pd pad_data vddq_data vss tx_driver
+Xdrv pu_n pd drv_data vddq_data vss tx_driver
 Xpad_data pad_data vss pad
 
 * forwarded clock, a dummy mux on the Q phase
 Xclk_mux vdd_clock vss ck8q ck8qb clk_serial vdd_clock vss tx_mux2
 Xclk_pre clk_serial clk_pu_n clk_pd vdd_clock vss tx_predriver
-Xclk_drv clk_pu_n clk_pd pad_clock vddq_clock vss tx_driver
+Xclk_drv clk_pu_n clk_pd drv_clock vddq_clock vss tx_driver
 Xpad_clock pad_clock vss pad
 
+* pad straps, driver to bump, each one pi section
+Rstrap_data drv_data pad_data {tx_wire_driver_pad_r*res_scale}
+Cw_drv_data drv_data vss {tx_wire_driver_pad/2*wire_scale*cap_scale}
+Cw_pad_data pad_data vss {tx_wire_driver_pad/2*wire_scale*cap_scale}
+Rstrap_clock drv_clock pad_clock {tx_wire_clock_driver_pad_r*res_scale}
+Cw_drv_clock drv_clock vss {tx_wire_clock_driver_pad/2*wire_scale*cap_scale}
+Cw_pad_clock pad_clock vss {tx_wire_clock_driver_pad/2*wire_scale*cap_scale}
+
 * long nets
-Cw_pad_data pad_data vss {tx_wire_driver_pad*wire_scale*cap_scale}
-Cw_pad_clock pad_clock vss {tx_wire_clock_driver_pad*wire_scale*cap_scale}
 Cw_d0 d0 vss {tx_wire_word_stage*wire_scale*cap_scale}
 Cw_d1 d1 vss {tx_wire_word_stage*wire_scale*cap_scale}
 Cw_d2 d2 vss {tx_wire_word_stage*wire_scale*cap_scale}

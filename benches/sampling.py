@@ -26,21 +26,32 @@ def main(argv=None):
     name = args.corner + (f"_t{args.temp:g}" if args.temp is not None else "") + (
         f"_v{args.vdd:g}" if args.vdd is not None else "")
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sampling" / name)
-    result = sampling_map.measure_map(args.corner, folder, args.temp, args.vdd)
+    lanes = {"near": sampling_map.NEAR_LANE, "far": sampling_map.FAR_LANE}
+    maps, cpu = sampling_map.measure_lanes(args.corner, folder, tuple(lanes.values()),
+                                           args.temp, args.vdd)
 
-    lines = ["code  a_ps  b_ps"]
-    for code, (a, b) in enumerate(zip(result["a"]["sample_ps"], result["b"]["sample_ps"])):
-        lines.append(f"{code:4d}  {a:7.2f}  {b:7.2f}")
+    lines = ["code  " + "  ".join(f"{name}_{side}_ps" for name in lanes for side in ("a", "b"))]
+    for code in range(sampling_map.CODES):
+        lines.append(f"{code:4d}  " + "  ".join(f"{maps[lane][side]['sample_ps'][code]:9.2f}"
+                                               for lane in lanes.values() for side in ("a", "b")))
     (folder / "sampling_table.txt").write_text("\n".join(lines) + "\n")
 
-    for side in ("a", "b"):
-        figures = result[side]
-        print(f"centre_code_{side} = {figures['centre_code']}")
-        print(f"centre_offset_{side}_ps = {figures['sample_ps'][figures['centre_code']]:.3f}")
-        print(f"sample_lag_{side}_ps = {figures['lag_ps']:.3f}")
-        print(f"trip_{side}_mv = {figures['trip_mv']:.3f}")
-    for key in ("span_ps", "step_ps", "max_step_ps", "min_step_ps", "cpu_s"):
-        print(f"{key} = {result[key]:.3f}")
+    # The slice's own lane is the near one, and its figures keep their plain names.
+    for name, lane in lanes.items():
+        result = maps[lane]
+        suffix = "" if lane == sampling_map.SLICE_LANE else f"_{name}"
+        for side in ("a", "b"):
+            figures = result[side]
+            print(f"centre_code_{side}{suffix} = {figures['centre_code']}")
+            print(f"centre_offset_{side}{suffix}_ps = "
+                  f"{figures['sample_ps'][figures['centre_code']]:.3f}")
+            print(f"sample_lag_{side}{suffix}_ps = {figures['lag_ps']:.3f}")
+            print(f"trip_{side}{suffix}_mv = {figures['trip_mv']:.3f}")
+        print(f"centre_code_{name} = "
+              f"{sampling_map.worst_centre_code([result[side]['centre_code'] for side in ('a', 'b')])}")
+        for key in ("span_ps", "step_ps", "max_step_ps", "min_step_ps"):
+            print(f"{key}{suffix} = {result[key]:.3f}")
+    print(f"cpu_s = {cpu:.3f}")
     return 0
 
 

@@ -141,8 +141,8 @@ KIT_CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
              "DFFHQNx1_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_L"]
 # Slow bias nodes, as named in the bias-point deck and in the lane
 BIAS_NODES = {"ibias": "ibias", "bias_cmp": "xrx.bias_cmp", "bias_dly": "xrx.bias_dly",
-              "xbias.nd": "xrx.xbias.nd", "xline.pbias": "xrx.xline.pbias",
-              "xreceiver.x": "xrx.xreceiver.x", "xreceiver.y": "xrx.xreceiver.y"}
+              "xbias.nd": "xrx.xbias.nd", "xline.pbias": "xrx.xlane_clock.xline.pbias",
+              "xreceiver.x": "xrx.xclock.xreceiver.x", "xreceiver.y": "xrx.xclock.xreceiver.y"}
 DEMUX_OUTPUTS = ["qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"]
 NEIGHBOUR_PADS = [f"nb{index}_pad" for index in range(NEIGHBOURS)]
 SUPPLIES = ["vdd_bench", "vdd_tx_data", "vdd_tx_clock", "vdd_rx_data", "vdd_rx_clock",

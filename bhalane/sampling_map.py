@@ -1,8 +1,10 @@
 """Where each comparator samples at each delay code, against the pad-eye centre.
 
-One transient drives the far clock pad from an 8 GHz sine through 50 ohm and the data pad from
-a data source through 50 ohm, with the real clock receiver and its spine, delay line, clock
-buffer, RX divider and both comparators behind their calibration switches in data mode.
+One transient drives the far clock pad from an 8 GHz sine through 50 ohm and each lane's data
+pad from the same data source through 50 ohm. The slice's clock path (receiver and clock tree,
+then each mapped lane's delay line, clock buffer and RX divider) comes from analog/rx_slice.sp,
+and both comparators of each mapped lane sit behind their calibration switches in data mode.
+The tree's other taps carry the first stage of their lanes' lines.
 
 The Gray code steps from 0 to 31, HOLD cycles a code, and each code's clock edge at each
 comparator's clock pin is read on the line edge that clocks the next code into the line's
@@ -59,12 +61,36 @@ LAG_WINDOW = (-UI / 4, UI / 2)
 LAG_GRID = 0.02e-12
 MISMATCH_ALLOWED = 2
 
-CELLS = ["pad", "rx_termination", "rx_bias", "rx_clock_receiver", "rx_delay_line",
-         "rx_clock_buffer", "clock_divider", "rx_input_switch", "rx_comparator", "rx_trim_dac"]
+CELLS = ["pad", "rx_termination", "rx_bias", "rx_clock_receiver", "rx_clock_tree",
+         "rx_delay_line", "rx_clock_buffer", "clock_divider", "rx_input_switch", "rx_comparator",
+         "rx_trim_dac"]
 KIT = ["INVx1_ASAP7_75t_L"]
 SLICE = Path(__file__).resolve().parent.parent / "analog" / "rx_slice.sp"
-REGISTER = [f"xline.g{bit}" for bit in range(5)]
-SAVED = ["pad_clock", "pad_data", "ck_line", "ck", "ckb", "da", "db"] + REGISTER
+LANES = 16
+# The slice is lane 6, whose line sits beside the clock receiver. Lane 15's line is the
+# farthest from it, at the far end of the bump field's second row.
+SLICE_LANE = 6
+NEAR_LANE = 6
+FAR_LANE = 15
+# Nodes of one mapped lane in the transient, by role
+PLAIN_NODES = {"pad_data": "pad_data", "ck_line": "ck_line", "ck": "ck", "ckb": "ckb",
+               "da": "da", "db": "db", "register": [f"xline.g{bit}" for bit in range(5)]}
+
+
+def lane_nodes(lane):
+    """Node names of mapped lane number lane in the bench."""
+    return {"pad_data": f"pad_data_{lane}", "ck_line": f"xclock_{lane}.ck_line",
+            "ck": f"ck_{lane}", "ckb": f"ckb_{lane}", "da": f"da_{lane}", "db": f"db_{lane}",
+            "register": [f"xclock_{lane}.xline.g{bit}" for bit in range(5)]}
+
+
+def saved(lanes):
+    names = ["pad_clock"]
+    for lane in lanes:
+        nodes = lane_nodes(lane)
+        names += [nodes[role] for role in ("pad_data", "ck_line", "ck", "ckb", "da", "db")]
+        names += nodes["register"]
+    return names
 
 
 def gray(code):
@@ -105,15 +131,15 @@ def data_points(vdd):
     return points
 
 
-def data_source(vdd):
+def data_source(vdd, pad="pad_data"):
     """B source with no breakpoints, scaled for its 50 ohm into the termination.
 
     The termination follows res_scale and the source resistor does not, so the scale
     puts the pad exactly at the levels of data_points at every corner.
     """
     pairs = ", ".join(f"{time:.6g}, {volts:.6g}" for time, volts in data_points(vdd))
-    return (f"Bdata data_source 0 V=(1+1/res_scale)*pwl(time, {pairs})\n"
-            f"Rdata data_source pad_data {SOURCE_OHMS}\n")
+    return (f"B{pad} {pad}_source 0 V=(1+1/res_scale)*pwl(time, {pairs})\n"
+            f"R{pad} {pad}_source {pad} {SOURCE_OHMS}\n")
 
 
 def code_sources():
@@ -134,8 +160,63 @@ def code_sources():
     return text
 
 
-def bench(vdd):
+def lane_bench(vdd, lane):
+    """Data pad, clock path behind the tree tap, comparators and divider of one mapped lane."""
+    nodes = lane_nodes(lane)
+    pad = nodes["pad_data"]
+    codes = " ".join(f"code{bit}" for bit in range(5))
+    return f"""
+* lane {lane}: data pad and its strap to the switches
+{data_source(vdd, pad)}Xpad_{lane} {pad} 0 pad
+Xterm_{lane} {pad} 0 rx_termination
+Rstrap_{lane} {pad} switch_in_{lane} {{rx_wire_pad_comparator_r*res_scale}}
+Cw_{pad} {pad} 0 {{rx_wire_pad_comparator/2*wire_scale*cap_scale}}
+Cw_switch_in_{lane} switch_in_{lane} 0 {{rx_wire_pad_comparator/2*wire_scale*cap_scale}}
+
+* lane {lane}: delay line and clock buffer on its tree tap
+Xclock_{lane} ck_lane{lane} {codes} bias_dly ck_{lane} ckb_{lane} vdd 0 rx_lane_clock
+
+* lane {lane}: comparators in data mode
+Xswitch_a_{lane} switch_in_{lane} vref cal in_a_{lane} vdd 0 rx_input_switch
+Xswitch_b_{lane} switch_in_{lane} vref cal in_b_{lane} vdd 0 rx_input_switch
+Xcomp_a_{lane} in_a_{lane} vref ck_{lane} trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp da_{lane} da_n_{lane} vdd 0 rx_comparator
+Xcomp_b_{lane} in_b_{lane} vref ckb_{lane} trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp db_{lane} db_n_{lane} vdd 0 rx_comparator
+Cw_in_a_{lane} in_a_{lane} 0 {{0.15f*wire_scale*cap_scale}}
+Cw_in_b_{lane} in_b_{lane} 0 {{0.15f*wire_scale*cap_scale}}
+Cw_da_{lane} da_{lane} 0 {{0.15f*wire_scale*cap_scale}}
+Cw_db_{lane} db_{lane} 0 {{0.15f*wire_scale*cap_scale}}
+Cw_da_n_{lane} da_n_{lane} 0 {{0.15f*wire_scale*cap_scale}}
+Cw_db_n_{lane} db_n_{lane} 0 {{0.15f*wire_scale*cap_scale}}
+
+* lane {lane}: RX divider on ck and ckb, running
+Xdivider_{lane} ck_{lane} ckb_{lane} rst ck4_{lane} ck4b_{lane} vdd 0 clock_divider
+Cw_ck4_{lane} ck4_{lane} 0 {{rx_wire_divider_demux*wire_scale*cap_scale}}
+Cw_ck4b_{lane} ck4b_{lane} 0 {{rx_wire_divider_demux*wire_scale*cap_scale}}
+
+* lane {lane}: demux clock and data inputs
+Nda_p_{lane} dka_n_{lane} ck_{lane} vdd vdd pmos_lvt l=20n nfin=2
+Nda_n_{lane} dka_n_{lane} ck_{lane} 0 0 nmos_lvt l=20n nfin=2
+Ndb_p_{lane} dkb_n_{lane} ckb_{lane} vdd vdd pmos_lvt l=20n nfin=2
+Ndb_n_{lane} dkb_n_{lane} ckb_{lane} 0 0 nmos_lvt l=20n nfin=2
+Cda_{lane} dka_n_{lane} 0 {{1f*cap_scale}}
+Cdb_{lane} dkb_n_{lane} 0 {{1f*cap_scale}}
+Nqa_p_{lane} qa_n_{lane} da_{lane} vdd vdd pmos_lvt l=20n nfin=2
+Nqa_n_{lane} qa_n_{lane} da_{lane} 0 0 nmos_lvt l=20n nfin=2
+Nqb_p_{lane} qb_n_{lane} db_{lane} vdd vdd pmos_lvt l=20n nfin=2
+Nqb_n_{lane} qb_n_{lane} db_{lane} 0 0 nmos_lvt l=20n nfin=2
+Cw_qa_n_{lane} qa_n_{lane} 0 {{0.15f*wire_scale*cap_scale}}
+Cw_qb_n_{lane} qb_n_{lane} 0 {{0.15f*wire_scale*cap_scale}}
+"""
+
+
+def bench(vdd, lanes=(SLICE_LANE,)):
+    lanes = tuple(lanes)
+    if not lanes or len(set(lanes)) != len(lanes) or not all(0 <= lane < LANES for lane in lanes):
+        raise ValueError(f"lanes {lanes} are not distinct lanes of 0..{LANES - 1}")
     trims = "".join(f"Vtrim{bit} trim{bit} 0 {{vdd*{(TRIM_CODE >> bit) & 1}}}\n" for bit in range(6))
+    taps = " ".join(f"ck_lane{lane}" for lane in range(LANES))
+    loads = "".join(f"Xload{lane} ck_lane{lane} vdd 0 rx_clock_tree_load\n"
+                    for lane in range(LANES) if lane not in lanes)
     text = f"""
 Vdd vdd 0 {{vdd}}
 
@@ -148,12 +229,6 @@ Vclock clock_source 0 SIN({{{VREF}*(1+1/res_scale)}} {{{CLOCK_AMPLITUDE * 1.02}*
 Rclock clock_source pad_clock {SOURCE_OHMS}
 Xpad_clock pad_clock 0 pad
 Xterm_clock pad_clock 0 rx_termination
-Cw_pad_clock pad_clock 0 {{rx_wire_clock_pad_receiver*wire_scale*cap_scale}}
-
-* far data pad
-{data_source(vdd)}Xpad_data pad_data 0 pad
-Xterm_data pad_data 0 rx_termination
-Cw_pad pad_data 0 {{rx_wire_pad_comparator*wire_scale*cap_scale}}
 
 * bias, reference, data mode, mid-scale trim
 Ibias ibias 0 {BIAS_CURRENT}
@@ -162,52 +237,14 @@ Vref_source vref_source 0 {VREF}
 Rref vref_source vref 1k
 Cref vref 0 1p
 Vcal cal 0 0
-{trims}
-* clock path
-Xreceiver pad_clock ck_rx vdd 0 rx_clock_receiver
-Xspine ck_rx vdd 0 rx_clock_spine
-Xline ck_rx code0 code1 code2 code3 code4 bias_dly ck_line vdd 0 rx_delay_line
-* The receiver inverts, so the buffer's complement output is comparator A's clock.
-Xbuffer ck_line ckb ck vdd 0 rx_clock_buffer
-Cw_ck_rx ck_rx 0 {{rx_wire_receiver_line*wire_scale*cap_scale}}
-Cw_ck_line ck_line 0 {{rx_wire_line_buffer*wire_scale*cap_scale}}
-Cw_ck ck 0 {{rx_wire_clock_tree*wire_scale*cap_scale}}
-Cw_ckb ckb 0 {{rx_wire_clock_tree_b*wire_scale*cap_scale}}
-{code_sources()}
-* comparators in data mode
-Xswitch_a pad_data vref cal in_a vdd 0 rx_input_switch
-Xswitch_b pad_data vref cal in_b vdd 0 rx_input_switch
-Xcomp_a in_a vref ck trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp da da_n vdd 0 rx_comparator
-Xcomp_b in_b vref ckb trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp db db_n vdd 0 rx_comparator
-Cw_in_a in_a 0 {{0.15f*wire_scale*cap_scale}}
-Cw_in_b in_b 0 {{0.15f*wire_scale*cap_scale}}
-Cw_da da 0 {{0.15f*wire_scale*cap_scale}}
-Cw_db db 0 {{0.15f*wire_scale*cap_scale}}
-Cw_da_n da_n 0 {{0.15f*wire_scale*cap_scale}}
-Cw_db_n db_n 0 {{0.15f*wire_scale*cap_scale}}
-
-* RX divider on ck and ckb, running
 Vrst rst 0 0
-Xdivider ck ckb rst ck4 ck4b vdd 0 clock_divider
-Cw_ck4 ck4 0 {{rx_wire_divider_demux*wire_scale*cap_scale}}
-Cw_ck4b ck4b 0 {{rx_wire_divider_demux*wire_scale*cap_scale}}
-
-* demux clock and data inputs
-Nda_p dka_n ck vdd vdd pmos_lvt l=20n nfin=2
-Nda_n dka_n ck 0 0 nmos_lvt l=20n nfin=2
-Ndb_p dkb_n ckb vdd vdd pmos_lvt l=20n nfin=2
-Ndb_n dkb_n ckb 0 0 nmos_lvt l=20n nfin=2
-Cda dka_n 0 {{1f*cap_scale}}
-Cdb dkb_n 0 {{1f*cap_scale}}
-Nqa_p qa_n da vdd vdd pmos_lvt l=20n nfin=2
-Nqa_n qa_n da 0 0 nmos_lvt l=20n nfin=2
-Nqb_p qb_n db vdd vdd pmos_lvt l=20n nfin=2
-Nqb_n qb_n db 0 0 nmos_lvt l=20n nfin=2
-* Every net that the bench's own devices drive carries a wire load. Unloaded, these
-* outputs switched in about 2 ps and stalled the time step at ff.
-Cw_qa_n qa_n 0 {{0.15f*wire_scale*cap_scale}}
-Cw_qb_n qb_n 0 {{0.15f*wire_scale*cap_scale}}
-
+{trims}
+* clock receiver and tree, as in the slice; unmapped lanes load their taps
+Xclock pad_clock {taps} vdd 0 rx_clock_distribution
+{loads}{code_sources()}"""
+    for lane in lanes:
+        text += lane_bench(vdd, lane)
+    text += f"""
 * At ff, Newton failed on near-metastable comparator decisions with 2 ps steps
 * (time step too small). A tighter truncation-error limit, which shortens the
 * steps on fast edges only, cures it. The shunt, voltage tolerance and iteration
@@ -215,7 +252,7 @@ Cw_qb_n qb_n 0 {{0.15f*wire_scale*cap_scale}}
 .options trtol=1 rshunt=1e10 vntol=1e-5 itl4=30
 .control
 tran 0.5p {stop_time():.5e} 0 {MAX_STEP}
-write sampling.raw {' '.join(f'v({name})' for name in SAVED)}
+write sampling.raw {' '.join(f'v({name})' for name in saved(lanes))}
 .endc
 """
     return text
@@ -232,17 +269,17 @@ def header(corner, temp=None, vdd=None):
     return text
 
 
-def deck(corner, vdd, temp=None, vdd_override=None):
+def deck(corner, vdd, temp=None, vdd_override=None, lanes=(SLICE_LANE,)):
     netlist_path = os.environ.get("SIGNOFF_NETLIST")
     cells = (Path(netlist_path).read_text() if netlist_path
              else spice.cells_text([f"analog/{name}.sp" for name in CELLS]))
     return ("bhalane sampling map\n" + header(corner, temp, vdd_override) + cells
-            + floorplan_loads.include() + spine_include() + spice.kit_schematic_cells(KIT)
-            + bench(vdd) + ".end\n")
+            + floorplan_loads.include() + slice_include() + spice.kit_schematic_cells(KIT)
+            + bench(vdd, lanes) + ".end\n")
 
 
-def spine_include(path=SLICE):
-    """The clock spine's subcircuits come with the slice level, which the deck includes."""
+def slice_include(path=SLICE):
+    """The clock path's subcircuits come with the slice level, which the deck includes."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no slice level at {path}")
@@ -433,47 +470,68 @@ def comparator_map(t, pad_data, vdd, pad_crossings, clock_edges, read_edges_at, 
             "lag_ps": lag * 1e12, "trip_mv": (threshold - VREF) * 1e3}
 
 
-def readings(raw, vdd):
-    """Both comparators' maps and the line's step and span from the transient."""
-    for name in ["time"] + [f"v({node})" for node in SAVED]:
+def readings(raw, vdd, nodes=PLAIN_NODES):
+    """Both comparators' maps and the line's step and span from the transient.
+
+    nodes names the lane's nodes by role (PLAIN_NODES, or lane_nodes of a mapped lane).
+    """
+    names = ["pad_clock"] + [nodes[role] for role in ("pad_data", "ck_line", "ck", "ckb", "da", "db")]
+    for name in ["time"] + [f"v({node})" for node in names + list(nodes["register"])]:
         if name not in raw:
             raise ValueError(f"{name} is missing from the transient")
     t = raw["time"]
     level = vdd / 2
-    pad_clock, pad_data = raw["v(pad_clock)"], raw["v(pad_data)"]
+    pad_clock, pad_data = raw["v(pad_clock)"], raw[f"v({nodes['pad_data']})"]
     pad_rises = traces.crossings(t, pad_clock, VREF, "rise")
     pad_falls = traces.crossings(t, pad_clock, VREF, "fall")
-    ck_rises = traces.crossings(t, raw["v(ck)"], level, "rise")
-    ckb_rises = traces.crossings(t, raw["v(ckb)"], level, "rise")
+    ck_rises = traces.crossings(t, raw[f"v({nodes['ck']})"], level, "rise")
+    ckb_rises = traces.crossings(t, raw[f"v({nodes['ckb']})"], level, "rise")
 
-    captures = register_captures(t, [raw[f"v({name})"] for name in REGISTER], vdd)
-    all_rises = traces.crossings(t, raw["v(ck_line)"], level, "rise")
-    all_falls = traces.crossings(t, raw["v(ck_line)"], level, "fall")
+    captures = register_captures(t, [raw[f"v({name})"] for name in nodes["register"]], vdd)
+    all_rises = traces.crossings(t, raw[f"v({nodes['ck_line']})"], level, "rise")
+    all_falls = traces.crossings(t, raw[f"v({nodes['ck_line']})"], level, "fall")
     line_rises, line_falls = read_edges(all_rises, all_falls, captures)
     if clocking_direction(ck_rises, all_rises, all_falls) == "rise":
         a_after, b_after = line_rises, line_falls
     else:
         a_after, b_after = line_falls, line_rises
     a = comparator_map(t, pad_data, vdd, pad_rises, ck_rises, next_edges(ck_rises, a_after),
-                       raw["v(da)"])
+                       raw[f"v({nodes['da']})"])
     b = comparator_map(t, pad_data, vdd, pad_falls, ckb_rises, next_edges(ckb_rises, b_after),
-                       raw["v(db)"])
+                       raw[f"v({nodes['db']})"])
     spans = [side["sample_ps"][-1] - side["sample_ps"][0] for side in (a, b)]
     steps = np.concatenate([np.diff(side["sample_ps"]) for side in (a, b)])
     return {"a": a, "b": b, "span_ps": float(np.mean(spans)), "step_ps": float(np.mean(spans) / 31),
             "max_step_ps": float(steps.max()), "min_step_ps": float(steps.min())}
 
 
-def measure_map(corner, folder, temp=None, vdd=None):
-    """Runs the transient at a corner, with optional temperature and supply overrides."""
+def measure_lanes(corner, folder, lanes, temp=None, vdd=None):
+    """Maps of the given lanes from one transient at a corner, with optional temperature and
+    supply overrides: lane -> readings, and the run's CPU seconds."""
     supply = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD")
                                                or spice.corner_values(corner)["vdd"])
-    _, cpu = spice.run(deck(corner, supply, temp, vdd), folder, "sampling", minutes=20, cpu=True)
+    _, cpu = spice.run(deck(corner, supply, temp, vdd, lanes), folder, "sampling", minutes=20,
+                       cpu=True)
     raw = spice.read_raw(Path(folder) / "sampling.raw")
-    result = readings(raw, supply)
+    return {lane: readings(raw, supply, lane_nodes(lane)) for lane in lanes}, cpu
+
+
+def measure_map(corner, folder, temp=None, vdd=None):
+    """The slice's own lane alone, as the model takes it."""
+    maps, cpu = measure_lanes(corner, folder, (SLICE_LANE,), temp, vdd)
+    result = maps[SLICE_LANE]
     result["cpu_s"] = cpu
     return result
 
 
 def measure(corner, folder):
     return measure_map(corner, folder)
+
+
+def worst_centre_code(codes, codes_in_line=CODES):
+    """Of several centre codes, the one farthest from the middle of the line."""
+    codes = [int(code) for code in codes]
+    if not codes or not all(0 <= code < codes_in_line for code in codes):
+        raise ValueError(f"centre codes {codes} are not codes of a {codes_in_line}-code line")
+    middle = (codes_in_line - 1) / 2
+    return max(codes, key=lambda code: abs(code - middle))

@@ -95,8 +95,9 @@ SHIELD_WIDTH = 0.04
 STRAP_WIDTH = {"tx_wire_driver_pad": 7.0, "tx_wire_clock_driver_pad": 7.0,
                "rx_wire_pad_comparator": 2.0, "rx_wire_clock_pad_receiver": 2.0}
 
-# RX clock tree, shielded, um wide a level
-TREE_WIDTH = {"trunk": 4.0, "level1": 4.0, "level2": 2.0, "level3": 1.0, "level4": 1.0}
+# RX clock tree, shielded, um wide a level. Level 3 is 2 um so that each column's pair of
+# drops gets full-swing edges from the level-1 repeater at ss.
+TREE_WIDTH = {"trunk": 4.0, "level1": 4.0, "level2": 2.0, "level3": 2.0, "level4": 1.0}
 # The tree's runs across the row channel sit on their own tracks, 5 um apart, which clears
 # a 4 um run and its shields from the next.
 TREE_TRACK = 5.0

@@ -284,11 +284,11 @@ def test_bias_point_of_the_receiver(tmp_path, monkeypatch):
     bias = lane.running_bias(tmp_path / "tt", "tt")
     assert set(bias) == set(lane.BIAS_NODES.values())
     # the receiver's inverter biases itself at its trip point, near mid-rail
-    assert bias["xrx.xreceiver.x"] == pytest.approx(VDD / 2, abs=0.07)
-    assert bias["xrx.xreceiver.x"] == pytest.approx(bias["xrx.xreceiver.y"], abs=1e-3)
+    assert bias["xrx.xclock.xreceiver.x"] == pytest.approx(VDD / 2, abs=0.07)
+    assert bias["xrx.xclock.xreceiver.x"] == pytest.approx(bias["xrx.xclock.xreceiver.y"], abs=1e-3)
     # an NMOS and a PMOS diode at 20 uA: one gate above ground, one below the rail
     assert 0.25 < bias["xrx.bias_dly"] < 0.5
-    assert 0.15 < VDD - bias["xrx.xline.pbias"] < 0.55
+    assert 0.15 < VDD - bias["xrx.xlane_clock.xline.pbias"] < 0.55
     monkeypatch.setitem(lane.BIAS_NODES, "xline.absent", "xrx.xline.absent")
     with pytest.raises(spice.SimulationError):
         lane.running_bias(tmp_path / "garbled", "tt")

@@ -1,5 +1,5 @@
 rx clock path, pad to ck and ckb
-* cells: analog/rx_bias.sp analog/rx_clock_receiver.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp analog/clock_divider.sp
+* cells: analog/rx_bias.sp analog/rx_clock_receiver.sp analog/rx_clock_tree.sp analog/rx_delay_line.sp analog/rx_clock_buffer.sp analog/clock_divider.sp
 * kit: INVx1_ASAP7_75t_L
 
 .include $ROOT/analog/floorplan_loads.sp
@@ -16,7 +16,6 @@ Vclk clk 0 PULSE({low} {high} 0 20p 20p 42.5p 125p)
 Vidle clk0 clk PWL(0 {-low} 20p 0)
 Rsrc clk0 pad 25
 Cpad pad 0 {150f*cap_scale}
-Cw_pad pad 0 {rx_wire_clock_pad_receiver*wire_scale*cap_scale}
 
 Ibias ibias 0 20u
 Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
@@ -29,8 +28,22 @@ Xc2 0 vdd nc code2 INVx1_ASAP7_75t_L
 Xc3 0 vdd nc code3 INVx1_ASAP7_75t_L
 Xc4 0 vdd nc code4 INVx1_ASAP7_75t_L
 
-Xrx pad ckr vrx 0 rx_clock_receiver
-Xspine ckr vdd 0 rx_clock_spine
+Xrx pad tap0 tap1 tap2 tap3 tap4 tap5 ckr tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrx 0 rx_clock_distribution
+Xload0 tap0 vdd 0 rx_clock_tree_load
+Xload1 tap1 vdd 0 rx_clock_tree_load
+Xload2 tap2 vdd 0 rx_clock_tree_load
+Xload3 tap3 vdd 0 rx_clock_tree_load
+Xload4 tap4 vdd 0 rx_clock_tree_load
+Xload5 tap5 vdd 0 rx_clock_tree_load
+Xload7 tap7 vdd 0 rx_clock_tree_load
+Xload8 tap8 vdd 0 rx_clock_tree_load
+Xload9 tap9 vdd 0 rx_clock_tree_load
+Xload10 tap10 vdd 0 rx_clock_tree_load
+Xload11 tap11 vdd 0 rx_clock_tree_load
+Xload12 tap12 vdd 0 rx_clock_tree_load
+Xload13 tap13 vdd 0 rx_clock_tree_load
+Xload14 tap14 vdd 0 rx_clock_tree_load
+Xload15 tap15 vdd 0 rx_clock_tree_load
 Cw_ckr ckr 0 {rx_wire_receiver_line*wire_scale*cap_scale}
 Xline ckr code0 code1 code2 code3 code4 bias_dly ckd vline 0 rx_delay_line
 Cw_ckd ckd 0 {rx_wire_line_buffer*wire_scale*cap_scale}

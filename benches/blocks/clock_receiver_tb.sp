@@ -1,6 +1,5 @@
 rx_clock_receiver settling and duty cycle
-* cells: analog/rx_clock_receiver.sp
-* kit: INVx3_ASAP7_75t_L
+* cells: analog/rx_clock_receiver.sp analog/rx_clock_tree.sp
 
 .include $ROOT/analog/floorplan_loads.sp
 .include $ROOT/analog/rx_slice.sp
@@ -24,16 +23,10 @@ X0 pad0 ck0 vdd 0 rx_clock_receiver
 X1 pad1 ck1 vdd 0 rx_clock_receiver
 X2 pad2 ck2 vdd 0 rx_clock_receiver
 
-* the clock spine, and a kit inverter with the input capacitance of the slice's own line
-XS0 ck0 vdd 0 rx_clock_spine
-XS1 ck1 vdd 0 rx_clock_spine
-XS2 ck2 vdd 0 rx_clock_spine
-XL0 0 vdd ck0 y0 INVx3_ASAP7_75t_L
-XL1 0 vdd ck1 y1 INVx3_ASAP7_75t_L
-XL2 0 vdd ck2 y2 INVx3_ASAP7_75t_L
-Cw0 ck0 0 {rx_wire_receiver_line*wire_scale*cap_scale}
-Cw1 ck1 0 {rx_wire_receiver_line*wire_scale*cap_scale}
-Cw2 ck2 0 {rx_wire_receiver_line*wire_scale*cap_scale}
+* the clock tree; its taps sit behind two inversions, which keep the lines' load off ck
+XT0 ck0 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t0_6 t0_7 t0_8 t0_9 t0_10 t0_11 t0_12 t0_13 t0_14 t0_15 vdd 0 rx_clock_tree
+XT1 ck1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7 t1_8 t1_9 t1_10 t1_11 t1_12 t1_13 t1_14 t1_15 vdd 0 rx_clock_tree
+XT2 ck2 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t2_8 t2_9 t2_10 t2_11 t2_12 t2_13 t2_14 t2_15 vdd 0 rx_clock_tree
 
 .control
 tran 0.5p 5n
