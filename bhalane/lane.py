@@ -134,7 +134,8 @@ WORD_LINES = ["d0", "d1", "d2", "d3"]
 
 LEAF_CELLS = ["clock_divider", "tx_mux4", "tx_mux2", "tx_predriver", "tx_driver", "pad",
               "rx_termination", "rx_input_switch", "rx_comparator", "rx_trim_dac", "rx_bias",
-              "rx_demux", "rx_clock_receiver", "rx_delay_line", "rx_clock_buffer", "package"]
+              "rx_demux", "rx_clock_receiver", "rx_clock_tree", "rx_delay_line", "rx_clock_buffer",
+              "package"]
 LEVELS = ["analog/floorplan_loads.sp", "analog/tx_slice.sp", "analog/rx_slice.sp",
           "channel/channel.sp", "benches/kit_word_stage.sp"]
 KIT_CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
