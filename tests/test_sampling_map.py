@@ -168,17 +168,50 @@ def test_every_net_the_bench_drives_carries_a_load():
     # Nets driven only by the bench's own inverters, with no capacitance, stalled the time
     # step at ff.
     import re
-    text = sm.bench(VDD)
-    loaded = set(re.findall(r"^C\S*\s+(\S+)\s+0\s", text, re.M))
-    driven = set(re.findall(r"^N\S*\s+(\S+)\s", text, re.M))
-    driven |= set(re.findall(r"^Xcode\d\s+\S+\s+\S+\s+\S+\s+(\S+)\s", text, re.M))
-    driven |= {"ck4", "ck4b", "da_n", "db_n"}
-    assert {"qa_n", "qb_n", "code0", "code4"} <= driven
-    assert driven - loaded == set()
+    for lanes in ((sm.SLICE_LANE,), (sm.NEAR_LANE, sm.FAR_LANE)):
+        text = sm.bench(VDD, lanes)
+        loaded = set(re.findall(r"^C\S*\s+(\S+)\s+0\s", text, re.M))
+        driven = set(re.findall(r"^N\S*\s+(\S+)\s", text, re.M))
+        driven |= set(re.findall(r"^Xcode\d\s+\S+\s+\S+\s+\S+\s+(\S+)\s", text, re.M))
+        for lane in lanes:
+            driven |= {f"ck4_{lane}", f"ck4b_{lane}", f"da_n_{lane}", f"db_n_{lane}"}
+            assert {f"qa_n_{lane}", f"qb_n_{lane}"} <= driven
+        assert {"code0", "code4"} <= driven
+        assert driven - loaded == set()
 
 
-def test_the_clock_receiver_drives_the_spine():
-    assert "Xspine ck_rx vdd 0 rx_clock_spine" in sm.bench(VDD)
+def test_mapped_lanes_hang_on_their_own_tree_taps():
+    text = sm.bench(VDD, (sm.NEAR_LANE, sm.FAR_LANE))
+    assert text.count("rx_clock_distribution") == 1
+    for lane in range(sm.LANES):
+        mapped = lane in (sm.NEAR_LANE, sm.FAR_LANE)
+        assert (f"Xclock_{lane} ck_lane{lane} " in text) == mapped
+        assert (f"Xload{lane} ck_lane{lane} vdd 0 rx_clock_tree_load" in text) != mapped
+    with pytest.raises(ValueError):
+        sm.bench(VDD, (6, 6))
+    with pytest.raises(ValueError):
+        sm.bench(VDD, (16,))
+    with pytest.raises(ValueError):
+        sm.bench(VDD, ())
+
+
+def test_lane_nodes_follow_the_lane_number():
+    nodes = sm.lane_nodes(15)
+    assert nodes["ck"] == "ck_15" and nodes["pad_data"] == "pad_data_15"
+    assert nodes["register"][4] == "xclock_15.xline.g4"
+    assert "v(xclock_15.xline.g0)" in " ".join(f"v({name})" for name in sm.saved((6, 15)))
+
+
+def test_worst_centre_code_is_the_one_farthest_from_the_middle():
+    assert sm.worst_centre_code([7, 25]) == 25
+    assert sm.worst_centre_code([25, 7]) == 25
+    assert sm.worst_centre_code([3, 20]) == 3
+    assert sm.worst_centre_code([20, 3]) == 3
+    assert sm.worst_centre_code([16]) == 16
+    with pytest.raises(ValueError):
+        sm.worst_centre_code([])
+    with pytest.raises(ValueError):
+        sm.worst_centre_code([5, 32])
 
 
 def test_a_path_that_inverts_before_the_buffer_gives_the_same_map(known):
@@ -203,8 +236,10 @@ def test_clocking_direction_in_both_senses():
         sm.clocking_direction(line_rises[:3] + 13e-12, line_rises[:3], line_falls[:3])
 
 
-def test_the_spine_comes_with_the_slice_level(tmp_path):
-    assert sm.spine_include().strip().endswith("analog/rx_slice.sp")
-    assert ".subckt rx_clock_spine " in sm.SLICE.read_text()
+def test_the_clock_path_comes_with_the_slice_level(tmp_path):
+    assert sm.slice_include().strip().endswith("analog/rx_slice.sp")
+    text = sm.SLICE.read_text()
+    for name in ("rx_clock_distribution", "rx_lane_clock", "rx_clock_tree_load"):
+        assert f".subckt {name} " in text
     with pytest.raises(FileNotFoundError):
-        sm.spine_include(tmp_path / "absent.sp")
+        sm.slice_include(tmp_path / "absent.sp")
