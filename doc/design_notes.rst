@@ -343,6 +343,16 @@ Spine skew between lanes
    would add 20 ps or more to every lane, which the line's range cannot take today. It is on
    the pending list.
 
+Tree tap duty at ss with doubled wires
+   At ss with doubled wires every tap's clock is high for 44.3% of the period, against 48 to
+   52% (tree bench, schematic). The receiver's output swings only 0.08 to 0.57 V into the
+   trunk and both repeaters, and each level-1 repeater's output 0.18 to 0.52 V into its
+   group's wire. The leaves follow at 0.21 to 0.50 V (44% of vdd), centred about 20 mV above
+   vdd/2, so the local buffer's output spends longer low than high. Its rising edges arrive
+   64.2 ps after the root's and its falling edges 57.3 ps after. It is not mended yet. The
+   leaves need more swing there, for example from repeaters nearer the leaves, so that no
+   stage drives a whole group's doubled wire.
+
 Floorplan
 ---------
 
