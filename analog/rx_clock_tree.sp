@@ -68,15 +68,15 @@ Xbuffer15 tap15 ck_lane15 vdd vss rx_clock_tree_buffer
 
 * one tree segment as a pi section
 .subckt rx_clock_tree_wire a b vss params: r=1 c=1f
-Rwire a b {r*res_scale}
+Rwire a b {r*res_scale} tc1={wire_tc1}
 Cw_a a vss {c/2*wire_scale*cap_scale}
 Cw_b b vss {c/2*wire_scale*cap_scale}
 .ends rx_clock_tree_wire
 
 * a long segment as two pi sections
 .subckt rx_clock_tree_long_wire a b vss params: r=1 c=1f
-Rwire_a a m {r/2*res_scale}
-Rwire_b m b {r/2*res_scale}
+Rwire_a a m {r/2*res_scale} tc1={wire_tc1}
+Rwire_b m b {r/2*res_scale} tc1={wire_tc1}
 Cw_a a vss {c/4*wire_scale*cap_scale}
 Cw_m m vss {c/2*wire_scale*cap_scale}
 Cw_b b vss {c/4*wire_scale*cap_scale}
@@ -89,9 +89,12 @@ Nn out in vss vss nmos_lvt l=20n nfin=13 $ sharp edges into the line's 14-fin fi
 Cw_out out vss {0.15f*wire_scale*cap_scale}
 .ends rx_clock_tree_buffer
 
-* level-1 repeater, one inversion: drives its group's 390 fF of wire and eight local buffers
+* level-1 repeater, two inversions: drives its group's wire and eight local buffers
 .subckt rx_clock_tree_repeater in out vdd vss
-Np out in vdd vdd pmos_lvt l=20n nfin=640 $ full swing at the leaves at ss; at 240 fins they swung 0.14 to 0.48 V
-Nn out in vss vss nmos_lvt l=20n nfin=530 $ as Np, about 1.2 times weaker per fin
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=320 $ fanout of four into the output stage
+Nn1 mid in vss vss nmos_lvt l=20n nfin=265 $ fanout of four into the output stage
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=1280 $ full swing at the leaves at ss with doubled wires; at 800 fins the tap duty fell to 47%
+Nn2 out mid vss vss nmos_lvt l=20n nfin=1060 $ as Np2, about 1.2 times weaker per fin
+Cw_mid mid vss {0.15f*wire_scale*cap_scale}
 Cw_out out vss {0.15f*wire_scale*cap_scale}
 .ends rx_clock_tree_repeater

@@ -22,7 +22,7 @@ Cw_out out vss {0.15f*wire_scale*cap_scale}
 Xreceiver receiver_in ck_rx vdd vss rx_clock_receiver
 Xtree ck_rx ck_lane0 ck_lane1 ck_lane2 ck_lane3 ck_lane4 ck_lane5 ck_lane6 ck_lane7
 + ck_lane8 ck_lane9 ck_lane10 ck_lane11 ck_lane12 ck_lane13 ck_lane14 ck_lane15 vdd vss rx_clock_tree
-Rstrap pad_clock receiver_in {rx_wire_clock_pad_receiver_r*res_scale}
+Rstrap pad_clock receiver_in {rx_wire_clock_pad_receiver_r*res_scale} tc1={wire_tc1}
 Cw_pad_clock pad_clock vss {rx_wire_clock_pad_receiver/2*wire_scale*cap_scale}
 Cw_receiver_in receiver_in vss {rx_wire_clock_pad_receiver/2*wire_scale*cap_scale}
 .ends rx_clock_distribution
@@ -41,7 +41,7 @@ Cw_ckb ckb vss {rx_wire_clock_tree_b*wire_scale*cap_scale}
 
 * one net between the slice and the logic, as a pi section
 .subckt rx_logic_wire a b vss params: r=1 c=1f
-Rwire a b {r*res_scale}
+Rwire a b {r*res_scale} tc1={wire_tc1}
 Cw_a a vss {c/2*wire_scale*cap_scale}
 Cw_b b vss {c/2*wire_scale*cap_scale}
 .ends rx_logic_wire
@@ -99,7 +99,7 @@ Xdemux_a da ck ck4 ck4b ck2_near ck2b da0 da1 da2 da3 vdd_data vss rx_demux
 Xdemux_b db ckb ck4 ck4b ck2_near ck2b db0 db1 db2 db3 vdd_data vss rx_demux
 
 * pad strap, bump to both switches, one pi section
-Rstrap pad_data switch_in {rx_wire_pad_comparator_r*res_scale}
+Rstrap pad_data switch_in {rx_wire_pad_comparator_r*res_scale} tc1={wire_tc1}
 Cw_pad pad_data vss {rx_wire_pad_comparator/2*wire_scale*cap_scale}
 Cw_switch_in switch_in vss {rx_wire_pad_comparator/2*wire_scale*cap_scale}
 

@@ -22,10 +22,10 @@ Xclk_drv clk_pu_n clk_pd drv_clock vddq_clock vss tx_driver
 Xpad_clock pad_clock vss pad
 
 * pad straps, driver to bump, each one pi section
-Rstrap_data drv_data pad_data {tx_wire_driver_pad_r*res_scale}
+Rstrap_data drv_data pad_data {tx_wire_driver_pad_r*res_scale} tc1={wire_tc1}
 Cw_drv_data drv_data vss {tx_wire_driver_pad/2*wire_scale*cap_scale}
 Cw_pad_data pad_data vss {tx_wire_driver_pad/2*wire_scale*cap_scale}
-Rstrap_clock drv_clock pad_clock {tx_wire_clock_driver_pad_r*res_scale}
+Rstrap_clock drv_clock pad_clock {tx_wire_clock_driver_pad_r*res_scale} tc1={wire_tc1}
 Cw_drv_clock drv_clock vss {tx_wire_clock_driver_pad/2*wire_scale*cap_scale}
 Cw_pad_clock pad_clock vss {tx_wire_clock_driver_pad/2*wire_scale*cap_scale}
 

@@ -27,6 +27,8 @@ ARRIVAL_SPREAD = 1e-12
 MIN_EDGES = 4
 
 CELLS = ["rx_clock_receiver", "rx_clock_tree", "pad", "rx_termination"]
+# The tree's repeaters invert twice and each local buffer once.
+TREE_INVERTS = True
 ROOT_NODE = "xclock.ck_rx"
 
 
@@ -88,14 +90,15 @@ def edges(t, v, level):
     return times[order], rising[order]
 
 
-def arrival(t, root, tap, level, start, stop):
+def arrival(t, root, tap, level, start, stop, inverting=False):
     """Mean time from the root's crossings of level in [start, stop] to the tap's matching ones.
 
-    The transient starts from the operating point, where the tap holds the root's level, so
-    the root's n-th crossing is paired with the tap's n-th, counted from the start of the trace.
-    Pairs must go the same way and the tap's must come within a period after the root's, which
-    catches a swapped polarity, a lost edge and a reading half a period off. Rising and falling
-    root edges are averaged with equal weight.
+    The transient starts from the operating point, where the tap holds the root's level (or its
+    opposite, for an inverting tree), so the root's n-th crossing is paired with the tap's n-th,
+    counted from the start of the trace. Pairs must go the same way (opposite ways when
+    inverting) and the tap's must come within a period after the root's, which catches a
+    swapped polarity, a lost edge and a reading half a period off. Rising and falling root
+    edges are averaged with equal weight.
     """
     root_times, root_rising = edges(t, root, level)
     tap_times, tap_rising = edges(t, tap, level)
@@ -110,8 +113,9 @@ def arrival(t, root, tap, level, start, stop):
         if index.size < MIN_EDGES:
             raise ValueError(f"{index.size} root {direction} edges in {start:g}..{stop:g} s, "
                              f"need {MIN_EDGES}")
-        if np.any(tap_rising[index] != rising):
-            first = root_times[index[tap_rising[index] != rising][0]]
+        expected = rising != inverting
+        if np.any(tap_rising[index] != expected):
+            first = root_times[index[tap_rising[index] != expected][0]]
             raise ValueError(f"the tap's crossing paired with the root {direction} at {first:g} s "
                              f"goes the other way: polarity swapped or an edge lost")
         delays = tap_times[index] - root_times[index]
@@ -137,7 +141,7 @@ def duty_pct(t, v, level, start, stop):
 def tap_figures(t, root, tap, leaf, vdd, start=READ_START, stop=READ_STOP):
     """Arrival, swing and duty of one tap, and its leaf's swing, over [start, stop]."""
     level = vdd / 2
-    return {"arrival_ps": arrival(t, root, tap, level, start, stop) * 1e12,
+    return {"arrival_ps": arrival(t, root, tap, level, start, stop, TREE_INVERTS) * 1e12,
             "swing_pct": swing_pct(t, tap, vdd, start, stop),
             "duty_pct": duty_pct(t, tap, level, start, stop),
             "leaf_swing_pct": swing_pct(t, leaf, vdd, start, stop)}

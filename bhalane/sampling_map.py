@@ -169,7 +169,7 @@ def lane_bench(vdd, lane):
 * lane {lane}: data pad and its strap to the switches
 {data_source(vdd, pad)}Xpad_{lane} {pad} 0 pad
 Xterm_{lane} {pad} 0 rx_termination
-Rstrap_{lane} {pad} switch_in_{lane} {{rx_wire_pad_comparator_r*res_scale}}
+Rstrap_{lane} {pad} switch_in_{lane} {{rx_wire_pad_comparator_r*res_scale}} tc1={{wire_tc1}}
 Cw_{pad} {pad} 0 {{rx_wire_pad_comparator/2*wire_scale*cap_scale}}
 Cw_switch_in_{lane} switch_in_{lane} 0 {{rx_wire_pad_comparator/2*wire_scale*cap_scale}}
 

@@ -48,7 +48,8 @@ def raw_run(tap_delays=None, stop=clock_tree.STOP):
     tap_delays = tap_delays or [30e-12] * clock_tree.LANES
     raw = {"time": t, "v(pad_clock)": clock(t), f"v({clock_tree.ROOT_NODE})": clock(t)}
     for lane, delay in enumerate(tap_delays):
-        raw[f"v({clock_tree.tap_node(lane)})"] = clock(t, delay)
+        tap = clock(t, delay)
+        raw[f"v({clock_tree.tap_node(lane)})"] = VDD - tap if clock_tree.TREE_INVERTS else tap
         raw[f"v({clock_tree.leaf_node(lane)})"] = 0.6 - clock(t, delay - 5e-12, low=0.1, high=0.5)
     return raw
 
@@ -65,6 +66,19 @@ def test_arrival_averages_rising_and_falling_edges():
     t = time_axis()
     tap = clock(t, 30e-12, fall_extra=8e-12)
     assert arrival_ps(tap, t=t) == pytest.approx(34.0, abs=0.05)
+
+
+@pytest.mark.parametrize("delay", [12e-12, 70e-12])
+def test_arrival_of_an_inverting_tree(delay):
+    t = time_axis()
+    root = clock(t)
+    tap = VDD - clock(t, delay)
+    arrival = clock_tree.arrival(t, root, tap, LEVEL, clock_tree.READ_START,
+                                 clock_tree.READ_STOP, inverting=True)
+    assert arrival * 1e12 == pytest.approx(delay * 1e12, abs=0.05)
+    with pytest.raises(ValueError, match="polarity swapped"):
+        clock_tree.arrival(t, root, clock(t, delay), LEVEL, clock_tree.READ_START,
+                           clock_tree.READ_STOP, inverting=True)
 
 
 def test_swapped_polarity_fails():
