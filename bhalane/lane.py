@@ -186,6 +186,13 @@ def neighbour_source(name, node, levels, start, ui, edge=EDGE):
     return tx_stimulus.source_text(name, node, points, breakpoints=False) + "\n"
 
 
+def strap(name, near, far, wire):
+    """A floorplan strap as one pi section: half its C at each end, its R between."""
+    return (f"R{name}_strap {near} {far} {{{wire}_r*res_scale}}\n"
+            f"Cw_{near} {near} 0 {{{wire}/2*wire_scale*cap_scale}}\n"
+            f"Cw_{far} {far} 0 {{{wire}/2*wire_scale*cap_scale}}\n")
+
+
 def static_input(name, level):
     """A static control from a DC level through 1 kohm of source resistance."""
     return (f"V{name}_source {name}_source 0 {{vdd*{level}}}\n"
@@ -284,9 +291,9 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neig
         text += f"X{node}_in 0 vdd_neighbours {node}_source {node}_a INVx2_ASAP7_75t_L\n"
         wired.append(f"{node}_a")
         text += f"X{node}_pre {node}_a {node}_pu_n {node}_pd vdd_neighbours 0 tx_predriver\n"
-        text += f"X{node}_drv {node}_pu_n {node}_pd {node}_pad vddq 0 tx_driver\n"
+        text += f"X{node}_drv {node}_pu_n {node}_pd {node}_drv vddq 0 tx_driver\n"
+        text += strap(node, f"{node}_drv", f"{node}_pad", "tx_wire_driver_pad")
         text += f"X{node}_near {node}_pad 0 pad\n"
-        text += f"Cw_{node}_pad {node}_pad 0 {{tx_wire_driver_pad*wire_scale*cap_scale}}\n"
         if index >= 4:
             text += f"X{node}_term {node}_pad 0 rx_termination\n"
 
@@ -294,8 +301,9 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neig
     text += "Xch_data nb0_pad pad_near_data nb1_pad nb0_far pad_far_data nb1_far 0 channel\n"
     text += "Xch_clock nb2_pad pad_near_clock nb3_pad nb2_far pad_far_clock nb3_far 0 channel\n"
     for index in range(4):
-        text += f"Xnb{index}_far_pad nb{index}_far 0 pad\nXnb{index}_far_term nb{index}_far 0 rx_termination\n"
-        text += f"Cw_nb{index}_far nb{index}_far 0 {{rx_wire_pad_comparator*wire_scale*cap_scale}}\n"
+        node = f"nb{index}_far"
+        text += f"X{node}_pad {node} 0 pad\nX{node}_term {node} 0 rx_termination\n"
+        text += strap(node, node, f"{node}_end", "rx_wire_pad_comparator")
 
     text += "\n* receiver controls and RX reset\n"
     text += f"Vref_source vref_source 0 {VREF}\nRref vref_source vref 1k\nCref vref 0 1p\n"

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from bhalane import lane, lane_streams, prbs, spice
+from bhalane import floorplan_loads, lane, lane_streams, prbs, spice
 
 VDD = 0.7
 CK2_PERIOD = 8 * lane.UI
@@ -248,6 +248,77 @@ def test_deck_has_no_breakpoint_sources(monkeypatch):
     assert len(re.findall(r"^Vck8\w* \S+ 0 SIN\(", bench, re.M)) == 4
     assert len(re.findall(r"^Bnb\d+ ", bench, re.M)) == lane.NEIGHBOURS
 
+
+def elements_on(text):
+    """Node -> element lines of the bench part of a lane deck that touch it."""
+    bench = text[text.index("* supplies, one for each block group"):text.index(".control")]
+    touching = {}
+    for line in bench.splitlines():
+        parts = line.split()
+        if not parts or parts[0].startswith(("*", ".")):
+            continue
+        if parts[0][0] in "RC":
+            nodes = parts[1:3]
+        elif parts[0][0] == "X":
+            nodes = parts[1:-1]
+        else:
+            continue
+        for node in nodes:
+            touching.setdefault(node, []).append(line)
+    return touching
+
+
+def strap_ends(touching, near, far, wire):
+    """True when near and far are joined by wire's R, with half its C at each end."""
+    resistor = [line for line in touching.get(near, []) if line.startswith("R")
+                and line.split()[1:4] == [near, far, f"{{{wire}_r*res_scale}}"]]
+    halves = [line for node in (near, far) for line in touching.get(node, [])
+              if line.startswith("C") and line.split()[1:4] == [node, "0", f"{{{wire}/2*wire_scale*cap_scale}}"]]
+    return len(resistor) == 1 and len(halves) == 2
+
+
+def test_every_neighbour_has_its_strap(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text, _ = lane.lane_deck(prbs_bits(64), 5, 32, 32, 3e-9, "tt")
+    touching = elements_on(text)
+    for index in range(lane.NEIGHBOURS):
+        node = f"nb{index}"
+        driver = [line for line in touching[f"{node}_drv"] if line.startswith(f"X{node}_drv ")]
+        assert driver and driver[0].split()[3] == f"{node}_drv", node
+        assert strap_ends(touching, f"{node}_drv", f"{node}_pad", "tx_wire_driver_pad"), node
+        assert any(line.startswith(f"X{node}_near {node}_pad 0 pad") for line in touching[f"{node}_pad"])
+        # the driver's output reaches the pad only through the strap
+        assert not any(line.startswith(f"X{node}_drv") for line in touching[f"{node}_pad"]), node
+    for index in range(4):
+        node = f"nb{index}_far"
+        assert strap_ends(touching, node, f"{node}_end", "rx_wire_pad_comparator"), node
+        assert len(touching[f"{node}_end"]) == 2, node
+        assert any(line.startswith("Xch_") for line in touching[node]), node
+        assert any(line.endswith(" pad") for line in touching[node]), node
+        assert any(line.endswith(" rx_termination") for line in touching[node]), node
+    # the lumped pad loads are gone
+    assert not re.search(r"\{(tx_wire_driver_pad|rx_wire_pad_comparator)\*wire_scale", text)
+
+
+def test_strap_check_sees_a_lumped_or_missing_strap(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text, _ = lane.lane_deck(prbs_bits(64), 5, 32, 32, 3e-9, "tt")
+    assert strap_ends(elements_on(text), "nb7_drv", "nb7_pad", "tx_wire_driver_pad")
+    dropped = re.sub(r"^Rnb7_strap .*\n", "", text, flags=re.M)
+    assert not strap_ends(elements_on(dropped), "nb7_drv", "nb7_pad", "tx_wire_driver_pad")
+    lumped = text.replace("Cw_nb7_drv nb7_drv 0 {tx_wire_driver_pad/2*", "Cw_nb7_drv nb7_drv 0 {tx_wire_driver_pad*")
+    assert not strap_ends(elements_on(lumped), "nb7_drv", "nb7_pad", "tx_wire_driver_pad")
+    swapped = text.replace("{rx_wire_pad_comparator_r*res_scale}", "{tx_wire_driver_pad_r*res_scale}")
+    assert not strap_ends(elements_on(swapped), "nb2_far", "nb2_far_end", "rx_wire_pad_comparator")
+
+
+def test_neighbour_straps_take_floorplan_values():
+    # both straps are named in the floorplan's include, with their R
+    for wire in ("tx_wire_driver_pad", "rx_wire_pad_comparator"):
+        assert floorplan_loads.load(wire) > 0
+        assert floorplan_loads.resistance(wire) > 0
 
 def test_trim_codes_reach_their_own_pins(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
