@@ -12,6 +12,8 @@ _NUMBER = r"(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 # a net's capacitance in fF, and its resistance in ohms under the net's name with _r
 _CAPACITANCE = re.compile(r"\.param\s+(\w+)\s*=\s*" + _NUMBER + "f")
 _RESISTANCE = re.compile(r"\.param\s+(\w+)_r\s*=\s*" + _NUMBER)
+# copper's resistance temperature coefficient, per kelvin, used as tc1 on every wire R
+_TEMPERATURE_COEFFICIENT = re.compile(r"\.param\s+wire_tc1\s*=\s*" + _NUMBER)
 
 
 def parse(path=INCLUDE):
@@ -22,6 +24,8 @@ def parse(path=INCLUDE):
         if not line.lower().startswith(".param"):
             continue
         text = line.strip()
+        if _TEMPERATURE_COEFFICIENT.fullmatch(text):
+            continue
         resistance = _RESISTANCE.fullmatch(text)
         capacitance = _CAPACITANCE.fullmatch(text)
         if resistance:
@@ -39,6 +43,15 @@ def parse(path=INCLUDE):
     if orphans:
         raise ValueError(f"{path}: resistance without a load for {', '.join(orphans)}")
     return farads, ohms
+
+
+def temperature_coefficient(path=INCLUDE):
+    """The wires' tc1 in 1/K; an include without it, or with a garbled one, raises."""
+    found = [match for line in Path(path).read_text().splitlines()
+             if (match := _TEMPERATURE_COEFFICIENT.fullmatch(line.strip()))]
+    if len(found) != 1:
+        raise ValueError(f"{path} gives wire_tc1 {len(found)} times, expected once")
+    return float(found[0].group(1))
 
 
 def loads(path=INCLUDE):

@@ -189,7 +189,7 @@ def neighbour_source(name, node, levels, start, ui, edge=EDGE):
 
 def strap(name, near, far, wire):
     """A floorplan strap as one pi section: half its C at each end, its R between."""
-    return (f"R{name}_strap {near} {far} {{{wire}_r*res_scale}}\n"
+    return (f"R{name}_strap {near} {far} {{{wire}_r*res_scale}} tc1={{wire_tc1}}\n"
             f"Cw_{near} {near} 0 {{{wire}/2*wire_scale*cap_scale}}\n"
             f"Cw_{far} {far} 0 {{{wire}/2*wire_scale*cap_scale}}\n")
 

@@ -442,3 +442,19 @@ def test_wire_scale_from_the_tool(monkeypatch):
     monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "two")
     with pytest.raises(ValueError):
         floorplan_loads.wire_scale()
+
+
+def test_wire_temperature_coefficient_is_read_once(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text(".param wire_tc1=0.0039\n.param net=1.5f\n.param net_r=20\n")
+    assert floorplan_loads.temperature_coefficient(good) == pytest.approx(3.9e-3)
+    assert floorplan_loads.loads(good) == {"net": pytest.approx(1.5e-15)}
+    missing = tmp_path / "missing.sp"
+    missing.write_text(".param net=1.5f\n")
+    with pytest.raises(ValueError, match="wire_tc1"):
+        floorplan_loads.temperature_coefficient(missing)
+    twice = tmp_path / "twice.sp"
+    twice.write_text(".param wire_tc1=0.0039\n.param wire_tc1=0.004\n.param net=1.5f\n")
+    with pytest.raises(ValueError, match="wire_tc1"):
+        floorplan_loads.temperature_coefficient(twice)
+    assert floorplan_loads.temperature_coefficient() == pytest.approx(3.9e-3)
