@@ -175,6 +175,21 @@ def performance(values, specs):
     return table, missing
 
 
+def supply_rows(values):
+    """The model's vddq ripple with the RTL's lane streams and with one stream on every lane."""
+    found = {}
+    for item in values:
+        if item.setting in ("", "wire_scale=1"):
+            found[(item.row, item.corner)] = item.value
+    rows = []
+    for row, label, limit in (("supply_ripple_rtl", "their own streams (mV)", "at most 40"),
+                              ("supply_ripple_same_data", "one stream (mV)", "reported")):
+        cells = [f"{found[(row, corner)]:.1f}" if (row, corner) in found else "not run"
+                 for corner in CORNERS]
+        rows.append((label, *cells, limit))
+    return rows
+
+
 # Floorplan
 
 def floorplan_areas():
@@ -453,10 +468,27 @@ clock lane over the same 10 mm of package, so the data and clock see nearly the 
 the same supply noise, and their jitter is largely common. Recovering the clock in every lane
 would need a CDR loop with a phase detector and a phase interpolator or oscillator per lane,
 which adds power and area and a loop latency that a die-to-die link does not want. Here one
-clock receiver and one spine serve all 16 lanes, and each lane's delay line only trims the
-static skew between its data and the clock. The line is set once by training and does not
+clock receiver and one balanced clock tree serve all 16 lanes, with a local buffer in front of
+each lane's delay line, and each line only trims the static skew between its data and the
+clock. The line is set once by training and does not
 track. The cost is that any skew that changes after training (temperature drift between the
 data and clock paths) is not followed and must fit in the eye's margin.
+
+## Driver supply
+
+All 17 drivers of the bundle share one package path to vddq (0.1 nH and 0.1 ohm) and 1.7 nF of
+on-die decap. The PRBS generator takes a lane index, so lanes released from one reset send the
+same pattern at different phases (PRBS15 2,048 bits apart, PRBS7 8 bits apart), and their
+supply currents add like independent streams. With one stream on every lane the currents add
+in phase. Both cases are computed by the model from the transistor driver's current steps and
+the package's impedance over one whole PRBS15 period, with the clock lane at 1010:
+
+{table_text(("Lanes send", "tt", "ss", "ff", "Limit"), supply_rows(values))}
+
+Identical data on every lane is therefore the worst case, and user data can be identical (an
+idle or fill word sent to all lanes at once). It is mitigated by scrambling user data with a
+different seed in each lane, by staggering identical fill words across lanes, or by more decap
+or a lower-inductance package path. None of these is built into the slice.
 
 ## Equalisation
 

@@ -338,38 +338,76 @@ Inverting receiver
    steps; it now reads each code on the edge that the buffer follows.
 
 Spine skew between lanes
-   On the spine the farthest lane's line gets the clock about 23 ps (tt) and 28 ps (ss)
-   after the slice's own line (scratch deck, schematic), 12 codes or more. A balanced tree
-   would add 20 ps or more to every lane, which the line's range cannot take today. It is on
-   the pending list.
+   On the spine the farthest lane's line got the clock about 23 ps (tt) and 28 ps (ss) after
+   the slice's own line, and at ss with doubled wires 39 ps late with 0.25 to 0.40 V of swing.
+   The spine is replaced by a balanced H-tree (``analog/rx_clock_tree.sp``) with a repeater at
+   each end of level 1 and a local buffer at each lane, so every line input is driven by a
+   gate a few um away and every lane sees the same wire.
+
+Tree insertion delay against the line's range
+   The tree adds about 30 ps at tt to every lane's clock path, and the eye-centre code is the
+   path's delay folded into one UI. Our first estimate was that anything from 5 to 28 ps
+   would push some corner out of codes 4 to 27, because ff needs the added delay small and
+   ss needs it large enough to fold the centre back inside the line. The tree's delay is
+   therefore set, not minimised. With the receiver's gain stage at 128 fins the sampling
+   bench puts the centres at codes 25/26 (tt), 25/25 (ss) and 6/7 (ff), one to two codes from
+   the ends (schematic). More margin needs a line whose step varies less over corners.
+
+B's centre three codes above A's at ss
+   With a non-inverting tree the ss centres were 23 and 26 and B's map ran 4 to 6 ps early,
+   leaving one code at ss. Making the local buffer a single inverter flips the line's input
+   polarity, and the A/B split at ss fell to one code or none.
+
+Line duty drifting with the code at ss
+   The 31 unit loads went round the seven stage nodes in turn, so code 31 carried 18 units on
+   the odd nodes and 13 on the even ones. A unit on an odd node delays the line's rising
+   output through an NMOS discharge and the falling one through a PMOS charge, and an even
+   node the other way round, so the surplus pulled the duty with the code: the ck duty at ss
+   fell from 49.5% at code 0 to 45.9% at code 31 (39.8% behind the first local buffer). Odd
+   codes now go to the odd nodes and even codes to the even ones, so no code holds more than
+   one unit of surplus. The delay bench's worst-code duty at ss went from 55.5% to 49.3%, the
+   smallest step from 0.73 to 1.49 ps and the largest from 2.86 to 2.92 ps, and the ff span
+   from 41.0 to 40.9 ps (schematic).
 
 Tree tap duty at ss with doubled wires
-   At ss with doubled wires every tap's clock is high for 44.3% of the period, against 48 to
-   52% (tree bench, schematic). The receiver's output swings only 0.08 to 0.57 V into the
-   trunk and both repeaters, and each level-1 repeater's output 0.18 to 0.52 V into its
-   group's wire. The leaves follow at 0.21 to 0.50 V (44% of vdd), centred about 20 mV above
-   vdd/2, so the local buffer's output spends longer low than high. Its rising edges arrive
-   64.2 ps after the root's and its falling edges 57.3 ps after. It is not mended yet. The
-   leaves need more swing there, for example from repeaters nearer the leaves, so that no
-   stage drives a whole group's doubled wire.
+   With single-inverter repeaters of 640/530 fins, every tap's clock was high for 44.3% of
+   the period at ss with doubled wires. The receiver's output swung only 0.08 to 0.57 V into
+   the trunk and both repeaters' gates, and the repeaters' outputs 0.18 to 0.52 V into their
+   groups. The repeaters are now two stages (320/265 into 1280/1060 fins), which takes their
+   large gates off level 1, and the receiver's driver is 1280/1060 fins. The tree bench puts
+   every tap's duty within 49.6 to 51.5% and the leaf swing at least 82% of vdd at every corner
+   and wire scale (schematic).
+
+Copper's temperature coefficient
+   Every on-die wire resistance (tree, straps, logic nets) now rises 0.39% a kelvin from
+   25 C, as copper's does, which the include's wire_tc1 gives. At ss (105 C) the tree is
+   about 4.5 ps slower and at ff (0 C) 1 ps faster than without it.
 
 Floorplan
 ---------
 
 Pad nets at minimum width
    With the kit's set_wire_rc figures (32.3 ohm and 0.173 fF a um), the 34 um from the
-   driver to its bump is about 1.1 kohm in series with the 150 fF pad, about 168 ps. The pad
-   nets are meant as straps a few um wide on the top metals (about 1 ohm over the run) and
-   the clock trees at several times minimum width, so the include carries their capacitance
-   as a lumped load. A wide strap carries more capacitance a um than set_wire_rc says, which
-   is one reason for the doubled-wire sweep.
+   driver to its bump was about 1.1 kohm in series with the 150 fF pad, and the include
+   carried only a lumped minimum-width capacitance. Every long net now has a stated width
+   with its R and C. The TX straps are 7 um on M9 (about 2 ohm and 52.7 fF over 34 um), sized
+   because their R adds to the driver's 50 ohm, and the RX straps 2 um (about 8 ohm and
+   21 to 23 fF), since they carry no DC current. The straps cost the model's ss eye about
+   0.025 UI (0.444 to 0.419 UI, model bench).
+
+Tree on two layers
+   An H-tree on M9 alone shorts itself, because each column's two drops span the whole row
+   channel and would cross the level-1 run. Runs across the row channel are on M8 and the
+   vertical pieces on M9, the kit's preferred directions, and levels 1 to 3 take their own
+   tracks 5 um apart. The floorplan stops if two pieces of the tree meet on one layer except
+   at a shared joint, if any net crosses a landing pad, or if two nets overlap on a layer.
 
 A slice placed on the core side of its bumps
    With the slice in the row behind the bump field, the driver-to-pad and pad-to-comparator
-   nets grow from 34 and 40 um to about 475 um (82 fF each), and the model's eye width at ss
-   falls from 0.44 to 0.37 UI, below the 0.4 UI row (model bench on a patched copy). Training
-   moves the clock, not the pad's bandwidth, so it cannot win this back. This is the planted
-   floorplan fault.
+   straps grow from 34 and 41.5 um to about 475 um (735 fF on each TX strap, 262 fF on each
+   RX strap), and the model's eye width at ss falls below the 0.4 UI row. Training moves the
+   clock, not the pad's bandwidth, so it cannot win this back. This is the planted floorplan
+   fault.
 
 Crossed corners
 ---------------

@@ -303,8 +303,8 @@ Review of the floorplan work
 
 The floorplan, the clock spine, the trim DAC on driven plates, the demux take latches, the
 offset bench and the channel refit were read again by a reviewer who had no part in them,
-with scratch decks at ss and tt where a claim needed one. None of these rows is mended yet.
-Each stands on the pending list with its failing case.
+with scratch decks at ss and tt where a claim needed one. Rows 25 to 28 are mended. Rows 29
+and 30 stand on the pending list with their failing case.
 
 .. list-table::
    :header-rows: 1
@@ -324,17 +324,23 @@ Each stands on the pending list with its failing case.
        ``rx_slice.sp`` carry its wire resistance, and its Elmore delay with the drops and taps
        is about 29 ps.
      - High
-     - Repeat the clock at each lane with a local buffer on a tree balanced on the top metal,
-       so no RC tail sits on a line input, and size the fixed path with the tree's delay.
-     - Not built. Pending item ``rx_clock_spine_skew``. A spine bench printing skew, swing
-       and duty at every tap at ss and ff with both wire scales would cover it.
+     - A balanced H-tree on the top metals (``analog/rx_clock_tree.sp``) with a two-stage
+       repeater at each end of level 1 and a local buffer at each lane, its wires from the
+       floorplan. The fixed path is resized with the tree's delay, so that the eye centre
+       folds into codes 4 to 27 at every corner.
+     - The ``tree`` bench at tt, ss and ff with wire_scale 1 and 2 prints arrival, swing and
+       duty at all 16 taps (rows ``tree_swing``, ``tree_duty_low``, ``tree_duty_high``). The
+       ``sampling`` bench maps the nearest (d6) and farthest (d15) lanes in one transient
+       (rows ``centre_code_near`` and ``centre_code_far``).
    * - 26
      - The spine is drawn at y = 55 um straight through the landing pads of d2 to d12 and ck.
        The floorplan checks blocks for overlap but not nets. A legal route about 35 um
        lower, with stubs to the taps, adds about 0.56 mm (34% more spine R and C).
      - Medium
      - Route the spine around the landing pads, and check nets as well as blocks.
-     - Not built. Pending item ``floorplan_spine_route``.
+     - ``floorplan/floorplan.py`` routes the tree in the row and column channels (across on
+       M8, up on M9) and stops on any net crossing a landing pad or two nets overlapping on
+       one layer. Tests in ``tests/test_floorplan.py``; CI rebuilds the include.
    * - 27
      - The long-net loads use minimum-width capacitance a um (5.9 fF from driver to pad), while
        the notes assume straps of about 1 ohm. By the floorplan's own top-metal figures such a
@@ -344,7 +350,9 @@ Each stands on the pending list with its failing case.
      - Medium
      - Give each long net a width, and write its R and C for that width, pad straps as R in
        series with C. Run the pad eye at ss again.
-     - Not built. Pending item ``floorplan_net_widths``.
+     - The include gives every net's layer, width, R and C. The slices, the sampling bench
+       and the lane's neighbours model the straps as pi sections. The lane's pad eye and the
+       model's eye run on them at every corner.
    * - 28
      - Long RX nets missing from the floorplan: the eight demux outputs run 65 to 71 um to the
        logic (about 12 fF and 2.2 kohm each, from 2-fin inverters), ck1 to the logic (50 um),
@@ -352,7 +360,9 @@ Each stands on the pending list with its failing case.
      - Medium
      - Add those nets, and load the demux outputs and ck1 with them in the lane and the demux
        bench.
-     - Not built. Pending item ``floorplan_logic_nets``.
+     - ``rx_slice.sp`` carries the eight demux outputs, ck1, the ck2 tree and the five Gray
+       code lines to the logic as pi sections, and the demux bench loads its outputs and
+       clocks the same way.
    * - 29
      - Calibration fails on about 1.2% of comparators at ss. In the offset bench the code-32
        trip has mean -12.1 mV and sigma 21.8 mV at ss (the plan assumed 17.5 mV), and the reach
@@ -371,3 +381,107 @@ Each stands on the pending list with its failing case.
      - Take the loss from length and conductor loss (a longer or narrower trace), with a loss
        tangent of 0.02 or less, keeping Z0 within 50 +- 5 ohm.
      - Not built. Pending item ``channel_dielectric``.
+
+Review of the release
+---------------------
+
+The release was read again as a design review: the netlists of the comparator, trim DAC and
+delay line, the RTL, the lane's measurement code, a ss lane waveform, an independent NumPy
+channel calculation, and package-only decks run by a reviewer with no part in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Every lane's PRBS generator resets to all ones and the TX word path gives it no lane
+       index, so 16 lanes leaving one reset send the same bits in phase. A package-only deck
+       then gives 28.8/21.6/39.1 mV of vddq ripple for PRBS7 and 34.0/24.5/48.3 mV for
+       PRBS15 at tt, ss and ff (49.9 mV over a whole period at ff), against 40 mV.
+     - High
+     - The generator takes a lane index (``LANE``), so lane k starts 2048k bits on in PRBS15
+       and 8k bits on in PRBS7. The lane drives its 15 neighbours with the streams the RTL
+       gives their lanes. The datasheet gives the same-data ripple as the worst case with its
+       mitigation.
+     - Logic-bench case releasing 16 generators from one reset (every pair differs). The
+       model bench prints ``supply_ripple_rtl_mv`` over one whole PRBS15 period at every
+       corner (row ``supply_ripple_rtl``, at most 40 mV) and ``supply_ripple_same_data_mv``.
+   * - 32
+     - The lane's ``sampling_phase_a_ps`` and ``_b_ps`` are the RX clock edge against the
+       pad-eye centre, without the comparator's sampling lag, so they read about 4 to 6 ps
+       off the sampling map.
+     - Medium
+     - Measure the sampling instant at the trained code with a small data step, as the
+       sampling bench does, and name the figure for what it is.
+     - Not built. Pending item ``sampling_instant_lane``.
+   * - 33
+     - The trained codes sat 2.5, 1 and 4.5 codes from the mean of A's and B's map centres at
+       tt, ss and ff, because at ff the eye's late edge lies past code 31.
+     - Medium
+     - Both eye edges inside the line, and centring judged in time (row 35).
+     - Not built. Pending item ``centring_in_time``.
+   * - 34
+     - Nothing tracks temperature after training: the ss centre codes move 7 to 9.4 ps from
+       0 C to 105 C, against about +-14 ps of bathtub at 1e-12.
+     - Medium
+     - Re-centre in mission mode (row 37).
+     - Not built. Pending item ``temperature_tracking``.
+
+Review of the revised plan
+--------------------------
+
+One reviewer with no part in the design read the revised plan (clock tree, bundle, channel
+refit, calibration yield, centring, tracking and the differential variant) against the
+specification and the release's figures, by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Centring within two codes cannot be met at ff, where the training's 1024-bit window
+       covers about the whole 41 ps line, and with doubled wires no centre fits.
+     - High
+     - Judge centring in time: the trained instant within 4 ps of the 1e-12 eye's centre,
+       with the margins to both eye edges printed; training may narrow its window.
+     - Not built. Pending item ``centring_in_time``.
+   * - 36
+     - 3.9 sigma of reach does not fit six bits of 2.9 mV: 31 steps with the release's DNL and
+       corner spread reach about 66.6 mV, against 85 mV.
+     - High
+     - 3.5 sigma each side with the code-32 trip within 2 mV of zero, the latch's share of
+       the offset cut, a DAC whose mV per code varies less, and sigma from device
+       sensitivities beside the 40-sample run.
+     - Not built. Pending items ``calibration_yield`` and ``trim_reach_systematic``.
+   * - 37
+     - The drift check could not fail, since the eye rows do not depend on the code, and
+       nothing on the RX data path matches the 122 ps clock path.
+     - Medium
+     - Mission-mode re-centring, margins printed at a given code, and the copper's drift in
+       the model.
+     - Not built. Pending item ``temperature_tracking``.
+   * - 38
+     - CI would pass 100 minutes on 2 cores once the differential variant lands.
+     - Medium
+     - A budget for each configuration, the single-ended one brought down first: the trim-DAC
+       fault moved to the short trim_dac bench, and the tree's other taps in the lane loaded
+       by a line's first stage rather than whole lines.
+     - The trim-DAC fault is aimed at ``trim_monotonic`` on the trim_dac bench, and the lane's
+       other taps carry ``rx_clock_tree_load``. CI is timed on 2 cores with the single-ended
+       configuration alone; pending item ``ci_budget_both_configurations``.
+   * - 39
+     - 32 sections do not model a longer line: at about 31.6 mm each section is 6.8 ps long,
+       and 160 sections narrow the ss eye by 0.039 UI.
+     - Medium
+     - Enough sections that doubling them moves the ss eye width by less than 0.005 UI.
+     - Not built. Pending item ``channel_sections``.

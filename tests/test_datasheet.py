@@ -147,3 +147,15 @@ def test_results_table_alone(tmp_path, capsys):
     text = capsys.readouterr().out
     assert "| Figure | Unit | Limit | tt | ss | ff | Run |" in text
     assert "| 0 | 2 |" in text
+
+
+def test_supply_rows_take_both_ripples_at_each_corner():
+    Value = datasheet.Value
+    values = [Value("supply_ripple_rtl", "tt", "", 23.97, "mV", "schematic"),
+              Value("supply_ripple_rtl", "ff", "", 29.5, "mV", "schematic"),
+              Value("supply_ripple_same_data", "ff", "", 56.8, "mV", "schematic"),
+              Value("supply_ripple_same_data", "ff", "wire_scale=2", 99.0, "mV", "schematic")]
+    own, same = datasheet.supply_rows(values)
+    assert own[1:4] == ("24.0", "not run", "29.5")
+    assert same[1:4] == ("not run", "not run", "56.8")
+    assert own[4] == "at most 40" and same[4] == "reported"

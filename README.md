@@ -129,36 +129,44 @@ Nothing analog is drawn on ASAP7, so the floorplan is the slice's one layout ste
 the clock lane, vddq or vdd and vss), puts the slice of data lane d6 and the clock lane in the
 50 um channel between their bumps' landing pads, and sizes each block from its devices (the
 kit's INVx4 density at 25% for analog blocks and 70% for logic, capacitors at 2 fF/um^2, the
-100 pF driver decap at 10 fF/um^2). Each long net is the rectilinear spanning tree of its pins,
-and its load is written to `analog/floorplan_loads.sp` with the kit's set_wire_rc figures
-(0.173 fF/um for signals, 0.145 fF/um for clocks, `setRC.tcl` of the asap7 platform). The RX
-clock spine to the other 15 lanes' delay lines (1.64 mm, 568 fF) is taken as 1 um of shielded
-M9. Every bench that models a long net reads that include, and CI rebuilds it and holds the
-committed copy to it.
+100 pF driver decap at 10 fF/um^2). Each long net is the rectilinear spanning tree of its pins
+with a stated layer and width, and its R and C are written to `analog/floorplan_loads.sp`
+(generated; CI rebuilds it and holds the committed copy to it). Nets inside the slice use the
+kit's set_wire_rc figures at minimum width (`setRC.tcl` of the asap7 platform). The pad nets
+are straps on M9 (0.40 ohm/sq, 0.20 fF/um^2 of plate), modelled as pi sections: the TX straps
+carry the termination current, so they are 7 um wide for about 2 ohm, and the RX straps carry
+no DC current and are 2 um wide. Every on-die wire resistance rises 0.39% a kelvin from 25 C,
+as copper's does.
 
-| Net | Length | Load |
-|---|---|---|
-| TX driver to the data bump | 34.0 um | 5.89 fF |
-| 8:4 stage to the 4:2 mux, each line | 5.0 um | 0.87 fF |
-| TX ck4 tree | 9.0 um | 1.30 fF |
-| RX data bump to both calibration switches | 41.5 um | 7.19 fF |
-| RX clock bump to the receiver | 37.5 um | 5.42 fF |
-| Receiver to delay line | 11.0 um | 1.59 fF |
-| Delay line to clock buffer | 6.5 um | 0.94 fF |
-| ck and ckb trees to comparators, demuxes and dividers | 34.0 and 28.0 um | 4.92 and 4.05 fF |
-| Spine left and right of the receiver | 341 and 416 um | 118 and 144 fF |
+The RX clock reaches all 16 lanes' delay lines through a balanced H-tree, routed in the row
+channel between bump rows 0 and 1 and the column channels between the landing pads, across
+on M8 and up on M9 between grounded shields. Every line is 547.5 um of tree from the clock
+receiver. The floorplan stops if a net crosses a landing pad, if two nets overlap on one
+layer, or if two blocks overlap.
 
-The slice is 10,048 um^2 on the TX die, of which 10,000 um^2 is the 100 pF of driver decap, and
-332 um^2 on the RX die with a 120 um^2 placeholder for the receive logic until the flow gives
-its area (`make floorplan`). The review of this step found faults that are not mended yet and
-stand in `signoff/pending` (rows 25 to 30 of `doc/design_review.rst`): the far lanes on the
-spine get a late, small and distorted clock, the spine is drawn through landing pads, the pad
-nets carry minimum-width capacitance while they are meant as wide straps, and the demux
-outputs, ck1 and the Gray code lines to the logic carry no floorplan load yet.
+| Net | Layer, width | Length | R | C |
+|---|---|---|---|---|
+| TX driver to the data bump (and the clock bump) | M9, 7 um | 34.0 um | 1.9 ohm | 52.7 fF |
+| 8:4 stage to the 4:2 mux, each line | signal, minimum | 5.5 um | 178 ohm | 0.95 fF |
+| TX ck4 tree | clock, minimum | 9.0 um | 463 ohm | 1.30 fF |
+| RX data bump to both calibration switches | M9, 2 um | 41.5 um | 8.3 ohm | 22.8 fF |
+| RX clock bump to the receiver | M9, 2 um | 38.0 um | 7.6 ohm | 20.9 fF |
+| ck and ckb trees to comparators, demuxes and dividers | clock, minimum | 33.0 and 27.0 um | 1.70 and 1.39 kohm | 4.77 and 3.90 fF |
+| Demux outputs to the logic, each of 8 | signal, minimum | 71.0 um | 2.29 kohm | 12.3 fF |
+| ck1 and the ck2 tree to the logic | clock, minimum | 50.0 and 71.0 um | 2.57 and 3.65 kohm | 7.2 and 10.3 fF |
+| Gray code lines from the logic, each of 5 | signal, minimum | 60.5 um | 1.96 kohm | 10.5 fF |
+| Clock tree trunk (1) | M8/M9 shielded, 4 um | 103.0 um | 10.3 ohm | 97.5 fF |
+| Clock tree level 1 (2) | M8/M9 shielded, 4 um | 219.5 um | 22.0 ohm | 208 fF |
+| Clock tree level 2 (4) | M8/M9 shielded, 2 um | 115.0 um | 23.1 ohm | 62.9 fF |
+| Clock tree level 3 (8) | M8/M9 shielded, 2 um | 55.0 um | 11.0 ohm | 30.1 fF |
+| Clock tree level 4 (16) | M8/M9 shielded, 1 um | 55.0 um | 22.1 ohm | 19.1 fF |
+
+The slice is 10,051 um^2 on the TX die, of which 10,000 um^2 is the 100 pF of driver decap, and
+359 um^2 on the RX die with a 120 um^2 placeholder for the receive logic (`make floorplan`).
 
 The planted floorplan fault (`tests/faults/floorplan_slice_row.patch`) places the slice on the
-core side of the bump field. Its pad nets grow to about 475 um (82 fF), and the model's eye at
-ss narrows from 0.44 to 0.37 UI, below the 0.4 UI row, which training cannot win back.
+core side of the bump field. Its pad straps grow to about 475 um (735 fF on each TX strap),
+and the model's eye at ss narrows below the 0.4 UI row, which training cannot win back.
 
 ## Doubled wires
 
@@ -242,12 +250,16 @@ without an error or a duty outside 50 +- 1%.
 | Bias mirror | `analog/rx_bias.sp` | ibias bias_cmp bias_dly |
 | 1:4 demux | `analog/rx_demux.sp` | d ck ck4 ck4b ck2 ck2b q0..q3 |
 | Clock receiver | `analog/rx_clock_receiver.sp` | pad ck |
+| RX clock tree | `analog/rx_clock_tree.sp` | ck_in ck_lane0..ck_lane15 |
 | Delay line | `analog/rx_delay_line.sp` | ck_in code0..code4 (Gray code) bias ck_out |
 | Clock buffer | `analog/rx_clock_buffer.sp` | ck_in ck ckb |
 
 Every subcircuit ends with `vdd vss` (the driver with `vddq vss`). The levels
-`analog/tx_slice.sp` and `analog/rx_slice.sp` instantiate these leaf blocks, and the RX level
-also holds the clock spine to the other 15 lanes' delay lines. Long nets take their loads from
+`analog/tx_slice.sp` and `analog/rx_slice.sp` instantiate these leaf blocks. The RX level also
+holds the slice's clock path as two subcircuits that the sampling bench instantiates too
+(`rx_clock_distribution`, the receiver and the tree, and `rx_lane_clock`, one lane's delay
+line and clock buffer), the first stage of another lane's line that loads each of the tree's
+other 15 taps, and the nets to the logic. Long nets take their loads from
 `analog/floorplan_loads.sp`, which `floorplan/floorplan.py` writes (see Floorplan below).
 `benches/kit_word_stage.sp` is made of kit cells and stands in for the synthesised 8:4 stage
 in the transistor benches.
