@@ -234,6 +234,27 @@ Divider start
    and the serializer sends the PRBS with the same slip once its word lines follow the TX ck2
    (32 cases, 0 failed, block benches). Word alignment removes the slip.
 
+Wires to the logic
+   The demux bench now loads each output with the floorplan's 12.3 fF and 2.3 kohm, and ck2
+   and ck1 with their wires to the logic, as in ``rx_slice``. Every word is still recovered at
+   tt and ss, and every rank inside the demux moved by less than 0.5 ps. Two things did move,
+   and neither is mended yet because the demux and the divider are unchanged:
+
+   * The ck2 tree's wire (10.3 fF, 3.65 kohm) hangs on the divider's ck2 output alone, while
+     ck2b drives only the two demuxes' buffers. ck2 at the divider now rises 50 and 74 ps
+     after ck (29 and 38 ps unloaded) at tt and ss, so inside each demux c2b lags c2 by up
+     to 34 and 53 ps, where it was within 3 and 5 ps. The ck2 rank's latches see their two
+     enables that far apart. A buffer of its own for the logic's ck2, or the same load on
+     ck2b, would remove it.
+   * The 2-fin output latches now take 76 and 121 ps after ck2 rises at the logic to reach
+     it, while ``flow/constraint.sdc`` gives the demux ports 50 ps. The setup to ck2 falling
+     at the logic's pins is still 177 and 132 ps. The arrival in the constraints should come
+     from this bench, or the output latches should drive harder.
+
+   ck1 at the divider now rises 131 ps after its ck edge at ss, more than one ck period, so
+   ``divider_start.chain_phases`` reads ck1's phase one edge late there (5 for 4). A forced
+   start at ss would then be flagged for its phase even with every word right.
+
 Clock receiver, delay line and buffer
 -------------------------------------
 
