@@ -16,8 +16,9 @@ integration nodes, and a 5-bit current-starved delay line centres the clock in t
                                                                            +-> switch -> comparator B (ckb) -> 1:4 demux -+-> 8 bits at 2 GHz
  ck8 I -> dividers -> ck4, ck2, ck1                                            vref, 20 uA bias (bench)
  ck8 Q -> dummy 2:1 mux -> pre-driver -> driver -> pad ==== clock line (neighbours 2, 3) ====> pad
-                                      -> AC-coupled feedback inverter -> 5-bit delay line -> clock buffer -> ck, ckb, RX dividers
- vddq: 0.1 nH + 0.1 ohm shared with 15 neighbour drivers, 100 pF of decap a lane
+     -> AC-coupled feedback inverter -> balanced clock tree (16 taps, a local buffer at each lane)
+     -> lane 6's 5-bit delay line -> clock buffer -> ck, ckb, RX dividers
+ vddq: 0.1 nH + 0.1 ohm shared with 15 neighbour drivers on their own lanes' PRBS, 100 pF of decap a lane
 ```
 
 ## Results
