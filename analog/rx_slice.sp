@@ -46,6 +46,15 @@ Cw_a a vss {c/2*wire_scale*cap_scale}
 Cw_b b vss {c/2*wire_scale*cap_scale}
 .ends rx_logic_wire
 
+* clock driver toward the logic, so that a long wire does not load a divider's output
+.subckt rx_logic_clock_driver in out vdd vss
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2 $ about one demux clock input on the divider
+Nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ about one demux clock input on the divider
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=8 $ the wire's 2.6 to 3.6 kohm sets the far edge, so more fins buy little
+Nn2 out mid vss vss nmos_lvt l=20n nfin=6 $ the wire's 2.6 to 3.6 kohm sets the far edge, so more fins buy little
+Cw_mid mid vss {0.15f*wire_scale*cap_scale}
+.ends rx_logic_clock_driver
+
 .subckt rx_slice pad_data pad_clock vref ibias cal
 + trima0 trima1 trima2 trima3 trima4 trima5 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5
 + code0 code1 code2 code3 code4 rst
@@ -105,7 +114,8 @@ Cw_switch_in switch_in vss {rx_wire_pad_comparator/2*wire_scale*cap_scale}
 
 * Nets to and from the logic, one pi section each. The slice's ports for them sit at the
 * logic's end. The ck2 tree's demux and divider branches are short, so its wire is taken
-* as the logic's branch alone.
+* as the logic's branch alone, behind a driver: hung on the divider's ck2 output, the wire
+* put ck2 34 ps (tt) and 53 ps (ss) behind ck2b at the demuxes (demux bench).
 Xwire_qa0 da0 qa0 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
 Xwire_qa1 da1 qa1 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
 Xwire_qa2 da2 qa2 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
@@ -114,8 +124,10 @@ Xwire_qb0 db0 qb0 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_l
 Xwire_qb1 db1 qb1 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
 Xwire_qb2 db2 qb2 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
 Xwire_qb3 db3 qb3 vss rx_logic_wire r={rx_wire_demux_logic_r} c={rx_wire_demux_logic}
-Xwire_ck2 ck2_near ck2 vss rx_logic_wire r={rx_wire_ck2_tree_r} c={rx_wire_ck2_tree}
-Xwire_ck1 ck1_near ck1 vss rx_logic_wire r={rx_wire_ck1_logic_r} c={rx_wire_ck1_logic}
+Xdrive_ck2 ck2_near ck2_drive vdd_data vss rx_logic_clock_driver
+Xdrive_ck1 ck1_near ck1_drive vdd_data vss rx_logic_clock_driver
+Xwire_ck2 ck2_drive ck2 vss rx_logic_wire r={rx_wire_ck2_tree_r} c={rx_wire_ck2_tree}
+Xwire_ck1 ck1_drive ck1 vss rx_logic_wire r={rx_wire_ck1_logic_r} c={rx_wire_ck1_logic}
 Xwire_code0 code0 line_code0 vss rx_logic_wire r={rx_wire_code_line_r} c={rx_wire_code_line}
 Xwire_code1 code1 line_code1 vss rx_logic_wire r={rx_wire_code_line_r} c={rx_wire_code_line}
 Xwire_code2 code2 line_code2 vss rx_logic_wire r={rx_wire_code_line_r} c={rx_wire_code_line}

@@ -626,7 +626,11 @@ Trim DAC capacitor on the wrong node
    offsets and the patched trim DAC's curve, 12, 11 and 9 comparators end above 10 mV at tt,
    ss and ff, the worst at 43.8, 45.1 and 40.0 mV, and the offset bench on a patched copy gave
    45.0, 46.25 and 41.25 mV. Bit 3 on the wrong node misses by only 1 to 3 mV, and bit 5
-   breaks nearly every comparator.
+   breaks nearly every comparator. The fault is aimed at the trim_dac bench's
+   ``trim_monotonic`` row instead, which it fails at every corner and wire scale (smallest
+   step -33.0, -33.0 and -37.7 mV at tt, ss and ff between codes 15 and 16, trim_dac bench on
+   a patched copy), in about 500 CPU s against about 3,100 for the offset bench at three
+   corners.
 
 Checker tap
    The checker's PRBS7 feedback on register bit 4 instead of bit 5 never locks on the

@@ -84,8 +84,9 @@ def test_every_logic_net_is_its_floorplan_pi_section():
     wires.update({"ck2": "rx_wire_ck2_tree", "ck1": "rx_wire_ck1_logic"})
     for net, wire in wires.items():
         assert floorplan_loads.load(wire) > 0 and floorplan_loads.resistance(wire) > 0
-        assert f"\nRwire_{net} {net}_near {net} {{{wire}_r*res_scale}}\n" in text, net
-        for node in (f"{net}_near", net):
+        near = f"{net}_drive" if net in ("ck2", "ck1") else f"{net}_near"
+        assert f"\nRwire_{net} {near} {net} {{{wire}_r*res_scale}} tc1={{wire_tc1}}\n" in text, net
+        for node in (near, net):
             assert f"\nCw_{node} {node} 0 {{{wire}/2*wire_scale*cap_scale}}\n" in text, node
         # the load sits at the logic's end alone
         assert re.search(rf"^Xload_{net} 0 vdd {net} ", text, re.M), net
@@ -96,6 +97,10 @@ def test_every_logic_net_is_its_floorplan_pi_section():
     assert re.search(r"^Xb db ckb ck4 ck4b ck2_near ck2b qb0_near qb1_near qb2_near qb3_near ", text, re.M)
     assert re.search(r"^Xdiv1 ck2_near ck2b rst ck1_near ck1b ", text, re.M)
     assert not re.search(r"^Xdiv\d .*\bck[12]\b ", text, re.M)
+    # the clocks reach their wires through the slice's driver, not from the divider outputs
+    for net in ("ck2", "ck1"):
+        assert re.search(rf"^Xdrive_{net} {net}_near {net}_drive vdd_divider 0 rx_logic_clock_driver$",
+                         text, re.M), net
 
 
 def test_deck_saves_both_ends_of_the_clock_nets():

@@ -34,6 +34,8 @@ DIVIDERS = ("Xdiv4", "Xdiv2", "Xdiv1")
 # nets from the slice to the logic and their floorplan wires; NET_near is the slice's end
 LOGIC_NETS = ([(f"q{side}{k}", "rx_wire_demux_logic") for side in "ab" for k in range(4)]
               + [("ck2", "rx_wire_ck2_tree"), ("ck1", "rx_wire_ck1_logic")])
+# clocks that reach the logic through the slice's driver, as in rx_slice
+CLOCK_NETS = ("ck2", "ck1")
 
 
 def prbs7(count):
@@ -61,12 +63,15 @@ def pwl(bits, delay):
 
 def logic_nets():
     """Each net to the logic as one pi section of its floorplan wire, as in rx_slice."""
-    text = ("* nets to the logic, one pi section each\n"
+    text = ("* nets to the logic, one pi section each, the clocks behind the slice's driver\n"
             "* The ck2 tree's demux and divider branches are short, so its wire is taken as the\n"
             "* logic's branch alone.\n")
     for net, wire in LOGIC_NETS:
         near = f"{net}_near"
-        text += (f"Rwire_{net} {near} {net} {{{wire}_r*res_scale}}\n"
+        if net in CLOCK_NETS:
+            text += f"Xdrive_{net} {near} {net}_drive vdd_divider 0 rx_logic_clock_driver\n"
+            near = f"{net}_drive"
+        text += (f"Rwire_{net} {near} {net} {{{wire}_r*res_scale}} tc1={{wire_tc1}}\n"
                  f"Cw_{near} {near} 0 {{{wire}/2*wire_scale*cap_scale}}\n"
                  f"Cw_{net} {net} 0 {{{wire}/2*wire_scale*cap_scale}}\n")
     return text
@@ -93,6 +98,7 @@ def deck(bits, delay_a, delay_b, stop, start=None, vdd=None):
 * kit: {KIT}
 .param tedge={TEDGE * 1e12:g}p
 .include $ROOT/analog/floorplan_loads.sp
+.include $ROOT/analog/rx_slice.sp
 Vdd vdd 0 {{vdd}}
 Vdd_demux vdd_demux 0 {{vdd}}
 Vdd_divider vdd_divider 0 {{vdd}}
