@@ -41,9 +41,10 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs -no_clocks]
 set_load 2 [all_outputs]
 set_load 1.5 [get_ports {d[*]}]
 
-# Demux bits launch on rx ck2 rising and are taken on ck2 falling
+# Demux bits launch on rx ck2 rising and are taken on ck2 falling. Over their wires to the
+# logic they arrive 58 ps (tt) and 97 ps (ss) after the logic's ck2 rises (demux bench).
 set demux [get_ports {demux_a[*] demux_b[*]}]
-set_input_delay -clock rx_ck2 -max 50 $demux
+set_input_delay -clock rx_ck2 -max 110 $demux
 set_input_delay -clock rx_ck2 -min 10 $demux
 
 # Host side on rx ck1, trims and delay code included
