@@ -426,7 +426,8 @@ Tree on two layers
 A slice placed on the core side of its bumps
    With the slice in the row behind the bump field, the driver-to-pad and pad-to-comparator
    straps grow from 34 and 41.5 um to about 475 um (735 fF on each TX strap, 262 fF on each
-   RX strap), and the model's eye width at ss falls below the 0.4 UI row. Training moves the
+   RX strap), and the model's eye at ss closes (0 UI, a pad eye of 9.6 mV, model bench on a
+   patched copy), below the 0.4 UI row. Training moves the
    clock, not the pad's bandwidth, so it cannot win this back. This is the planted floorplan
    fault.
 

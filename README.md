@@ -419,7 +419,7 @@ project, and must turn a passing row into a failing one.
 
 | Fault | Slip | Row that catches it | Figure on the patched copy |
 |---|---|---|---|
-| `floorplan_slice_row.patch` | the slice on the core side of the bump field | `model_eye_width_slow` | 0.37 UI at ss |
+| `floorplan_slice_row.patch` | the slice on the core side of the bump field | `model_eye_width_slow` | 0 UI at ss (pad eye 9.6 mV) |
 | `predriver_pullup_fins.patch` | the pull-up branch's last PMOS at 7 fins, not 72 | `model_eye_width_slow` | 0.145 UI at ss (pad fall 68.5 ps) |
 | `trim_dac_bit4_node.patch` | bit 4's xp capacitor on xn | `trim_monotonic` | smallest step -33.0, -33.0, -37.7 mV at tt, ss, ff |
 | `prbs_checker_tap.patch` | the checker's PRBS7 tap on bit 4, not 5 | `logic_failures` | 11 of 46 cases failed |
