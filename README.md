@@ -141,7 +141,7 @@ as copper's does.
 
 The RX clock reaches all 16 lanes' delay lines through a balanced H-tree, routed in the row
 channel between bump rows 0 and 1 and the column channels between the landing pads, across
-on M8 and up on M9 between grounded shields. Every line is 547.5 um of tree from the clock
+on M8 and up on M9 between grounded shields. Every line is 549.0 um of tree from the clock
 receiver. The floorplan stops if a net crosses a landing pad, if two nets overlap on one
 layer, or if two blocks overlap.
 
@@ -151,13 +151,13 @@ layer, or if two blocks overlap.
 | 8:4 stage to the 4:2 mux, each line | signal, minimum | 5.5 um | 178 ohm | 0.95 fF |
 | TX ck4 tree | clock, minimum | 9.0 um | 463 ohm | 1.30 fF |
 | RX data bump to both calibration switches | M9, 2 um | 41.5 um | 8.3 ohm | 22.8 fF |
-| RX clock bump to the receiver | M9, 2 um | 38.0 um | 7.6 ohm | 20.9 fF |
-| ck and ckb trees to comparators, demuxes and dividers | clock, minimum | 33.0 and 27.0 um | 1.70 and 1.39 kohm | 4.77 and 3.90 fF |
+| RX clock bump to the receiver | M9, 2 um | 38.5 um | 7.7 ohm | 21.2 fF |
+| ck and ckb trees to comparators, demuxes and dividers | clock, minimum | 32.0 and 26.0 um | 1.64 and 1.34 kohm | 4.63 and 3.76 fF |
 | Demux outputs to the logic, each of 8 | signal, minimum | 71.0 um | 2.29 kohm | 12.3 fF |
 | ck1 and the ck2 tree to the logic | clock, minimum | 50.0 and 71.0 um | 2.57 and 3.65 kohm | 7.2 and 10.3 fF |
-| Gray code lines from the logic, each of 5 | signal, minimum | 60.5 um | 1.96 kohm | 10.5 fF |
-| Clock tree trunk (1) | M8/M9 shielded, 4 um | 103.0 um | 10.3 ohm | 97.5 fF |
-| Clock tree level 1 (2) | M8/M9 shielded, 4 um | 219.5 um | 22.0 ohm | 208 fF |
+| Gray code lines from the logic, each of 5 | signal, minimum | 59.5 um | 1.92 kohm | 10.3 fF |
+| Clock tree trunk (1) | M8/M9 shielded, 4 um | 103.5 um | 10.4 ohm | 98.0 fF |
+| Clock tree level 1 (2) | M8/M9 shielded, 4 um | 220.5 um | 22.1 ohm | 209 fF |
 | Clock tree level 2 (4) | M8/M9 shielded, 2 um | 115.0 um | 23.1 ohm | 62.9 fF |
 | Clock tree level 3 (8) | M8/M9 shielded, 2 um | 55.0 um | 11.0 ohm | 30.1 fF |
 | Clock tree level 4 (16) | M8/M9 shielded, 1 um | 55.0 um | 22.1 ohm | 19.1 fF |
