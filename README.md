@@ -37,50 +37,57 @@ mux from the kit-cell word stage delayed to the routed 8:4 stage's arrival.
 
 The table holds every row of the specification and the project's own rows at the corners
 where each applies, as `python3 -m bhalane.datasheet --table` prints them from the values of
-`signoff run signoff/bhalane.toml --release` on commit 46c2ee3 (a clean clone, 6 cores). That
-run ended `SIGNOFF PASS`, and the CI run below gave the same figures, which
-`doc/signoff_values.csv` records for the datasheet. The trim rows are shown with wire
-loads as drawn. With doubled wires (wire_scale 2) they give -64.4 / +61.6, -62.8 / +61.6 and
--74.1 / +70.8 mV at codes 0 / 63, smallest steps 1.82, 1.80 and 2.05 mV and largest steps
-2.35, 2.29 and 2.77 mV at tt, ss and ff.
+`.ci/run` on a clean clone of commit 3a48df1 (empty HOME, cores 0 to 5). That run ended
+`SIGNOFF PASS` with 54 of 54 spec items and 4 of 4 faults caught, and
+`doc/signoff_values.csv` records its values for the datasheet. Rows with wire loads doubled
+are shown as drawn. With doubled wires the trim rows give -64.4 / +61.6, -62.8 / +61.6 and
+-74.1 / +70.8 mV at codes 0 / 63, and the clock tree's taps swing at least 101.6% of vdd with
+duty from 49.65 to 51.49% (worst at ss).
 
 | Figure | Unit | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors with neighbours switching | bits | at most 0 | 0 | 0 | 0 | lane, schematic |
 | PRBS7 bits compared | bits | at least 127 | 128 | 128 | 128 | lane, schematic |
 | Neighbour drivers switching their own patterns |  | at least 15 | 15 | 15 | 15 | lane, schematic |
-| Eye height at the receiver pad | mV | at least 80 at ss |  | 194.9 |  | lane, schematic |
-| Eye width at the receiver pad | UI | at least 0.5 at ss |  | 0.7344 |  | lane, schematic |
-| Offset after trim, worst over the mismatch run | mV | at most 10 | 1.75 | 1.575 | 2 | offset, schematic |
+| Eye height at the receiver pad | mV | at least 80 at ss |  | 186 |  | lane, schematic |
+| Eye width at the receiver pad | UI | at least 0.5 at ss |  | 0.75 |  | lane, schematic |
+| Offset after trim, worst over the mismatch run | mV | at most 10 | 2 | 1.5 | 2 | offset, schematic |
 | Comparators trimmed in the mismatch run |  | at least 40 | 40 | 40 | 40 | offset, schematic |
 | Sigma of the threshold offsets drawn | mV | 11.5 to 12.5 | 11.79 | 11.79 | 11.79 | offset, schematic |
-| Offset before trim, worst over the mismatch run (reported) | mV | reported | 51.39 | 53.66 | 50.3 | offset, schematic |
-| Largest delay-line step | ps | at most 3 at ss |  | 2.861 |  | delay, schematic |
-| Delay-line span, code 0 to 31 | ps | at least 40 at ff |  |  | 41.02 | delay, schematic |
-| Smallest delay-line step (monotonic when not negative) | ps | at least 0 | 1.472 | 0.726 | 1.126 | delay, schematic |
-| Driver supply ripple, all neighbours switching | mV | at most 40 | 14.32 | 12.44 | 15.99 | lane, schematic |
-| Estimated eye height at 1e-12, 16 lanes, crosstalk and droop | mV | at least 30 | 179.3 | 118.4 | 179.1 | model bench, model |
-| Estimated eye width at 1e-12, 16 lanes, crosstalk and droop | UI | at least 0.4 | 0.5657 | 0.4438 | 0.5437 | model bench, model |
+| Offset before trim, worst over the mismatch run (reported) | mV | reported | 51.77 | 53.66 | 50.3 | offset, schematic |
+| Largest delay-line step | ps | at most 3 at ss |  | 2.921 |  | delay, schematic |
+| Delay-line span, code 0 to 31 | ps | at least 40 at ff |  |  | 40.88 | delay, schematic |
+| Smallest delay-line step (monotonic when not negative) | ps | at least 0 | 1.465 | 1.478 | 1.132 | delay, schematic |
+| Driver supply ripple, all neighbours switching | mV | at most 40 | 13 | 11.28 | 13.9 | lane, schematic |
+| Estimated eye height at 1e-12, 16 lanes, crosstalk and droop | mV | at least 30 | 175.7 | 112.4 | 177.7 | model bench, model |
+| Estimated eye width at 1e-12, 16 lanes, crosstalk and droop | UI | at least 0.4 | 0.5491 | 0.4192 | 0.5399 | model bench, model |
 | Training failures of the logic on the model |  | at most 0 | 0 | 0 | 0 | model bench, RTL on the model |
-| Model against transistors, pad eye height | % | at most 20 | 3.648 | 5.821 | 3.25 | lane, schematic |
-| Data lane and a sixteenth of the clock lane | pJ/bit | at most 0.9 at tt; at most 0.55 at tt | 0.2215 |  |  | lane, schematic |
-| Time to resolve 10 mV | ps | at most 45 at ss |  | 42.96 |  | comparator, schematic |
+| Model against transistors, pad eye height | % | at most 20 | 5.856 | 9.425 | 4.903 | lane, schematic |
+| Data lane and a sixteenth of the clock lane | pJ/bit | at most 0.9 at tt; at most 0.55 at tt | 0.2479 |  |  | lane, schematic |
+| Time to resolve 10 mV | ps | at most 45 at ss |  | 42.87 |  | comparator, schematic |
 | Driver pull-up impedance (reported) | ohm | reported | 49.74 | 64.17 | 40.22 | driver, schematic |
 | Driver pull-down impedance (reported) | ohm | reported | 49.99 | 60.79 | 41.76 | driver, schematic |
 | Failed cases of the logic bench around the model |  | at most 0 at tt | 0 |  |  | logic bench, RTL in Icarus |
-| Cases run by the logic bench |  | at least 6 at tt | 78 |  |  | logic bench, RTL in Icarus |
+| Cases run by the logic bench |  | at least 6 at tt | 80 |  |  | logic bench, RTL in Icarus |
 | Unknown outputs after reset in Icarus |  | at most 0 at tt | 0 |  |  | logic bench, RTL in Icarus |
 | Routing violations in the stock flow |  | at most 0 at tt | 0 |  |  | flow bench, routed logic in OpenROAD |
-| Setup slack, slow corner, 5% derate | ps | at least 0 at tt | 5.298 |  |  | flow bench, routed logic in OpenROAD |
-| Hold slack, slow corner, 5% derate | ps | at least 0 at tt | 41.21 |  |  | flow bench, routed logic in OpenROAD |
-| Setup slack, fast corner, 5% derate | ps | at least 0 at tt | 72.99 |  |  | flow bench, routed logic in OpenROAD |
-| Hold slack, fast corner, 5% derate | ps | at least 0 at tt | 10.54 |  |  | flow bench, routed logic in OpenROAD |
+| Setup slack, slow corner, 5% derate | ps | at least 0 at tt | 4.72 |  |  | flow bench, routed logic in OpenROAD |
+| Hold slack, slow corner, 5% derate | ps | at least 0 at tt | 44.95 |  |  | flow bench, routed logic in OpenROAD |
+| Setup slack, fast corner, 5% derate | ps | at least 0 at tt | 81.36 |  |  | flow bench, routed logic in OpenROAD |
+| Hold slack, fast corner, 5% derate | ps | at least 0 at tt | 9.49 |  |  | flow bench, routed logic in OpenROAD |
 | Timing derate applied in the flow | % | at least 5 at tt | 5 |  |  | flow bench, routed logic in OpenROAD |
 | Comparator trip in calibration mode against data mode, both comparators | mV | at most 2 | 0.781 | 0.586 | 1.074 | calibration, schematic |
-| Delay code whose sampling instant lies nearest the pad-eye centre, comparator A | code | 4 to 27 | 7 | 16 | 24 | sampling, schematic |
-| Delay code whose sampling instant lies nearest the pad-eye centre, comparator B | code | 4 to 27 | 8 | 18 | 25 | sampling, schematic |
-| Lowest RX clock duty cycle over the compared bits | % | at least 48 | 50.82 | 50.29 | 51.55 | lane, schematic |
-| Highest RX clock duty cycle over the compared bits | % | at most 52 | 50.98 | 50.65 | 51.63 | lane, schematic |
+| Delay code whose sampling instant lies nearest the pad-eye centre, comparator A | code | 4 to 27 | 25 | 25 | 6 | sampling, schematic |
+| Delay code whose sampling instant lies nearest the pad-eye centre, comparator B | code | 4 to 27 | 26 | 25 | 7 | sampling, schematic |
+| Eye-centre delay code of the lane nearest the clock receiver (d6), worse of A and B | code | 4 to 27 | 26 | 25 | 6 | sampling, schematic |
+| Eye-centre delay code of the lane farthest from the clock receiver (d15), worse of A and B | code | 4 to 27 | 26 | 25 | 6 | sampling, schematic |
+| Lowest clock swing at a lane's tap, share of vdd | % | at least 90 | 104.9 | 103.4 | 106.1 | tree, schematic |
+| Lowest clock duty cycle at a lane's tap | % | at least 48 | 49.73 | 49.64 | 50.24 | tree, schematic |
+| Highest clock duty cycle at a lane's tap | % | at most 52 | 49.73 | 49.64 | 50.24 | tree, schematic |
+| Lowest RX clock duty cycle over the compared bits | % | at least 48 | 50.17 | 50.49 | 49.74 | lane, schematic |
+| Highest RX clock duty cycle over the compared bits | % | at most 52 | 50.42 | 51.02 | 49.98 | lane, schematic |
+| Driver supply ripple, the RTL's own PRBS15 stream on each of the 16 lanes, model | mV | at most 40 | 23.97 | 18.96 | 30.07 | model bench, model |
+| Driver supply ripple, every lane sending the same PRBS15 stream in phase, model (reported) | mV | reported | 41.55 | 30.45 | 56.81 | model bench, model |
 | Victim insertion loss at 8 GHz, ngspice ladder | dB | -4.2 to -3.8 | -4 | -4 | -4 | channel bench, model and ngspice ladder |
 | Far-end coupling from line 1 at 8 GHz, ngspice ladder | dB | -25 to -23 | -24 | -24 | -24 | channel bench, model and ngspice ladder |
 | Far-end coupling from line 3 at 8 GHz, ngspice ladder | dB | -25 to -23 | -24 | -24 | -24 | channel bench, model and ngspice ladder |
@@ -93,33 +100,35 @@ loads as drawn. With doubled wires (wire_scale 2) they give -64.4 / +61.6, -62.8
 | Smallest trip step between neighbouring trim codes | mV | at least 0 | 1.896 | 1.905 | 2.084 | trim_dac, schematic |
 | Largest trip step between neighbouring trim codes | mV | at most 2.9 | 2.478 | 2.435 | 2.837 | trim_dac, schematic |
 | Comparators of the mismatch run whose trim walk reaches code 0 or 63 without a flip, which fails calibration |  | at most 0 | 0 | 0 | 0 | offset, schematic |
-| Largest gap between the routed word lines' latest arrival and the lane's table, over the three Liberty corners | ps | at most 5 at tt | 0.042 |  |  | flow bench, routed logic in OpenROAD |
-| Gap between the word lines' latest arrival in the lane and the routed stage's | ps | at most 10 | 0.3182 | 0.3523 | 3.587 | lane, schematic |
+| Largest gap between the routed word lines' latest arrival and the lane's table, over the three Liberty corners | ps | at most 5 at tt | 0.58 |  |  | flow bench, routed logic in OpenROAD |
+| Gap between the word lines' latest arrival in the lane and the routed stage's | ps | at most 10 | 0.1707 | 0.3741 | 3.629 | lane, schematic |
 
 | Other figures | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Trained delay code, trims A and B | 10; 27, 28 | 18; 28, 29 | 20; 27, 28 | model bench, logic on the model |
-| Where A and B sample at that code, after the pad-eye centre | 0.6, 2.2 ps | 0.6, -3.7 ps | -10.8, -5.6 ps | lane and sampling map |
-| Word lines' latest arrival after ck2, lane / routed | 132.4 / 132.1 ps | 192.1 / 191.7 ps | 102.8 / 99.2 ps | lane, schematic; flow bench |
-| Energy, data lane plus a sixteenth of the clock lane | 0.222 pJ/bit | 0.176 pJ/bit | 0.278 pJ/bit | lane, schematic |
-| Lane CPU time per compared bit, under the tool on 2 cores | 3.20 s | 2.98 s | 4.71 s | lane, CI run |
+| Trained delay code, trims A and B | 23; 27, 28 | 24; 28, 29 | 11; 27, 28 | model bench, logic on the model |
+| RX clock edges at that code, after the pad-eye centre (A, B; no sampling lag) | -8.0, -6.7 ps | -4.6, -7.8 ps | 0.6, 5.0 ps | lane and sampling map |
+| Clock tree delay from the receiver's output to every tap, wires as drawn / doubled | 30.2 / 45.8 ps | 45.4 / 66.6 ps | 21.8 / 32.6 ps | tree, schematic |
+| Lowest leaf swing ahead of the local buffers, wires as drawn / doubled | 102 / 98% | 100 / 82% | 103 / 101% | tree, schematic |
+| Word lines' latest arrival after ck2, lane / routed | 132.3 / 132.4 ps | 192.1 / 192.3 ps | 102.8 / 99.3 ps | lane, schematic; flow bench |
+| Energy, data lane plus a sixteenth of the clock lane and tree | 0.248 pJ/bit | 0.202 pJ/bit | 0.303 pJ/bit | lane, schematic |
+| Lane CPU time per compared bit, under the tool on 6 cores | 3.23 s | 2.96 s | 3.41 s | lane, same run |
 
-CI (`.ci/run` on a clean clone of commit 46c2ee3 beside a copy of shared, empty HOME,
-`taskset -c 0,1`) ended `SIGNOFF PASS` with 48 of 48 spec items and 4 of 4 faults caught, and
-took 5,435 s (90.6 minutes) of wall time. The lane compares 128 bits
-after 24 settling bits, so it shows no low error rate, and ngspice's devices carry no noise in
-a transient. At tt and ff the error-free run on the model touches an end of the line, so the
-logic sets its end-of-line warning and settles in the middle of the run.
+The clock tree is balanced in its netlist, so the nearest and farthest lanes (d6 and d15) map
+to the same codes and the tree bench prints no skew between taps. Their centre codes sit one
+code (tt), two codes (ss) and two codes (ff) inside the 4 to 27 the plan asks for. The lane
+compares 128 bits after 24 settling bits, so it shows no low error rate, and ngspice's
+devices carry no noise in a transient. At ff the error-free run on the model touches code 0,
+so the logic sets its end-of-line warning and settles in the middle of the run.
 
 The model's eye at 1e-12 is an estimate. It assumes 0.3 ps rms of random jitter on each of the
 data and clock launch edges, 5 ps peak-to-peak of deterministic jitter (dual Dirac), each
 comparator's input-referred noise from a `.noise` run (about 1.1 mV rms at ss with the MOS
 capacitor trim DAC), the neighbours at their worst phase within +-10 ps, and independent,
-equally likely neighbour bits. Its breakdown at ss, in mV, is a swing of 319.1 less 115.1 of
-ISI, 3.9 of reflections, 20.1 of crosstalk and 5.1 of droop, which leaves a pad eye of 174.9,
-and less 56.5 for the sampler (reference off the eye centre, residual offset, noise and
-jitter), which leaves 118.4 at 1e-12. Clock-line crosstalk costs 0.08 UI at ss (0.52 UI
-without it), against 0.02 UI before the channel refit.
+equally likely neighbour bits. Its breakdown at ss, in mV, is a swing of 319.1 less 111.1 of
+ISI, 3.5 of reflections, 33.1 of crosstalk and 4.3 of droop, which leaves a pad eye of 167.1,
+and less 54.8 for the sampler (reference off the eye centre, residual offset, noise and
+jitter), which leaves 112.4 at 1e-12. Clock-line crosstalk costs 0.09 UI at ss (0.51 UI
+without it). The pad straps' capacitance took about 0.025 UI off the ss eye width.
 
 ## Floorplan
 
@@ -286,6 +295,7 @@ machines and is not part of this repository.
 | `make floorplan` | the floorplan's long-net include, `doc/plots/floorplan.png` and each die's slice area |
 | `make wires` | every bench that carries wire loads at every corner with wire_scale 1 and 2, and `doc/wire_sweep.md` |
 | `make crossed` | each block's shortest bench at the crossed corners, logs in `build/crossed/` |
+| `signoff sim signoff/bhalane.toml tree --corner ss --at wire_scale=2` | the clock tree bench at one corner and wire scale |
 
 `signoff run` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
@@ -304,7 +314,9 @@ puts the trained trims and the trained delay code (in Gray code) on the receiver
 gives comparators A and B, their trim DACs and their switches the lane seed's mismatch, the
 same draws the comparator figures were measured with.
 
-It sends PRBS7 through the kit-cell word stage, lets the lane settle for 24 bits, reads the
+It sends the RTL's PRBS7 stream of lane 6 through the kit-cell word stage, and each of the 15
+neighbour drivers sends the RTL's PRBS7 stream of its own lane (`bhalane/lane_streams.py` runs
+the 16 generators in Icarus from one reset). It lets the lane settle for 24 bits, reads the
 eight demux outputs at every RX ck2 falling edge, interleaves them (A0 B0 A1 B1 ...), and
 compares 128 bits with the bits sent after searching the latency and word alignment. It also
 measures the far pad eye (height at the best phase, width at vref), the vddq ripple, the
