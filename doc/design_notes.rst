@@ -232,7 +232,9 @@ Divider start
    phase. With each divider's latches forced both ways (8 starts), the demux bench recovers
    every word at tt and ss with the word boundary 2 bits later per ck period of ck2's phase,
    and the serializer sends the PRBS with the same slip once its word lines follow the TX ck2
-   (32 cases, 0 failed, block benches). Word alignment removes the slip.
+   (32 cases, 0 failed, block benches). Word alignment removes the slip. On the XOR kit-cell
+   word stage the serializer bench sent 80 bits without an error from reset and from each of
+   the 8 forced starts at tt, ss and ff (27 runs, schematic).
 
 Wires to the logic
    The demux bench now loads each output with the floorplan's 12.3 fF and 2.3 kohm, and ck2
