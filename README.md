@@ -113,6 +113,12 @@ duty from 49.65 to 51.49% (worst at ss).
 | Energy, data lane plus a sixteenth of the clock lane and tree | 0.248 pJ/bit | 0.202 pJ/bit | 0.303 pJ/bit | lane, schematic |
 | Lane CPU time per compared bit, under the tool on 6 cores | 3.23 s | 2.96 s | 3.41 s | lane, same run |
 
+CI (`.ci/run` with CI=true and an empty HOME on a clean clone of commit 8cfb7fe, under
+`taskset -c 0,1`) ended `SIGNOFF PASS` with the same 54 of 54 spec items (4,835 s) and 4 of 4
+faults (922 s), 704 unit tests passed, and took 98.4 minutes of wall time. The lane cost 3.69,
+3.56 and 4.36 CPU s a compared bit at tt, ss and ff there. The other six cores of the machine
+ran serializer benches for most of that time.
+
 The clock tree is balanced in its netlist, so the nearest and farthest lanes (d6 and d15) map
 to the same codes and the tree bench prints no skew between taps. Their centre codes sit one
 code (tt), two codes (ss) and two codes (ff) inside the 4 to 27 the plan asks for. The lane
