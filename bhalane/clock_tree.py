@@ -9,9 +9,6 @@ from bhalane import floorplan_loads, measure, sampling_map, spice
 
 LANES = 16
 PERIOD = sampling_map.PERIOD
-VREF = sampling_map.VREF
-SOURCE_OHMS = sampling_map.SOURCE_OHMS
-CLOCK_AMPLITUDE = sampling_map.CLOCK_AMPLITUDE
 
 # The receiver's coupling settles within about 2 ns at ss.
 READ_START = 2.5e-9
@@ -55,13 +52,7 @@ def bench():
     return f"""
 Vdd vdd 0 {{vdd}}
 
-* Far clock pad as in the sampling map: the sine is scaled for its 50 ohm into the
-* termination, which follows res_scale, and carries 2% more swing for the pad capacitance.
-Vclock clock_source 0 SIN({{{VREF}*(1+1/res_scale)}} {{{CLOCK_AMPLITUDE * 1.02}*(1+1/res_scale)}} 8G 0 0 0)
-Rclock clock_source pad_clock {SOURCE_OHMS}
-Xpad_clock pad_clock 0 pad
-Xterm_clock pad_clock 0 rx_termination
-
+{sampling_map.clock_pad()}
 * receiver and tree, one delay-line first stage on every tap
 Xclock pad_clock {taps} vdd 0 rx_clock_distribution
 {loads}

@@ -160,6 +160,20 @@ def code_sources():
     return text
 
 
+def clock_pad():
+    """The far clock pad driven as the far-end clock, with its termination."""
+    return f"""* Far clock pad: the far-end clock's swing from 50 ohm, centred on vref so that
+* its rising and falling crossings of vref are half a period apart. The receiver
+* is AC-coupled and switches on the pad's own mean, so a pad mean off vref would
+* only move the reference crossings. 2% more source swing makes up for the pad
+* capacitance.
+Vclock clock_source 0 SIN({{{VREF}*(1+1/res_scale)}} {{{CLOCK_AMPLITUDE * 1.02}*(1+1/res_scale)}} 8G 0 0 0)
+Rclock clock_source pad_clock {SOURCE_OHMS}
+Xpad_clock pad_clock 0 pad
+Xterm_clock pad_clock 0 rx_termination
+"""
+
+
 def lane_bench(vdd, lane):
     """Data pad, clock path behind the tree tap, comparators and divider of one mapped lane."""
     nodes = lane_nodes(lane)
@@ -220,16 +234,7 @@ def bench(vdd, lanes=(SLICE_LANE,)):
     text = f"""
 Vdd vdd 0 {{vdd}}
 
-* Far clock pad: the far-end clock's swing from 50 ohm, centred on vref so that
-* its rising and falling crossings of vref are half a period apart. The receiver
-* is AC-coupled and switches on the pad's own mean, so a pad mean off vref would
-* only move the reference crossings. 2% more source swing makes up for the pad
-* capacitance.
-Vclock clock_source 0 SIN({{{VREF}*(1+1/res_scale)}} {{{CLOCK_AMPLITUDE * 1.02}*(1+1/res_scale)}} 8G 0 0 0)
-Rclock clock_source pad_clock {SOURCE_OHMS}
-Xpad_clock pad_clock 0 pad
-Xterm_clock pad_clock 0 rx_termination
-
+{clock_pad()}
 * bias, reference, data mode, mid-scale trim
 Ibias ibias 0 {BIAS_CURRENT}
 Xbias ibias bias_cmp bias_dly vdd 0 rx_bias
