@@ -98,10 +98,10 @@ Xdiv2 ck4 ck4b rst ck2_near ck2b vdd_data vss clock_divider
 Xdiv1 ck2_near ck2b rst ck1_near ck1b vdd_data vss clock_divider
 
 * comparator A on ck, B on ckb, behind the pad strap
-Xswitch_a switch_in vref cal in_a vdd_data vss rx_input_switch
-Xswitch_b switch_in vref cal in_b vdd_data vss rx_input_switch
-Xcomp_a in_a vref ck trima0 trima1 trima2 trima3 trima4 trima5 bias_cmp da da_n vdd_data vss rx_comparator
-Xcomp_b in_b vref ckb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 bias_cmp db db_n vdd_data vss rx_comparator
+Xswitch_a switch_in vref cal in_a ref_a vdd_data vss rx_input_switch
+Xswitch_b switch_in vref cal in_b ref_b vdd_data vss rx_input_switch
+Xcomp_a in_a ref_a ck trima0 trima1 trima2 trima3 trima4 trima5 bias_cmp da da_n vdd_data vss rx_comparator
+Xcomp_b in_b ref_b ckb trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 bias_cmp db db_n vdd_data vss rx_comparator
 
 * demuxes
 Xdemux_a da ck ck4 ck4b ck2_near ck2b da0 da1 da2 da3 vdd_data vss rx_demux

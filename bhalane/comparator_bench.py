@@ -64,8 +64,8 @@ def front_end(codes=(32, 32), comparators=("rx_comparator", "rx_comparator"),
     """Bias, vref, pad, clocks, both switches and both comparators.
 
     Parameters of the deck: calon (1 puts both switches in calibration), pad_level (V at the
-    pad source), shift_a and shift_b (V added between vref and each switch's vref pin, which
-    sweeps a comparator's input in calibration). trims, if given, replaces the static trim
+    pad source), shift_a and shift_b (V added between each switch's output and its comparator's
+    input, which sweeps the input in calibration). trims, if given, replaces the static trim
     sources with the caller's own text.
     """
     text = floorplan_loads.include() + f"""
@@ -94,10 +94,8 @@ Cw_pad pad 0 {{rx_wire_pad_comparator*wire_scale*cap_scale}}
 Vcal cal_source 0 {{vdd*calon}}
 Rcal cal_source cal 1k
 
-* Each switch takes vref through its own DC shift, so that a calibration trip can be
-* searched while vref keeps its real source impedance.
-Vshift_a vref_a vref {{shift_a}}
-Vshift_b vref_b vref {{shift_b}}
+* Each comparator's input follows its switch through its own DC shift, so that a
+* calibration trip can be searched while vref keeps its real source impedance.
 """
     text += "\n* trim codes\n"
     if trims is None:
@@ -107,9 +105,10 @@ Vshift_b vref_b vref {{shift_b}}
     text += "\n* switches and comparators\n"
     for side, clock, comparator, switch in zip(SIDES, ("ck", "ckb"), comparators, switches):
         trim = " ".join(f"trim{side}{bit}" for bit in range(6))
-        text += (f"Xswitch_{side} pad vref_{side} cal in_{side} vdd 0 {switch}\n"
+        text += (f"Xswitch_{side} pad vref cal sw_{side} ref_{side} vdd 0 {switch}\n"
+                 f"Vshift_{side} in_{side} sw_{side} {{shift_{side}}}\n"
                  f"Cw_in_{side} in_{side} 0 {{0.15f*wire_scale*cap_scale}}\n"
-                 f"Xcomp_{side} in_{side} vref {clock} {trim} bias_cmp q_{side} qb_{side} vdd 0 {comparator}\n"
+                 f"Xcomp_{side} in_{side} ref_{side} {clock} {trim} bias_cmp q_{side} qb_{side} vdd 0 {comparator}\n"
                  f"Xload_q_{side} 0 vdd q_{side} q_{side}_load INVx2_ASAP7_75t_L\n"
                  f"Xload_qb_{side} 0 vdd qb_{side} qb_{side}_load INVx2_ASAP7_75t_L\n")
     return text

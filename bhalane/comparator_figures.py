@@ -279,7 +279,7 @@ def _side_step(side):
 def saved_vectors():
     names = ["ck", "ckb", "vref", "pad"]
     for side in bench.SIDES:
-        names += [f"q_{side}", f"qb_{side}", f"vref_{side}", f"xcomp_{side}.lp", f"xcomp_{side}.ln",
+        names += [f"q_{side}", f"qb_{side}", f"in_{side}", f"sw_{side}", f"xcomp_{side}.lp", f"xcomp_{side}.ln",
                   f"xcomp_{side}.xp", f"xcomp_{side}.xn"]
         names += [f"trim{side}{bit}" for bit in range(6)]
     return " ".join(f"v({name})" for name in names)
@@ -358,7 +358,7 @@ def decision_records(raw, side, vdd):
     edges, pauses = edges[keep], pauses[keep]
     if edges.size == 0:
         raise ValueError(f"comparator {side.upper()} has no complete decision in the transient")
-    shift = np.interp(edges, t, raw[f"v(vref_{side})"] - raw["v(vref)"])
+    shift = np.interp(edges, t, raw[f"v(in_{side})"] - raw[f"v(sw_{side})"])
     code = np.zeros(edges.size, dtype=int)
     for bit in range(6):
         level = np.interp(edges, t, raw[f"v(trim{side}{bit})"])

@@ -95,6 +95,41 @@ def _copy(blocks, name, suffix, rng, sigma, drawn, path):
     return "\n".join(texts)
 
 
+class _OneShift:
+    """Stands in for the random stream: shift on the device drawn index-th, 0 on the rest."""
+
+    def __init__(self, index, shift):
+        self.index, self.shift, self.count = index, shift, 0
+
+    def normal(self, mean, sigma):
+        value = self.shift if self.count == self.index else 0.0
+        self.count += 1
+        return value
+
+
+def devices(netlist_text, subckt):
+    """Instance paths of every device that apply draws for, in the order they are drawn."""
+    return list(shifted(netlist_text, subckt, -1, 0.0, "_list")[1])
+
+
+def shifted(netlist_text, subckt, index, shift, suffix):
+    """Renamed copy of subckt with delvtrand=shift on its index-th device and 0 on the rest.
+
+    The devices are counted in the order apply draws them, so index names the same device
+    as devices() lists. Returns the copy's text and the values by instance path.
+    """
+    name = subckt.lower()
+    blocks = subcircuits(netlist_text)
+    if name not in blocks:
+        raise ValueError(f"the netlist has no subcircuit {subckt}")
+    drawn = {}
+    rng = _OneShift(index, shift)
+    text = _copy(blocks, name, suffix, rng, 0.0, drawn, f"{name}{suffix}:")
+    if index >= rng.count:
+        raise ValueError(f"{subckt} has {rng.count} devices, not {index + 1}")
+    return text + "\n", drawn
+
+
 def apply(netlist_text, subckt, seed, sigma=SIGMA_V, suffix=None):
     """Renamed copy of subckt (and the mismatched subcircuits it uses) with delvtrand on every device.
 

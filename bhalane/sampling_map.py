@@ -191,10 +191,10 @@ Cw_switch_in_{lane} switch_in_{lane} 0 {{rx_wire_pad_comparator/2*wire_scale*cap
 Xclock_{lane} ck_lane{lane} {codes} bias_dly ck_{lane} ckb_{lane} vdd 0 rx_lane_clock
 
 * lane {lane}: comparators in data mode
-Xswitch_a_{lane} switch_in_{lane} vref cal in_a_{lane} vdd 0 rx_input_switch
-Xswitch_b_{lane} switch_in_{lane} vref cal in_b_{lane} vdd 0 rx_input_switch
-Xcomp_a_{lane} in_a_{lane} vref ck_{lane} trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp da_{lane} da_n_{lane} vdd 0 rx_comparator
-Xcomp_b_{lane} in_b_{lane} vref ckb_{lane} trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp db_{lane} db_n_{lane} vdd 0 rx_comparator
+Xswitch_a_{lane} switch_in_{lane} vref cal in_a_{lane} ref_a_{lane} vdd 0 rx_input_switch
+Xswitch_b_{lane} switch_in_{lane} vref cal in_b_{lane} ref_b_{lane} vdd 0 rx_input_switch
+Xcomp_a_{lane} in_a_{lane} ref_a_{lane} ck_{lane} trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp da_{lane} da_n_{lane} vdd 0 rx_comparator
+Xcomp_b_{lane} in_b_{lane} ref_b_{lane} ckb_{lane} trim0 trim1 trim2 trim3 trim4 trim5 bias_cmp db_{lane} db_n_{lane} vdd 0 rx_comparator
 Cw_in_a_{lane} in_a_{lane} 0 {{0.15f*wire_scale*cap_scale}}
 Cw_in_b_{lane} in_b_{lane} 0 {{0.15f*wire_scale*cap_scale}}
 Cw_da_{lane} da_{lane} 0 {{0.15f*wire_scale*cap_scale}}

@@ -196,8 +196,8 @@ def schedule_raw(decisions, codes, shifts, delay=18e-12):
         shift[window] = shifts[k]
         for bit in range(6):
             trims[bit][window] = VDD if (codes[k] >> bit) & 1 else 0.0
-    raw = {"time": t, "v(ck)": ck, "v(q_a)": q, "v(qb_a)": VDD - q, "v(vref)": np.full(t.size, 0.175),
-           "v(vref_a)": 0.175 + shift, "v(xcomp_a.lp)": np.zeros_like(t), "v(xcomp_a.ln)": np.zeros_like(t)}
+    raw = {"time": t, "v(ck)": ck, "v(q_a)": q, "v(qb_a)": VDD - q, "v(sw_a)": np.full(t.size, 0.175),
+           "v(in_a)": 0.175 + shift, "v(xcomp_a.lp)": np.zeros_like(t), "v(xcomp_a.ln)": np.zeros_like(t)}
     for bit in range(6):
         raw[f"v(trima{bit})"] = trims[bit]
     return raw

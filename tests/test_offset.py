@@ -184,11 +184,12 @@ def stand_in(side, offset_mv, wiggle_mv):
 .subckt rx_comparator_{side} in vref ck trim0 trim1 trim2 trim3 trim4 trim5 bias q qb vdd vss
 Bcode code vss V = {code}
 Btrip trip vss V = {trip}
-Bq q vss V = 0.35*(1 + tanh((v(in) - v(vref) - v(trip))/2e-6))
-Bqb qb vss V = 0.35*(1 - tanh((v(in) - v(vref) - v(trip))/2e-6))
+Bq q vss V = 0.35*(1 + tanh((v(in) - v(vref) - v(trip))/1e-5))
+Bqb qb vss V = 0.35*(1 - tanh((v(in) - v(vref) - v(trip))/1e-5))
 .ends rx_comparator_{side}
-.subckt rx_input_switch_{side} pad vref cal in vdd vss
+.subckt rx_input_switch_{side} pad vref cal in ref vdd vss
 Bin in vss V = v(vref)*u(v(cal) - 0.35) + v(pad)*u(0.35 - v(cal))
+Bref ref vss V = v(vref)
 .ends rx_input_switch_{side}
 """
 

@@ -23,8 +23,8 @@ Vcal cal 0 {vdd*calon}
 Vck cksrc 0 {vdd*(1-clockhigh)}
 Xck 0 vdd cksrc ck INVx2_ASAP7_75t_L
 
-Xswitch pad vref cal in vdd 0 rx_input_switch
-Xcmp in vref ck 0 0 0 0 0 vdd bias_cmp q qb vdd 0 rx_comparator
+Xswitch pad vref cal in ref vdd 0 rx_input_switch
+Xcmp in ref ck 0 0 0 0 0 vdd bias_cmp q qb vdd 0 rx_comparator
 Xloadq 0 vdd q qload INVx2_ASAP7_75t_L
 Xloadqb 0 vdd qb qbload INVx2_ASAP7_75t_L
 
