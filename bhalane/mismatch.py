@@ -113,7 +113,8 @@ def devices(netlist_text, subckt):
 
 
 def shifted(netlist_text, subckt, index, shift, suffix):
-    """Renamed copy of subckt with delvtrand=shift on its index-th device and 0 on the rest.
+    """Renamed copy of subckt with delvtrand=shift on its index-th device and 0 on the rest
+    (on every device for index -1).
 
     The devices are counted in the order apply draws them, so index names the same device
     as devices() lists. Returns the copy's text and the values by instance path.
@@ -125,8 +126,8 @@ def shifted(netlist_text, subckt, index, shift, suffix):
     drawn = {}
     rng = _OneShift(index, shift)
     text = _copy(blocks, name, suffix, rng, 0.0, drawn, f"{name}{suffix}:")
-    if index >= rng.count:
-        raise ValueError(f"{subckt} has {rng.count} devices, not {index + 1}")
+    if index >= rng.count or index < -1:
+        raise ValueError(f"{subckt} has {rng.count} devices, and {index} names none of them")
     return text + "\n", drawn
 
 

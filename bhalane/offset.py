@@ -6,6 +6,10 @@ bisects the trips of the last two codes and keeps the one nearer 0 mV, which is 
 sequencer's count nearer 8 comes to once the decisions carry no noise. The residual is the
 trip at the kept code with the switch in data mode and the pad swept against vref.
 
+Beside the mismatch run, the bench takes the offset sigma from each device's threshold
+sensitivity (bhalane.offset_sensitivity) and gives the trim's reach in the larger of the two
+sigmas, with the share of dies that calibrate from a Gaussian fit.
+
     python3 -m bhalane.offset --corner ss
     python3 -m bhalane.offset --corner tt --seeds 1 3 10 15 --case tests/cases/offset_search_tt.json
 """
@@ -13,6 +17,7 @@ trip at the kept code with the switch in data mode and the pad swept against vre
 import argparse
 import hashlib
 import json
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bhalane import comparator_bench as bench, comparator_figures, spice
+from bhalane import comparator_bench as bench, comparator_figures, offset_sensitivity, spice
 
 SEEDS = tuple(range(1, 21))
 SEED_JOBS = min(2, os.cpu_count() or 1)
@@ -54,6 +59,8 @@ CAL_PAD_LEVEL = 0.0
 # A comparator's trips at its last two codes straddle 0 mV. The trip after a 1 and after a
 # 0 differ by up to about 1 mV at ss, so a trip can sit this far on the wrong side.
 STRADDLE_SLACK = 1.5e-3
+# Comparators on a 16-lane die
+DIE_COMPARATORS = 32
 
 
 # Reference of the search on a known trip curve
@@ -522,6 +529,76 @@ def summary(comparators, drawn_v):
     }
 
 
+# Calibration yield
+
+def finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is missing or not a number") from error
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def upper_tail(z):
+    """Share of a unit Gaussian above z."""
+    return 0.5 * math.erfc(z / math.sqrt(2))
+
+
+def calibration_yield(comparators, sensitivity_sigma_mv):
+    """Trim reach around the mean code-32 trip in sigma, and the share (%) of dies with no
+    comparator beyond reach.
+
+    A comparator whose code-32 trip is x can be trimmed while -reach_up <= x <= reach_down,
+    each reach the smallest of the run.
+    """
+    if len(comparators) < 2:
+        raise ValueError("a sample sigma needs at least two comparators")
+
+    def column(key):
+        return np.array([finite(entry.get(key) if isinstance(entry, dict) else None,
+                                f"{key} of comparator {index}")
+                         for index, entry in enumerate(comparators)])
+
+    code32, code0, code63 = column("trip_code32_mv"), column("trip_code0_mv"), column("trip_code63_mv")
+    mean = float(np.mean(code32))
+    sigma_samples = float(np.std(code32, ddof=1))
+    sigma_sensitivity = finite(sensitivity_sigma_mv, "the sensitivity sigma")
+    if not sigma_samples > 0 or not sigma_sensitivity > 0:
+        raise ValueError(f"sigma of {sigma_samples:.3g} mV from the samples and {sigma_sensitivity:.3g} mV "
+                         "from the sensitivities: both must be positive")
+    sigma = max(sigma_samples, sigma_sensitivity)
+
+    reach_up = float(np.min(code63 - code32))
+    reach_down = float(np.min(code32 - code0))
+    up = (reach_up + mean) / sigma
+    down = (reach_down - mean) / sigma
+
+    # On a reversed range (code 63 below code 0) the two tails overlap and add up past 1,
+    # so the share kept is clamped at 0.
+    beyond = upper_tail(up) + upper_tail(down)
+    die_yield = 100 * max(0.0, 1 - beyond) ** DIE_COMPARATORS
+    return {
+        "offset_mean_mv": mean,
+        "sigma_samples_mv": sigma_samples,
+        "sigma_sensitivity_mv": sigma_sensitivity,
+        "sigma_mv": sigma,
+        "reach_up_mv": reach_up,
+        "reach_down_mv": reach_down,
+        "reach_up_sigma": up,
+        "reach_down_sigma": down,
+        "offset_reach_sigma": min(up, down),
+        "die_yield_pct": die_yield,
+    }
+
+
+def sensitivity_shares(result):
+    """The input pair's and the rest's share of the sensitivity sigma, in mV."""
+    return {"sensitivity_pair_mv": finite(result.get("pair_sigma_mv"), "the input pair's sigma"),
+            "sensitivity_rest_mv": finite(result.get("rest_sigma_mv"), "the rest's sigma")}
+
+
 # The measurement
 
 def measure_seed(netlist, seed, folder):
@@ -536,7 +613,8 @@ def measure_seed(netlist, seed, folder):
 
 
 def measure(corner, folder, seeds=SEEDS):
-    """Every comparator of the run, the figures and the total CPU seconds."""
+    """Every comparator of the run, the figures and the total CPU seconds, the sensitivity
+    run's included."""
     folder = Path(folder)
     netlist = spice.bench_netlist(corner, bench.CELLS)
     comparators, drawn, cpu = [], [], 0.0
@@ -551,6 +629,13 @@ def measure(corner, folder, seeds=SEEDS):
         drawn += values
         cpu += seconds
     figures = summary(comparators, drawn)
+
+    sensitivity, seconds = offset_sensitivity.measure(corner, folder / "sensitivity")
+    cpu += seconds
+    (folder / "sensitivity").mkdir(parents=True, exist_ok=True)
+    (folder / "sensitivity" / "sensitivity.json").write_text(json.dumps(sensitivity, indent=1) + "\n")
+    figures.update(calibration_yield(comparators, sensitivity.get("sigma_mv")))
+    figures.update(sensitivity_shares(sensitivity))
     return comparators, figures, cpu
 
 

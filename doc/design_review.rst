@@ -91,7 +91,10 @@ Plan review
        codes at every corner with wire_scale 1 and 2, held by the project rows ``trim_low``,
        ``trim_high``, ``trim_monotonic`` and ``trim_step``. The ``offset`` bench trims 40
        mismatched comparators at every corner (rows ``offset_trimmed``, ``offset_samples``,
-       ``mismatch_sigma`` and ``offset_beyond_reach``).
+       ``mismatch_sigma`` and ``offset_beyond_reach``). It also prints the mean and sigma of
+       their code-32 trips, the sigma from each device's threshold sensitivity, and the
+       smallest reach each side in the larger sigma, with the share of 32-comparator dies
+       that calibrate from a Gaussian fit (rows ``offset_mean`` and ``offset_reach_sigma``).
    * - 9
      - A delay-code change mid-edge shortens a clock half-period below what the dividers take,
        which corrupts ck1 and the sequencer.

@@ -243,3 +243,159 @@ def test_case_written_across_a_cell_change_raises(tmp_path, monkeypatch):
     with pytest.raises(ValueError, match="changed"):
         offset.write_case("tt", tmp_path, [1], path)
     assert not path.exists()
+
+
+# Calibration yield
+
+def trips(code32, up, down):
+    """Comparators at these code-32 trips, each reaching up and down by its own amount (mV)."""
+    return [comparator(0.0, x, x - d, x + u) for x, u, d in zip(code32, up, down)]
+
+
+def test_reach_in_sigma_known_answers():
+    # mean -10 mV, 60 mV each way, the 20 mV sensitivity sigma above the samples' 2.83
+    figures = offset.calibration_yield(trips([-12.0, -8.0], [60.0, 60.0], [60.0, 60.0]), 20.0)
+    assert figures["offset_mean_mv"] == pytest.approx(-10.0)
+    assert figures["sigma_samples_mv"] == pytest.approx(np.sqrt(8.0))
+    assert figures["sigma_sensitivity_mv"] == pytest.approx(20.0)
+    assert figures["sigma_mv"] == pytest.approx(20.0)
+    assert figures["reach_up_mv"] == pytest.approx(60.0)
+    assert figures["reach_down_mv"] == pytest.approx(60.0)
+    assert figures["reach_up_sigma"] == pytest.approx(50.0 / 20.0)
+    assert figures["reach_down_sigma"] == pytest.approx(70.0 / 20.0)
+    assert figures["offset_reach_sigma"] == pytest.approx(2.5)
+
+
+def test_nearer_side_follows_the_mean():
+    figures = offset.calibration_yield(trips([12.0, 8.0], [60.0, 60.0], [60.0, 60.0]), 20.0)
+    assert figures["reach_up_sigma"] == pytest.approx(3.5)
+    assert figures["reach_down_sigma"] == pytest.approx(2.5)
+    assert figures["offset_reach_sigma"] == pytest.approx(2.5)
+
+
+def test_reach_scales_with_sigma():
+    runs = trips([-12.0, -8.0], [60.0, 60.0], [60.0, 60.0])
+    assert offset.calibration_yield(runs, 40.0)["offset_reach_sigma"] == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_reach_in_both_orders(order):
+    # the first comparator is the worst upward, the second downward
+    runs = trips([-12.0, -8.0], [55.0, 70.0], [66.0, 58.0])[::order]
+    figures = offset.calibration_yield(runs, 20.0)
+    assert figures["reach_up_mv"] == pytest.approx(55.0)
+    assert figures["reach_down_mv"] == pytest.approx(58.0)
+    assert figures["reach_up_sigma"] == pytest.approx(45.0 / 20.0)
+    assert figures["reach_down_sigma"] == pytest.approx(68.0 / 20.0)
+
+
+@pytest.mark.parametrize("code32, sensitivity, sigma", [
+    ([-40.0, 20.0], 20.0, np.sqrt(1800.0)),   # samples larger
+    ([-12.0, -8.0], 20.0, 20.0),              # sensitivity larger
+    ([-40.0, 20.0], 50.0, 50.0),
+])
+def test_larger_sigma_is_used(code32, sensitivity, sigma):
+    figures = offset.calibration_yield(trips(code32, [90.0, 90.0], [90.0, 90.0]), sensitivity)
+    assert figures["sigma_mv"] == pytest.approx(sigma)
+    assert figures["reach_up_sigma"] == pytest.approx((90.0 - 10.0) / sigma)
+
+
+def test_die_yield_at_known_margins():
+    # Phi(-3.5) = 2.326e-4 and Phi(-2.5) = 6.210e-3, from the normal table
+    both = offset.calibration_yield(trips([-1.0, 1.0], [70.0, 70.0], [70.0, 70.0]), 20.0)
+    assert both["offset_reach_sigma"] == pytest.approx(3.5)
+    assert both["die_yield_pct"] == pytest.approx(100 * (1 - 2 * 2.326e-4) ** 32, abs=0.01)
+    assert both["die_yield_pct"] == pytest.approx(98.52, abs=0.01)
+    one_side = offset.calibration_yield(trips([-11.0, -9.0], [60.0, 60.0], [60.0, 60.0]), 20.0)
+    assert one_side["die_yield_pct"] == pytest.approx(100 * (1 - 6.210e-3 - 2.326e-4) ** 32, abs=0.01)
+
+
+def test_reversed_range_yields_nothing():
+    figures = offset.calibration_yield(trips([-1.0, 1.0], [-50.0, -50.0], [-50.0, -50.0]), 20.0)
+    assert figures["die_yield_pct"] == 0.0
+
+
+@pytest.mark.parametrize("runs, sensitivity", [
+    ([], 20.0),
+    (trips([-10.0], [60.0], [60.0]), 20.0),
+    (trips([float("nan"), -8.0], [60.0, 60.0], [60.0, 60.0]), 20.0),
+    (trips([-12.0, -8.0], [float("inf"), 60.0], [60.0, 60.0]), 20.0),
+    (trips([-12.0, -8.0], [60.0, 60.0], [60.0, 60.0]), float("nan")),
+    (trips([-12.0, -8.0], [60.0, 60.0], [60.0, 60.0]), None),
+    (trips([-12.0, -8.0], [60.0, 60.0], [60.0, 60.0]), 0.0),
+    (trips([-12.0, -8.0], [60.0, 60.0], [60.0, 60.0]), -20.0),
+    (trips([-10.0, -10.0], [60.0, 60.0], [60.0, 60.0]), 20.0),
+    ([None, comparator(0.0, -8.0, -68.0, 52.0)], 20.0),
+])
+def test_calibration_yield_rejects_garbled_input(runs, sensitivity):
+    with pytest.raises(ValueError):
+        offset.calibration_yield(runs, sensitivity)
+
+
+@pytest.mark.parametrize("key", ["trip_code32_mv", "trip_code0_mv", "trip_code63_mv"])
+def test_calibration_yield_missing_trip_raises(key):
+    runs = trips([-12.0, -8.0], [60.0, 60.0], [60.0, 60.0])
+    del runs[1][key]
+    with pytest.raises(ValueError, match=key):
+        offset.calibration_yield(runs, 20.0)
+
+
+# The bench around stand-ins for ngspice
+
+def stub_bench(monkeypatch, sensitivity):
+    calls = []
+    seeds = {1: (-12.0, -8.0), 2: (-6.0, -14.0)}
+
+    def measure_seed(netlist, seed, folder):
+        result = {"cycles": 50}
+        for side, x in zip(bench.SIDES, seeds[seed]):
+            result[side] = {**comparator(0.5, x, x - 60.0, x + 60.0), "kept": 37}
+        return result, [0.012, -0.012], 100.0
+
+    def measure_sensitivity(corner, folder):
+        calls.append((corner, folder))
+        return sensitivity, 30.0
+
+    monkeypatch.setattr(offset.spice, "bench_netlist", lambda corner, cells: "* netlist\n")
+    monkeypatch.setattr(offset, "measure_seed", measure_seed)
+    monkeypatch.setattr(offset.offset_sensitivity, "measure", measure_sensitivity)
+    return calls
+
+
+SENSITIVITY = {"sigma_mv": 20.0, "pair_sigma_mv": 17.0, "rest_sigma_mv": np.sqrt(400.0 - 289.0)}
+
+
+def test_bench_adds_the_sensitivity_run(tmp_path, monkeypatch):
+    calls = stub_bench(monkeypatch, SENSITIVITY)
+    _, figures, cpu = offset.measure("ss", tmp_path, seeds=[1, 2])
+    assert calls == [("ss", tmp_path / "sensitivity")]
+    assert (tmp_path / "sensitivity" / "sensitivity.json").is_file()
+    assert cpu == pytest.approx(2 * 100.0 + 30.0)
+    assert figures["samples"] == 4
+    assert figures["offset_mean_mv"] == pytest.approx(-10.0)
+    assert figures["sigma_sensitivity_mv"] == pytest.approx(20.0)
+    assert figures["sensitivity_pair_mv"] == pytest.approx(17.0)
+    assert figures["sensitivity_rest_mv"] == pytest.approx(np.sqrt(111.0))
+    assert figures["offset_reach_sigma"] == pytest.approx(50.0 / 20.0)
+
+
+def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
+    stub_bench(monkeypatch, SENSITIVITY)
+    assert offset.main(["--corner", "tt", "--folder", str(tmp_path), "--seeds", "1", "2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("trimmed_mv", "untrimmed_mv", "range_low_mv", "range_high_mv", "beyond_reach",
+                 "samples", "vt_sigma_mv", "offset_mean_mv", "sigma_samples_mv",
+                 "sigma_sensitivity_mv", "sensitivity_pair_mv", "sensitivity_rest_mv", "sigma_mv",
+                 "reach_up_mv", "reach_down_mv", "reach_up_sigma", "reach_down_sigma",
+                 "offset_reach_sigma", "die_yield_pct", "cpu_s"):
+        assert name in printed
+    assert float(printed["reach_down_sigma"]) == pytest.approx(3.5)
+    assert float(printed["cpu_s"]) == pytest.approx(230.0)
+
+
+@pytest.mark.parametrize("broken", [{"sigma_mv": float("nan")}, {"sigma_mv": 0.0},
+                                    {"pair_sigma_mv": None}])
+def test_bench_fails_on_a_garbled_sensitivity(tmp_path, monkeypatch, capsys, broken):
+    stub_bench(monkeypatch, {**SENSITIVITY, **broken})
+    assert offset.main(["--corner", "tt", "--folder", str(tmp_path), "--seeds", "1", "2"]) == 1
+    assert "offset_reach_sigma" not in capsys.readouterr().out
