@@ -2,8 +2,8 @@
 .subckt rx_comparator in vref ck trim0 trim1 trim2 trim3 trim4 trim5 bias q qb vdd vss
 
 * clock phase
-Nckp ckn ck vdd vdd pmos_lvt l=20n nfin=16 $ drives the 64-fin tail switch
-Nckn ckn ck vss vss nmos_lvt l=20n nfin=12 $ fast release of the reset devices
+Nckp ckn ck vdd vdd pmos_lvt l=20n nfin=12 $ turns the tail switch off and starts the reset
+Nckn ckn ck vss vss nmos_lvt l=20n nfin=18 $ opens the 64-fin tail switch fast, which sets the resolve time
 
 * tail
 Ntail t1 bias vdd vdd pmos_lvt l=20n nfin=96 $ up to 960 uA from bias_cmp, in triode most of the time
@@ -21,12 +21,12 @@ Nrxn xn ckn vss vss nmos_lvt l=20n nfin=6 $ clears the trim load within the low 
 Xtrim trim0 trim1 trim2 trim3 trim4 trim5 xp xn vdd vss rx_trim_dac
 
 * regenerative latch
-Nlpn ln lp xp vdd pmos_lvt l=20n nfin=6 $ regeneration gain
-Nlpp lp ln xn vdd pmos_lvt l=20n nfin=6 $ regeneration gain
-Nlnn ln lp vss vss nmos_lvt l=20n nfin=3 $ regeneration gain
-Nlnp lp ln vss vss nmos_lvt l=20n nfin=3 $ regeneration gain
-Nrln ln ckn vss vss nmos_lvt l=20n nfin=1 $ small node, long phase
-Nrlp lp ckn vss vss nmos_lvt l=20n nfin=1 $ small node, long phase
+Nlpn ln lp xp vdd pmos_lvt l=20n nfin=8 $ regeneration gain
+Nlpp lp ln xn vdd pmos_lvt l=20n nfin=8 $ regeneration gain
+Nlnn ln lp vss vss nmos_lvt l=20n nfin=4 $ regeneration gain
+Nlnp lp ln vss vss nmos_lvt l=20n nfin=4 $ regeneration gain
+Nrln ln ckn vss vss nmos_lvt l=20n nfin=2 $ empties ln within the reset at ss, or the next trip remembers this decision
+Nrlp lp ckn vss vss nmos_lvt l=20n nfin=2 $ empties lp within the reset at ss
 
 * set and reset drive
 Nsbp lpb lp vdd vdd pmos_lvt l=20n nfin=3 $ fast fall of lpb

@@ -18,7 +18,7 @@ Nshunt in cal vref vss nmos_lvt l=20n nfin=10 $ same resistance as Nseries, so t
 * reference gate and the pad behind Nseries, the kicks settled apart and the trip sat at
 * -10.6 mV in calibration and -9.8 mV on data at code 32 (calibration bench, tt, schematic);
 * with this gate in the reference path it is +1.8 and +2.4 mV, as with no switch at all.
-Nref ref vdd vref vss nmos_lvt l=20n nfin=10 $ same gate as Nseries and Nshunt, so both inputs see one source resistance
+Nref ref vdd vref vss nmos_lvt l=20n nfin=11 $ about Nseries, so both inputs see one source resistance; the extra fin centres the code-32 trip
 
 * wire loads
 Cw_calb calb vss {0.15f*wire_scale*cap_scale}

@@ -122,9 +122,11 @@ Calibration switch pole
    The 6-fin series switch gave a 40 GHz pole at ss. It is 10 fins, giving 64 GHz.
 
 1 mV decisions at ss
-   At ss 4 of 24 decisions of the functional bench fail, all of them 1 mV inputs after an
-   opposite 100 mV bit. Every 10 mV and 100 mV decision is right. On the MOS-capacitor trim
-   DAC 1 of 24 still fails (``comparator_tb.sp`` at ss). This is still open.
+   At ss 4 of 24 decisions of the functional bench failed, all of them 1 mV inputs after an
+   opposite 100 mV bit, and 1 of 24 on the MOS-capacitor trim DAC. Every 10 mV and 100 mV
+   decision was right. The cause was the same memory as below: a 1-fin reset device left
+   part of the last decision on ``ln`` or ``lp``. With 2-fin resets every decision of
+   ``comparator_tb.sp`` is right at ss.
 
 Calibration moved the trip
    The input pair kicks ``in`` by about 115 mV at each clock edge. With a 1-fin shunt the
@@ -135,11 +137,22 @@ Calibration moved the trip
    fell from 64 to 58 GHz.
 
 Decisions remember the last one
-   At ss the trip after a 1 is about 1 mV below the trip after a 0 (comparator figures,
-   schematic), and 0.1 to 0.4 mV the other way at tt and ff. About half of it at ss comes
-   from the direct pull-downs of q and qb on ln and lp. The trip search therefore reports
-   the mean of both histories near 0 mV. This is still open, and the model takes no
-   hysteresis.
+   At ss the trip after a 1 lay about 0.8 mV below the trip after a 0 (comparator figures,
+   schematic, 0.76 and 0.84 mV for A and B), and with doubled wires the comparator figures
+   stopped on it. The 1-fin reset devices on ``ln`` and ``lp`` did not empty the node that
+   had gone high within the reset phase at ss, so the next evaluation started with the last
+   decision's sign on the latch. Two fins each bring the hysteresis to -0.19 and -0.13 mV at
+   ss. Matching dummies on ``ln`` and ``lp`` for the direct pull-downs of q and qb made it
+   worse (1.13 and 1.18 mV), as did a larger tail (1.21 mV), and 9-fin resets on ``xp`` and
+   ``xn`` did not help further. The trip search still reports the mean of both histories near
+   0 mV.
+
+Resolve time with doubled wires
+   10 mV took 47.9 ps to resolve at ss with doubled wires, against 45 ps. The tail switch's
+   gate (``ckn``) fell slowly through the 12-fin pull-down, and the larger reset devices above
+   added another 0.9 ps. ``ckn`` now has an 18-fin pull-down and a 12-fin pull-up (30 fins of
+   clock load for 28), and the latch is 8 fins PMOS and 4 fins NMOS, giving 44.9 ps. A larger
+   input pair was faster still (44.2 ps with 48 fins) but cost 30% of the trim's mV per code.
 
 Trip search per code
    A bisection at each of the 64 codes would take about 1,500 transients. The comparator
@@ -199,10 +212,14 @@ Beyond reach but within the trimmed row
 
 Systematic offset in the lane's surroundings
    With no mismatch, the comparator behind its calibration switch and the floorplan's clock
-   loads trips at -10.5, -12.0 and -9.9 mV at code 32 (offset bench, tt, ss, ff, schematic),
-   so code 63 reaches only +51.1, +48.2 and +60.1 mV there, while the trim DAC bench, without
-   the switch, reaches +61.6 mV at worst. The worst comparator of the 40 still keeps 11.6 mV
-   of headroom at ss. The cause is not found yet, and the item is on the pending list.
+   loads tripped at -10.5, -12.0 and -9.9 mV at code 32 (offset bench, tt, ss, ff, schematic),
+   so code 63 reached only +51.1, +48.2 and +60.1 mV there. The clock wire had no part in it
+   (-10.8 mV without it in calibration at tt). The input pair kicks both gates at every clock
+   edge, and the pad's gate sat behind the 10-fin series gate while vref's sat straight on
+   its 1 pF, so the two kicks settled apart. A gate of the same size, always on, in vref's
+   path gives +1.8 mV in calibration and +2.4 mV on data at tt, as with no switch at all.
+   Nref has one fin more than Nseries, which moves the code-32 trip about 1 mV down and
+   centres it without touching the trim DAC's own range.
 
 Demultiplexer
 -------------
