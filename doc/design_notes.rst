@@ -193,6 +193,27 @@ Uneven steps across the code range
    With equal fins on xp and xn, the step at code 0 was 35% larger than at code 63 at ff,
    because the input moves while vref does not. Bits 3 to 5 carry 1.29 times the fins on xp.
 
+Trim reach at the crossed corners
+   The mV per code follows the input pair's current over gm, which grows with temperature,
+   and the MOS capacitors' weight, which grows from ss to ff. At ss and 0 C the range is
+   -52.9/+49.5 mV (-50.0/+46.9 mV with doubled wires), and at ff, 105 C and 0.665 V the
+   largest step is 2.92 mV, so the two crossings are 1.5 times apart where the rows leave
+   about 1.25 (``trim_dac`` bench, schematic, on the comparator with 2-fin latch resets).
+   Three attempts did not close it:
+
+   1. Fixed fins set between the corners (14 on xn, 4 on xp), as in the note above: the
+      locked corners hold with 0.6 mV of range and 0.02 mV of step margin, the crossings
+      do not.
+   2. A 48-fin input pair with every DAC device doubled, so the DAC's own capacitance is
+      most of each integration node's load: -43.7/+44.2 mV at ss and 0 C, 2.54 mV largest
+      step at ff, 105 C and 0.665 V, the same 1.48 spread.
+   3. Two fins a unit with 1.25 to 1.5 times the fins on xp in every bit: -72.0/+56.3 mV at
+      ss and 0 C but steps of 3.79 and 3.83 mV, and 57.6 ps to resolve 10 mV at ss with
+      doubled wires.
+
+   A bias whose current rises at low temperature, so that the pair's current over gm stays
+   put, would be the next step; it was not built.
+
 SR latch history in a trip search
    Trips from a search started at the operating point scattered by up to 0.6 mV at ss,
    because the output latch's state there varied from run to run. The trim DAC bench pulls
@@ -220,6 +241,36 @@ Systematic offset in the lane's surroundings
    path gives +1.8 mV in calibration and +2.4 mV on data at tt, as with no switch at all.
    Nref has one fin more than Nseries, which moves the code-32 trip about 1 mV down and
    centres it without touching the trim DAC's own range.
+
+Calibration yield
+   The offset bench now gives the mean code-32 trip over its 40 comparators, the sigma of
+   those trips, the sigma from each device's sensitivity (one 2 mV threshold shift at a time,
+   combined at 12 mV a device), and the smallest reach above and below code 32 in the larger
+   sigma. On the current comparator the margin is 2.72, 2.68 and 3.18 sigma at tt, ss and ff,
+   against 3.5 (offset bench, schematic). Two things hold it there.
+
+   * The 20 fixed seeds draw high: their input pairs alone give 18.9 mV at ss where 12 mV a
+     device predicts 16.1, and the 40 trips give 21.1 mV against 18.2 mV from the
+     sensitivities. Predicting each trip from the sensitivities and its own draws matches
+     the 40 measured trips within 0.63 mV rms at tt.
+   * The smallest reach over the run is 56.5 mV each way at ss, where the trim DAC bench
+     gives 62 and 69 mV from code 32. A comparator far from zero trims on a part of its curve
+     where the input's common mode has moved the triode tail's current, and its steps shrink.
+
+   The rest of the offset (latch, DAC and switch) is 6.6, 8.3 and 6.1 mV rms at tt, ss and
+   ff, nearly all of it in the latch PMOS pair, whose share did not follow the input pair's
+   gm over current. The attempts at ss (sensitivity, trim_dac and resolve benches, schematic):
+
+   1. A 48-fin input pair: the latch PMOS pair kept 5.5 mV each, and the trim fell from 2.09
+      to 1.48 mV a code on the pair's drain load.
+   2. The same with every DAC device doubled: 1.81 mV a code, 20.0 mV predicted over the 40
+      draws, and 50.8 ps to resolve 10 mV with doubled wires.
+   3. As 2 with a 128-fin tail and a 96-fin switch: 1.92 mV a code and 48.7 ps. A DAC of two
+      fins a unit with more fins on xp in every bit reached 2.62 mV a code but stepped up to
+      3.35 mV, with 57.6 ps.
+
+   ``offset_reach_sigma`` stays on the pending list with these records in the
+   configuration.
 
 Demultiplexer
 -------------

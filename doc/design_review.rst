@@ -372,10 +372,13 @@ and 30 stand on the pending list with their failing case.
        above code 32 is 56.3 mV at worst, so the upward margin is about 2.25 sigma, and about
        a third of 16-lane dies (32 comparators) would hold one comparator beyond reach.
      - High
-     - Take the systematic -12 mV out (rebalance the fixed fins with the calibration switch
-       in the trim DAC bench's loop), and size the reach against the measured sigma.
-     - Not built. Pending item ``trim_reach_systematic``. The offset bench would print the mean,
-       sigma and reach margin in sigma.
+     - Take the systematic -12 mV out, and size the reach against the measured sigma.
+     - The cause was the input switch: the pad reached the input pair through the series gate
+       and vref did not, so the pair's kicks settled apart. ``rx_input_switch`` now passes vref
+       through a reference gate of the same size (one fin more, which centres the trip). The
+       offset bench at tt, ss and ff (schematic) gives a mean code-32 trip of 0.70, 0.16 and
+       1.62 mV (row ``offset_mean``, within 2 mV) and reach margins of 2.72, 2.68 and 3.18
+       sigma (row ``offset_reach_sigma``, pending with three recorded attempts, see row 36).
    * - 30
      - The channel refit takes 3.24 of its 4.0 dB at 8 GHz from the dielectric, a loss tangent
        of 0.21, and the line's capacitance falls 29% from 0.1 to 16 GHz. An organic build-up
@@ -465,7 +468,15 @@ specification and the release's figures, by reading and arithmetic.
      - 3.5 sigma each side with the code-32 trip within 2 mV of zero, the latch's share of
        the offset cut, a DAC whose mV per code varies less, and sigma from device
        sensitivities beside the 40-sample run.
-     - Not built. Pending items ``calibration_yield`` and ``trim_reach_systematic``.
+     - Partly built. The offset bench prints both sigmas, the smallest reach each side and the
+       margin in sigma. At tt, ss and ff (schematic) the 40 trips give 20.8, 21.1 and 20.8 mV,
+       the sensitivities 17.7, 18.2 and 17.7 mV, of which the latch, DAC and switch are 6.6,
+       8.3 and 6.1 mV (nearly all the latch PMOS pair). The margin is 2.72, 2.68 and 3.18
+       sigma, an estimated 86, 79 and 96% of 32-comparator dies. Row ``offset_reach_sigma``
+       stays pending: with steps of at most 2.9 mV at ff, the ss level at 0.88 of ff and the
+       carries, even a DAC without the common-mode gradient reaches about 73 mV at ss, while
+       these seeds need 3.5 x 21.1 = 74 mV. The three attempts are in the configuration and in
+       ``doc/design_notes.rst`` (Calibration yield).
    * - 37
      - The drift check could not fail, since the eye rows do not depend on the code, and
        nothing on the RX data path matches the 122 ps clock path.

@@ -6,9 +6,11 @@ rx_comparator trip against every trim code, range and steps
 .param vmid=0.175
 .csparam limit={0.25*vdd} vhalf={vdd/2} vdd_level={vdd} vmid_level={vmid}
 * Each run's operating point meets a singular matrix at internal nodes of the trim DAC
-* devices and falls back to gmin stepping. With KLU it takes about 490 Newton iterations
-* against 1,130 and never falls through to source stepping (trim_dac at tt, schematic).
-.options noinit klu
+* devices and falls back to gmin stepping, which KLU passes in fewer Newton iterations. With
+* the tail switch's 18-fin pull-down one operating point of the tt run (of about 140) failed
+* through gmin and source stepping. 1 Tohm from every node to ground lets it converge and
+* moves no trip by more than 0.001 mV.
+.options noinit klu rshunt=1e12
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -47,16 +49,18 @@ Xloadq 0 vdd q qload INVx2_ASAP7_75t_L
 Xloadqb 0 vdd qb qbload INVx2_ASAP7_75t_L
 
 .control
-* Code 0 is found by bisection. Every later code starts from a 1.2 mV bracket around
+* Code 0 is found by bisection. Every later code starts from a 0.6 mV bracket around
 * its predicted trip (the last step seen at a code with the same lowest set bit), moved
 * until its two ends decide apart. Inside the bracket the trip is interpolated on the
 * latch's lp - ln, read at the latest instant at which both ends are still below a
 * quarter of vdd, where lp - ln is nearly proportional to the input's distance from the trip.
+* The reads are 1.25 ps apart, and the bracket is 0.6 mV wide: with 2.5 ps and 1.2 mV the
+* 8/4-fin latch left code 2 at ff with passives +15% without a linear read, or 0.5 mV off.
 * Every variable is made here, before the first analysis, so that it lives in the
 * const plot and each later let updates it rather than a copy in a transient plot.
 * The input and the code are set by altering their sources, since alterparam needs a
 * reset, and a reset parses the deck and the models again before every run.
-let half = 0.6e-3
+let half = 0.3e-3
 let lo = 0
 let hi = 0
 let mid = 0
@@ -78,13 +82,13 @@ let lo_ok = 0
 let hi_ok = 0
 let tries = 0
 let level = 0
-let profile = vector(23)
+let profile = vector(45)
 let max_step_mv = 0
 let min_step_mv = 0
 let code0_mv = 0
 let code63_mv = 0
 let mv_per_code = 0
-let reads = 23
+let reads = 45
 let trips = vector(64)
 let steps = vector(6)
 let known = vector(6)
@@ -105,8 +109,8 @@ let runs = 0
 let moves = 0
 let failed = 0
 let coarse = 0
-let lo_d = vector(23)
-let hi_d = vector(23)
+let lo_d = vector(45)
+let hi_d = vector(45)
 save v(q) v(qb) v(ck) v(xcmp.lp) v(xcmp.ln)
 repeat 64
   let level = vdd_level*(floor(c/1) - 2*floor(c/2))
@@ -172,7 +176,7 @@ repeat 64
     meas tran ckedge when v(ck)=$&vhalf rise=1
     let r = 0
     repeat $&reads
-      let at = ckedge + 4e-12 + 2.5e-12*r
+      let at = ckedge + 4e-12 + 1.25e-12*r
       meas tran dl find v(xcmp.lp) at=$&at
       meas tran dn find v(xcmp.ln) at=$&at
       let profile[r] = dl - dn
@@ -241,7 +245,7 @@ repeat 64
       meas tran ckedge when v(ck)=$&vhalf rise=1
       let r = 0
       repeat $&reads
-        let at = ckedge + 4e-12 + 2.5e-12*r
+        let at = ckedge + 4e-12 + 1.25e-12*r
         meas tran dl find v(xcmp.lp) at=$&at
         meas tran dn find v(xcmp.ln) at=$&at
         let profile[r] = dl - dn

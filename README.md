@@ -136,6 +136,34 @@ and less 54.8 for the sampler (reference off the eye centre, residual offset, no
 jitter), which leaves 112.4 at 1e-12. Clock-line crosstalk costs 0.09 UI at ss (0.51 UI
 without it). The pad straps' capacitance took about 0.025 UI off the ss eye width.
 
+### Offset and calibration yield
+
+Each comparator's trim walks from code 32, so a comparator calibrates when its code-32 trip lies
+within the trim's reach above and below that code. The offset bench trims 40 comparators (20
+fixed seeds, A and B, 12 mV of threshold sigma on every comparator, trim DAC and switch device)
+and prints the figures below. The sigma is taken twice: over the 40 code-32 trips, and from
+each device's sensitivity (one 2 mV threshold shift at a time, combined at 12 mV a device). The
+margin uses the larger of the two and the smallest reach over the run, and the die yield is an
+estimate from a Gaussian fit, for the 32 comparators of a 16-lane die. Runs of the offset bench
+on commit 06f7865's cells at each corner (schematic):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Mean code-32 trip, data mode | 0.70 mV | 0.16 mV | 1.62 mV | within 2 mV |
+| Sigma of the 40 code-32 trips | 20.83 mV | 21.09 mV | 20.78 mV | |
+| Sigma from device sensitivities | 17.73 mV | 18.16 mV | 17.73 mV | |
+| of which the input pair, and the latch, DAC and switch | 16.46, 6.58 mV | 16.14, 8.33 mV | 16.65, 6.11 mV | |
+| Smallest reach above and below code 32 | 56.0, 62.1 mV | 56.5, 56.7 mV | 64.5, 69.5 mV | |
+| Reach margin on the nearer side | 2.72 sigma | 2.68 sigma | 3.18 sigma | at least 3.5 |
+| Estimated 32-comparator dies with every comparator in reach | 85.6% | 79.0% | 96.0% | about 98.5% |
+| Comparators beyond reach, worst residual after trim | 0, 1.95 mV | 0, 1.50 mV | 0, 1.42 mV | 0, 10 mV |
+
+The margin row misses and stands in `signoff/pending` with three recorded attempts. The 20
+seeds draw high: their input pairs alone give 18.9 mV at ss where 12 mV a device predicts
+16.1 mV. And a comparator far from zero trims where the input's common mode has moved the
+tail's current, so its reach is shorter than the trim_dac bench's 62 and 69 mV from code 32 at
+ss. `doc/design_notes.rst` (Calibration yield) gives the attempts and the arithmetic.
+
 ## Floorplan
 
 ![Floorplan of both dies](doc/plots/floorplan.png)
@@ -198,19 +226,23 @@ the whole table to `doc/wire_sweep.md`. The run below is `make wires` on commit 
 | Model eye height / width | ss | 118.4 mV / 0.444 UI | no figure, the run stopped (below) | 30 mV / 0.4 UI |
 | Model eye height / width | tt | 179.3 mV / 0.566 UI | 177.4 mV / 0.556 UI | 30 mV / 0.4 UI |
 | Energy | tt | 0.222 pJ/bit | 0.231 pJ/bit | 0.9 pJ/bit |
-| Comparator, 10 mV resolved (stretch) | ss | 43.0 ps | **48.1 ps** | 45 ps |
+| Comparator, 10 mV resolved (stretch) | ss | 40.6 ps | 44.9 ps | 45 ps |
 | Delay-line span | ff | 41.0 ps | **33.5 ps** | at least 40 ps |
 | Delay-line largest step | ss | 2.86 ps | 2.34 ps | at most 3 ps |
 | Eye-centre code A / B | tt | 7 / 8 | **31 / 0** | 4 to 27 |
 | Eye-centre code A / B | ss | 16 / 18 | 4 / 5 | 4 to 27 |
 | Eye-centre code A / B | ff | 24 / 25 | 15 / 17 | 4 to 27 |
-| Trim range, code 0 / 63 | ss | -66.7 / +64.8 mV | -62.8 / +61.6 mV | beyond +-60 mV |
-| Offset after trim, 40 comparators | ss | 1.58 mV | 3.06 mV | at most 10 mV |
+| Trim range, code 0 / 63 | ss | -67.7 / +63.9 mV | -63.9 / +60.6 mV | beyond +-60 mV |
+| Offset after trim, 40 comparators | ss | 1.50 mV | 1.75 mV | at most 10 mV |
+| Trim reach margin, 40 comparators | ss | 2.68 sigma | 2.51 sigma | at least 3.5 sigma |
 
-With doubled wires the lane and model benches stop at ss: the comparator figures find code 25
-deciding 1 at -7.44 mV and 0 at -5.06 mV, the history effect on the pending list
-(`comparator_hysteresis_ss`), so neither trains there. The delay line's span falls below
-40 ps at ff, the comparator's resolve time passes 45 ps at ss, and at tt the sampling bench
+On commit d27fe01 the lane and model benches stopped at ss with doubled wires: the comparator
+figures found code 25 deciding 1 at -7.44 mV and 0 at -5.06 mV, because the latch kept part
+of its last decision. With 2-fin latch resets the comparator figures now run there (trip after
+a 0 less trip after a 1: -0.49 and +0.15 mV for A and B, comparator figures at ss with
+wire_scale 2, schematic), and the comparator, trim and offset rows above are runs on the
+current comparator (commit 06f7865's cells). The lane and model were not run again at ss with
+doubled wires. The delay line's span falls below 40 ps at ff, and at tt the sampling bench
 puts the two comparators' centres at the two ends of the line (31 and 0), so the doubled
 clock-path load moves the centre past a whole UI of the line there. Everything else holds.
 
@@ -230,21 +262,33 @@ Runs on commit d27fe01, schematic:
 | Driver edges, 20 to 80% | 9.9 / 11.5 ps | 6.9 / 7.2 ps | 9.1 / 9.4 ps | 8.0 / 8.6 ps |
 | Eye-centre code A / B | 20 / 21 | 14 / 15 | **28 / 29** | 13 / 14 |
 | Delay-line step / span | 2.78 / 72.7 ps | 1.54 / 43.1 ps | 2.18 / 57.3 ps | 1.95 / 54.6 ps |
-| Calibration trip shift | 0.68 mV | 1.27 mV | 0.78 mV | 0.98 mV |
-| Comparator, 10 mV resolved | 39.8 ps | 32.4 ps | 41.6 ps | 27.1 ps |
-| Trim range, code 0 / 63 | **-52.2 / +49.9 mV** | -77.7 / +75.4 mV | -67.9 / +65.7 mV | -75.1 / +72.0 mV |
-| Trim largest step | 1.89 mV | **2.92 mV** | 2.48 mV | 2.81 mV |
+| Calibration trip shift | 0.59 mV | 0.59 mV | 0.39 mV | 0.68 mV |
+| Comparator, 10 mV resolved | 37.9 ps | 30.8 ps | 39.4 ps | 25.8 ps |
+| Trim range, code 0 / 63 | **-52.9 / +49.5 mV** | -78.1 / +74.6 mV | -68.9 / +64.9 mV | -75.9 / +71.8 mV |
+| Trim largest step | 1.89 mV | **2.91 mV** | 2.52 mV | 2.82 mV |
 
-Three rows miss at the crossings, and each stands in `signoff/pending`. The trim DAC's MOS
-capacitors reach only -52.2/+49.9 mV at ss and 0 C (-49.1/+47.3 mV with doubled wires). Its
-largest step is 2.92 mV at ff, 105 C and 0.665 V, and 3.16 mV at ff with passives +15% and
-doubled wires, against 2.9 mV. The eye centre moves to codes 28/29 at ss with passives -15%
-and to 13/14 at ff with passives +15%, about 12 codes each way from the locked corners. The
-cause is not isolated yet; the spine's 568 fF, which scales with cap_scale, is the largest
-load on the fixed clock path. The
-trim DAC bench also stopped at ss with passives -15% and doubled wires (time step too small
-at the comparator's xp node), so that case has no figure. Every block works at every
-crossing: the serializer, demux, receiver, clock path and driver benches ran at all four
+The calibration, comparator and trim rows are runs on the current comparator (commit 06f7865's
+cells, with the trim_dac bench of the commit after it), through `signoff sim` at each
+crossing; the other rows are the runs on commit d27fe01. The trim DAC bench at every crossing
+with wire loads as drawn and doubled (schematic):
+
+| Crossing | Code 0 / 63, wires x1 | Largest step, x1 | Code 0 / 63, wires x2 | Largest step, x2 |
+|---|---|---|---|---|
+| ss, 0 C | **-52.9 / +49.5 mV** | 1.89 mV | **-50.0 / +46.9 mV** | 1.78 mV |
+| ff, 105 C, 0.665 V | -78.1 / +74.6 mV | **2.91 mV** | -75.6 / +72.2 mV | 2.80 mV |
+| ss, passives -15% | -68.9 / +64.9 mV | 2.52 mV | -65.9 / +62.3 mV | 2.40 mV |
+| ff, passives +15% | -75.9 / +71.8 mV | 2.82 mV | -72.5 / +68.7 mV | 2.67 mV |
+
+Three rows miss at the crossings, and each stands in `signoff/pending`. The trim DAC reaches
+only -52.9/+49.5 mV at ss and 0 C, and its largest step is 2.91 mV at ff, 105 C and 0.665 V,
+against +-60 and 2.9 mV. Its mV per code follows the input pair's current over gm, which
+rises with temperature, so the two crossings lie 1.5 times apart where the rows leave about
+1.25; the three attempts are in `doc/design_notes.rst` (Trim reach at the crossed corners).
+At ss with passives -15% and doubled wires the bench now runs (-65.9/+62.3 mV). The eye centre
+moves to codes 28/29 at ss with passives -15% and to 13/14 at ff with passives +15%, about 12
+codes each way from the locked corners. The cause is not isolated yet; the spine's 568 fF,
+which scales with cap_scale, is the largest load on the fixed clock path. Every block works at
+every crossing: the serializer, demux, receiver, clock path and driver benches ran at all four
 without an error or a duty outside 50 +- 1%.
 
 ## Blocks
@@ -260,7 +304,7 @@ without an error or a duty outside 50 +- 1%.
 | Termination | `analog/rx_termination.sp` | pad |
 | Package | `analog/package.sp` | vddq_board vddq |
 | Channel | `channel/channel.sp` | near1 near2 near3 far1 far2 far3 |
-| Calibration switch | `analog/rx_input_switch.sp` | pad vref cal in |
+| Calibration switch | `analog/rx_input_switch.sp` | pad vref cal in ref |
 | Comparator | `analog/rx_comparator.sp` | in vref ck trim0..trim5 bias q qb |
 | Trim DAC | `analog/rx_trim_dac.sp` | trim0..trim5 xp xn |
 | Bias mirror | `analog/rx_bias.sp` | ibias bias_cmp bias_dly |
