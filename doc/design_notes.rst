@@ -269,8 +269,8 @@ Calibration yield
       fins a unit with more fins on xp in every bit reached 2.62 mV a code but stepped up to
       3.35 mV, with 57.6 ps.
 
-   ``offset_reach_sigma`` stays on the pending list with these records in the
-   configuration.
+   ``offset_reach_sigma`` stays on the pending list, and each attempt's record is in
+   ``doc/attempts/``.
 
 Demultiplexer
 -------------

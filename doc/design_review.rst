@@ -475,8 +475,8 @@ specification and the release's figures, by reading and arithmetic.
        sigma, an estimated 86, 79 and 96% of 32-comparator dies. Row ``offset_reach_sigma``
        stays pending: with steps of at most 2.9 mV at ff, the ss level at 0.88 of ff and the
        carries, even a DAC without the common-mode gradient reaches about 73 mV at ss, while
-       these seeds need 3.5 x 21.1 = 74 mV. The three attempts are in the configuration and in
-       ``doc/design_notes.rst`` (Calibration yield).
+       these seeds need 3.5 x 21.1 = 74 mV. The three attempts are recorded in ``doc/attempts/``
+       and summed up in ``doc/design_notes.rst`` (Calibration yield).
    * - 37
      - The drift check could not fail, since the eye rows do not depend on the code, and
        nothing on the RX data path matches the 122 ps clock path.
