@@ -214,6 +214,14 @@ Trim reach at the crossed corners
    A bias whose current rises at low temperature, so that the pair's current over gm stays
    put, would be the next step; it was not built.
 
+Trim search lost the planted slip
+   With 0.6 mV brackets, which the trim DAC bench needs on the 8/4-fin latch, a bracket that
+   missed moved 0.6 mV a try, and on the planted bit-4 slip (a 33 mV step back at code 16)
+   the search ran out of its 40 tries at two codes. The bench then printed no figure, and the
+   fault was not caught (``.ci/run`` on commit 41a0cd8). The stride now doubles at every move,
+   and the bracket is bisected back to 0.6 mV, so the patched DAC gives its -33.1 mV step at
+   tt while the unpatched figures did not move.
+
 SR latch history in a trip search
    Trips from a search started at the operating point scattered by up to 0.6 mV at ss,
    because the output latch's state there varied from run to run. The trim DAC bench pulls

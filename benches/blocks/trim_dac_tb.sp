@@ -50,8 +50,9 @@ Xloadqb 0 vdd qb qbload INVx2_ASAP7_75t_L
 
 .control
 * Code 0 is found by bisection. Every later code starts from a 0.6 mV bracket around
-* its predicted trip (the last step seen at a code with the same lowest set bit), moved
-* until its two ends decide apart. Inside the bracket the trip is interpolated on the
+* its predicted trip (the last step seen at a code with the same lowest set bit), moved by
+* a stride that doubles at each move until its two ends decide apart, and bisected back to
+* 0.6 mV, so a DAC that steps back by tens of mV is still found. Inside the bracket the trip is interpolated on the
 * latch's lp - ln, read at the latest instant at which both ends are still below a
 * quarter of vdd, where lp - ln is nearly proportional to the input's distance from the trip.
 * The reads are 1.25 ps apart, and the bracket is 0.6 mV wide: with 2.5 ps and 1.2 mV the
@@ -61,6 +62,7 @@ Xloadqb 0 vdd qb qbload INVx2_ASAP7_75t_L
 * The input and the code are set by altering their sources, since alterparam needs a
 * reset, and a reset parses the deck and the models again before every run.
 let half = 0.3e-3
+let stride = 0
 let lo = 0
 let hi = 0
 let mid = 0
@@ -158,6 +160,7 @@ repeat 64
   let lo_ok = 0
   let hi_ok = 0
   let tries = 0
+  let stride = 2*half
   while lo_ok*hi_ok = 0
     if tries > 40
       let failed = failed + 1
@@ -188,7 +191,8 @@ repeat 64
         let hi = lo
         let hi_ok = 1
         let hi_d = profile
-        let lo = lo - 2*half
+        let lo = lo - stride
+        let stride = 2*stride
         let moves = moves + 1
       else
         let lo_ok = 1
@@ -201,9 +205,37 @@ repeat 64
       else
         let lo = hi
         let lo_d = profile
-        let hi = hi + 2*half
+        let hi = hi + stride
+        let stride = 2*stride
         let moves = moves + 1
       end
+    end
+  end
+
+  * a bracket that the moves widened is bisected back to the starting width
+  while hi - lo > 2.001*half
+    let mid = (lo + hi)/2
+    let level = vmid_level + mid
+    alter vin dc = $&level
+    tran 0.5p 110p 0 1p
+    let runs = runs + 1
+    meas tran qs find v(q) at=108p
+    meas tran qbs find v(qb) at=108p
+    meas tran ckedge when v(ck)=$&vhalf rise=1
+    let r = 0
+    repeat $&reads
+      let at = ckedge + 4e-12 + 1.25e-12*r
+      meas tran dl find v(xcmp.lp) at=$&at
+      meas tran dn find v(xcmp.ln) at=$&at
+      let profile[r] = dl - dn
+      let r = r + 1
+    end
+    if qs > qbs
+      let hi = mid
+      let hi_d = profile
+    else
+      let lo = mid
+      let lo_d = profile
     end
   end
 

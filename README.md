@@ -483,13 +483,14 @@ project, and must turn a passing row into a failing one.
 |---|---|---|---|
 | `floorplan_slice_row.patch` | the slice on the core side of the bump field | `model_eye_width_slow` | 0 UI at ss (pad eye 9.6 mV) |
 | `predriver_pullup_fins.patch` | the pull-up branch's last PMOS at 7 fins, not 72 | `model_eye_width_slow` | 0.145 UI at ss (pad fall 68.5 ps) |
-| `trim_dac_bit4_node.patch` | bit 4's xp capacitor on xn | `trim_monotonic` | smallest step -33.0, -33.0, -37.7 mV at tt, ss, ff |
+| `trim_dac_bit4_node.patch` | bit 4's xp capacitor on xn | `trim_monotonic` | smallest step -33.1, -33.1, -37.8 mV at tt, ss, ff |
 | `prbs_checker_tap.patch` | the checker's PRBS7 tap on bit 4, not 5 | `logic_failures` | 11 of 46 cases failed |
 
 The figures are from runs of the row's bench on a patched copy (schematic, and model for the
 eye). The design notes give the arithmetic that chose each slip. The trim-DAC slip is aimed at
 the short trim_dac bench (about 4 minutes on 2 cores for its six runs) rather than the offset
-bench, which it also fails (45.0, 46.3, 41.3 mV at tt, ss, ff) at six times the cost. Both slips that close the
+bench, which it also failed on an earlier comparator (45.0, 46.3, 41.3 mV at tt, ss, ff) at six
+times the cost. Both slips that close the
 model's eye do so at ss only, where it is narrowest, so they are aimed at the project row
 `model_eye_width_slow` (the locked row's figure and limit at ss), and their faults rerun the
 model at that corner alone.
