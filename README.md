@@ -37,34 +37,35 @@ mux from the kit-cell word stage delayed to the routed 8:4 stage's arrival.
 
 The table holds every row of the specification and the project's own rows at the corners
 where each applies, as `python3 -m bhalane.datasheet --table` prints them from the values of
-`.ci/run` on a clean clone of commit 3a48df1 (empty HOME, cores 0 to 5). That run ended
-`SIGNOFF PASS` with 54 of 54 spec items and 4 of 4 faults caught, and
-`doc/signoff_values.csv` records its values for the datasheet. Rows with wire loads doubled
-are shown as drawn. With doubled wires the trim rows give -64.4 / +61.6, -62.8 / +61.6 and
--74.1 / +70.8 mV at codes 0 / 63, and the clock tree's taps swing at least 101.6% of vdd with
-duty from 49.65 to 51.49% (worst at ss).
+`.ci/run` on a clean clone of commit a474c6e (empty HOME, cores 2 to 7). That run ended
+`SIGNOFF OPEN` with 55 of 56 spec items and 4 of 4 faults caught. The one open item is
+`offset_reach_sigma`, which stands in `signoff/pending` with three recorded attempts, and
+`doc/signoff_values.csv` records the run's values for the datasheet. Rows with wire loads
+doubled are shown as drawn. With doubled wires the trim rows give -65.1 / +61.1, -63.9 / +60.6
+and -74.7 / +70.5 mV at codes 0 / 63, and the clock tree's taps swing at least 101.6% of vdd
+with duty from 49.65 to 51.49% (worst at ss).
 
 | Figure | Unit | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors with neighbours switching | bits | at most 0 | 0 | 0 | 0 | lane, schematic |
 | PRBS7 bits compared | bits | at least 127 | 128 | 128 | 128 | lane, schematic |
 | Neighbour drivers switching their own patterns |  | at least 15 | 15 | 15 | 15 | lane, schematic |
-| Eye height at the receiver pad | mV | at least 80 at ss |  | 186 |  | lane, schematic |
+| Eye height at the receiver pad | mV | at least 80 at ss |  | 185.8 |  | lane, schematic |
 | Eye width at the receiver pad | UI | at least 0.5 at ss |  | 0.75 |  | lane, schematic |
-| Offset after trim, worst over the mismatch run | mV | at most 10 | 2 | 1.5 | 2 | offset, schematic |
+| Offset after trim, worst over the mismatch run | mV | at most 10 | 1.946 | 1.5 | 1.423 | offset, schematic |
 | Comparators trimmed in the mismatch run |  | at least 40 | 40 | 40 | 40 | offset, schematic |
-| Sigma of the threshold offsets drawn | mV | 11.5 to 12.5 | 11.79 | 11.79 | 11.79 | offset, schematic |
-| Offset before trim, worst over the mismatch run (reported) | mV | reported | 51.77 | 53.66 | 50.3 | offset, schematic |
+| Sigma of the threshold offsets drawn | mV | 11.5 to 12.5 | 11.8 | 11.8 | 11.8 | offset, schematic |
+| Offset before trim, worst over the mismatch run (reported) | mV | reported | 57.42 | 56.2 | 58.62 | offset, schematic |
 | Largest delay-line step | ps | at most 3 at ss |  | 2.921 |  | delay, schematic |
 | Delay-line span, code 0 to 31 | ps | at least 40 at ff |  |  | 40.88 | delay, schematic |
 | Smallest delay-line step (monotonic when not negative) | ps | at least 0 | 1.465 | 1.478 | 1.132 | delay, schematic |
-| Driver supply ripple, all neighbours switching | mV | at most 40 | 13 | 11.28 | 13.9 | lane, schematic |
-| Estimated eye height at 1e-12, 16 lanes, crosstalk and droop | mV | at least 30 | 175.7 | 112.4 | 177.7 | model bench, model |
-| Estimated eye width at 1e-12, 16 lanes, crosstalk and droop | UI | at least 0.4 | 0.5491 | 0.4192 | 0.5399 | model bench, model |
+| Driver supply ripple, all neighbours switching | mV | at most 40 | 13 | 11.28 | 13.93 | lane, schematic |
+| Estimated eye height at 1e-12, 16 lanes, crosstalk and droop | mV | at least 30 | 175.4 | 112.5 | 177.5 | model bench, model |
+| Estimated eye width at 1e-12, 16 lanes, crosstalk and droop | UI | at least 0.4 | 0.5483 | 0.4196 | 0.5396 | model bench, model |
 | Training failures of the logic on the model |  | at most 0 | 0 | 0 | 0 | model bench, RTL on the model |
-| Model against transistors, pad eye height | % | at most 20 | 5.856 | 9.425 | 4.903 | lane, schematic |
-| Data lane and a sixteenth of the clock lane | pJ/bit | at most 0.9 at tt; at most 0.55 at tt | 0.2479 |  |  | lane, schematic |
-| Time to resolve 10 mV | ps | at most 45 at ss |  | 42.87 |  | comparator, schematic |
+| Model against transistors, pad eye height | % | at most 20 | 5.823 | 9.535 | 4.85 | lane, schematic |
+| Data lane and a sixteenth of the clock lane | pJ/bit | at most 0.9 at tt; at most 0.55 at tt | 0.2481 |  |  | lane, schematic |
+| Time to resolve 10 mV | ps | at most 45 at ss |  | 40.56 |  | comparator, schematic |
 | Driver pull-up impedance (reported) | ohm | reported | 49.74 | 64.17 | 40.22 | driver, schematic |
 | Driver pull-down impedance (reported) | ohm | reported | 49.99 | 60.79 | 41.76 | driver, schematic |
 | Failed cases of the logic bench around the model |  | at most 0 at tt | 0 |  |  | logic bench, RTL in Icarus |
@@ -76,16 +77,16 @@ duty from 49.65 to 51.49% (worst at ss).
 | Setup slack, fast corner, 5% derate | ps | at least 0 at tt | 81.36 |  |  | flow bench, routed logic in OpenROAD |
 | Hold slack, fast corner, 5% derate | ps | at least 0 at tt | 9.49 |  |  | flow bench, routed logic in OpenROAD |
 | Timing derate applied in the flow | % | at least 5 at tt | 5 |  |  | flow bench, routed logic in OpenROAD |
-| Comparator trip in calibration mode against data mode, both comparators | mV | at most 2 | 0.781 | 0.586 | 1.074 | calibration, schematic |
+| Comparator trip in calibration mode against data mode, both comparators | mV | at most 2 | 0.586 | 0.586 | 0.781 | calibration, schematic |
 | Delay code whose sampling instant lies nearest the pad-eye centre, comparator A | code | 4 to 27 | 25 | 25 | 6 | sampling, schematic |
-| Delay code whose sampling instant lies nearest the pad-eye centre, comparator B | code | 4 to 27 | 26 | 25 | 7 | sampling, schematic |
-| Eye-centre delay code of the lane nearest the clock receiver (d6), worse of A and B | code | 4 to 27 | 26 | 25 | 6 | sampling, schematic |
-| Eye-centre delay code of the lane farthest from the clock receiver (d15), worse of A and B | code | 4 to 27 | 26 | 25 | 6 | sampling, schematic |
+| Delay code whose sampling instant lies nearest the pad-eye centre, comparator B | code | 4 to 27 | 26 | 26 | 8 | sampling, schematic |
+| Eye-centre delay code of the lane nearest the clock receiver (d6), worse of A and B | code | 4 to 27 | 26 | 26 | 6 | sampling, schematic |
+| Eye-centre delay code of the lane farthest from the clock receiver (d15), worse of A and B | code | 4 to 27 | 26 | 26 | 6 | sampling, schematic |
 | Lowest clock swing at a lane's tap, share of vdd | % | at least 90 | 104.9 | 103.4 | 106.1 | tree, schematic |
 | Lowest clock duty cycle at a lane's tap | % | at least 48 | 49.73 | 49.64 | 50.24 | tree, schematic |
 | Highest clock duty cycle at a lane's tap | % | at most 52 | 49.73 | 49.64 | 50.24 | tree, schematic |
-| Lowest RX clock duty cycle over the compared bits | % | at least 48 | 50.17 | 50.49 | 49.74 | lane, schematic |
-| Highest RX clock duty cycle over the compared bits | % | at most 52 | 50.42 | 51.02 | 49.98 | lane, schematic |
+| Lowest RX clock duty cycle over the compared bits | % | at least 48 | 50.28 | 49.55 | 49.79 | lane, schematic |
+| Highest RX clock duty cycle over the compared bits | % | at most 52 | 50.53 | 50.15 | 50.05 | lane, schematic |
 | Driver supply ripple, the RTL's own PRBS15 stream on each of the 16 lanes, model | mV | at most 40 | 23.97 | 18.96 | 30.07 | model bench, model |
 | Driver supply ripple, every lane sending the same PRBS15 stream in phase, model (reported) | mV | reported | 41.55 | 30.45 | 56.81 | model bench, model |
 | Victim insertion loss at 8 GHz, ngspice ladder | dB | -4.2 to -3.8 | -4 | -4 | -4 | channel bench, model and ngspice ladder |
@@ -95,33 +96,37 @@ duty from 49.65 to 51.49% (worst at ss).
 | Highest victim \|Z0\| from 100 MHz to 16 GHz, model | ohm | at most 55 | 53.27 | 53.27 | 53.27 | channel bench, model and ngspice ladder |
 | Series inductance the skin branches add at 100 MHz, share of ch_l | % | at most 20 | 14.96 | 14.96 | 14.96 | channel bench, model and ngspice ladder |
 | Rms difference between the ngspice and model victim pulses, share of the peak | % | at most 1 | 0.001749 | 0.001749 | 0.001749 | channel bench, model and ngspice ladder |
-| Comparator trip at trim code 0 | mV | at most -60 | -67.32 | -66.71 | -76.33 | trim_dac, schematic |
-| Comparator trip at trim code 63 | mV | at least 60 | 64.15 | 64.78 | 72.88 | trim_dac, schematic |
-| Smallest trip step between neighbouring trim codes | mV | at least 0 | 1.896 | 1.905 | 2.084 | trim_dac, schematic |
-| Largest trip step between neighbouring trim codes | mV | at most 2.9 | 2.478 | 2.435 | 2.837 | trim_dac, schematic |
+| Comparator trip at trim code 0 | mV | at most -60 | -68.07 | -67.75 | -77.08 | trim_dac, schematic |
+| Comparator trip at trim code 63 | mV | at least 60 | 63.71 | 63.91 | 72.68 | trim_dac, schematic |
+| Smallest trip step between neighbouring trim codes | mV | at least 0 | 1.901 | 1.9 | 2.103 | trim_dac, schematic |
+| Largest trip step between neighbouring trim codes | mV | at most 2.9 | 2.49 | 2.467 | 2.874 | trim_dac, schematic |
 | Comparators of the mismatch run whose trim walk reaches code 0 or 63 without a flip, which fails calibration |  | at most 0 | 0 | 0 | 0 | offset, schematic |
+| Mean code-32 trip over the mismatch run, data mode | mV | -2 to 2 | 0.699 | 0.1588 | 1.616 | offset, schematic |
+| Trim reach beyond the mean code-32 trip on the nearer side, in the larger of the sample and sensitivity sigmas |  | at least 3.5 | 2.722 | 2.678 | 3.181 | offset, schematic |
 | Largest gap between the routed word lines' latest arrival and the lane's table, over the three Liberty corners | ps | at most 5 at tt | 0.58 |  |  | flow bench, routed logic in OpenROAD |
-| Gap between the word lines' latest arrival in the lane and the routed stage's | ps | at most 10 | 0.1707 | 0.3741 | 3.629 | lane, schematic |
+| Gap between the word lines' latest arrival in the lane and the routed stage's | ps | at most 10 | 0.1706 | 0.3743 | 3.628 | lane, schematic |
 
 | Other figures | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Trained delay code, trims A and B | 23; 27, 28 | 24; 28, 29 | 11; 27, 28 | model bench, logic on the model |
-| RX clock edges at that code, after the pad-eye centre (A, B; no sampling lag) | -8.0, -6.7 ps | -4.6, -7.8 ps | 0.6, 5.0 ps | lane and sampling map |
+| Trained delay code, trims A and B | 23; 21, 23 | 25; 21, 23 | 12; 22, 23 | model bench, logic on the model |
+| RX clock edges at that code, after the pad-eye centre (A, B; no sampling lag) | -8.8, -7.7 ps | -2.9, -8.1 ps | 1.5, 6.1 ps | lane and sampling map |
 | Clock tree delay from the receiver's output to every tap, wires as drawn / doubled | 30.2 / 45.8 ps | 45.4 / 66.6 ps | 21.8 / 32.6 ps | tree, schematic |
 | Lowest leaf swing ahead of the local buffers, wires as drawn / doubled | 102 / 98% | 100 / 82% | 103 / 101% | tree, schematic |
 | Word lines' latest arrival after ck2, lane / routed | 132.3 / 132.4 ps | 192.1 / 192.3 ps | 102.8 / 99.3 ps | lane, schematic; flow bench |
-| Energy, data lane plus a sixteenth of the clock lane and tree | 0.248 pJ/bit | 0.202 pJ/bit | 0.303 pJ/bit | lane, schematic |
-| Lane CPU time per compared bit, under the tool on 6 cores | 3.23 s | 2.96 s | 3.41 s | lane, same run |
+| Energy, data lane plus a sixteenth of the clock lane and tree | 0.248 pJ/bit | 0.202 pJ/bit | 0.304 pJ/bit | lane, schematic |
+| Lane CPU time per compared bit, under the tool on 6 cores | 3.91 s | 3.50 s | 4.13 s | lane, same run |
 
-CI (`.ci/run` with CI=true and an empty HOME on a clean clone of commit 8cfb7fe, under
-`taskset -c 0,1`) ended `SIGNOFF PASS` with the same 54 of 54 spec items (4,835 s) and 4 of 4
-faults (922 s), 704 unit tests passed, and took 98.4 minutes of wall time. The lane cost 3.69,
-3.56 and 4.36 CPU s a compared bit at tt, ss and ff there. The other six cores of the machine
-ran serializer benches for most of that time.
+CI on 2 cores (`.ci/run` with CI=true and an empty HOME on a clean clone of commit 41a0cd8,
+under `taskset -c 0,1`, while the machine's other six cores ran the clean-clone run of
+a474c6e) took 107.0 minutes of wall time: spec 55 of 56 items in 4,986 s and faults in
+1,293 s, 769 unit tests passed. It ended `SIGNOFF FAIL`, because on 41a0cd8 the trim DAC
+bench lost the planted bit-4 slip (mended in a474c6e, see `doc/design_notes.rst`). That is
+over the 100 minutes that CI on 2 cores is budgeted; the lane, sampling and offset benches
+are the largest costs (about 1,560, 1,650 and 1,700 CPU s over the three corners).
 
 The clock tree is balanced in its netlist, so the nearest and farthest lanes (d6 and d15) map
 to the same codes and the tree bench prints no skew between taps. Their centre codes sit one
-code (tt), two codes (ss) and two codes (ff) inside the 4 to 27 the plan asks for. The lane
+code (tt), one code (ss) and two codes (ff) inside the 4 to 27 the plan asks for. The lane
 compares 128 bits after 24 settling bits, so it shows no low error rate, and ngspice's
 devices carry no noise in a transient. At ff the error-free run on the model touches code 0,
 so the logic sets its end-of-line warning and settles in the middle of the run.
@@ -132,8 +137,8 @@ comparator's input-referred noise from a `.noise` run (about 1.1 mV rms at ss wi
 capacitor trim DAC), the neighbours at their worst phase within +-10 ps, and independent,
 equally likely neighbour bits. Its breakdown at ss, in mV, is a swing of 319.1 less 111.1 of
 ISI, 3.5 of reflections, 33.1 of crosstalk and 4.3 of droop, which leaves a pad eye of 167.1,
-and less 54.8 for the sampler (reference off the eye centre, residual offset, noise and
-jitter), which leaves 112.4 at 1e-12. Clock-line crosstalk costs 0.09 UI at ss (0.51 UI
+and less 54.6 for the sampler (reference off the eye centre, residual offset, noise and
+jitter), which leaves 112.5 at 1e-12. Clock-line crosstalk costs 0.09 UI at ss (0.51 UI
 without it). The pad straps' capacitance took about 0.025 UI off the ss eye width.
 
 ### Offset and calibration yield
