@@ -52,9 +52,10 @@ Xloadqb 0 vdd qb qbload INVx2_ASAP7_75t_L
 * Code 0 is found by bisection. Every later code starts from a 0.6 mV bracket around
 * its predicted trip (the last step seen at a code with the same lowest set bit), moved by
 * a stride that doubles at each move until its two ends decide apart, and bisected back to
-* 0.6 mV, so a DAC that steps back by tens of mV is still found. Inside the bracket the trip is interpolated on the
-* latch's lp - ln, read at the latest instant at which both ends are still below a
-* quarter of vdd, where lp - ln is nearly proportional to the input's distance from the trip.
+* 0.6 mV, so a DAC that steps back by tens of mV is still found. Inside the bracket the
+* trip is interpolated on the latch's lp - ln, read at the latest instant at which both
+* ends are still below a quarter of vdd, where lp - ln is nearly proportional to the
+* input's distance from the trip.
 * The reads are 1.25 ps apart, and the bracket is 0.6 mV wide: with 2.5 ps and 1.2 mV the
 * 8/4-fin latch left code 2 at ff with passives +15% without a linear read, or 0.5 mV off.
 * Every variable is made here, before the first analysis, so that it lives in the
