@@ -351,6 +351,7 @@ machines and is not part of this repository.
 | `make wires` | every bench that carries wire loads at every corner with wire_scale 1 and 2, and `doc/wire_sweep.md` |
 | `make crossed` | each block's shortest bench at the crossed corners, logs in `build/crossed/` |
 | `signoff sim signoff/bhalane.toml tree --corner ss --at wire_scale=2` | the clock tree bench at one corner and wire scale |
+| `python3 -m bhalane.offset_sensitivity --corner ss` | the offset sigma from each device's threshold sensitivity, each device's share listed on stderr |
 
 `signoff run` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
