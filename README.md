@@ -116,13 +116,12 @@ with duty from 49.65 to 51.49% (worst at ss).
 | Energy, data lane plus a sixteenth of the clock lane and tree | 0.248 pJ/bit | 0.202 pJ/bit | 0.304 pJ/bit | lane, schematic |
 | Lane CPU time per compared bit, under the tool on 6 cores | 3.91 s | 3.50 s | 4.13 s | lane, same run |
 
-CI on 2 cores (`.ci/run` with CI=true and an empty HOME on a clean clone of commit 41a0cd8,
-under `taskset -c 0,1`, while the machine's other six cores ran the clean-clone run of
-a474c6e) took 107.0 minutes of wall time: spec 55 of 56 items in 4,986 s and faults in
-1,293 s, 769 unit tests passed. It ended `SIGNOFF FAIL`, because on 41a0cd8 the trim DAC
-bench lost the planted bit-4 slip (mended in a474c6e, see `doc/design_notes.rst`). That is
-over the 100 minutes that CI on 2 cores is budgeted; the lane, sampling and offset benches
-are the largest costs (about 1,560, 1,650 and 1,700 CPU s over the three corners).
+CI on 2 cores (`.ci/run` with CI=true and an empty HOME on a clean clone of commit 98f5995,
+under `taskset -c 0,1`, with the machine's other cores idle) ended `SIGNOFF OPEN` with the same
+55 of 56 spec items (4,783 s) and 4 of 4 faults (706 s), 769 unit tests passed, and took 93.0
+minutes of wall time. The lane cost 3.60, 3.56 and 4.36 CPU s a compared bit at tt, ss and ff
+there. The lane, sampling and offset benches are the largest costs (about 1,560, 1,650 and
+1,700 CPU s over the three corners in an earlier 2-core run).
 
 The clock tree is balanced in its netlist, so the nearest and farthest lanes (d6 and d15) map
 to the same codes and the tree bench prints no skew between taps. Their centre codes sit one
