@@ -4,22 +4,49 @@ CONFIG := signoff/bhalane.toml
 JOBS ?= 6
 PYTHON ?= python3
 
-.PHONY: all test unit signoff lane plots plots-lane views floorplan wires crossed clean \
+.PHONY: all test unit signoff lane flow-tools plots plots-lane views floorplan wires crossed clean \
         bathtub datasheet signoff-values tracking
 
 all: test
 
-test: unit signoff
+# First use on a fresh machine installs the Debian and PyPI packages the project needs, then
+# checks for the tools that come with the machine image. The stamp keeps it to once.
+APT_PACKAGES := git rsync
+SETUP := build/setup.stamp
+IMAGE_TOOLS := ngspice iverilog vvp signoff
+FLOW_TOOLS := yosys openroad
 
-unit:
+$(SETUP): requirements.txt
+	@missing=$$(for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in $(IMAGE_TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/asap7" ] || { echo "setup: PDK_ROOT has no asap7" >&2; exit 1; }
+	mkdir -p build && touch $@
+
+# The flow bench also needs OpenROAD-flow-scripts with the asap7 platform
+flow-tools:
+	@for tool in $(FLOW_TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@[ -n "$$FLOW_HOME" ] && [ -f "$$FLOW_HOME/Makefile" ] && [ -d "$$FLOW_HOME/platforms/asap7" ] \
+	  || { echo "setup: FLOW_HOME has no OpenROAD flow with the asap7 platform" >&2; exit 1; }
+
+test: $(SETUP) flow-tools
+	$(MAKE) unit
+	$(MAKE) signoff
+
+unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # the floorplan's include is built afresh, so the tool can hold the committed one to it
-signoff:
+signoff: $(SETUP)
 	$(PYTHON) floorplan/floorplan.py --include build/floorplan/floorplan_loads.sp
 	signoff run $(CONFIG)
 
-lane:
+lane: $(SETUP)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # The statistical eye reuses the ss model run of make bathtub, and the training trace the

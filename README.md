@@ -399,15 +399,24 @@ in the transistor benches.
 
 ## Running
 
-The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model under `$PDK_ROOT/asap7`,
-Icarus Verilog, Python 3.11 with the packages in `requirements.txt` (cocotb and gdstk among
-them), Yosys and OpenROAD with OpenROAD-flow-scripts and its asap7 platform in `$FLOW_HOME`
-(for the `flow` bench), and the sign-off tool `signoff`, which is installed on the project's
-machines and is not part of this repository.
+On a fresh machine of the project's kind, two commands do the whole set-up:
+
+```
+make lane     # the whole transistor lane at tt
+make test     # the unit tests, then signoff run signoff/bhalane.toml (what CI runs)
+```
+
+Each installs on first use what it needs (the Debian packages git and rsync, and the Python
+packages in `requirements.txt`, among them cocotb and gdstk) and leaves `build/setup.stamp`,
+so later runs skip it. Both then check for the tools that the machine image carries and stop
+with a message when one is missing: ngspice 45 with the ASAP7 BSIM-CMG OSDI model under
+`$PDK_ROOT/asap7`, Icarus Verilog, and the sign-off tool `signoff`, which is installed on the
+project's machines and is not part of this repository. `make test` also needs Yosys and
+OpenROAD with OpenROAD-flow-scripts and its asap7 platform in `$FLOW_HOME`, for the `flow`
+bench. `signoff run` prints its verdict on its last line, and only `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make test` | the unit tests, then `signoff run signoff/bhalane.toml`; this is what CI runs |
 | `make lane CORNER=tt` | the whole transistor lane at one corner through `signoff sim` |
 | `make plots` | the channel-loss, statistical-eye and training-trace plots in `doc/plots/` |
 | `make plots-lane` | lane runs at tt, ss and ff and their pad-eye plots |
@@ -423,7 +432,6 @@ machines and is not part of this repository.
 | `signoff sim signoff/bhalane.toml tree --corner ss --at wire_scale=2` | the clock tree bench at one corner and wire scale |
 | `python3 -m bhalane.offset_sensitivity --corner ss` | the offset sigma from each device's threshold sensitivity, each device's share listed on stderr |
 
-`signoff run` prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 Block benches live in `benches/blocks/` and run one corner at a time, for example
