@@ -19,13 +19,21 @@ set_clock_latency -source -min $divider_min [get_clocks rx_ck1]
 set_clock_latency -source -max $divider_max [get_clocks rx_ck1]
 
 # TX clocks counted from ck4 rising at the 4:2 mux
-# ck4 never enters the logic. It stands for the mux latches that take d, and ck2 and ck1
-# reach their ports one and two divider delays after a ck4 rising edge.
+# ck4 never enters the logic. It stands for the mux latches that take d.
 create_clock -name tx_ck4 -period 250 -waveform {0 125}
-create_clock -name tx_ck2 -period 500 -waveform {0 250} [get_ports tx_ck2]
+
+# The word stage's ck2 is the divider's ck2 retimed by two C2MOS flops, on ck8 I rising and
+# then on the following ck8 Q falling edge, so its port edge sits 218.75 ps after ck4 rises,
+# moved by the retime flop's clock-to-q less the divider delay (-11 to +11 ps).
+set retime_min -11
+set retime_max 11
+create_clock -name tx_ck2 -period 500 -waveform {218.75 468.75} [get_ports tx_ck2]
+set_clock_latency -source -min $retime_min [get_clocks tx_ck2]
+set_clock_latency -source -max $retime_max [get_clocks tx_ck2]
+
+# ck1 stays on the divider chain, two divider delays after ck4 rising. The byte lines change
+# after each ck1 edge, and the timer pairs them with the next ck2 fall, which takes them.
 create_clock -name tx_ck1 -period 1000 -waveform {0 500} [get_ports tx_ck1]
-set_clock_latency -source -min $divider_min [get_clocks tx_ck2]
-set_clock_latency -source -max $divider_max [get_clocks tx_ck2]
 set_clock_latency -source -min [expr {2 * $divider_min}] [get_clocks tx_ck1]
 set_clock_latency -source -max [expr {2 * $divider_max}] [get_clocks tx_ck1]
 
@@ -55,7 +63,8 @@ set_input_delay -clock rx_ck1 -min 0 $rx_host
 set_output_delay -clock rx_ck1 -max 200 $rx_outputs
 set_output_delay -clock rx_ck1 -min 0 $rx_outputs
 
-# Resets are released a tenth of a ck1 period after the edge, so they also recover before ck2 falls
+# Resets are released a tenth of a ck1 period after the edge, so they also recover before the
+# next ck2 edge (rx ck2 falling, the retimed tx ck2 rising)
 set_input_delay -clock rx_ck1 -max 100 [get_ports rx_reset]
 set_input_delay -clock rx_ck1 -min 0 [get_ports rx_reset]
 set_input_delay -clock tx_ck1 -max 100 [get_ports tx_reset]
@@ -71,6 +80,10 @@ set_output_delay -clock tx_ck1 -min 0 [get_ports {tx_word[*]}]
 # Word lines into the 4:2 mux d latches, which close on ck4 rising
 set_output_delay -clock tx_ck4 -max $mux_setup [get_ports {d[*]}]
 set_output_delay -clock tx_ck4 -min [expr {-$mux_hold}] [get_ports {d[*]}]
+
+# A word line launched on a tx_ck2 edge is taken by the second ck4 rise after it, about 281 ps
+# later, in the middle of its window. Hold stays on the first ck4 rise, 31 ps after launch.
+set_multicycle_path -setup 2 -from [get_clocks tx_ck2] -to [get_ports {d[*]}]
 
 # Derate
 set early [expr {1.0 - $derate_pct / 100.0}]
