@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Flow bench: the logic through the kit's ORFS flow, timed at its slow, fast and typical Liberty corners."""
+"""Flow bench: the logic through the kit's ORFS flow, timed at its slow, fast and typical Liberty corners
+with the routed wires as drawn and doubled."""
 
 import json
 import os
@@ -19,6 +20,8 @@ CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 # The lane at tt takes the word lines' arrival from the typical cells; no row holds its slack.
 TYPICAL = ("typical", "TC_NLDM_LIB_FILES")
 LANE_CORNERS = {"typical": "tt", "slow": "ss", "fast": "ff"}
+# Report sections of the doubled wires carry this prefix, and their figures this suffix
+WIRES = {"": "", "doubled rc ": "_doubled_rc"}
 WORD_LINES = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -78,14 +81,15 @@ def path_arrivals(text):
     return arrivals
 
 
-def word_arrivals(text):
+def word_arrivals(text, prefix=""):
     """Earliest and latest arrival (ps) of the word lines over both ck2 launching edges."""
     early, late = [], []
     for edge in ("rise", "fall"):
         for side, into in (("max", late), ("min", early)):
-            arrivals = path_arrivals(section(text, f"word {edge} {side}"))
+            title = f"{prefix}word {edge} {side}"
+            arrivals = path_arrivals(section(text, title))
             if len(arrivals) != WORD_LINES:
-                raise FlowError(f"word {edge} {side}: {len(arrivals)} lines timed, expected {WORD_LINES}")
+                raise FlowError(f"{title}: {len(arrivals)} lines timed, expected {WORD_LINES}")
             into.extend(arrivals.values())
     return {"min": min(early), "max": max(late)}
 
@@ -160,7 +164,7 @@ def run_logged(command, log, cwd, env):
     return Path(log).read_text()
 
 
-def library_files(flow_home, folder, cores, variable, env):
+def flow_files(flow_home, folder, cores, variable, env):
     result = subprocess.run(make_command(flow_home, folder, cores, f"print-{variable}"), cwd=folder,
                             env=env, capture_output=True, text=True)
     match = re.search(rf"^{variable}: (.+)$", result.stdout, re.M)
@@ -172,23 +176,29 @@ def library_files(flow_home, folder, cores, variable, env):
     return files
 
 
-def time_corner(corner, files, folder, results, env):
+def time_corner(corner, files, rules, folder, results, env):
+    """Slacks and word-line arrivals with the wires as drawn and doubled, keyed by WIRES, and the derate."""
     log = folder / f"timing_{corner}.log"
     readback = folder / f"timing_{corner}.sdc"
-    readback.unlink(missing_ok=True)
+    doubled = folder / f"timing_{corner}_doubled_rc.spef"
+    for stale in (readback, doubled):
+        stale.unlink(missing_ok=True)
     corner_env = dict(env, TIMING_LIB_FILES=" ".join(files), TIMING_ODB=str(results / "6_final.odb"),
                       TIMING_SPEF=str(results / "6_final.spef"), BHALANE_SDC=str(SDC),
-                      TIMING_READBACK=str(readback))
+                      TIMING_READBACK=str(readback), TIMING_RCX_RULES=rules,
+                      TIMING_DOUBLED_SPEF=str(doubled))
     text = run_logged(["openroad", "-no_init", "-no_splash", "-exit", str(TIMING_SCRIPT)], log, folder, corner_env)
     if re.search(r"^\[?ERROR|^Error", text, re.M):
         raise FlowError(f"openroad reported an error, see {log}")
     # A constraint naming nothing is only a warning to the timer
     if re.search(rf"WARNING .*{re.escape(SDC.name)}", text):
         raise FlowError(f"the timer dropped a line of {SDC.name}, see {log}")
-    if not readback.is_file():
-        raise FlowError(f"the timing run wrote no {readback.name}")
-    slacks = worst_slacks(section(text, "worst slack"))
-    return slacks, word_arrivals(text), derate_pct(readback.read_text())
+    for written in (readback, doubled):
+        if not written.is_file():
+            raise FlowError(f"the timing run wrote no {written.name}")
+    timed = {prefix: (worst_slacks(section(text, f"{prefix}worst slack")), word_arrivals(text, prefix))
+             for prefix in WIRES}
+    return timed, derate_pct(readback.read_text())
 
 
 def main():
@@ -218,14 +228,19 @@ def main():
             raise FlowError(f"the flow wrote no {metrics.name}")
         figures["route_violations"] = route_violations(json.loads(metrics.read_text()))
 
+        rules = flow_files(flow_home, folder, cores, "RCX_RULES", env)
+        if len(rules) != 1:
+            raise FlowError("RCX_RULES names more than one file")
         derates = []
         for corner, variable in [*CORNERS.items(), TYPICAL]:
-            files = library_files(flow_home, folder, cores, variable, env)
-            slacks, arrivals, derate = time_corner(corner, files, folder, results, env)
-            figures[f"setup_slack_{corner}_ps"] = slacks["setup"]
-            figures[f"hold_slack_{corner}_ps"] = slacks["hold"]
-            figures[f"word_arrival_{corner}_min_ps"] = arrivals["min"]
-            figures[f"word_arrival_{corner}_max_ps"] = arrivals["max"]
+            files = flow_files(flow_home, folder, cores, variable, env)
+            timed, derate = time_corner(corner, files, rules[0], folder, results, env)
+            for prefix, (slacks, arrivals) in timed.items():
+                suffix = WIRES[prefix]
+                figures[f"setup_slack_{corner}{suffix}_ps"] = slacks["setup"]
+                figures[f"hold_slack_{corner}{suffix}_ps"] = slacks["hold"]
+                figures[f"word_arrival_{corner}{suffix}_min_ps"] = arrivals["min"]
+                figures[f"word_arrival_{corner}{suffix}_max_ps"] = arrivals["max"]
             derates.append(derate)
         figures["derate_pct"] = min(derates)
         figures["lane_arrival_gap_ps"] = arrival_gap(figures, lane_table())

@@ -82,6 +82,79 @@ def test_word_arrivals_garbled_path():
         flow.word_arrivals(TIMING.replace("data arrival time", "data arival time", 1))
 
 
+# Doubled wires
+
+DOUBLED = "doubled rc "
+
+
+def test_doubled_sections_known():
+    # the latest is d[1] launched by the falling edge, the earliest d[0] by the falling edge
+    assert flow.worst_slacks(flow.section(TIMING, DOUBLED + "worst slack")) == {"setup": -4.125, "hold": 2.75}
+    assert flow.word_arrivals(TIMING, DOUBLED) == pytest.approx({"min": 147.25, "max": 197.5})
+
+
+def test_path_arrivals_take_off_retimed_edge_and_negative_latency():
+    arrivals = flow.path_arrivals(flow.section(TIMING, DOUBLED + "word fall min"))
+    assert arrivals == pytest.approx({"d[0]": 147.25, "d[1]": 153.0, "d[2]": 155.5, "d[3]": 154.0})
+
+
+def test_doubled_worst_in_either_order():
+    reordered = reverse_paths(reverse_paths(TIMING, DOUBLED + "word fall max"), DOUBLED + "word fall min")
+    assert flow.word_arrivals(reordered, DOUBLED) == pytest.approx({"min": 147.25, "max": 197.5})
+
+
+def test_doubled_and_drawn_sections_stay_apart():
+    without_doubled = drop_section(TIMING, DOUBLED + "word rise max")
+    assert flow.word_arrivals(without_doubled) == pytest.approx({"min": 40.0, "max": 71.0})
+    with pytest.raises(flow.FlowError):
+        flow.word_arrivals(without_doubled, DOUBLED)
+    with pytest.raises(flow.FlowError):
+        flow.word_arrivals(drop_section(TIMING, "word rise max"))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack max -4.125", "worst slack max -4.1.25"),
+    ("worst slack min 2.750", ""),
+])
+def test_doubled_worst_slack_garbled(old, new):
+    with pytest.raises(flow.FlowError):
+        flow.worst_slacks(flow.section(TIMING.replace(old, new), DOUBLED + "worst slack"))
+
+
+def fake_timing(tmp_path, monkeypatch, text, written=("TIMING_READBACK", "TIMING_DOUBLED_SPEF")):
+    """time_corner on a canned log, with the timer writing only the files named."""
+    contents = {"TIMING_READBACK": (CASES / "flow_readback.sdc").read_text(), "TIMING_DOUBLED_SPEF": ""}
+
+    def run(command, log, cwd, env):
+        assert env["TIMING_RCX_RULES"] == "rules"
+        for variable in written:
+            Path(env[variable]).write_text(contents[variable])
+        return text
+    monkeypatch.setattr(flow, "run_logged", run)
+    return flow.time_corner("slow", ["cells.lib"], "rules", tmp_path, tmp_path, {})
+
+
+def test_time_corner_reads_both_wire_scales(tmp_path, monkeypatch):
+    timed, derate = fake_timing(tmp_path, monkeypatch, TIMING)
+    slacks, arrivals = timed[""]
+    assert slacks == {"setup": 12.345, "hold": 3.5}
+    assert arrivals == pytest.approx({"min": 40.0, "max": 71.0})
+    slacks, arrivals = timed[DOUBLED]
+    assert slacks == {"setup": -4.125, "hold": 2.75}
+    assert arrivals == pytest.approx({"min": 147.25, "max": 197.5})
+    assert derate == pytest.approx(5.0)
+
+
+def test_time_corner_without_doubled_spef_fails(tmp_path, monkeypatch):
+    with pytest.raises(flow.FlowError, match="doubled_rc.spef"):
+        fake_timing(tmp_path, monkeypatch, TIMING, ["TIMING_READBACK"])
+
+
+def test_time_corner_without_doubled_section_fails(tmp_path, monkeypatch):
+    with pytest.raises(flow.FlowError, match="doubled rc worst slack"):
+        fake_timing(tmp_path, monkeypatch, drop_section(TIMING, DOUBLED + "worst slack"))
+
+
 # Derate read back from the timer
 
 def test_derate_known():
