@@ -26,6 +26,9 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
+# Placement, the tree and repair see the platform's wire RC doubled
+export LAYER_PARASITICS_FILE = $(FLOW_DIR)/doubled_rc.tcl
+
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
