@@ -51,7 +51,8 @@ async def transmit(dut, pattern, cycles):
     await Timer(60, unit="ps")
     dut.tx_reset.value = 0
 
-    # The divider delay keeps d still at every ck4 rising edge
+    # The retimed ck2 moves d about 31 ps ahead of a ck4 rise, never on it. Each rise then
+    # reads the group that the mux takes one ck4 period later, the same stream one group sooner.
     stream, sent = [], []
 
     async def record_words():

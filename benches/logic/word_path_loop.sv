@@ -1,6 +1,7 @@
 // TX word path on dividers from ck4, and the RX word former, for the logic bench
 module word_path_loop #(
-    parameter int DIVIDER_PS = 20
+    parameter int DIVIDER_PS = 20,
+    parameter int RETIMED_PS = 219
 ) (
     input  logic        ck4,
     input  logic        tx_reset,
@@ -21,14 +22,22 @@ module word_path_loop #(
     output logic [15:0] word
 );
 
+  logic divider_ck2;
+
   // TX dividers, stopped low while in reset
   always @(posedge ck4 or posedge tx_reset)
-    if (tx_reset) tx_ck2 <= 1'b0;
-    else          tx_ck2 <= #(DIVIDER_PS) ~tx_ck2;
+    if (tx_reset) divider_ck2 <= 1'b0;
+    else          divider_ck2 <= #(DIVIDER_PS) ~divider_ck2;
 
-  always @(posedge tx_ck2 or posedge tx_reset)
+  always @(posedge divider_ck2 or posedge tx_reset)
     if (tx_reset) tx_ck1 <= 1'b0;
     else          tx_ck1 <= #(DIVIDER_PS) ~tx_ck1;
+
+  // The word stage's ck2 is the divider's own, retimed on ck8 I rising and then on ck8 Q
+  // falling. Both retime flops are left out and each edge is moved to RETIMED_PS after the
+  // ck4 rise that started it, about 218.75 ps with equal flop and divider delays.
+  always @(divider_ck2)
+    tx_ck2 <= #(RETIMED_PS - DIVIDER_PS) divider_ck2;
 
   tx_word_path transmitter (
       .ck1(tx_ck1), .ck2(tx_ck2), .reset(tx_reset),
