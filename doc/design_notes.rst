@@ -1131,3 +1131,26 @@ Step limits of the comparator and sampling decks
    3 cycles moved the map by up to 0.35 ps, because the lag is quantised by the vernier's
    phases. Both decks keep their settings.
 
+Logic flow with doubled wires
+-----------------------------
+
+Receive logic failed with the routed wires doubled
+   With placement, the tree and repair on the platform's wire RC, the routed logic met timing
+   as drawn (39.4 ps of setup at slow, 8.6 ps of hold at fast) but not with the resistance and
+   capacitance of its extraction doubled: -60.3 ps of setup at slow and -1.4 ps of hold at fast
+   (flow bench on commit 4b49e56). The setup path runs from the training sequencer's state
+   through the trim logic to trim_b[4], which has 200 ps of output budget on rx ck1, and its
+   high-fanout nets are where doubled capacitance costs most. The hold path is rx_reset's
+   removal at the checker's bad_words registers, whose ck1 tree slows more than the reset's
+   buffers (16.1 against 6.7 ps). The word lines moved by only 7.5 ps. Every stage before the
+   final extraction now estimates its wires with the platform's RC doubled
+   (``flow/doubled_rc.tcl`` as ``LAYER_PARASITICS_FILE``), and the logic closes at both scales:
+   16.5 ps of setup at slow and 2.6 ps of hold at fast with the wires doubled, 23.9 and 2.8 ps
+   as drawn (``signoff sim signoff/bhalane.toml flow`` on commit 0f4b5db).
+
+Word lines now arrive earlier than the lane's table
+   With the doubled estimates the tree builder roots the ck2 tree on BUFx16f cells instead of
+   BUFx8, and the latest word line arrives 125.5, 180.2 and 95.5 ps after its ck2 port edge
+   with typical, slow and fast cells, against 132.1, 191.7 and 99.2 ps in
+   ``ROUTED_WORD_ARRIVAL_PS`` (same run). ``word_arrival_table`` misses by 11.5 ps until the
+   lane's table takes the new figures.
