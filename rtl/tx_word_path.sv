@@ -52,8 +52,9 @@ module tx_word_path #(
   assign first_bits = {byte_lines[3], byte_lines[1], byte_lines[2], byte_lines[0]};
   assign last_bits  = {byte_lines[7], byte_lines[5], byte_lines[6], byte_lines[4]};
 
-  // The byte lines change just after ck2 rises, so the last four bits are held from the
-  // falling edge for the rising-edge register.
+  // The word stage's ck2 is retimed on ck8, so the byte lines change just after a ck2 fall
+  // and stay until after the next one. The last four bits are held from the falling edge
+  // for the rising-edge register.
   always_ff @(negedge ck2 or posedge reset)
     if (reset) begin
       fall_lines <= '0;
