@@ -470,6 +470,32 @@ def _lump_chain(z, y):
     return np.block([[identity + z @ y, z], [y, identity]])
 
 
+def _chain_admittance(chain):
+    a, b, c, d = chain[:, :3, :3], chain[:, :3, 3:], chain[:, 3:, :3], chain[:, 3:, 3:]
+    b_inverse = np.linalg.inv(b)
+    return np.block([[d @ b_inverse, c - d @ b_inverse @ a], [-b_inverse, b_inverse @ a]])
+
+
+def line_admittance(freqs, constants=None):
+    """6-port Y-parameters of the distributed line itself, which neither netlist is.
+
+    The chain matrix is exp(-M l) with M = [[0, -Z], [-Y, 0]] per metre, from the
+    eigenvalues of M at each frequency. At DC the line is its resistance.
+    """
+    table = channel.load_constants() if constants is None else constants
+    f = np.atleast_1d(np.asarray(freqs, dtype=float))
+    z, y = channel.per_length(np.where(f > 0, f, 1.0), table)
+    zero = np.zeros_like(z)
+    exponent = -table["ch_length"] * np.block([[zero, -z], [-y, zero]])
+    values, vectors = np.linalg.eig(exponent)
+    chain = (vectors * np.exp(values)[:, None, :]) @ np.linalg.inv(vectors)
+    whole = _chain_admittance(chain)
+    if np.any(f == 0):
+        conductance = np.eye(3) / (table["ch_rdc"] * table["ch_length"])
+        whole[f == 0] = np.block([[conductance, -conductance], [-conductance, conductance]])
+    return whole
+
+
 def segments_admittance(freqs, segments=SEGMENTS, constants=None):
     """6-port Y-parameters of the segmented netlist: a half segment of ideal line, then the
     segment losses with whole segments between them, then a half segment."""
@@ -485,11 +511,7 @@ def segments_admittance(freqs, segments=SEGMENTS, constants=None):
     chain = _ideal_chain(f, length / 2, found) @ lump
     for _ in range(segments - 1):
         chain = chain @ whole @ lump
-    chain = chain @ _ideal_chain(f, length / 2, found)
-
-    a, b, c, d = chain[:, :3, :3], chain[:, :3, 3:], chain[:, 3:, :3], chain[:, 3:, 3:]
-    b_inverse = np.linalg.inv(b)
-    return np.block([[d @ b_inverse, c - d @ b_inverse @ a], [-b_inverse, b_inverse @ a]])
+    return _chain_admittance(chain @ _ideal_chain(f, length / 2, found))
 
 
 def _segment_loss_text(segments):

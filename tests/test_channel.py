@@ -284,6 +284,25 @@ def test_segments_follow_the_ladder():
     assert np.allclose(s, s.transpose(0, 2, 1), atol=1e-9)
 
 
+def test_distributed_line_keeps_its_resistance():
+    table = channel.load_constants()
+    for scale in (1, 2):
+        heavy = dict(table, ch_rdc=scale * table["ch_rdc"])
+        y = channel_fit.line_admittance([0.0, 1e3], heavy)
+        assert (-1 / y[:, 3 + channel.VICTIM, channel.VICTIM]).real == pytest.approx(
+            scale * table["ch_rdc"] * table["ch_length"], rel=1e-4)
+
+
+def test_segments_converge_on_the_distributed_line():
+    f = np.array([1e9, 8e9, 16e9])
+    line = skrf_s(channel_fit.line_admittance(f))
+    for segments, tolerance in ((8, 0.05), (64, 0.002)):
+        s = skrf_s(channel_fit.segments_admittance(f, segments))
+        for column in (channel.VICTIM, *channel.NEIGHBOURS):
+            assert _db(s[:, 3 + channel.VICTIM, column]) == pytest.approx(
+                _db(line[:, 3 + channel.VICTIM, column]), abs=tolerance)
+
+
 def skrf_s(y):
     return skrf.network.y2s(y, z0=channel.Z_REFERENCE)
 
