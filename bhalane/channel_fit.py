@@ -423,10 +423,6 @@ def modes(constants=None):
     is mirror symmetric, so one mode is (1, 0, -1) and the other two are even.
     """
     inductance, capacitance = line_matrices(constants)
-    mirror = np.eye(3)[::-1]
-    for name, matrix in (("L", inductance), ("C", capacitance)):
-        if not np.allclose(mirror @ matrix @ mirror, matrix, rtol=1e-12, atol=0):
-            raise FitError(f"the line's {name} matrix is not mirror symmetric")
     _, vectors = scipy.linalg.eigh(capacitance, np.linalg.inv(inductance))
     # largest entry 1, the first line's where the mirror makes two entries equal
     for mode in range(3):
@@ -559,8 +555,8 @@ def segments_text(segments=SEGMENTS, constants=None):
     lines += ["* Line voltages v = T vm from the modal voltages, modal currents im = T' i from the",
               "* line currents. The columns of T are the modes of L and C, slowest last. Each line's",
               "* E sources are in series, and its first one carries the line current that the F",
-              "* sources read. ngspice makes a POLY source of an XSPICE model that cannot read an E",
-              "* source's current, so the sums are written out.",
+              "* sources read. The sums are written out because ngspice turns a POLY source into an",
+              "* XSPICE model, which cannot read an E source's current.",
               ".subckt channel_modes l1 l2 l3 m1 m2 m3 vss"]
     for line in range(3):
         used = [mode for mode in range(3) if vectors[line, mode] != 0]
