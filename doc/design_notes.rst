@@ -1275,10 +1275,10 @@ Lane time on the segments
 
    The ladder rejected 88 time points and the segments 1. On the same codes the pad eye is
    213.3 mV and 0.734 UI on the segments against 206.0 mV and 0.766 UI on the ladder, with no
-   errors on either, and the step of the behavioural deck above accounts for most of the
-   7 mV. The lane's sampling instant lies 1.083 of the map's mean steps from the map's on the
-   segments, against 0.914 on the ladder (``sampling_instant_lane``, at most 1), because the
-   clock pad's edge moves with the channel as well.
+   errors on either. The ladder's loss at a 2 ps step in the behavioural deck above is about
+   the same 7 mV. The lane's sampling instant lies 1.083 of the map's mean steps from the
+   map's on the segments, against 0.914 on the ladder (``sampling_instant_lane``, at most 1).
+   Both comparators sample 0.4 and 0.6 ps later on the segments.
 
    ``signoff sim signoff/bhalane.toml lane --corner tt`` on the segments (schematic, trained
    on the model at tt, mismatch seed of the lane) gave no PRBS errors in 128 bits, a pad eye
