@@ -1,4 +1,4 @@
-"""Coupled three-line package channel, the NumPy twin of the reference ladder channel/channel_ladder.sp."""
+"""Coupled three-line package channel, the NumPy twin of channel/channel.sp."""
 
 import re
 from pathlib import Path
@@ -10,9 +10,7 @@ from bhalane import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "channel" / "line_constants.inc"
-# the lane's segmented netlist, and the ladder that it is held to
 NETLIST = ROOT / "channel" / "channel.sp"
-LADDER = ROOT / "channel" / "channel_ladder.sp"
 
 REQUIRED = ("ch_length", "ch_sections", "ch_loss_every", "ch_rdc", "ch_l", "ch_rs1", "ch_ls1",
             "ch_rs2", "ch_ls2", "ch_lm_adjacent", "ch_lm_outer", "ch_c", "ch_cm_adjacent",
@@ -173,7 +171,7 @@ def _repeat(block, count):
 def admittance(freqs, constants=None):
     """6-port Y-parameters (near1 near2 near3 far1 far2 far3) of the whole ladder.
 
-    We cascade the same lumped sections as channel_ladder.sp rather than solving the distributed
+    We cascade the same lumped sections as channel.sp rather than solving the distributed
     line, so the model and ngspice agree to numerical precision. A loss group is one lossy
     section, carrying the loss of ch_loss_every sections, followed by ch_loss_every - 1
     LC sections. Y-parameters stay bounded far above the sections' cutoff, where a power of
@@ -316,14 +314,12 @@ def pulse_tail(t, v, ui, level=0.01):
     return t[outside[-1] + 1] - t[peak], float(np.abs(cursors).sum())
 
 
-def spice_text(netlist=NETLIST):
-    """A channel netlist with its table .include made absolute, ready to paste into a deck."""
-    netlist = Path(netlist)
-
+def spice_text():
+    """channel.sp with its table .include made absolute, ready to paste into a deck."""
     def absolute(match):
-        return f'.include "{netlist.parent / match.group(1)}"'
+        return f'.include "{NETLIST.parent / match.group(1)}"'
 
-    return re.sub(r"^\.include\s+\"?([^\"\s]+)\"?", absolute, netlist.read_text(), flags=re.M | re.I)
+    return re.sub(r"^\.include\s+\"?([^\"\s]+)\"?", absolute, NETLIST.read_text(), flags=re.M | re.I)
 
 
 def pulse_bench(line=2, ui=62.5e-12, edge=15e-12, stop=1e-9, delay=20e-12):
@@ -350,11 +346,10 @@ def pulse_bench(line=2, ui=62.5e-12, edge=15e-12, stop=1e-9, delay=20e-12):
         ""])
 
 
-def spice_pulse(folder, line=2, corner="tt", ui=62.5e-12, edge=15e-12, stop=1e-9, delay=20e-12,
-                netlist=NETLIST):
-    """Runs the pulse bench in ngspice on a channel netlist. Returns (t, v(far2), far2 at 8 GHz
-    in dB), with t = 0 at the start of the pulse."""
-    deck = ("channel pulse response\n" + spice.corner_header(corner) + spice_text(netlist) + "\n"
+def spice_pulse(folder, line=2, corner="tt", ui=62.5e-12, edge=15e-12, stop=1e-9, delay=20e-12):
+    """Runs the pulse bench in ngspice. Returns (t, v(far2), far2 at 8 GHz in dB), with t = 0
+    at the start of the pulse."""
+    deck = ("channel pulse response\n" + spice.corner_header(corner) + spice_text() + "\n"
             + pulse_bench(line, ui, edge, stop, delay))
     log = spice.run(deck, folder, name="channel_pulse")
     match = re.search(r"^far2_8g_db\s*=\s*(\S+)", log, re.M)

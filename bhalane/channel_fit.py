@@ -1,12 +1,10 @@
-"""Fits channel/line_constants.inc to a stripline cross-section and writes the channel netlists."""
+"""Fits channel/line_constants.inc to a stripline cross-section and writes channel/channel.sp."""
 
 import argparse
 import re
 import sys
-from dataclasses import dataclass
 
 import numpy as np
-import scipy.linalg
 from scipy.constants import c as LIGHT, mu_0
 from scipy.optimize import fsolve
 
@@ -351,29 +349,25 @@ def ladder_text(sections, every=1):
     return "\n".join(lines)
 
 
-def _leaf_counts(text, leaves):
-    """Instances of each leaf cell that .subckt channel expands to."""
+def netlist_counts(text):
+    """Instances of channel_section and channel_loss_section that .subckt channel expands to."""
     bodies = {}
     for match in re.finditer(r"^\.subckt\s+(\w+)[^\n]*\n(.*?)^\.ends\b", text, re.M | re.S | re.I):
         bodies[match.group(1).lower()] = re.findall(r"^X\S*\s.*?(\w+)\s*$", match.group(2),
                                                     re.M | re.I)
+    leaves = ("channel_section", "channel_loss_section")
     if "channel" not in bodies or any(leaf not in bodies for leaf in leaves):
-        raise FitError(f"the netlist has no .subckt channel or {' or '.join(leaves)}")
+        raise FitError("the netlist has no .subckt channel, channel_section or channel_loss_section")
 
     def count(name, depth=0):
         if name in leaves:
             return np.array([name == leaf for leaf in leaves], dtype=int)
         if name not in bodies or depth > 32:
-            raise FitError(f"the netlist instantiates {name}, which is not defined")
+            raise FitError(f"the ladder instantiates {name}, which is not defined")
         return sum((count(child.lower(), depth + 1) for child in bodies[name]),
-                   np.zeros(len(leaves), dtype=int))
+                   np.zeros(2, dtype=int))
 
     return dict(zip(leaves, (int(value) for value in count("channel"))))
-
-
-def netlist_counts(text):
-    """Instances of channel_section and channel_loss_section that .subckt channel expands to."""
-    return _leaf_counts(text, ("channel_section", "channel_loss_section"))
 
 
 def netlist_sections(text):
@@ -381,229 +375,13 @@ def netlist_sections(text):
     return sum(netlist_counts(text).values())
 
 
-def netlist_segments(text):
-    """Segment losses that .subckt channel of a segmented netlist expands to."""
-    return _leaf_counts(text, ("channel_segment_loss",))["channel_segment_loss"]
-
-
-def ladder_file_text(sections, every=1):
-    """channel_ladder.sp, the reference ladder, which differs from ladder_text in its title."""
-    title, rest = ladder_text(sections, every).split("\n", 1)
-    return title.replace("* package trace,", "* reference package trace,", 1) + "\n" + rest
-
-
-# Segmented line
-
-# Segments of ideal coupled line, each with its own loss lumped at its centre
-SEGMENTS = 8
-
-# modal vectors as printed in the netlist
-VECTOR_DIGITS = 7
-
-
-@dataclass(frozen=True)
-class Modes:
-    """Propagation modes of the lossless line: v = vectors vm and im = vectors' i."""
-    vectors: np.ndarray     # one mode a column, largest entry 1
-    impedance: np.ndarray   # ohm
-    delay: np.ndarray       # s/m
-
-
-def line_matrices(constants=None):
-    """Per-metre inductance and Maxwell capacitance matrices, skin and dielectric branches left out."""
-    z_lc, y_lc, _, _ = channel.per_length_parts([1.0], constants)
-    return z_lc[0].imag / (2 * np.pi), y_lc[0].imag / (2 * np.pi)
-
-
-def modes(constants=None):
-    """Modes of L and C, slowest last, with the vectors rounded as the netlist prints them.
-
-    The voltage vectors diagonalise L^-1 and C together, so with the current vectors taken as
-    the inverse transpose the transformer is ideal and each mode is one lossless line. The line
-    is mirror symmetric, so one mode is (1, 0, -1) and the other two are even.
-    """
-    inductance, capacitance = line_matrices(constants)
-    _, vectors = scipy.linalg.eigh(capacitance, np.linalg.inv(inductance))
-    # largest entry 1, the first line's where the mirror makes two entries equal
-    for mode in range(3):
-        size = np.abs(vectors[:, mode])
-        vectors[:, mode] /= vectors[np.flatnonzero(size >= (1 - 1e-9) * size.max())[0], mode]
-    vectors[np.abs(vectors) < 1e-9] = 0.0
-    vectors = np.vectorize(lambda value: float(f"{value:.{VECTOR_DIGITS}g}"))(vectors)
-
-    inverse = np.linalg.inv(vectors)
-    modal_l = np.diag(inverse @ inductance @ inverse.T)
-    modal_c = np.diag(vectors.T @ capacitance @ vectors)
-    return Modes(vectors=vectors, impedance=np.sqrt(modal_l / modal_c),
-                 delay=np.sqrt(modal_l * modal_c))
-
-
-def _checked_segments(segments):
-    if isinstance(segments, bool) or not isinstance(segments, (int, np.integer)) or segments < 1:
-        raise FitError(f"the segmented line needs a whole number of segments, not {segments!r}")
-    return int(segments)
-
-
-def _ideal_chain(f, length, found):
-    """ABCD matrices of a lossless coupled line of the given length, shape (F, 6, 6)."""
-    theta = 2 * np.pi * np.asarray(f, dtype=float)[:, None] * found.delay[None, :] * length
-    voltage = found.vectors
-    current = np.linalg.inv(voltage).T
-    z = found.impedance
-
-    def modal(left, diagonal, right):
-        return np.einsum("ik,fk,kj->fij", left, diagonal, np.linalg.inv(right))
-
-    return np.block([[modal(voltage, np.cos(theta), voltage),
-                      modal(voltage, 1j * z * np.sin(theta), current)],
-                     [modal(current, 1j * np.sin(theta) / z, voltage),
-                      modal(current, np.cos(theta), current)]])
-
-
-def _lump_chain(z, y):
-    """ABCD matrices of a series impedance followed by a shunt admittance."""
-    identity = np.broadcast_to(np.eye(3), z.shape)
-    return np.block([[identity + z @ y, z], [y, identity]])
-
-
-def _chain_admittance(chain):
-    a, b, c, d = chain[:, :3, :3], chain[:, :3, 3:], chain[:, 3:, :3], chain[:, 3:, 3:]
-    b_inverse = np.linalg.inv(b)
-    return np.block([[d @ b_inverse, c - d @ b_inverse @ a], [-b_inverse, b_inverse @ a]])
-
-
-def line_admittance(freqs, constants=None):
-    """6-port Y-parameters of the distributed line itself, which neither netlist is.
-
-    The chain matrix is exp(-M l) with M = [[0, -Z], [-Y, 0]] per metre, from the
-    eigenvalues of M at each frequency. At DC the line is its resistance.
-    """
-    table = channel.load_constants() if constants is None else constants
-    f = np.atleast_1d(np.asarray(freqs, dtype=float))
-    z, y = channel.per_length(np.where(f > 0, f, 1.0), table)
-    zero = np.zeros_like(z)
-    exponent = -table["ch_length"] * np.block([[zero, -z], [-y, zero]])
-    values, vectors = np.linalg.eig(exponent)
-    chain = (vectors * np.exp(values)[:, None, :]) @ np.linalg.inv(vectors)
-    whole = _chain_admittance(chain)
-    if np.any(f == 0):
-        conductance = np.eye(3) / (table["ch_rdc"] * table["ch_length"])
-        whole[f == 0] = np.block([[conductance, -conductance], [-conductance, conductance]])
-    return whole
-
-
-def segments_admittance(freqs, segments=SEGMENTS, constants=None):
-    """6-port Y-parameters of the segmented netlist: a half segment of ideal line, then the
-    segment losses with whole segments between them, then a half segment."""
-    segments = _checked_segments(segments)
-    table = channel.load_constants() if constants is None else constants
-    f = np.atleast_1d(np.asarray(freqs, dtype=float))
-    found = modes(table)
-    length = table["ch_length"] / segments
-    _, _, z_loss, y_loss = channel.per_length_parts(f, table)
-    lump = _lump_chain(z_loss * length, y_loss * length)
-    whole = _ideal_chain(f, length, found)
-
-    chain = _ideal_chain(f, length / 2, found) @ lump
-    for _ in range(segments - 1):
-        chain = chain @ whole @ lump
-    return _chain_admittance(chain @ _ideal_chain(f, length / 2, found))
-
-
-def _segment_loss_text(segments):
-    body = "".join(f"""
-* line {n} series
-Rdc{n} a{n} m{n} {{ch_rdc*dl}}
-Rskin1_{n} m{n} p{n} {{ch_rs1*dl}}
-Lskin1_{n} m{n} p{n} {{ch_ls1*dl}}
-Rskin2_{n} p{n} b{n} {{ch_rs2*dl}}
-Lskin2_{n} p{n} b{n} {{ch_ls2*dl}}
-* line {n} shunt
-Rdiel1_{n} b{n} d{n} {{ch_rd1/dl}}
-Cdiel1_{n} d{n} vss {{ch_cd1*dl}}
-Rdiel2_{n} b{n} e{n} {{ch_rd2/dl}}
-Cdiel2_{n} e{n} vss {{ch_cd2*dl}}
-""" for n in (1, 2, 3))
-    return ("* The loss of one segment. The channel is part of the package, not the die, so its\n"
-            "* elements take no res_scale or cap_scale and no wire loads.\n"
-            ".subckt channel_segment_loss a1 a2 a3 b1 b2 b3 vss\n"
-            f".param dl={{ch_length/{segments}}}\n" + body + ".ends channel_segment_loss\n")
-
-
-def _number(value):
-    return f"{value:.{VECTOR_DIGITS}g}"
-
-
-def segments_text(segments=SEGMENTS, constants=None):
-    """channel.sp as segments of ideal coupled line, each with its loss lumped at its centre.
-
-    Each stretch of ideal line is one T element a mode between two modal transformers. A
-    transformer's E sources set the line voltages from the modal voltages, and its F sources
-    feed each mode the current that the E sources carry, weighted by the same vectors.
-    """
-    segments = _checked_segments(segments)
-    table = channel.load_constants() if constants is None else constants
-    found = modes(table)
-    vectors = found.vectors
-    lines = [f"* package trace, three coupled lines as {segments} segments of ideal coupled line, "
-             "the loss",
-             "* of each segment lumped at its centre",
-             "* Generated by python3 -m bhalane.channel_fit --write; edit the fit, not this file.",
-             ".include line_constants.inc", "", _segment_loss_text(segments)]
-
-    # modal transformer
-    lines += ["* Line voltages v = T vm from the modal voltages, modal currents im = T' i from the",
-              "* line currents. The columns of T are the modes of L and C, slowest last. Each line's",
-              "* E sources are in series, and its first one carries the line current that the F",
-              "* sources read. The sums are written out because ngspice turns a POLY source into an",
-              "* XSPICE model, which cannot read an E source's current.",
-              ".subckt channel_modes l1 l2 l3 m1 m2 m3 vss"]
-    for line in range(3):
-        used = [mode for mode in range(3) if vectors[line, mode] != 0]
-        nodes = [f"l{line + 1}"] + [f"x{line + 1}{mode + 1}" for mode in used[:-1]] + ["vss"]
-        for position, mode in enumerate(used):
-            lines.append(f"E{line + 1}{mode + 1} {nodes[position]} {nodes[position + 1]} "
-                         f"m{mode + 1} vss {_number(vectors[line, mode])}")
-    for mode in range(3):
-        for line in range(3):
-            if vectors[line, mode] != 0:
-                first = next(column for column in range(3) if vectors[line, column] != 0)
-                lines.append(f"F{mode + 1}{line + 1} vss m{mode + 1} E{line + 1}{first + 1} "
-                             f"{_number(vectors[line, mode])}")
-    lines += [".ends channel_modes", ""]
-
-    # ideal line, whole and half segments
-    lines += ["* Ideal coupled line, one T element a mode. rel=10 keeps the T elements from setting",
-              "* a breakpoint at every bend of their inputs."]
-    for name, share in (("channel_ideal_segment", 1), ("channel_ideal_half", 2)):
-        lines += [f".subckt {name} a1 a2 a3 b1 b2 b3 vss",
-                  f".param dl={{ch_length/{share * segments}}}",
-                  "Xa a1 a2 a3 ma1 ma2 ma3 vss channel_modes"]
-        for mode in range(3):
-            lines.append(f"T{mode + 1} ma{mode + 1} vss mb{mode + 1} vss "
-                         f"Z0={_number(found.impedance[mode])} "
-                         f"TD={{{_number(found.delay[mode])}*dl}} rel=10")
-        lines += ["Xb b1 b2 b3 mb1 mb2 mb3 vss channel_modes", f".ends {name}", ""]
-
-    cells = (["channel_ideal_half"] + ["channel_segment_loss", "channel_ideal_segment"]
-             * (segments - 1) + ["channel_segment_loss", "channel_ideal_half"])
-    modal_ps = ", ".join(f"{1e12 * delay * table['ch_length']:.1f}" for delay in found.delay)
-    lines += [f"* Line 2 is the victim. The modes take {modal_ps} ps over the line, before the "
-              "loss", "* branches add their own delay."]
-    _series("channel", "near1 near2 near3 far1 far2 far3 vss".split(), cells, lines)
-    return "\n".join(lines)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sections", type=int, help="ladder sections (default: the table's)")
     parser.add_argument("--loss-every", type=int,
                         help="sections of a loss group (default: the table's)")
-    parser.add_argument("--segments", type=int, default=SEGMENTS,
-                        help=f"segments of the lane's netlist (default {SEGMENTS})")
     parser.add_argument("--write", action="store_true",
-                        help="write line_constants.inc, channel.sp and channel_ladder.sp rather "
-                             "than print the table")
+                        help="write line_constants.inc and channel.sp rather than print the table")
     args = parser.parse_args(argv)
     try:
         # The fit solves every per-metre constant, so a table that cannot be read is only
@@ -616,9 +394,8 @@ def main(argv=None):
             table["ch_sections"] = args.sections
         if args.loss_every is not None:
             table["ch_loss_every"] = args.loss_every
-        segments = _checked_segments(args.segments)
         fitted = fit(table)
-        ladder = ladder_file_text(fitted["ch_sections"], fitted["ch_loss_every"])
+        ladder = ladder_text(fitted["ch_sections"], fitted["ch_loss_every"])
     except (FitError, channel.ChannelTableError) as error:
         print(f"channel_fit: {error}", file=sys.stderr)
         return 1
@@ -626,11 +403,9 @@ def main(argv=None):
     if not args.write:
         print(text)
         return 0
-    # The segments' modes come from the table as written, so that they hold its rounded values.
     channel.TABLE.write_text(text)
-    channel.NETLIST.write_text(segments_text(segments))
-    channel.LADDER.write_text(ladder)
-    print(f"wrote {channel.TABLE}, {channel.NETLIST} and {channel.LADDER}")
+    channel.NETLIST.write_text(ladder)
+    print(f"wrote {channel.TABLE} and {channel.NETLIST}")
     return 0
 
 

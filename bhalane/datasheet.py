@@ -36,7 +36,7 @@ CURSORS_AFTER = 3
 
 # runs whose figures are not transistor-level
 KINDS = {"model": "model bench, model", "logic": "logic bench, RTL in Icarus",
-         "channel": "channel bench, model and ngspice netlists",
+         "channel": "channel bench, model and ngspice ladder",
          "flow": "flow bench, routed logic in OpenROAD"}
 FIGURE_KINDS = {"model.training_failures": "model bench, RTL on the model"}
 

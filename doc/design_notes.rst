@@ -1154,158 +1154,3 @@ Word lines now arrive earlier than the lane's table
    with typical, slow and fast cells, against 132.1, 191.7 and 99.2 ps in
    ``ROUTED_WORD_ARRIVAL_PS`` (same run). ``word_arrival_table`` misses by 11.5 ps until the
    lane's table takes the new figures.
-
-
-Segmented channel
------------------
-
-The lane's channel netlist
-   On the 352 grouped sections the transistor lane spent 6.1 to 7.0 CPU s a compared bit,
-   against 3.6 to 4.4 on the old 32, and the CI run no longer fitted its 2-core budget. The
-   lane now takes ``channel/channel.sp`` as 8 segments of ideal coupled line, 4.76 mm (about
-   28.5 ps) each, with each segment's loss lumped at its centre: Rdc, both skin branches and
-   both Debye branches for 4.76 mm of line. The netlist is a half segment, then the 8 losses
-   with 7 whole segments between them, then a half segment. Each stretch of ideal line is one
-   T element a mode (``rel=10``) between two modal transformers. The line is mirror symmetric,
-   so one mode of the table's L and C is odd and the other two are even:
-
-   ==== ===================== ==============
-   Mode Vector, lines 1 2 3   Lossless delay
-   ==== ===================== ==============
-   1    1, -0.738, 1          221.0 ps
-   2    1, 0, -1              221.6 ps
-   3    0.413, 1, 0.413       227.8 ps
-   ==== ===================== ==============
-
-   ``python3 -m bhalane.channel_fit --write`` writes the segments, and also the 352-section
-   ladder, which moved to ``channel/channel_ladder.sp`` with nothing changed but its title.
-   The ladder stays the model's twin and the reference that the channel bench holds the
-   segments to. ``channel_fit.segments_admittance`` is the segments' own NumPy twin, and
-   ``channel_fit.line_admittance`` the distributed line, which neither netlist is.
-
-POLY sources cannot read an E source's current
-   The first transformer used POLY E and F sources. ngspice turns a POLY F source into an
-   XSPICE model, which stopped with "unknown controlling source" on the E sources that carry
-   the line currents. The sums are now written out. Single-gain E sources in series make each
-   line voltage, and the first of them carries the line current, which one single-gain F
-   source reads for each nonzero entry of the mode matrix.
-
-T elements at the default rel=1
-   With ``rel=1`` a T element sets a breakpoint wherever its input bends, and the 27 lines
-   hand these on to each other. With sines into all three near ends and a 2 ps step limit,
-   150 ps took 194 time points, and a run of 200 ps did not finish in 100 CPU s. With
-   ``rel=10``, 4 ns take 2,008 time points, as many as the ladder and the step limit alone
-   give. The behavioural deck with its PWL data (64 bits at tt, 2 ps trapezoidal steps) took
-   2,353 time points on the segments and 2,387 on the ladder, none rejected.
-
-   Other checks of the T elements in ngspice, on the 50 ohm pulse bench of
-   ``bhalane/channel.py`` unless named:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Check
-        - Result
-      * - AC against the segments' twin, 80 points from 0.5 to 40 GHz
-          (``tests/test_channel.py``)
-        - within 1e-4 V of a 1 V source
-      * - Pulse against the segments' twin (``tests/test_channel.py``)
-        - 0.02% rms of the peak
-      * - KLU against Sparse 1.3
-        - the same pulse to 4e-15 V
-      * - ``uic`` from zero, as the lane starts, against an operating point
-        - within 0.3 mV
-      * - 2 ps trapezoidal steps against 0.25 ps
-        - 6.4 mV apart (ladder 20.4 mV) on a 407 mV peak
-
-The segments against the ladder
-   The channel bench (``signoff sim signoff/bhalane.toml channel --corner tt``, ngspice and
-   model) now measures the loss, FEXT and model-agreement rows on the segments, the lane's
-   netlist, and prints the ladder's figures with a ``ladder_`` prefix. It also runs one bit
-   on each line of both netlists at the model's ss loads (the recorded ss driver's source
-   resistance and edge, pads and termination) and builds the model's statistical eye at ss
-   from each netlist's pulses:
-
-   ====================================================== ========== ==========
-   Figure                                                 Segments   Ladder
-   ====================================================== ========== ==========
-   Victim S21 at 8 GHz, ngspice AC                        -4.010 dB  -3.999 dB
-   FEXT from line 1 at 8 GHz                              -24.026 dB -24.010 dB
-   Victim pulse against the model, rms of the peak        0.156%     0.078%
-   Victim pulse against the ladder, 50 ohm ports          0.182%
-   Victim pulse against the ladder, model's ss loads      0.058%
-   Model eye width at ss                                  0.4732 UI  0.4730 UI
-   Model eye height at ss                                 93.35 mV   96.23 mV
-   ====================================================== ========== ==========
-
-   At 50 ohm with no pads the segments' far-end pulse peaks 6.0% above the model's. The
-   distributed line itself peaks 3.5% above the ladder there (``line_admittance`` through the
-   model's IFFT), so most of that gap is the ladder's, and at the model's ss loads the
-   segments' crosstalk peak is 0.9% under the ladder's.
-
-   The count of 8 came from the model eye at ss on each twin's network in place of the
-   ladder (``pulse.build`` with the network, then ``benches/channel_pulse.py``'s
-   ``eye_from_pulses``, recorded figures):
-
-   ======================= ========= ========== =========
-   Netlist                 Width     Height     Crosstalk
-   ======================= ========= ========== =========
-   352 grouped sections    0.4723 UI 96.13 mV   13.79 mV
-   Distributed line        0.4713 UI 95.64 mV   13.65 mV
-   4 segments              0.4438 UI 86.51 mV   21.32 mV
-   8 segments              0.4732 UI 93.35 mV   14.95 mV
-   10 segments             0.4627 UI 93.74 mV   17.83 mV
-   12 segments             0.4583 UI 94.60 mV   14.52 mV
-   16 segments             0.4690 UI 95.26 mV   13.23 mV
-   24 segments             0.4713 UI 95.53 mV   13.76 mV
-   32 segments             0.4712 UI 95.63 mV   13.71 mV
-   ======================= ========= ========== =========
-
-   The width does not settle steadily with the count. Ten and 12 segments miss the ladder by
-   0.010 and 0.014 UI while 8 hold it within 0.001 UI, and from 24 on the segments sit on the
-   distributed line. Eight segments put the height 2.8 mV under the ladder's, 1.2 mV of it in
-   crosstalk. Sixteen hold the height within 0.9 mV and the width within 0.0033 UI at about
-   twice the channel's cost, so they are the next step if the height gap matters. The row
-   ``channel_segments_eye_width_gap`` holds whatever count the netlist has to 0.005 UI.
-
-The ladder was under-resolved by the lane's step
-   The lane integrates with trapezoidal steps of up to 2 ps, far longer than a ladder section
-   (0.65 ps). In the behavioural deck (ideal drivers, pads and two neighbours, 128 bits at tt)
-   the ladder loses 7 mV of pad eye at that step, and the segments 0.6 mV:
-
-   ================= ============ ============ ============
-   Netlist           0.1 ps       0.5 ps       2 ps trap
-   ================= ============ ============ ============
-   Segments          221.33 mV    221.33 mV    220.77 mV
-   Ladder            221.47 mV    220.77 mV    214.24 mV
-   ================= ============ ============ ============
-
-   Every run gives a pad eye width of 0.859 UI.
-
-Lane time on the segments
-   In the behavioural deck (200 bits at tt, 0.5 ps steps, one pinned core of a busy machine)
-   the segments cost 0.0127 CPU s a bit, 16 segments 0.0250 and the ladder 0.120. In the
-   transistor lane the channel is a smaller share. Both runs below are ``taskset -c 7 python3
-   benches/lane.py --corner tt --codes 24 21 23`` on the sampling map of the ``signoff sim``
-   run further down (schematic, 128 compared bits, ngspice's own counts, the same busy
-   machine):
-
-   ============== ========= ========== =========== ======= ========= ===========
-   Channel        Equations Iterations Time points CPU     Per bit   Matrix load
-   ============== ========= ========== =========== ======= ========= ===========
-   8 segments     7,200     25,493     5,845       275 s   2.15 s    248 s
-   352 grouped    12,090    26,800     6,298       357 s   2.79 s    308 s
-   ============== ========= ========== =========== ======= ========= ===========
-
-   The ladder rejected 88 time points and the segments 1. On the same codes the pad eye is
-   213.3 mV and 0.734 UI on the segments against 206.0 mV and 0.766 UI on the ladder, with no
-   errors on either. The ladder's loss at a 2 ps step in the behavioural deck above is about
-   the same 7 mV. The lane's sampling instant lies 1.083 of the map's mean steps from the
-   map's on the segments, against 0.914 on the ladder (``sampling_instant_lane``, at most 1).
-   Both comparators sample 0.4 and 0.6 ps later on the segments.
-
-   ``signoff sim signoff/bhalane.toml lane --corner tt`` on the segments (schematic, trained
-   on the model at tt, mismatch seed of the lane) gave no PRBS errors in 128 bits, a pad eye
-   of 213.3 mV and 0.734 UI, 5.46% between the model's pad eye (225.0 mV) and the lane's
-   against 9.18% on the ladder in the CI run of 934071e, and 2.57 CPU s a compared bit. It
-   missed ``sampling_instant_lane`` at 1.076 steps, which that CI run met at tt with 0.904.

@@ -1,20 +1,13 @@
 import json
-import os
 import re
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 import pytest
-import skrf
 from scipy.constants import c as LIGHT
 
-from bhalane import channel, channel_fit, model, spice
-from bhalane.model import eye
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import channel_pulse  # noqa: E402
+from bhalane import channel, channel_fit, model
 
 UI = 62.5e-12
 EDGE = 15e-12
@@ -167,29 +160,12 @@ def test_network_is_passive_and_reciprocal():
 
 def test_ladder_matches_table():
     table = channel.load_constants()
-    text = channel.LADDER.read_text()
+    text = channel.NETLIST.read_text()
     assert channel_fit.netlist_counts(text) == {
         "channel_section": table["ch_sections"] - table["ch_sections"] // table["ch_loss_every"],
         "channel_loss_section": table["ch_sections"] // table["ch_loss_every"]}
-    assert text == channel_fit.ladder_file_text(table["ch_sections"], table["ch_loss_every"])
+    assert text == channel_fit.ladder_text(table["ch_sections"], table["ch_loss_every"])
     assert channel.TABLE.read_text() == channel_fit.table_text(channel_fit.fit(table))
-    # the reference ladder is the generator's ladder with its own title line
-    ladder = channel_fit.ladder_text(table["ch_sections"], table["ch_loss_every"])
-    assert text.split("\n")[1:] == ladder.split("\n")[1:]
-    assert text.split("\n")[0] != ladder.split("\n")[0]
-
-
-def test_lane_netlist_is_the_segmented_line():
-    text = channel.NETLIST.read_text()
-    assert text == channel_fit.segments_text(channel_fit.SEGMENTS)
-    assert channel_fit.netlist_segments(text) == channel_fit.SEGMENTS
-    assert text.startswith("* ") and "python3 -m bhalane.channel_fit --write" in text.split("\n")[2]
-    # one T element a mode in each of the segments and the two half segments at the ends
-    assert len(re.findall(r"^T\d ", text, re.M)) == 3 * 2
-    body = re.search(r"^\.subckt channel near.*?^\.ends", text, re.M | re.S).group(0)
-    assert len(re.findall(r"channel_ideal_segment$", body, re.M)) == channel_fit.SEGMENTS - 1
-    assert len(re.findall(r"channel_ideal_half$", body, re.M)) == 2
-    assert not re.search(r"^[EF]\S* .*POLY", text, re.M)
 
 
 @pytest.mark.parametrize("sections, every", [(1, 1), (2, 1), (3, 1), (7, 1), (96, 1), (257, 1),
@@ -222,252 +198,6 @@ def test_garbled_ladder_is_reported():
     with pytest.raises(channel_fit.FitError, match="channel_loss_section"):
         channel_fit.netlist_sections(text.replace(".subckt channel_loss_section",
                                                   ".subckt channel_lossy_section"))
-
-
-def _coupled_table(**changes):
-    return dict(channel.load_constants(), **changes)
-
-
-def test_modes_of_inductive_coupling_alone():
-    # With L = l I + lm (adjacent) and C = c I, the modes are L's eigenvectors: (1, -sqrt2, 1)
-    # at l - sqrt2 lm, (1, 0, -1) at l and (1, sqrt2, 1) at l + sqrt2 lm. Each vector has a
-    # squared length of 2 once its largest entry is 1, so Z = sqrt(lambda / c) / 2.
-    l, lm, c = 3e-7, 2e-8, 1.2e-10
-    table = _coupled_table(ch_l=l, ch_lm_adjacent=lm, ch_lm_outer=0.0, ch_c=c, ch_cm_adjacent=0.0,
-                           ch_cm_outer=0.0)
-    found = channel_fit.modes(table)
-    half = 1 / np.sqrt(2)
-    assert found.vectors == pytest.approx(np.array([[-half, 1, half], [1, 0, 1], [-half, -1, half]]),
-                                          abs=1e-6)
-    eigenvalues = np.array([l - np.sqrt(2) * lm, l, l + np.sqrt(2) * lm])
-    assert found.delay == pytest.approx(np.sqrt(eigenvalues * c), rel=1e-6)
-    assert found.impedance == pytest.approx(np.sqrt(eigenvalues / c) / 2, rel=1e-6)
-
-
-def test_modes_diagonalise_the_table():
-    inductance, capacitance = channel_fit.line_matrices()
-    found = channel_fit.modes()
-    inverse = np.linalg.inv(found.vectors)
-    modal_l = inverse @ inductance @ inverse.T
-    modal_c = found.vectors.T @ capacitance @ found.vectors
-    for matrix in (modal_l, modal_c):
-        assert np.abs(matrix - np.diag(np.diag(matrix))).max() < 1e-5 * np.abs(matrix).max()
-    # the odd mode, and the delays around the line's own
-    assert found.vectors[:, 1] == pytest.approx([1, 0, -1])
-    assert np.all(np.diff(found.delay) > 0)
-    assert found.delay * channel.load_constants()["ch_length"] == pytest.approx(224e-12, rel=0.03)
-
-
-def test_segments_keep_the_line_resistance():
-    table = channel.load_constants()
-    resistance = table["ch_rdc"] * table["ch_length"]
-    for scale in (1, 2):
-        heavy = dict(table, ch_rdc=scale * table["ch_rdc"])
-        y = channel_fit.segments_admittance([0.0, 1e3], constants=heavy)
-        assert (-1 / y[:, 3 + channel.VICTIM, channel.VICTIM]).real == pytest.approx(
-            scale * resistance, rel=1e-4)
-
-
-def test_segments_follow_the_ladder():
-    f = np.array([1e9, 8e9, 16e9])
-    s_ladder = channel.scattering(f)
-    s_segments = skrf_s(channel_fit.segments_admittance(f))
-    victim = (3 + channel.VICTIM, channel.VICTIM)
-    assert _db(s_segments[:, victim[0], victim[1]]) == pytest.approx(
-        _db(s_ladder[:, victim[0], victim[1]]), abs=0.05)
-    for line in channel.NEIGHBOURS:
-        assert _db(s_segments[:, victim[0], line]) == pytest.approx(
-            _db(s_ladder[:, victim[0], line]), abs=0.2)
-    # passive and reciprocal far above the band
-    s = skrf_s(channel_fit.segments_admittance(np.linspace(0.1e9, 100e9, 41)))
-    assert np.linalg.svd(s, compute_uv=False).max() < 1.0
-    assert np.allclose(s, s.transpose(0, 2, 1), atol=1e-9)
-
-
-def test_distributed_line_keeps_its_resistance():
-    table = channel.load_constants()
-    for scale in (1, 2):
-        heavy = dict(table, ch_rdc=scale * table["ch_rdc"])
-        y = channel_fit.line_admittance([0.0, 1e3], heavy)
-        assert (-1 / y[:, 3 + channel.VICTIM, channel.VICTIM]).real == pytest.approx(
-            scale * table["ch_rdc"] * table["ch_length"], rel=1e-4)
-
-
-def test_segments_converge_on_the_distributed_line():
-    f = np.array([1e9, 8e9, 16e9])
-    line = skrf_s(channel_fit.line_admittance(f))
-    for segments, tolerance in ((8, 0.05), (64, 0.002)):
-        s = skrf_s(channel_fit.segments_admittance(f, segments))
-        for column in (channel.VICTIM, *channel.NEIGHBOURS):
-            assert _db(s[:, 3 + channel.VICTIM, column]) == pytest.approx(
-                _db(line[:, 3 + channel.VICTIM, column]), abs=tolerance)
-
-
-def skrf_s(y):
-    return skrf.network.y2s(y, z0=channel.Z_REFERENCE)
-
-
-def _db(value):
-    return 20 * np.log10(np.abs(value))
-
-
-@pytest.mark.parametrize("segments", [0, -2, 2.5, True, "8"])
-def test_segments_reject_a_bad_count(segments):
-    with pytest.raises(channel_fit.FitError):
-        channel_fit.segments_text(segments)
-    with pytest.raises(channel_fit.FitError):
-        channel_fit.segments_admittance([8e9], segments)
-
-
-@pytest.mark.parametrize("segments", [1, 3, 8, 16])
-def test_segmented_netlist_holds_its_segments(segments):
-    text = channel_fit.segments_text(segments)
-    assert channel_fit.netlist_segments(text) == segments
-    assert f".param dl={{ch_length/{segments}}}" in text
-    assert f".param dl={{ch_length/{2 * segments}}}" in text
-
-
-def test_garbled_segmented_netlist_is_reported():
-    text = channel_fit.segments_text(4)
-    with pytest.raises(channel_fit.FitError, match="not defined"):
-        channel_fit.netlist_segments(text.replace("vss channel_ideal_half\n", "vss channel_ideal_hal\n", 1))
-    with pytest.raises(channel_fit.FitError, match="channel_segment_loss"):
-        channel_fit.netlist_segments(text.replace(".subckt channel_segment_loss", ".subckt channel_loss"))
-    with pytest.raises(channel_fit.FitError, match="no .subckt channel"):
-        channel_fit.netlist_segments(text.replace(".subckt channel near", ".subckt chanel near"))
-
-
-def test_modal_transformer_is_the_mode_matrix():
-    # the E sources of each line add up the modal voltages with T's row, and the F sources
-    # feed each mode the line currents with T's column
-    text = channel_fit.segments_text(2)
-    found = channel_fit.modes()
-    body = re.search(r"^\.subckt channel_modes .*?^\.ends", text, re.M | re.S).group(0)
-    voltage = np.zeros((3, 3))
-    for line, mode, gain in re.findall(r"^E(\d)(\d) \S+ \S+ m\d vss (\S+)$", body, re.M):
-        voltage[int(line) - 1, int(mode) - 1] = float(gain)
-    current = np.zeros((3, 3))
-    for mode, line, gain in re.findall(r"^F(\d)(\d) vss m\d E\d\d (\S+)$", body, re.M):
-        current[int(line) - 1, int(mode) - 1] = float(gain)
-    assert voltage == pytest.approx(found.vectors, abs=0)
-    assert current == pytest.approx(found.vectors, abs=0)
-    assert len(re.findall(r"^E", body, re.M)) == np.count_nonzero(found.vectors)
-
-
-# Bench measurements: the segments against the ladder
-
-def test_rms_share_of_an_offset():
-    # 0.02 V all along a triangle of 2 V peak is 1%, and twice the offset is 2%
-    reference = np.concatenate([np.linspace(0, 2, 50), np.linspace(2, 0, 50)])
-    assert channel_pulse.rms_share_pct(reference, reference + 0.02) == pytest.approx(1.0, rel=1e-9)
-    assert channel_pulse.rms_share_pct(reference, reference - 0.04) == pytest.approx(2.0, rel=1e-9)
-    # the share is of the first pulse's peak, so the order counts
-    assert channel_pulse.rms_share_pct(reference + 0.02, reference) == pytest.approx(
-        100 * 0.02 / 2.02, rel=1e-9)
-    assert channel_pulse.rms_share_pct(-reference, -reference) == 0.0
-
-
-@pytest.mark.parametrize("reference, other", [
-    (np.ones(10), np.ones(9)),
-    (np.zeros(10), np.ones(10)),
-    (np.ones(10), np.full(10, np.nan)),
-    (np.ones((2, 5)), np.ones((2, 5))),
-    (np.ones(1), np.ones(1)),
-])
-def test_rms_share_rejects_bad_pulses(reference, other):
-    with pytest.raises(ValueError):
-        channel_pulse.rms_share_pct(reference, other)
-
-
-def test_waveform_on_the_model_grid():
-    # a Gaussian of 50 ps at 300 ps, sampled every 0.25 ps to 1 ns, onto a 0.1 ps grid of 2 ns
-    t = np.arange(4001) * 0.25e-12
-    v = np.exp(-((t - 300e-12) / 50e-12) ** 2)
-    grid = channel_pulse.on_grid(t, v, 20000, 0.1e-12)
-    samples = np.arange(20000) * 0.1e-12
-    inside = samples <= t[-1]
-    expected = np.exp(-((samples - 300e-12) / 50e-12) ** 2)
-    assert np.abs(grid[inside] - expected[inside]).max() < 1e-5
-    assert np.all(grid[~inside] == 0.0)
-    assert grid[3500] == pytest.approx(np.exp(-1), rel=1e-4)
-
-
-@pytest.mark.parametrize("t, v", [
-    (np.arange(400) * 1e-12, np.exp(-np.arange(400) / 300.0)),
-    (np.arange(400) * 1e-12, np.zeros(400)),
-    (np.arange(400)[::-1] * 1e-12, np.exp(-np.arange(400) / 10.0)),
-    (np.arange(400) * 1e-12, np.full(400, np.nan)),
-    (np.arange(400) * 1e-12, np.ones(399)),
-])
-def test_waveform_on_the_grid_rejects_bad_input(t, v):
-    with pytest.raises(ValueError):
-        channel_pulse.on_grid(t, v, 1000, 0.25e-12)
-
-
-def test_slow_bench_loads_every_port():
-    responses = eye.setup(_slow_corner_figures(), "ss").responses
-    for line in (1, 2):
-        deck = channel_pulse.slow_bench(responses, line)
-        quiet = [other for other in (1, 2, 3) if other != line]
-        assert f"Rsource src near{line} {responses.source.ohms:.6g}" in deck
-        assert sorted(re.findall(r"^Rnear(\d) near\d 0 (\S+)$", deck, re.M)) == [
-            (str(other), f"{responses.source.ohms:.6g}") for other in quiet]
-        assert len(re.findall(rf"^Cnear\d near\d 0 {responses.near_pad:.6g}$", deck, re.M)) == 3
-        assert len(re.findall(rf"^Rfar\d far\d 0 {responses.termination:.6g}$", deck, re.M)) == 3
-        assert len(re.findall(rf"^Cfar\d far\d 0 {responses.far_pad:.6g}$", deck, re.M)) == 3
-    # a 1 V bit whose 50% width is one UI
-    edge = responses.source.edge
-    assert f"pulse(0 1 2e-11 {edge:.6g} {edge:.6g} {channel_pulse.UI - edge:.6g} 1)" in deck
-
-
-@pytest.fixture(scope="module")
-def slow_setup():
-    return eye.setup(_slow_corner_figures(), "ss")
-
-
-def test_slow_setup_keeps_the_locked_corner(monkeypatch, slow_setup):
-    # the tool's tt run hands the bench tt's supply, and a doubled-wire run its wire scale
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2")
-    found = channel_pulse.slow_setup()
-    assert found.droop == slow_setup.droop
-    assert found.responses.far_pad == slow_setup.responses.far_pad
-    assert np.array_equal(found.responses.victim, slow_setup.responses.victim)
-    assert os.environ["SIGNOFF_VDD"] == "0.7"
-    assert os.environ["SIGNOFF_WIRE_SCALE"] == "2"
-    # and the model itself would have moved
-    assert eye.setup(_slow_corner_figures(), "ss").droop != slow_setup.droop
-
-
-def test_eye_from_the_model_pulses_is_the_model_eye(slow_setup):
-    # About 15 CPU s: the model's own pulses must give analyse()'s eye exactly.
-    responses = slow_setup.responses
-    found = channel_pulse.eye_from_pulses(slow_setup, responses.victim, responses.neighbours)
-    expected = eye.analyse(_slow_corner_figures(), "ss")
-    assert found["width"].width_ui == expected["width"].width_ui
-    assert found["height"].height_mv == expected["height"].height_mv
-
-
-def test_eye_from_pulses_sees_the_crosstalk(slow_setup):
-    # doubled crosstalk closes the eye, and no crosstalk opens it
-    responses = slow_setup.responses
-    base = channel_pulse.eye_from_pulses(slow_setup, responses.victim, responses.neighbours)
-    doubled = channel_pulse.eye_from_pulses(slow_setup, responses.victim, 2 * responses.neighbours)
-    quiet = channel_pulse.eye_from_pulses(slow_setup, responses.victim, 0 * responses.neighbours)
-    assert doubled["width"].width_ui < base["width"].width_ui - 0.02
-    assert doubled["height"].height_mv < base["height"].height_mv - 10
-    assert quiet["height"].height_mv > base["height"].height_mv + 10
-
-
-@pytest.mark.parametrize("change", [
-    lambda victim, neighbours: (victim[:-1], neighbours),
-    lambda victim, neighbours: (victim, neighbours[:1]),
-    lambda victim, neighbours: (np.full_like(victim, np.nan), neighbours),
-])
-def test_eye_from_pulses_rejects_bad_pulses(slow_setup, change):
-    responses = slow_setup.responses
-    with pytest.raises(ValueError):
-        channel_pulse.eye_from_pulses(slow_setup, *change(responses.victim, responses.neighbours))
 
 
 def test_table_rejects_loss_groups_that_do_not_divide(tmp_path):
@@ -580,8 +310,7 @@ def test_too_few_sections_move_the_slow_eye_width(monkeypatch):
 @pytest.mark.spice
 @pytest.mark.parametrize("line", [2, 1])
 def test_spice_pulse_matches_ifft(line, tmp_path):
-    t_spice, v_spice, far_db = channel.spice_pulse(tmp_path, line=line, ui=UI, edge=EDGE,
-                                                   netlist=channel.LADDER)
+    t_spice, v_spice, far_db = channel.spice_pulse(tmp_path, line=line, ui=UI, edge=EDGE)
     t_model, v_model = channel.pulse_response(UI, 32, EDGE, source=line - 1)
 
     inside = t_model <= t_spice[-1]
@@ -593,46 +322,6 @@ def test_spice_pulse_matches_ifft(line, tmp_path):
 
     expected = channel.s21_db(8e9)[0] if line == 2 else channel.fext_db(8e9)[0][0]
     assert far_db == pytest.approx(expected, abs=0.05)
-
-
-def _port_voltages(y, line):
-    """Port voltages with 50 ohm at every port and a 1 V source behind the one on line's near end."""
-    nodal = y + np.eye(6)[None] / 50.0
-    drive = np.zeros((y.shape[0], 6, 1), dtype=complex)
-    drive[:, line - 1, 0] = 1 / 50.0
-    return np.linalg.solve(nodal, drive)[:, :, 0]
-
-
-@pytest.mark.spice
-@pytest.mark.parametrize("line", [2, 1])
-def test_segmented_netlist_matches_its_twin_in_ac(line, tmp_path):
-    ports = "near1 near2 near3 far1 far2 far3".split()
-    loads = "\n".join(f"R{port} {port} 0 50" for port in ports if port != f"near{line}")
-    deck = ("segmented channel AC\n" + spice.corner_header("tt") + channel.spice_text() + "\n"
-            + f"Vs src 0 dc 0 ac 1\nRs src near{line} 50\n{loads}\n"
-            + "X near1 near2 near3 far1 far2 far3 0 channel\n.options klu\n.control\n"
-            + "ac lin 80 0.5e9 40e9\nwrdata ac.txt " + " ".join(f"v({port})" for port in ports)
-            + "\n.endc\n.end\n")
-    spice.run(deck, tmp_path, "ac")
-    data = np.loadtxt(tmp_path / "ac.txt")
-    f = data[:, 0]
-    measured = data[:, 1::3] + 1j * data[:, 2::3]
-    expected = _port_voltages(channel_fit.segments_admittance(f), line)
-    assert f.size == 80
-    assert np.abs(measured - expected).max() < 1e-4
-
-
-@pytest.mark.spice
-def test_segmented_pulse_matches_its_twin(tmp_path, monkeypatch):
-    t_spice, v_spice, far_db = channel.spice_pulse(tmp_path, line=2, ui=UI, edge=EDGE)
-    monkeypatch.setattr(channel, "admittance",
-                        lambda f, constants=None: channel_fit.segments_admittance(f, constants=constants))
-    t_model, v_model = channel.pulse_response(UI, 32, EDGE)
-    inside = t_model <= t_spice[-1]
-    resampled = np.interp(t_model[inside], t_spice, v_spice)
-    peak = np.max(v_model)
-    assert np.sqrt(np.mean((resampled - v_model[inside]) ** 2)) < 3e-4 * peak
-    assert far_db == pytest.approx(channel.s21_db(8e9)[0], abs=0.005)
 
 
 def _decaying(t, peak_at, tau, scale=1.0):
