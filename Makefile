@@ -5,7 +5,7 @@ JOBS ?= 6
 PYTHON ?= python3
 
 .PHONY: all test unit signoff lane plots plots-lane views floorplan wires crossed clean \
-        bathtub datasheet signoff-values tracking
+        bathtub datasheet signoff-values tracking serializer
 
 all: test
 
@@ -71,6 +71,11 @@ wires:
 # Each block's shortest bench at the crossed corners: ss cold, ff hot at low supply, passives against devices
 crossed:
 	$(PYTHON) benches/crossed.py -j $(JOBS)
+
+# The serializer bench from four reset releases and all eight divider starts at tt, ss, ff, ss with
+# doubled wires, ss 0 C and ff 105 C 0.665 V: 72 runs of about 2 to 3 CPU minutes each
+serializer:
+	$(PYTHON) benches/blocks/tx_serializer_tb.py --conditions --jobs $(JOBS) --folder build/serializer
 
 # Trained at ss 0 C and run at ss, trained at ff 105 C 0.665 V and run at ff, margins without and
 # with mission-mode tracking. It measures the blocks at four conditions and runs the RTL twice

@@ -1,12 +1,18 @@
 * tx_slice: data and forwarded-clock transmitters
 * Long-net loads are the floorplan's: a deck with this level includes analog/floorplan_loads.sp.
-.subckt tx_slice d0 d1 d2 d3 ck8i ck8ib ck8q ck8qb rst ck4 ck4b ck2 ck2b ck1 ck1b
+.subckt tx_slice d0 d1 d2 d3 ck8i ck8ib ck8q ck8qb rst ck4 ck4b ck2 ck2b ck1 ck1b ck2w ck2wb
 + pad_data pad_clock vdd_data vdd_clock vddq_data vddq_clock vss
 
 * divider chain on the I phase
 Xdiv4 ck8i ck8ib rst ck4 ck4b vdd_data vss clock_divider
 Xdiv2 ck4 ck4b rst ck2 ck2b vdd_data vss clock_divider
 Xdiv1 ck2 ck2b rst ck1 ck1b vdd_data vss clock_divider
+
+* word-stage ck2
+* The 8:4 stage's clock tree hangs on ck2w, the divider's ck2 retimed onto the ck8 Q fall
+* 218.75 ps after the ck8 I rise that moved it, so that the 4:2 capture falls in the middle of
+* the word lines' window. A second divider would leave reset in either phase.
+Xretime ck2 ck2b ck8i ck8ib ck8q ck8qb ck2w ck2wb vdd_data vss tx_clock_retime
 
 * data path
 Xmux4 d0 d1 d2 d3 ck4 ck4b m0 m1 vdd_data vss tx_mux4

@@ -4,8 +4,9 @@
 Xcore w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd vss word_stage_core
 .ends kit_word_stage
 
-* One inverter pair on ck2. The lane chains them ahead of the stage, with one inverter
-* for ck2b at the end, to give the routed clock tree's latency at each corner.
+* One inverter pair on the word stage's ck2. The lane and the serializer bench chain them
+* behind the slice's retimed ck2 (ck2w), with one inverter for ck2b at the end, to give the
+* routed clock tree's latency at each corner.
 .subckt word_clock_pair ck2 late vdd vss
 Xfirst vss vdd ck2 middle INVx2_ASAP7_75t_L
 Xsecond vss vdd middle late INVx2_ASAP7_75t_L

@@ -132,13 +132,13 @@ DUTY_WINDOW_PERIODS = 10
 # tree included, from the flow bench's timing with the kit's typical, slow and fast cells
 # (word_arrival_*_max_ps). The flow bench prints its gap to these figures.
 ROUTED_WORD_ARRIVAL_PS = {"tt": 132.1, "ss": 191.7, "ff": 99.2}
-# Inverter pairs on ck2 ahead of the kit-cell word stage, so that its lines arrive as late as
-# the routed stage's. A pair adds about 6.3, 8.3 and 5.1 ps at tt, ss and ff (kit-cell deck,
+# Inverter pairs on the slice's retimed ck2 (ck2w) ahead of the kit-cell word stage, so that
+# its lines arrive as late as the routed stage's. A pair adds about 6.3, 8.3 and 5.1 ps at tt, ss and ff (kit-cell deck,
 # schematic), and the lane prints the arrival it gets (word_arrival_ps).
 WORD_CLOCK_PAIRS = {"tt": 14, "ss": 16, "ff": 13}
 WORD_LINES = ["d0", "d1", "d2", "d3"]
 
-LEAF_CELLS = ["clock_divider", "tx_mux4", "tx_mux2", "tx_predriver", "tx_driver", "pad",
+LEAF_CELLS = ["clock_divider", "tx_clock_retime", "tx_mux4", "tx_mux2", "tx_predriver", "tx_driver", "pad",
               "rx_termination", "rx_input_switch", "rx_comparator", "rx_trim_dac", "rx_bias",
               "rx_demux", "rx_clock_receiver", "rx_clock_tree", "rx_delay_line", "rx_clock_buffer",
               "package"]
@@ -208,25 +208,27 @@ def static_input(name, level):
             f"R{name}_source {name}_source {name} 1k\n")
 
 
-def word_stage(pairs):
-    """The kit-cell word stage behind a chain of inverter pairs on ck2.
+def word_stage(pairs, root="ck2w_tx", root_b="ck2wb_tx", supply="vdd_bench", ground="0"):
+    """The kit-cell word stage behind a chain of inverter pairs on the retimed ck2.
 
-    With no pair the stage takes the divider's own ck2 and ck2b. Behind a chain, ck2b is the
+    With no pair the stage takes the slice's ck2w and ck2wb. Behind a chain, ck2b is the
     chain's end through one more inverter.
     """
     if isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < 0:
         raise ValueError(f"pairs must be a non-negative integer, got {pairs!r}")
     if pairs == 0:
-        return "Xword w0 w1 w2 w3 w4 w5 w6 w7 ck2_tx ck2b_tx d0 d1 d2 d3 vdd_bench 0 kit_word_stage\n"
-    text, clock = "", "ck2_tx"
+        return (f"Xword w0 w1 w2 w3 w4 w5 w6 w7 {root} {root_b} d0 d1 d2 d3 {supply} {ground} "
+                "kit_word_stage\n")
+    text, clock = "", root
     for index in range(1, pairs + 1):
         late = f"ck2_word{index}"
-        text += f"Xword_pair{index} {clock} {late} vdd_bench 0 word_clock_pair\n"
-        text += f"Cw_{late} {late} 0 {{0.15f*wire_scale*cap_scale}}\n"
+        text += f"Xword_pair{index} {clock} {late} {supply} {ground} word_clock_pair\n"
+        text += f"Cw_{late} {late} {ground} {{0.15f*wire_scale*cap_scale}}\n"
         clock = late
-    text += (f"Xword_ck2b 0 vdd_bench {clock} ck2b_word INVx2_ASAP7_75t_L\n"
-             "Cw_ck2b_word ck2b_word 0 {0.15f*wire_scale*cap_scale}\n")
-    return text + f"Xword w0 w1 w2 w3 w4 w5 w6 w7 {clock} ck2b_word d0 d1 d2 d3 vdd_bench 0 kit_word_stage\n"
+    text += (f"Xword_ck2b {ground} {supply} {clock} ck2b_word INVx2_ASAP7_75t_L\n"
+             f"Cw_ck2b_word ck2b_word {ground} {{0.15f*wire_scale*cap_scale}}\n")
+    return text + (f"Xword w0 w1 w2 w3 w4 w5 w6 w7 {clock} ck2b_word d0 d1 d2 d3 {supply} {ground} "
+                   "kit_word_stage\n")
 
 
 def word_arrival(t, ck2, lines, level, start, stop):
@@ -284,7 +286,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neig
     text += tx_stimulus.word_stage_sources(bits, vdd="vdd", breakpoints=False)
     text += word_stage(word_pairs)
     text += ("Xtx d0 d1 d2 d3 ck8i ck8ib ck8q ck8qb rst_tx ck4_tx ck4b_tx ck2_tx ck2b_tx "
-             "ck1_tx ck1b_tx pad_near_data pad_near_clock vdd_tx_data vdd_tx_clock "
+             "ck1_tx ck1b_tx ck2w_tx ck2wb_tx pad_near_data pad_near_clock vdd_tx_data vdd_tx_clock "
              "vddq_data vddq_clock 0 tx_slice\n")
 
     text += "\n* neighbour drivers on the shared vddq\n"
@@ -341,7 +343,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neig
     text += "".join(f"Cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}\n" for net in wired)
 
     saved = ["pad_far_data", "pad_near_data", "pad_far_clock", "vddq", "ck_rx", "ck2_rx",
-             "w0", "ck2_tx", "rst_tx", "rst_rx"] + WORD_LINES
+             "w0", "ck2_tx", "ck2w_tx", "ck4_tx", "rst_tx", "rst_rx"] + WORD_LINES
     saved += [node for node in CLOCK_PINS.values() if node not in saved]
     saved += DEMUX_OUTPUTS + NEIGHBOUR_PADS
     currents = ["vsense_data", "vsense_clock"] + [f"v{name}" for name in SUPPLIES[1:]]
@@ -536,10 +538,15 @@ def transistor_lane(folder, corner, delay_code, trim_a, trim_b, compared_bits=CO
     raw = spice.read_raw(Path(folder) / "lane.raw")
     figures = lane_figures(raw, bits, vdd, compared_bits)
     settle = first_bit + SETTLE_BITS * UI
-    arrival = word_arrival(raw["time"], raw["v(ck2_tx)"], [raw[f"v({line})"] for line in WORD_LINES],
-                           vdd / 2, settle, settle + figures["prbs_bits"] * UI)
+    stop_window = settle + figures["prbs_bits"] * UI
+    lines = [raw[f"v({line})"] for line in WORD_LINES]
+    arrival = word_arrival(raw["time"], raw["v(ck2w_tx)"], lines, vdd / 2, settle, stop_window)
     figures["word_arrival_ps"] = arrival * 1e12
     figures["word_arrival_gap_ps"] = abs(arrival * 1e12 - ROUTED_WORD_ARRIVAL_PS[corner])
+    setup, hold = measure.capture_window(raw["time"], raw["v(ck4_tx)"], lines, vdd / 2, settle,
+                                         stop_window)
+    figures["word_setup_min_ps"] = setup * 1e12
+    figures["word_hold_min_ps"] = hold * 1e12
     figures.update({"delay_code": delay_code, "trim_a_code": trim_a, "trim_b_code": trim_b,
                     "cpu_s": cpu, "cpu_s_per_bit": cpu / figures["prbs_bits"]})
     return figures

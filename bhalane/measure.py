@@ -384,6 +384,31 @@ def crossing_spread(t, v, level, period, start, stop, direction="rise"):
     return float(period - gaps.max())
 
 
+def capture_window(t, clock, lines, level, start, stop):
+    """Smallest setup and hold (s) of data lines against the clock's rising edges.
+
+    Every line change in [start, stop] is timed against the rising edge after it (setup) and
+    the one before it (hold), over all lines. A change with no edge on one side inside the
+    trace counts on the other side only.
+    """
+    t, clock = _trace(t, clock, "clock")
+    start, stop = _window(t, start, stop)
+    if lines is None or len(lines) == 0:
+        raise ValueError("no data lines given")
+    edges = crossings(t, clock, level, "rise")
+    setups, holds = [], []
+    for index, line in enumerate(lines):
+        _, line = _trace(t, line, f"line {index}")
+        changes = crossings(t, line, level, "both")
+        changes = changes[(changes >= start) & (changes <= stop)]
+        after = np.searchsorted(edges, changes)
+        setups += [edges[k] - change for k, change in zip(after, changes) if k < edges.size]
+        holds += [change - edges[k - 1] for k, change in zip(after, changes) if k > 0]
+    if not setups or not holds:
+        raise ValueError(f"no line change between clock edges in {start:g}..{stop:g} s")
+    return float(min(setups)), float(min(holds))
+
+
 def cpu_seconds(log_text):
     """Run time from an ngspice log; the deck must call rusage in its .control block.
 

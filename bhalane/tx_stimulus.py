@@ -17,19 +17,21 @@ WORD_PERIOD = 4 * CK8_PERIOD
 GROUP = 8
 
 # ck8 source edges from FIRST_EDGE until serial bit 0 is selected in tx_mux2
-FIRST_BIT_EDGES = 5
+FIRST_BIT_EDGES = 7
 # bench clock chain plus tx_mux2 clock-to-q at tt (tx_serializer_tb)
 FIRST_BIT_DELAY = 27e-12
 FIRST_BIT_TIME = FIRST_EDGE + FIRST_BIT_EDGES * CK8_PERIOD + FIRST_BIT_DELAY
 
-# Word-stage inputs change half a word period away from their capturing ck2 edge, which
-# trails its ck8 source edge by about 50 ps (clock chain and two dividers).
+# The word stage's ck2 is the divider's ck2 retimed onto the ck8 Q fall 218.75 ps after the ck8 I
+# edge that moved it, and reaches the stage's flops through its clock tree (100 to 190 ps).
+# Its inputs change half a word period away from that capture.
 RISE_LINES = (0, 1, 2, 3)
 LINE_EDGE = 20e-12
-CK2_DELAY = 50e-12
+WORD_CLOCK_DELAY = 245e-12
+WORD_TREE_DELAY = 140e-12
+CK2_DELAY = WORD_CLOCK_DELAY + WORD_TREE_DELAY
 LINE_CHANGE_RISE = FIRST_EDGE + WORD_PERIOD / 2 + CK2_DELAY
 LINE_CHANGE_FALL = LINE_CHANGE_RISE + WORD_PERIOD / 2
-
 
 def _seconds(value):
     return f"{value * 1e12:.6g}p"
@@ -108,9 +110,9 @@ def ck8_sine_sources(node="ck8", phase=0.0, vdd="vdd", ground="0"):
             f"{degrees:.6g})\n")
 
 
-def reset_source(node="rst_source", ground="0", vdd="vdd", breakpoints=True):
-    """Reset source, high from t = 0 and falling at RESET_RELEASE."""
-    points = [(0.0, 1), (RESET_RELEASE, 1), (RESET_RELEASE + CK8_EDGE, 0)]
+def reset_source(node="rst_source", ground="0", vdd="vdd", breakpoints=True, release=RESET_RELEASE):
+    """Reset source, high from t = 0 and falling at release."""
+    points = [(0.0, 1), (release, 1), (release + CK8_EDGE, 0)]
     return source_text(node, node, points, vdd, ground, breakpoints) + "\n"
 
 

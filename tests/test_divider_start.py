@@ -102,10 +102,13 @@ def test_worst_margins_take_the_smaller_side_in_both_orders():
 
 def test_word_lines_move_with_ck2():
     bits = tx_serializer_tb.prbs7(16)
-    assert tx_serializer_tb.word_sources(bits) == tx_stimulus.word_stage_sources(bits)
+    assert tx_serializer_tb.word_sources(bits) == tx_stimulus.word_stage_sources(bits, breakpoints=False)
     plain = tx_serializer_tb.word_sources(bits, 1e-15)
     moved = tx_serializer_tb.word_sources(bits, 250e-12)
-    assert "1300p" in plain and "1550p" in moved and "1300p" not in moved
+    first = f", {tx_stimulus.LINE_CHANGE_RISE:.6g}, "
+    later = f", {tx_stimulus.LINE_CHANGE_RISE + 250e-12:.6g}, "
+    assert first in plain and later in moved and first not in moved
+    assert "PWL(" not in plain + moved
     assert tx_serializer_tb.stream_slip(None) == 0
     assert tx_serializer_tb.stream_slip((1, 1, 0)) == 6
     assert tx_serializer_tb.stream_slip((0, 0, 1)) == 0

@@ -445,3 +445,24 @@ def test_word_stage_chain():
     assert "ck2_word3 ck2b_word d0 d1 d2 d3" in text
     with pytest.raises(ValueError):
         lane.word_stage(-1)
+
+
+def test_word_stage_hangs_on_the_retimed_ck2():
+    text = lane.word_stage(2)
+    assert "Xword_pair1 ck2w_tx ck2_word1 vdd_bench 0 word_clock_pair" in text
+    assert "ck2_tx " not in text
+    assert "ck2w_tx ck2wb_tx d0" in lane.word_stage(0)
+
+
+def test_lane_instance_matches_the_slice_ports():
+    slice_text = (spice.ROOT / "analog" / "tx_slice.sp").read_text()
+    header = re.search(r"^\.subckt tx_slice (.*?)\n(?!\+)", slice_text, re.M | re.S).group(1)
+    ports = header.replace("\n+", " ").split()
+    bits = lane.victim_bits(48)
+    text, _ = lane.lane_bench(bits, VDD, 10, 32, 32, 2e-9, word_pairs=2)
+    instance = re.search(r"^Xtx (.*) tx_slice$", text, re.M).group(1).split()
+    assert len(instance) == len(ports)
+    named = dict(zip(ports, instance))
+    assert named["ck2w"] == "ck2w_tx" and named["ck2wb"] == "ck2wb_tx"
+    assert named["ck4"] == "ck4_tx" and named["vdd_data"] == "vdd_tx_data"
+    assert "tx_clock_retime" in lane.LEAF_CELLS

@@ -31,35 +31,38 @@ def level_at(points, when, margin=100e-12):
 
 
 def serial_model(sources, count):
-    """Ideal cycle model of word stage, tx_mux4 and tx_mux2, clocked from FIRST_EDGE."""
+    """Ideal cycle model of word stage, tx_mux4 and tx_mux2, clocked from FIRST_EDGE.
+
+    The word stage takes its inputs CK2_DELAY after the ck8 edge that moves the divider's ck2,
+    and its lines reach tx_mux4 ahead of the third ck4 rise after that edge.
+    """
     period = stimulus.CK8_PERIOD
     rise = {0: "w0", 1: "w2", 2: "w1", 3: "w3"}
     fall = {0: "w4", 1: "w6", 2: "w5", 3: "w7"}
     flop_rise, flop_fall = [0] * 4, [0] * 4
     capture, retimed = [0, 0], [0, 0]
     last_q = [0, 0]
-    slots = []
+    slots, words = [], []
     edges = stimulus.FIRST_BIT_EDGES + count // 2 + 1
     for edge in range(edges):
         time = stimulus.FIRST_EDGE + edge * period + stimulus.CK2_DELAY
         # tx_mux2 captures what tx_mux4 sent in the previous ck8 period
         slots += last_q if edge else [None, None]
-        # word-stage flops on ck2 edges
+        # word-stage flops on the retimed ck2 edges
         if edge % 4 == 0:
             flop_rise = [level_at(sources[rise[line]], time) for line in range(4)]
         if edge % 4 == 2:
             flop_fall = [level_at(sources[fall[line]], time) for line in range(4)]
         ck2_high = edge % 4 in (0, 1)
-        word = flop_fall if ck2_high else flop_rise
+        words.append(flop_fall if ck2_high else flop_rise)
         # tx_mux4 capture latches close and the retiming latches open on ck4 rising
         if edge % 2 == 0:
-            capture_next = [previous_word[0], previous_word[2]] if edge else [0, 0]
-            retimed = [previous_word[1], previous_word[3]] if edge else [0, 0]
-            capture = capture_next
+            word = words[edge - 3] if edge >= 3 else [0, 0, 0, 0]
+            capture = [word[0], word[2]]
+            retimed = [word[1], word[3]]
             last_q = capture
         else:
             last_q = retimed
-        previous_word = word
     first = 2 * stimulus.FIRST_BIT_EDGES
     return slots[first:first + count]
 
@@ -107,7 +110,7 @@ def test_non_binary_fails():
 
 
 def test_first_bit_time():
-    expected = stimulus.FIRST_EDGE + 5 * stimulus.CK8_PERIOD + stimulus.FIRST_BIT_DELAY
+    expected = stimulus.FIRST_EDGE + 7 * stimulus.CK8_PERIOD + stimulus.FIRST_BIT_DELAY
     assert stimulus.FIRST_BIT_TIME == pytest.approx(expected)
     low_start = stimulus.FIRST_EDGE - stimulus.CK8_PERIOD / 2
     assert low_start < stimulus.RESET_RELEASE < stimulus.FIRST_EDGE - stimulus.CK8_PERIOD / 4

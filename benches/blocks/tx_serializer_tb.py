@@ -1,7 +1,9 @@
 """Writes tx_serializer_tb.sp, runs it at one corner and checks the 16 Gb/s stream against the PRBS7 bits."""
 
 import argparse
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,12 +11,31 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bhalane import divider_start, sim, spice, tx_stimulus  # noqa: E402
+from bhalane import divider_start, lane, measure, spice, tx_stimulus  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "tx_serializer_tb.sp"
 BIT_COUNT = 80
 QUADRATURE = tx_stimulus.CK8_PERIOD / 4
 DIVIDERS = ("Xdiv4", "Xdiv2", "Xdiv1")
+# Corners of make serializer: the locked ones, ss with doubled wires and the two crossings
+CONDITIONS = [
+    ("tt", "tt", ()),
+    ("ss", "ss", ()),
+    ("ff", "ff", ()),
+    ("ss_wires_doubled", "ss", ("wire_scale=2",)),
+    ("ss_cold", "ss", ("temp=0",)),
+    ("ff_hot_low_supply", "ff", ("temp=105", "vdd=0.665")),
+]
+# Reset releases swept over one ck8 period from the usual one
+RELEASES = [tx_stimulus.RESET_RELEASE + step * tx_stimulus.CK8_PERIOD / 4 for step in range(4)]
+# No source sets a breakpoint, so the step limit alone holds the edges.
+MAX_STEP = 1e-12
+# Clock and reset chain nodes at time zero: ck8 I just below mid-rail and rising, Q a quarter
+# period behind it
+CHAIN_START = {"ck8_mid": 1, "ck8": 0, "ck8b_mid": 0, "ck8b": 1, "ckq_mid": 1, "ckq": 0,
+               "ckqb_mid": 0, "ckqb": 1}
+SAVED = ["q", "ck8", "ck8b", "ckq", "ckqb", "ck4", "ck2", "ck2w", "ck1", "rst", "d0", "d1", "d2",
+         "d3", "q0", "q1", "clock_q"]
 
 
 def prbs7(count, state=0x7F):
@@ -28,16 +49,19 @@ def prbs7(count, state=0x7F):
 
 
 def word_sources(bits, delay=0.0):
-    """Word-stage lines as tx_stimulus writes them, each change moved later by delay."""
+    """Word-stage lines as tx_stimulus writes them, each change moved later by delay.
+
+    They are B sources through pwl(), which set no breakpoints.
+    """
     if delay == 0.0:
-        return tx_stimulus.word_stage_sources(bits)
+        return tx_stimulus.word_stage_sources(bits, breakpoints=False)
     text = []
     for line in range(tx_stimulus.GROUP):
         first_change = (tx_stimulus.LINE_CHANGE_RISE if line in tx_stimulus.RISE_LINES
                         else tx_stimulus.LINE_CHANGE_FALL) + delay
         levels = [1 - int(bit) for bit in bits[line::tx_stimulus.GROUP]]
         points = tx_stimulus.line_breakpoints(levels, first_change)
-        text.append(tx_stimulus.source_text(f"w{line}", f"w{line}_source", points))
+        text.append(tx_stimulus.source_text(f"w{line}", f"w{line}_source", points, breakpoints=False))
         text.append(f"Xw{line} 0 vdd w{line}_source w{line} INVx2_ASAP7_75t_L")
     return "\n".join(text) + "\n"
 
@@ -47,29 +71,38 @@ def stream_slip(start):
     return 0 if start is None else 2 * divider_start.expected_phases(start)[1]
 
 
-def deck_text(bits, start=None, vdd=None):
+def deck_text(bits, pairs, start=None, vdd=None, release=None):
     """The bench deck; with start (q4, q2, q1) the dividers are never reset and begin in that state.
 
     The word lines stand for the word path, which runs on the TX ck2, so they move with
-    ck2's phase and the stream comes out stream_slip(start) bits late.
+    ck2's phase and the stream comes out stream_slip(start) bits late. The word stage hangs
+    on the retimed ck2 behind pairs inverter pairs, as in the lane at the same corner.
     """
     slip = stream_slip(start)
-    stop = tx_stimulus.FIRST_BIT_TIME + (len(bits) + slip + 2) * tx_stimulus.UNIT_INTERVAL
+    stop = tx_stimulus.FIRST_BIT_TIME + (len(bits) + slip + 4) * tx_stimulus.UNIT_INTERVAL
     if start is None:
-        reset = tx_stimulus.reset_source()
+        release = tx_stimulus.RESET_RELEASE if release is None else release
+        reset = tx_stimulus.reset_source(breakpoints=False, release=release)
         forced = ""
     else:
         reset = f"* held low, dividers start at {divider_start.start_name(start)}\nVrst_source rst_source 0 0\n"
         forced = divider_start.initial_conditions(DIVIDERS, start, vdd)
+    levels = dict(CHAIN_START, rst_mid=0 if start is None else 1, rst=1 if start is None else 0)
+    chains = ".ic v(vdd)={vdd} " + " ".join(
+        f"v({node})={{{level}*vdd}}" for node, level in levels.items()) + "\n"
     words = word_sources(bits, slip * tx_stimulus.UNIT_INTERVAL)
-    return f"""tx serializer, divider chain, kit word stage, tx_mux4 and tx_mux2 on PRBS7
-* cells: analog/clock_divider.sp analog/tx_mux4.sp analog/tx_mux2.sp benches/kit_word_stage.sp
-* kit: INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx3_ASAP7_75t_L INVx4_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L AOI22xp5_ASAP7_75t_L
+    stage = lane.word_stage(pairs, root="ck2w", root_b="ck2wb", supply="vdd")
+    vectors = " ".join(f"v({name})" for name in SAVED)
+    return f"""tx serializer, divider chain, ck2 retime, kit word stage, tx_mux4 and tx_mux2 on PRBS7
+* cells: analog/clock_divider.sp analog/tx_clock_retime.sp analog/tx_mux4.sp analog/tx_mux2.sp benches/kit_word_stage.sp
+* kit schematic: INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx3_ASAP7_75t_L INVx4_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L AOI22xp5_ASAP7_75t_L
 * written by benches/blocks/tx_serializer_tb.py
+
+.include $ROOT/analog/floorplan_loads.sp
 Vdd vdd 0 {{vdd}}
 
 * ck8 I and Q through kit inverter chains
-{tx_stimulus.ck8_sources("ck8")}{tx_stimulus.ck8_sources("ckq", phase=QUADRATURE)}Xck8a 0 vdd ck8_source ck8_mid INVx2_ASAP7_75t_L
+{tx_stimulus.ck8_sine_sources("ck8")}{tx_stimulus.ck8_sine_sources("ckq", phase=QUADRATURE)}Xck8a 0 vdd ck8_source ck8_mid INVx2_ASAP7_75t_L
 Xck8b 0 vdd ck8_mid ck8 INVx4_ASAP7_75t_L
 Xck8ba 0 vdd ck8b_source ck8b_mid INVx2_ASAP7_75t_L
 Xck8bb 0 vdd ck8b_mid ck8b INVx4_ASAP7_75t_L
@@ -82,29 +115,43 @@ Xckqbb 0 vdd ckqb_mid ckqb INVx4_ASAP7_75t_L
 {reset}Xrsta 0 vdd rst_source rst_mid INVx1_ASAP7_75t_L
 Xrstb 0 vdd rst_mid rst INVx2_ASAP7_75t_L
 
-* divider chain
+* divider chain and the word stage's ck2
 Xdiv4 ck8 ck8b rst ck4 ck4b vdd 0 clock_divider
 Xdiv2 ck4 ck4b rst ck2 ck2b vdd 0 clock_divider
 Xdiv1 ck2 ck2b rst ck1 ck1b vdd 0 clock_divider
+Xretime ck2 ck2b ck8 ck8b ckq ckqb ck2w ck2wb vdd 0 tx_clock_retime
 Cck1 ck1 0 {{2f*cap_scale}}
 Cck1b ck1b 0 {{2f*cap_scale}}
 
 * word stage inputs
 {words}
-* serializer
-Xword w0 w1 w2 w3 w4 w5 w6 w7 ck2 ck2b d0 d1 d2 d3 vdd 0 kit_word_stage
+* word stage behind the lane's ck2 chain
+{stage}
+* serializer with the slice's long-net loads
 Xmux4 d0 d1 d2 d3 ck4 ck4b q0 q1 vdd 0 tx_mux4
 Xmux2 q0 q1 ck8 ck8b q vdd 0 tx_mux2
 Xload 0 vdd q q_load INVx3_ASAP7_75t_L
+Cw_d0 d0 0 {{tx_wire_word_stage*wire_scale*cap_scale}}
+Cw_d1 d1 0 {{tx_wire_word_stage*wire_scale*cap_scale}}
+Cw_d2 d2 0 {{tx_wire_word_stage*wire_scale*cap_scale}}
+Cw_d3 d3 0 {{tx_wire_word_stage*wire_scale*cap_scale}}
+Cw_ck4 ck4 0 {{tx_wire_clock_tree*wire_scale*cap_scale}}
+Cw_ck4b ck4b 0 {{tx_wire_clock_tree*wire_scale*cap_scale}}
+Cw_q0 q0 0 {{0.15f*wire_scale*cap_scale}}
+Cw_q1 q1 0 {{0.15f*wire_scale*cap_scale}}
+Cw_q q 0 {{0.15f*wire_scale*cap_scale}}
 
 * dummy clock mux on ck8 Q
 Xclock vdd 0 ckq ckqb clock_q vdd 0 tx_mux2
 Xclock_load 0 vdd clock_q clock_load INVx3_ASAP7_75t_L
-{forced}
+
+* The run starts from these levels with no operating point, so the clock chains and reset
+* begin settled and a forced start's latches hold their levels.
+{chains}{forced}
 .control
-save v(q) v(ck8) v(ck8b) v(ck4) v(ck2) v(ck1) v(rst) v(d0) v(q0) v(q1) v(clock_q) v(ckq)
-tran 0.5p {stop * 1e12:.1f}p
-write tx_serializer_tb.raw v(q) v(ck8) v(ck8b) v(ck4) v(ck2) v(ck1) v(rst) v(d0) v(q0) v(q1) v(clock_q) v(ckq)
+save {vectors}
+tran {MAX_STEP * 1e12:g}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p uic
+write tx_serializer_tb.raw {vectors}
 .endc
 .end
 """
@@ -203,50 +250,190 @@ def phases(raw, vdd):
                                       tx_stimulus.FIRST_EDGE)
 
 
-def run(corner, bits, folder, start=None, params=()):
-    """Writes and runs one deck, then checks it; a forced start's deck stays in its run folder."""
-    folder = Path(folder)
-    vdd = float(dict(item.split("=", 1) for item in params).get("vdd", spice.corner_values(corner)["vdd"]))
-    deck = DECK if start is None else folder / "deck" / DECK.name
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(deck_text(bits, start, vdd))
-    argv = [str(deck), "--corner", corner, "--folder", str(folder)]
+def _delays(later, earlier, limit):
+    """Each later edge after the last earlier edge before it; every gap must lie within limit."""
+    index = np.searchsorted(earlier, later) - 1
+    keep = index >= 0
+    gaps = later[keep] - earlier[index[keep]]
+    if gaps.size == 0 or np.any(gaps > limit):
+        raise ValueError(f"an edge comes more than {limit * 1e12:.1f} ps after its clock")
+    return gaps
+
+
+def clock_figures(raw, vdd, start, stop):
+    """Divider delay, the retime's clock-to-q and where ck4 captures the lines launched on ck2w.
+
+    The lines launched on a ck2w edge are captured on the second ck4 rise after it, the first
+    one coming about 30 ps after the edge.
+    """
+    time, half = raw["time"], vdd / 2
+
+    def edges(name, direction):
+        found = measure.crossings(time, raw[f"v({name})"], half, direction)
+        return found[(found > start) & (found < stop)]
+
+    ck8_rises, ckq_falls = edges("ck8", "rise"), edges("ckq", "fall")
+    ck4_rises, ck2w = edges("ck4", "rise"), edges("ck2w", "both")
+    ck2 = edges("ck2", "both")
+    period = tx_stimulus.CK8_PERIOD
+    index = np.searchsorted(ck4_rises, ck2w)
+    keep = index + 1 < ck4_rises.size
+    captures = ck4_rises[index[keep] + 1] - ck2w[keep]
+    lines = [raw[f"v(d{line})"] for line in range(4)]
+    setup, hold = measure.capture_window(time, raw["v(ck4)"], lines, half, start, stop)
+    return {
+        "ck4_delay_ps": float(np.median(_delays(ck4_rises, ck8_rises, period))) * 1e12,
+        "ck2_delay_ps": float(np.median(_delays(ck2, ck8_rises, period))) * 1e12,
+        "retime_clock_to_q_ps": float(np.median(_delays(ck2w, ckq_falls, period / 2))) * 1e12,
+        "ck2w_after_ck2_ps": float(np.median(_delays(ck2w, ck2, 2 * period))) * 1e12,
+        "word_capture_ps": float(np.median(captures)) * 1e12,
+        "word_capture_spread_ps": float(np.ptp(captures)) * 1e12,
+        "word_arrival_ps": lane.word_arrival(time, raw["v(ck2w)"], lines, half, start, stop) * 1e12,
+        "word_setup_min_ps": setup * 1e12,
+        "word_hold_min_ps": hold * 1e12,
+    }
+
+
+def deck_path(folder, corner, start=None, release=None):
+    """The committed deck is the tt one from reset; every other stays in its run folder."""
+    if start is None and release is None and corner == "tt":
+        return DECK
+    return Path(folder) / "deck" / DECK.name
+
+
+def run_vdd(corner, params):
+    return float(dict(item.split("=", 1) for item in params).get("vdd", spice.corner_values(corner)["vdd"]))
+
+
+def composed(text, corner, params=()):
+    """The deck with the corner header, its cells and the kit's schematic cells with wire loads.
+
+    The kit cells are the schematic ones that the lane uses, which also run about four times
+    faster than the extracted ones.
+    """
+    text = re.sub(r"\$ROOT\b", str(spice.ROOT), text)
+    title, _, body = text.partition("\n")
+    header = spice.corner_header(corner)
     for item in params:
-        argv += ["--param", item]
-    if sim.main(argv):
-        raise RuntimeError(f"simulation failed in {folder}")
+        name, value = item.split("=", 1)
+        if name == "temp":
+            header = re.sub(r"^\.temp .*$", f".temp {float(value):g}", header, flags=re.M)
+            continue
+        header = re.sub(rf"^\.param {name}=.*$", f".param {name}={value}", header, flags=re.M)
+        if f".param {name}=" not in header:
+            header += f".param {name}={value}\n"
+    cells = re.search(r"^\*\s*cells:\s*(.+)$", text, re.M).group(1).split()
+    kit = re.search(r"^\*\s*kit schematic:\s*(.+)$", text, re.M).group(1).split()
+    return (title + "\n" + header + spice.cells_text(cells)
+            + spice.kit_schematic_cells(kit, wire_loads=True) + body)
+
+
+def run(corner, bits, folder, start=None, params=(), release=None):
+    """Writes and runs one deck, then checks it."""
+    folder = Path(folder)
+    vdd = run_vdd(corner, params)
+    deck = deck_path(folder, corner, start, release)
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(deck_text(bits, lane.WORD_CLOCK_PAIRS[corner], start, vdd, release))
+    try:
+        spice.run(composed(deck.read_text(), corner, params), folder, DECK.stem)
+    except spice.SimulationError as error:
+        raise RuntimeError(f"simulation failed in {folder}: {error}") from error
     return measure_run(folder, bits, vdd, start)
 
 
 def measure_run(folder, bits, vdd, start=None):
+    """Figures of a run; after a reset the dividers' phase, found in the run, gives the slip."""
     raw = spice.read_raw(Path(folder) / "tx_serializer_tb.raw")
-    figures = check(raw, bits, vdd, stream_slip(start))
-    for name, phase in zip(("ck4", "ck2", "ck1"), phases(raw, vdd)):
+    found = phases(raw, vdd)
+    if start is None:
+        if found not in ((0, 0, 0), (1, 1, 1)):
+            raise ValueError(f"dividers left reset on different ck8 edges, phases {found}")
+        slip = 2 * found[1]
+    else:
+        slip = stream_slip(start)
+    figures = check(raw, bits, vdd, slip)
+    for name, phase in zip(("ck4", "ck2", "ck1"), found):
         figures[f"{name}_phase"] = phase
+    figures["slip"] = slip
+    stop = raw["time"][-1] - tx_stimulus.CK8_PERIOD
+    figures.update(clock_figures(raw, vdd, tx_stimulus.FIRST_BIT_TIME, stop))
     return figures
 
 
-def starts(args, bits, folder):
-    """Every divider start; a case fails on a simulation failure, a wrong phase or any bit error."""
-    failed = 0
-    print("start  ck4 ck2 ck1  slip  bits  errors")
-    for start in divider_start.CASES:
-        name = divider_start.start_name(start)
+def cases(which):
+    """(name, start, release) of each case: the reset releases, the forced starts, or both."""
+    releases = [(f"release_{(release - tx_stimulus.RESET_RELEASE) * 1e12:.0f}ps", None, release)
+                for release in RELEASES]
+    forced = [(f"start_{divider_start.start_name(start)}", start, None)
+              for start in divider_start.CASES]
+    return {"releases": releases, "starts": forced, "all": releases + forced}[which]
+
+
+def run_cases(args, bits, folder, which):
+    """Every case of the set; one fails on a simulation failure, a wrong phase or any bit error."""
+    return report(run_set([(args.corner, tuple(args.param), Path(folder), which)], bits, args.jobs))
+
+
+def run_set(conditions, bits, jobs):
+    """Runs the cases of every (corner, params, folder, which), jobs at a time."""
+    work = [(corner, params, folder, case) for corner, params, folder, which in conditions
+            for case in cases(which)]
+
+    def one(item):
+        corner, params, folder, (name, start, release) = item
         try:
-            figures = run(args.corner, bits, Path(folder, f"start_{name}"), start, args.param)
+            return run(corner, bits, folder / name, start, params, release), None
         except (RuntimeError, ValueError, IndexError, OSError) as error:
-            print(f"{name}   failed: {error}", flush=True)
+            return None, error
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(zip(work, pool.map(one, work)))
+
+
+def report(results):
+    """Prints one line a case and the totals; returns 1 when any case failed."""
+    failed = 0
+    setups, holds = [], []
+    print("condition                 case             ck4 ck2 ck1  slip  bits  errors  setup  hold")
+    for (corner, params, folder, (name, start, _)), (figures, error) in results:
+        label = " ".join([corner, *params])
+        if error is not None:
+            print(f"{label:25s} {name:16s} failed: {error}")
             failed += 1
             continue
         found = tuple(figures[f"{clock}_phase"] for clock in ("ck4", "ck2", "ck1"))
-        wrong = found != divider_start.expected_phases(start) or figures["serial_errors"] > 0
+        wrong = figures["serial_errors"] > 0
+        if start is not None:
+            wrong = wrong or found != divider_start.expected_phases(start)
         failed += wrong
-        print(f"{name}    {found[0]}   {found[1]}   {found[2]}  {stream_slip(start):4d}  "
-              f"{figures['serial_bits']:4d}  {figures['serial_errors']:6d}{'  FAILED' if wrong else ''}",
-              flush=True)
-    print(f"start_cases = {len(divider_start.CASES)}")
-    print(f"start_cases_failed = {failed}")
+        setups.append(figures["word_setup_min_ps"])
+        holds.append(figures["word_hold_min_ps"])
+        print(f"{label:25s} {name:16s} {found[0]:3d} {found[1]:3d} {found[2]:3d}  {figures['slip']:4d}  "
+              f"{figures['serial_bits']:4d}  {figures['serial_errors']:6d}  "
+              f"{figures['word_setup_min_ps']:5.1f}  {figures['word_hold_min_ps']:5.1f}"
+              f"{'  FAILED' if wrong else ''}")
+    print(f"cases = {len(results)}")
+    print(f"cases_failed = {failed}")
+    if setups:
+        print(f"word_setup_min_ps = {min(setups):.4g}")
+        print(f"word_hold_min_ps = {min(holds):.4g}")
     return 1 if failed else 0
+
+
+def every_condition(bits, folder, jobs):
+    """Every release and start at each of CONDITIONS, then the clock relation from each reset run."""
+    conditions = [(corner, params, Path(folder, name), "all") for name, corner, params in CONDITIONS]
+    results = run_set(conditions, bits, jobs)
+    status = report(results)
+    print("\ncondition                 ck4 delay  retime ck-to-q  capture after ck2w  arrival")
+    for (corner, params, _, (name, _, release)), (figures, _) in results:
+        if figures is None or name != cases("releases")[0][0]:
+            continue
+        print(f"{' '.join([corner, *params]):25s} {figures['ck4_delay_ps']:9.1f}  "
+              f"{figures['retime_clock_to_q_ps']:14.1f}  {figures['word_capture_ps']:18.1f}  "
+              f"{figures['word_arrival_ps']:7.1f}")
+    return status
 
 
 def main(argv=None):
@@ -258,22 +445,31 @@ def main(argv=None):
     parser.add_argument("--check-only", action="store_true", help="read the raw file of an earlier run")
     parser.add_argument("--start", default=None,
                         help="dividers start unreset as q4q2q1 (for example 011), or 'all' for every start")
+    parser.add_argument("--releases", action="store_true",
+                        help="the reset release at four places over one ck8 period")
+    parser.add_argument("--all", action="store_true", help="every reset release and every start")
+    parser.add_argument("--conditions", action="store_true",
+                        help="--all at every condition of CONDITIONS, for make serializer")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at a time in a set of cases")
     args = parser.parse_args(argv)
 
     bits = prbs7(args.bits)
     folder = Path(args.folder or ROOT / "build" / "sim" / "tx_serializer_tb" / args.corner)
-    if args.start == "all":
-        return starts(args, bits, folder)
+    if args.conditions:
+        return every_condition(bits, args.folder or ROOT / "build" / "serializer", args.jobs)
+    if args.all or args.releases or args.start == "all":
+        which = "all" if args.all else "releases" if args.releases else "starts"
+        return run_cases(args, bits, folder, which)
     start = divider_start.parse_start(args.start) if args.start else None
-    vdd = spice.corner_values(args.corner)["vdd"]
-    if args.check_only:
-        figures = measure_run(folder, bits, vdd, start)
-    else:
-        try:
+    vdd = run_vdd(args.corner, args.param)
+    try:
+        if args.check_only:
+            figures = measure_run(folder, bits, vdd, start)
+        else:
             figures = run(args.corner, bits, folder, start, args.param)
-        except RuntimeError as error:
-            print(error, file=sys.stderr)
-            return 1
+    except (RuntimeError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if start is not None and figures["ck1_phase"] != divider_start.expected_phases(start)[2]:
