@@ -319,9 +319,10 @@ def registers(rst_path, sv_path):
 TX_PORTS = {
     "d0 d1 d2 d3": "4:2 mux inputs from the word stage, 2 Gb/s each",
     "ck8i ck8ib": "8 GHz I clock and complement, drive the 2:1 mux and the dividers",
-    "ck8q ck8qb": "8 GHz Q clock and complement, launch the forwarded clock",
+    "ck8q ck8qb": "8 GHz Q clock and complement, launch the forwarded clock and retime ck2w",
     "rst": "divider reset, high",
     "ck4 ck4b ck2 ck2b ck1 ck1b": "divided clocks out (4, 2 and 1 GHz)",
+    "ck2w ck2wb": "the word stage's 2 GHz clock, the divider's ck2 retimed on ck8 edges",
     "pad_data pad_clock": "data and forwarded-clock bumps",
     "vdd_data vdd_clock": "0.7 V core supplies of the data and clock paths",
     "vddq_data vddq_clock": "driver supplies, 0.7 V through the package",

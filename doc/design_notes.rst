@@ -1131,3 +1131,57 @@ Step limits of the comparator and sampling decks
    3 cycles moved the map by up to 0.35 ps, because the lag is quantised by the vernier's
    phases. Both decks keep their settings.
 
+
+Word-stage clock
+----------------
+
+The 8:4 stage and its clock tree run on ``ck2w``, a copy of the TX divider's own ck2 retimed
+by two flops of the divider's C2MOS style (``analog/tx_clock_retime.sp``, inside
+``tx_slice``). The first flop takes ck2 on the ck8 I rise after the one that moved it, 125 ps
+later, with about 80 ps of setup. The second takes that on the following ck8 Q fall, which
+lies 218.75 ps after the first ck8 I rise because Q lags I by 31.25 ps. ck1 for the 16:8
+stage stays on the divider chain. The capturing ck4 rise at the 4:2 mux then comes
+281.25 ps plus the ck4 divider delay less the retime's clock-to-q after the ck2w edge:
+
+============================  ============  ============  ============  =================
+Serializer bench, from reset  tt            ss            ff            ss, wires doubled
+============================  ============  ============  ============  =================
+ck8 I rise to ck4 at the mux  20.5 ps       28.1 ps       16.2 ps       37.4 ps
+ck8 Q fall to ck2w            10.2 ps       13.9 ps       8.2 ps        16.8 ps
+ck2w edge to capturing ck4    291.1 ps      295.4 ps      288.6 ps      302.1 ps
+Word lines after ck2w         129.3 ps      189.3 ps      99.3 ps       232.5 ps
+Setup / hold of the lines     161 / 76 ps   105 / 127 ps  188 / 51 ps   69 / 159 ps
+============================  ============  ============  ============  =================
+
+The routed stage's lines are stable from about 235 ps (its latest arrival at ss, 191.7 ps,
+plus 43 ps for doubled wires) to about 326 ps (the next bit's earliest arrival at ff,
+76.3 ps, plus 250 ps) after their ck2w edge. A capture at 288.6 to 302.1 ps keeps about
+37 ps of hold at ff and 67 ps of setup at ss with doubled wires, against the latches' own
+-8 and 30 ps. The flops have no reset, because ck2 is held while the dividers are in reset
+and both flops follow it within two ck8 periods.
+
+Word lines captured at the opening of their window
+   With doubled wires the lane at ss sent 48 of 128 bits wrong with a shut pad eye, while the
+   model kept 86.4 mV. The serializer bench with the lane's ck2 chain and the floorplan's
+   word-stage and ck4 loads, and the word stage on the divider's own ck2, showed why: the
+   lines changed 120 to 130, 177 to 191, 92 to 100 and 216 to 234 ps after their ck2 edge at
+   tt, ss, ff and ss with doubled wires, and the ck4 rise that closes the d latches came 229,
+   223, 233 and 216 ps after that edge. At ss with doubled wires every line changed 0 to 18 ps
+   after that rise (1.3 ps of hold on the worst line), and the stream came out one ck4 period
+   late. The old serializer bench had neither the chain nor the loads and passed. The word
+   stage now hangs on ck2w, which moves the capture into the middle of the window.
+
+A second divider for the leading ck2
+   A ck2 copy from another divider chain released by the same reset would come out of reset
+   leading or lagging by 62.5 ps, depending on where the release falls. The retime takes the
+   divider's own ck2 instead, so its phase follows ck2 from every start. With the release at
+   four places over one ck8 period the dividers left reset on either of two ck8 edges and the
+   capture stayed 291.1 ps after ck2w at tt.
+
+Serializer bench run time
+   On the kit's extracted cells the serializer bench took about 9 CPU minutes at ss for 80
+   bits, most of it in the word stage's flops. It now takes the kit's schematic cells with the
+   house wire load on their internal nets, as the lane does, sine clocks and ``pwl()``
+   sources that set no breakpoints, and a 1 ps step limit. A run costs about 2 CPU minutes.
+   With no operating point for the schematic cells it starts from initial conditions, the
+   clock and reset chains at their levels for time zero.

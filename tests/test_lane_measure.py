@@ -466,3 +466,6 @@ def test_lane_instance_matches_the_slice_ports():
     assert named["ck2w"] == "ck2w_tx" and named["ck2wb"] == "ck2wb_tx"
     assert named["ck4"] == "ck4_tx" and named["vdd_data"] == "vdd_tx_data"
     assert "tx_clock_retime" in lane.LEAF_CELLS
+    # the retime flops run at 8 GHz on the data lane's supply, so the energy row charges them there
+    assert re.search(r"^Xretime ck2 ck2b ck8i ck8ib ck8q ck8qb ck2w ck2wb vdd_data vss tx_clock_retime$",
+                     slice_text, re.M)
