@@ -1141,7 +1141,8 @@ by two flops of the divider's C2MOS style (``analog/tx_clock_retime.sp``, inside
 later, with about 80 ps of setup. The second takes that on the following ck8 Q fall, which
 lies 218.75 ps after the first ck8 I rise because Q lags I by 31.25 ps. ck1 for the 16:8
 stage stays on the divider chain. The capturing ck4 rise at the 4:2 mux then comes
-281.25 ps plus the ck4 divider delay less the retime's clock-to-q after the ck2w edge:
+281.25 ps plus the ck4 divider delay less the retime's clock-to-q after the ck2w edge
+(serializer bench from reset on commit 5880882, schematic, medians over both edges):
 
 ============================  ============  ============  ============  =================
 Serializer bench, from reset  tt            ss            ff            ss, wires doubled
@@ -1185,3 +1186,15 @@ Serializer bench run time
    sources that set no breakpoints, and a 1 ps step limit. A run costs about 2 CPU minutes.
    With no operating point for the schematic cells it starts from initial conditions, the
    clock and reset chains at their levels for time zero.
+
+Lane at ss with doubled wires after the change
+   On the retimed clock the lane at ss with doubled wires (``signoff sim`` on commit 5880882,
+   trained on the model at delay code 5 with the end-of-line flag, trims 20 and 22) has an
+   open pad eye of 146.5 mV and 0.672 UI, with 66.9 ps of setup and 160.6 ps of hold on the
+   word lines, but 34 of its 128 bits are wrong, every one of them a comparator A bit. An
+   ideal sampler at A's clock edges reads every bit of the far pad right. The same deck with
+   comparator A's outputs and demux A's nets saved shows A deciding every bit as the pad
+   gives it and demux A's outputs holding mostly ones, at code 5 and at code 2 alike
+   (34 wrong, RX duty 48.2 to 49.4% at code 2). There the RX ck4 reaches demux A 46.6 to
+   48.0 ps after ck rises, while ck stays high for only 53.8 to 66.9 ps at code 5. Demux A is
+   not mended here.

@@ -88,6 +88,11 @@ def deck_text(bits, pairs, start=None, vdd=None, release=None):
         reset = f"* held low, dividers start at {divider_start.start_name(start)}\nVrst_source rst_source 0 0\n"
         forced = divider_start.initial_conditions(DIVIDERS, start, vdd)
     levels = dict(CHAIN_START, rst_mid=0 if start is None else 1, rst=1 if start is None else 0)
+    if start is not None:
+        # A forced divider's outputs start at its state too, so that the next divider's clock
+        # does not begin with both phases low.
+        for name, level in zip(("ck4", "ck2", "ck1"), start):
+            levels.update({name: level, f"{name}b": 1 - level})
     chains = ".ic v(vdd)={vdd} " + " ".join(
         f"v({node})={{{level}*vdd}}" for node, level in levels.items()) + "\n"
     words = word_sources(bits, slip * tx_stimulus.UNIT_INTERVAL)
