@@ -127,6 +127,9 @@ DEMUX_MARGIN = 16
 BIAS_CURRENT = 20e-6
 RX_RESET_RELEASE = 1.2e-9
 MAX_STEP = 2e-12
+# At ff the 2 ps limit stalled Newton at the package node between its inductor and resistor
+# (5.24 ns into the lane on the retimed word clock), so that corner takes 1 ps.
+CORNER_MAX_STEP = {"ff": 1e-12}
 DUTY_WINDOW_PERIODS = 10
 # Latest arrival (ps) of the routed 8:4 stage's word lines after its ck2 port edge, clock
 # tree included, from the flow bench's timing with the kit's typical, slow and fast cells
@@ -257,7 +260,7 @@ def word_arrival(t, ck2, lines, level, start, stop):
 
 
 def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neighbours=False,
-               word_pairs=0):
+               word_pairs=0, max_step=MAX_STEP):
     """Supplies, clocks, stimulus, neighbours and receiver controls around the two levels.
 
     bias maps lane nodes to their running voltages (see running_bias), used as initial
@@ -363,7 +366,7 @@ def lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias=None, idle_neig
     text += f"""
 .options method=trap klu
 .control
-tran {MAX_STEP:.3g} {stop:.5e} 0 {MAX_STEP:.3g} uic
+tran {max_step:.3g} {stop:.5e} 0 {max_step:.3g} uic
 rusage all
 write lane.raw {vectors}
 .endc
@@ -420,7 +423,7 @@ def lane_deck(bits, delay_code, trim_a, trim_b, stop, corner, bias=None, idle_ne
     levels = "".join(f".include {ROOT / path}\n" for path in LEVELS)
     vdd = corner_vdd(corner)
     body, patterns = lane_bench(bits, vdd, delay_code, trim_a, trim_b, stop, bias, idle_neighbours,
-                                WORD_CLOCK_PAIRS[corner])
+                                WORD_CLOCK_PAIRS[corner], CORNER_MAX_STEP.get(corner, MAX_STEP))
     return "bhalane lane\n" + netlist + _kit_text(netlist) + levels + body + ".end\n", patterns
 
 

@@ -469,3 +469,11 @@ def test_lane_instance_matches_the_slice_ports():
     # the retime flops run at 8 GHz on the data lane's supply, so the energy row charges them there
     assert re.search(r"^Xretime ck2 ck2b ck8i ck8ib ck8q ck8qb ck2w ck2wb vdd_data vss tx_clock_retime$",
                      slice_text, re.M)
+
+
+def test_step_limit_of_the_lane_deck():
+    bits = lane.victim_bits(48)
+    text, _ = lane.lane_bench(bits, VDD, 10, 32, 32, 2e-9, word_pairs=2)
+    assert re.search(r"^tran 2e-12 \S+ 0 2e-12 uic$", text, re.M)
+    text, _ = lane.lane_bench(bits, VDD, 10, 32, 32, 2e-9, word_pairs=2, max_step=1e-12)
+    assert re.search(r"^tran 1e-12 \S+ 0 1e-12 uic$", text, re.M)
