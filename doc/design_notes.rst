@@ -1198,3 +1198,17 @@ Lane at ss with doubled wires after the change
    (34 wrong, RX duty 48.2 to 49.4% at code 2). There the RX ck4 reaches demux A 46.6 to
    48.0 ps after ck rises, while ck stays high for only 53.8 to 66.9 ps at code 5. Demux A is
    not mended here.
+
+Forced start lost at ff, 105 C, 0.665 V
+   In ``make serializer`` on commit 5880882 the forced start 011 at ff, 105 C and 0.665 V came
+   out with ck1 on phase 2 instead of 6, with no bit error. The run starts from initial
+   conditions, and the ck1 divider's clock (ck2 and ck2b) began with both phases at 0 V,
+   which let its latches move. A forced divider's outputs now start at its state as well, and
+   the eight starts at that crossing then passed (commit c69951f).
+
+Time step at ff on the retimed word clock
+   The lane at ff (``signoff sim`` on commit 745a269) stopped 5.24 ns in with a time step too
+   small at the package node between the 0.1 nH inductor and its resistor, which carries no
+   capacitance. Trained codes 12, 22 and 23 on the same deck with a 1 ps step limit gave 0
+   errors of 128, a pad eye of 230.9 mV and 0.750 UI, and 689 CPU s instead of about 380.
+   The lane now takes 1 ps at ff and keeps 2 ps at tt and ss.
