@@ -1154,3 +1154,85 @@ Word lines now arrive earlier than the lane's table
    with typical, slow and fast cells, against 132.1, 191.7 and 99.2 ps in
    ``ROUTED_WORD_ARRIVAL_PS`` (same run). ``word_arrival_table`` misses by 11.5 ps until the
    lane's table takes the new figures.
+
+
+Word-stage clock
+----------------
+
+The 8:4 stage and its clock tree run on ``ck2w``, a copy of the TX divider's own ck2 retimed
+by two flops of the divider's C2MOS style (``analog/tx_clock_retime.sp``, inside
+``tx_slice``). The first flop takes ck2 on the ck8 I rise after the one that moved it, 125 ps
+later, with about 80 ps of setup. The second takes that on the following ck8 Q fall, which
+lies 218.75 ps after the first ck8 I rise because Q lags I by 31.25 ps. ck1 for the 16:8
+stage stays on the divider chain. The capturing ck4 rise at the 4:2 mux then comes
+281.25 ps plus the ck4 divider delay less the retime's clock-to-q after the ck2w edge
+(serializer bench from reset on commit 5880882, schematic, medians over both edges):
+
+============================  ============  ============  ============  =================
+Serializer bench, from reset  tt            ss            ff            ss, wires doubled
+============================  ============  ============  ============  =================
+ck8 I rise to ck4 at the mux  20.5 ps       28.1 ps       16.2 ps       37.4 ps
+ck8 Q fall to ck2w            10.2 ps       13.9 ps       8.2 ps        16.8 ps
+ck2w edge to capturing ck4    291.1 ps      295.4 ps      288.6 ps      302.1 ps
+Word lines after ck2w         129.3 ps      189.3 ps      99.3 ps       232.5 ps
+Setup / hold of the lines     161 / 76 ps   105 / 127 ps  188 / 51 ps   69 / 159 ps
+============================  ============  ============  ============  =================
+
+The routed stage's lines are stable from about 235 ps (its latest arrival at ss, 191.7 ps,
+plus 43 ps for doubled wires) to about 326 ps (the next bit's earliest arrival at ff,
+76.3 ps, plus 250 ps) after their ck2w edge. A capture at 288.6 to 302.1 ps keeps about
+37 ps of hold at ff and 67 ps of setup at ss with doubled wires, against the latches' own
+-8 and 30 ps. The flops have no reset, because ck2 is held while the dividers are in reset
+and both flops follow it within two ck8 periods.
+
+Word lines captured at the opening of their window
+   With doubled wires the lane at ss sent 48 of 128 bits wrong with a shut pad eye, while the
+   model kept 86.4 mV. The serializer bench with the lane's ck2 chain and the floorplan's
+   word-stage and ck4 loads, and the word stage on the divider's own ck2, showed why: the
+   lines changed 120 to 130, 177 to 191, 92 to 100 and 216 to 234 ps after their ck2 edge at
+   tt, ss, ff and ss with doubled wires, and the ck4 rise that closes the d latches came 229,
+   223, 233 and 216 ps after that edge. At ss with doubled wires every line changed 0 to 18 ps
+   after that rise (1.3 ps of hold on the worst line), and the stream came out one ck4 period
+   late. The old serializer bench had neither the chain nor the loads and passed. The word
+   stage now hangs on ck2w, which moves the capture into the middle of the window.
+
+A second divider for the leading ck2
+   A ck2 copy from another divider chain released by the same reset would come out of reset
+   leading or lagging by 62.5 ps, depending on where the release falls. The retime takes the
+   divider's own ck2 instead, so its phase follows ck2 from every start. With the release at
+   four places over one ck8 period the dividers left reset on either of two ck8 edges and the
+   capture stayed 291.1 ps after ck2w at tt.
+
+Serializer bench run time
+   On the kit's extracted cells the serializer bench took about 9 CPU minutes at ss for 80
+   bits, most of it in the word stage's flops. It now takes the kit's schematic cells with the
+   house wire load on their internal nets, as the lane does, sine clocks and ``pwl()``
+   sources that set no breakpoints, and a 1 ps step limit. A run costs about 2 CPU minutes.
+   With no operating point for the schematic cells it starts from initial conditions, the
+   clock and reset chains at their levels for time zero.
+
+Lane at ss with doubled wires after the change
+   On the retimed clock the lane at ss with doubled wires (``signoff sim`` on commit 5880882,
+   trained on the model at delay code 5 with the end-of-line flag, trims 20 and 22) has an
+   open pad eye of 146.5 mV and 0.672 UI, with 66.9 ps of setup and 160.6 ps of hold on the
+   word lines, but 34 of its 128 bits are wrong, every one of them a comparator A bit. An
+   ideal sampler at A's clock edges reads every bit of the far pad right. The same deck with
+   comparator A's outputs and demux A's nets saved shows A deciding every bit as the pad
+   gives it and demux A's outputs holding mostly ones, at code 5 and at code 2 alike
+   (34 wrong, RX duty 48.2 to 49.4% at code 2). There the RX ck4 reaches demux A 46.6 to
+   48.0 ps after ck rises, while ck stays high for only 53.8 to 66.9 ps at code 5. Demux A is
+   not mended here.
+
+Forced start lost at ff, 105 C, 0.665 V
+   In ``make serializer`` on commit 5880882 the forced start 011 at ff, 105 C and 0.665 V came
+   out with ck1 on phase 2 instead of 6, with no bit error. The run starts from initial
+   conditions, and the ck1 divider's clock (ck2 and ck2b) began with both phases at 0 V,
+   which let its latches move. A forced divider's outputs now start at its state as well, and
+   the eight starts at that crossing then passed (commit c69951f).
+
+Time step at ff on the retimed word clock
+   The lane at ff (``signoff sim`` on commit 745a269) stopped 5.24 ns in with a time step too
+   small at the package node between the 0.1 nH inductor and its resistor, which carries no
+   capacitance. Trained codes 12, 22 and 23 on the same deck with a 1 ps step limit gave 0
+   errors of 128, a pad eye of 230.9 mV and 0.750 UI, and 689 CPU s instead of about 380.
+   The lane now takes 1 ps at ff and keeps 2 ps at tt and ss.
