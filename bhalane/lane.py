@@ -133,12 +133,13 @@ CORNER_MAX_STEP = {"ff": 1e-12}
 DUTY_WINDOW_PERIODS = 10
 # Latest arrival (ps) of the routed 8:4 stage's word lines after its ck2 port edge, clock
 # tree included, from the flow bench's timing with the kit's typical, slow and fast cells
-# (word_arrival_*_max_ps). The flow bench prints its gap to these figures.
-ROUTED_WORD_ARRIVAL_PS = {"tt": 132.1, "ss": 191.7, "ff": 99.2}
+# (word_arrival_*_max_ps, wires as drawn, flow closed for doubled wires). The flow bench
+# prints its gap to these figures.
+ROUTED_WORD_ARRIVAL_PS = {"tt": 125.5, "ss": 180.2, "ff": 95.5}
 # Inverter pairs on the slice's retimed ck2 (ck2w) ahead of the kit-cell word stage, so that
 # its lines arrive as late as the routed stage's. A pair adds about 6.3, 8.3 and 5.1 ps at tt, ss and ff (kit-cell deck,
 # schematic), and the lane prints the arrival it gets (word_arrival_ps).
-WORD_CLOCK_PAIRS = {"tt": 14, "ss": 16, "ff": 13}
+WORD_CLOCK_PAIRS = {"tt": 13, "ss": 15, "ff": 12}
 WORD_LINES = ["d0", "d1", "d2", "d3"]
 
 LEAF_CELLS = ["clock_divider", "tx_clock_retime", "tx_mux4", "tx_mux2", "tx_predriver", "tx_driver", "pad",
