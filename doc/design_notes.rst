@@ -1236,3 +1236,16 @@ Time step at ff on the retimed word clock
    capacitance. Trained codes 12, 22 and 23 on the same deck with a 1 ps step limit gave 0
    errors of 128, a pad eye of 230.9 mV and 0.750 UI, and 689 CPU s instead of about 380.
    The lane now takes 1 ps at ff and keeps 2 ps at tt and ss.
+
+Segmented channel for the lane
+   To cut the lane's cost, the channel was generated as 8 segments of ideal coupled line (one
+   T element a mode between modal transformers, ``rel=10``) with each segment's loss lumped at
+   its centre, and held to the 352-section ladder by the channel bench: 0.18% pulse rms and a
+   0.0002 UI gap on the model's ss eye width (branch of commit ac5f0e2, ngspice and model).
+   The transistor lane at tt on it gave 0 errors of 128, a pad eye of 213.3 mV and 0.734 UI
+   and 2.57 CPU s a compared bit, about 23% less than on the ladder with the same codes. At ff
+   the same deck stopped 0.13 ns in with a time step too small at the package node, with a
+   2 ps or a 1 ps step limit, with Gear integration, with 1 pF or 10 ohm across that node
+   (direct ngspice runs of the ff lane deck to 2.5 ns), while the ladder deck ran through.
+   The cause was not found in the time available, so the lane keeps the ladder and the
+   segmented netlist is not in the tree. The attempt stands in ``ci_budget_single_ended``.
