@@ -539,3 +539,62 @@ specification and the release's figures, by reading and arithmetic.
        netlist. ``tests/test_channel.py`` compares 352 and 704 sections on the model's ss eye
        width (0.0006 UI apart), and checks that the line's resistance enters the model's swing.
        The unit suite of ``.ci/run`` on a clean clone of 934071e ran both tests.
+
+Review of the sixteen lanes, the comparator and the first margins work
+---------------------------------------------------------------------
+
+Three landings were read as a design review, with short block benches at one corner where a
+claim needed one, and an independent NumPy calculation of the refit channel. Rows 40, 42, 43,
+46 and 47 belong to the delay line's reach and to tracking, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The lane at ss with doubled wires sends 48 of 128 bits wrong. The 4:2 mux closes its d
+       latches about 230 ps after the word lines' launching ck2 edge, while the routed lines
+       arrive up to 192 ps after it at ss and doubled wires add 43 ps, so the capture sits at
+       the opening of the window. The serializer bench had neither the ck2 tree's insertion
+       nor the word stage's loads and passed.
+     - High
+     - The word stage's ck2 is the divider's own ck2 retimed on ck8 I rising and then ck8 Q
+       falling (``analog/tx_clock_retime.sp``), so the capturing ck4 rise comes 288.6 to
+       302.1 ps after the launching edge, in the middle of the 235 to 326 ps window. The
+       flow's tx_ck2 moves to that edge with a setup multicycle of 2 into the mux, and the
+       flow closes with the wire RC as drawn and doubled.
+     - The serializer bench (``make serializer``) with the lane's ck2 chain and the floorplan's
+       word-stage and ck4 loads, at tt, ss, ff, ss with doubled wires, ss 0 C and ff 105 C
+       0.665 V, from four reset releases over a ck8 period and all eight forced divider
+       starts: 0 errors of 80 bits in every case (commit c69951f, schematic), smallest setup
+       68.6 ps and hold 50.8 ps. The lane's rows ``word_setup`` and ``word_hold`` (at least
+       15 ps at tt, ss and ff): 158.4 / 78.0 ps at tt and 103.1 / 128.8 ps at ss, and 66.9 /
+       160.6 ps at ss with doubled wires. The flow's four doubled-RC slack rows (flow bench
+       on commit 0f4b5db: 16.5 ps of setup at slow and 2.6 ps of hold at fast, doubled). The
+       lane at ss with doubled wires still sends 34 bits wrong, all from comparator A's
+       demux (pending item ``lane_ss_wires_doubled``).
+   * - 45
+     - CPU figures taken on a busy machine misstate CI's cost: the same commit spent 12,592
+       CPU s in 36.3 minutes on 8 busy cores and 6,973 CPU s in 61.5 minutes on 2 idle ones.
+     - Medium
+     - CPU seconds and the 2-core time are measured on otherwise idle cores and named as such.
+       The cheaper channel netlist was tried as the first lever.
+     - The 2-core run of ``.ci/run`` on a clean clone, timed under ``taskset -c 0,1`` with
+       nothing else running (figures in the README's Running section and in pending item
+       ``ci_budget_single_ended``). The segmented channel stalled the lane at ff and is not
+       in the tree (design notes, Segmented channel for the lane).
+   * - 48
+     - A ck2 copy leading the mux's ck2 by half a ck8 period from a second divider chain
+       comes out of reset leading or lagging by 62.5 ps, depending on where the release falls.
+     - Medium
+     - The copy is the divider's own ck2 retimed on ck8 edges, and the flow's ck1-to-ck2
+       transfers are timed again on it.
+     - The serializer bench with the reset release at 0, 31, 62 and 94 ps: the capture stays
+       291.1 ps after ck2w at tt and no case errs at any of the six conditions. The flow's
+       timing report pairs the bytes launched on tx_ck1 with the next tx_ck2 fall (224.8 ps
+       of setup at slow, 77.8 ps of hold at fast).
