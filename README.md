@@ -533,48 +533,100 @@ tx_mux4 and tx_mux2 do, deserialise into the two demux outputs and feed `rtl/wor
 At every slip from 0 to 15, for PRBS7 and for the alignment word, exactly one slip of the word
 former must give the sent words, each at the index its stream position gives.
 
+The path's ck2 is not the divider's own. The 4:2 mux closes its d latches on ck4 rising, and
+the synthesised stage's lines arrive 76 to 192 ps after their ck2 port edge (ff to ss, wires as
+drawn), about 43 ps later with doubled wires, so on the divider's ck2 the capture came at the
+opening of their window. The slice therefore retimes the divider's ck2 with two C2MOS flops
+of the divider's own style (`analog/tx_clock_retime.sp`), the first on the ck8 I rise after the
+one that moved ck2 and the second on the following ck8 Q fall, and gives the copy (`ck2w`) to
+the word stage. A ck2 copy from a second divider would come out of reset leading or lagging
+by half a ck8 period, while the retimed one follows ck2 from every start. ck1 stays on the
+divider chain.
+
 In the transistor lane the path is `benches/kit_word_stage.sp`, the same XOR form in kit
-cells, behind six kit inverter pairs on ck2 that stand for the routed clock tree. Its lines
-then arrive as late as the routed stage's at each corner (see Logic flow), which the lane
-measures and prints as `word_arrival_ps`.
+cells, behind a chain of kit inverter pairs on ck2w that stands for the routed clock tree
+(`WORD_CLOCK_PAIRS` in `bhalane/lane.py`). Its lines then arrive as late as the routed stage's
+at each corner (see Logic flow), which the lane measures and prints as `word_arrival_ps`. The
+lane also prints each word line's setup and hold against the ck4 rise that captures it
+(`word_setup_min_ps`, `word_hold_min_ps`, rows `word_setup` and `word_hold`, at least 15 ps).
+
+`make serializer` runs the serializer bench (`benches/blocks/tx_serializer_tb.py`: dividers,
+retime, kit-cell word stage behind the lane's chain, 4:2 and 2:1 muxes, with the floorplan's
+word-stage and ck4 loads) at tt, ss, ff, ss with doubled wires, ss 0 C and ff 105 C 0.665 V,
+from four reset releases over one ck8 period and from all eight forced divider starts. On
+commit c69951f (schematic) every one of the 72 cases sent 80 bits without error, with the
+capture 288.6 to 302.1 ps after the ck2w edge:
+
+| Condition | ck8 I rise to ck4 at the mux | ck8 Q fall to ck2w | ck2w edge to capturing ck4 | Word lines after ck2w |
+|---|---|---|---|---|
+| tt | 20.5 ps | 10.2 ps | 291.1 ps | 129.3 ps |
+| ss | 28.1 ps | 13.9 ps | 295.4 ps | 189.3 ps |
+| ff | 16.2 ps | 8.2 ps | 288.6 ps | 99.3 ps |
+| ss, wires doubled | 37.4 ps | 16.8 ps | 302.1 ps | 232.5 ps |
+| ss 0 C | 25.6 ps | 12.5 ps | 294.0 ps | 173.3 ps |
+| ff 105 C 0.665 V | 19.4 ps | 9.9 ps | 290.4 ps | 118.5 ps |
+
+The smallest setup over those runs was 68.6 ps and the smallest hold 50.8 ps. The table's
+chain counts are those of commit c69951f, one inverter pair more at each corner than the lane
+now takes for the arrival of the flow closed for doubled wires.
 
 ## Logic flow
 
 The `flow` bench (`benches/flow.py`) takes the receive logic and the transmit word path as one
 design (`flow/bhalane_logic.sv`) through the kit's stock OpenROAD flow for asap7
 (`flow/config.mk`, LVT cells, synthesis at the slow corner, repair at slow and fast, the
-constraints read again after the clock tree with the clocks propagated). It then times the
-routed database with one Liberty corner loaded at a time, slow, fast and typical, with a 5%
-derate on cell and net delays, and prints the routing violations, the worst setup and hold
-slack at slow and fast, the derate the timer holds, and the word lines' arrival after their
-ck2 port edge. A missing tool, a failed step or a report section it cannot read fails the
+constraints read again after the clock tree with the clocks propagated). Every stage before the
+final extraction estimates its wires with the platform's RC doubled (`flow/doubled_rc.tcl`), so
+placement, the tree and repair close the logic for doubled wires as well as drawn ones. The
+bench then times the routed database with one Liberty corner loaded at a time, slow, fast and
+typical, with a 5% derate on cell and net delays. Each corner is timed on the routed extraction
+and again, in the same run, with every resistance and capacitance of that extraction doubled
+(OpenRCX `adjust_rc`). The bench prints the routing violations, the worst setup and hold slack
+at each corner and wire scale, the derate the timer holds, and the word lines' arrival after
+their ck2 port edge. A missing tool, a failed step or a report section it cannot read fails the
 bench.
+
+The word stage's ck2 is the divider's ck2 retimed on ck8 I rising and then on ck8 Q falling, so
+its edges reach the logic's tx_ck2 port about 218.75 ps after a ck4 rise at the 4:2 mux. A word
+line launched there is taken by the second ck4 rise after it, about 281 ps later, in the middle
+of its window. For example, a line launched by the ck2 rise at 218.75 ps must meet setup at the
+ck4 rise at 500 ps and hold at the one at 250 ps.
 
 | Clock or path | Constraint (`flow/constraint.sdc`, ps) |
 |---|---|
 | rx_ck2, rx_ck1 | 500 and 1000, ck1 one divider delay (12 to 23 ps) after ck2 |
 | tx_ck4 (virtual) | 250, rising where the 4:2 mux's d latches close |
-| tx_ck2, tx_ck1 | 500 and 1000, one and two divider delays after ck4 |
+| tx_ck2 | 500, rising 218.75 after ck4 rising, -11 to +11 for the retime flop's clock-to-q less the divider delay |
+| tx_ck1 | 1000, two divider delays after ck4 rising |
 | TX and RX clocks | asynchronous to each other |
-| demux bits | in 10 to 50 after rx ck2 rising, taken on ck2 falling |
-| d[3:0] to the 4:2 mux | 30 of setup and -8 of hold against ck4 rising, from the tx_mux4 window bench |
+| demux bits | in 10 to 110 after rx ck2 rising, taken on ck2 falling |
+| d[3:0] to the 4:2 mux | 30 of setup against the second ck4 rise after launch (multicycle of 2) and -8 of hold against the first, from the tx_mux4 window bench |
+| bytes from tx_ck1 | taken on the next tx_ck2 fall, as the timer pairs them by default |
 | host ports | 200 and 0 against their own ck1 |
 | derate | 0.95 early, 1.05 late |
 
-A run on 2 cores (NUM_CORES=2) took about 9 minutes and gave, with the design at 2,933 cells
-and 379 um^2:
+`signoff sim signoff/bhalane.toml flow` on commit 0f4b5db (NUM_CORES=2) took 8.3 minutes and
+802 CPU s on a machine shared with other runs, 554 of them in detailed routing. The design has
+4,310 cells and 499 um^2 (taps and ties included, fill excluded).
 
 | Figure | Slow (WC) | Fast (BC) | Typical (TC) |
 |---|---|---|---|
-| Worst setup slack | 5.3 ps | 73.0 ps | 58.1 ps |
-| Worst hold slack | 41.2 ps | 10.5 ps | 25.0 ps |
-| Word lines' arrival after ck2, earliest to latest | 137.7 to 191.7 ps | 76.3 to 99.2 ps | 98.9 to 132.1 ps |
+| Worst setup slack, wires as drawn / doubled | 23.9 / 16.5 ps | 46.3 / 42.4 ps | 38.7 / 33.3 ps |
+| Worst hold slack, wires as drawn / doubled | 39.8 / 42.2 ps | 2.8 / 2.6 ps | 15.7 / 16.7 ps |
+| Word lines' setup / hold slack at the 4:2 mux, as drawn | 60.1 / 92.6 ps | 144.8 / 37.4 ps | 114.7 / 57.7 ps |
+| Word lines' arrival after ck2, earliest to latest, as drawn | 126.9 to 180.2 ps | 71.7 to 95.5 ps | 92.0 to 125.5 ps |
+| Same with the wires doubled | 133.7 to 188.9 ps | 76.4 to 101.7 ps | 97.3 to 132.7 ps |
 
-Routing violations were 0. The tightest setup path is d[3] into the 4:2 mux launched on ck2
-falling, and the tightest hold path a word bit on tx_ck1 at fast. The lane's kit-cell stage is
-delayed to the latest arrival at each corner (`bhalane/lane.py`, `ROUTED_WORD_ARRIVAL_PS`),
-and the project rows `word_arrival_table` (flow) and `word_arrival_match` (lane) hold the
-table to the routed figures and the lane to the table.
+Routing violations were 0. The tightest setup check at slow is tx_reset's recovery at the 8:4
+stage's rising-edge registers, because a reset released up to 100 ps after a tx ck1 rise must
+recover before the retimed ck2 rises. The word lines keep 60.1 ps of setup at slow (51.4 ps with
+doubled wires, d[3] launched on ck2 falling). The tightest hold check is tx_reset's removal at a
+16:8 register at fast (2.8 ps), and with doubled wires rx_reset's at the register block
+(2.6 ps). The bytes reach the 8:4 stage with 224.8 ps of setup at slow and 77.8 ps of hold at
+fast. The lane's kit-cell stage is delayed to the latest arrival at each corner
+(`bhalane/lane.py`, `ROUTED_WORD_ARRIVAL_PS`, now the figures of this run), and the project rows
+`word_arrival_table` (flow) and `word_arrival_match` (lane) hold the table to the routed figures
+and the lane to the table.
 
 ## Planted faults
 
