@@ -571,8 +571,9 @@ claim needed one, and an independent NumPy calculation of the refit channel. Row
      - The serializer bench (``make serializer``) with the lane's ck2 chain and the floorplan's
        word-stage and ck4 loads, at tt, ss, ff, ss with doubled wires, ss 0 C and ff 105 C
        0.665 V, from four reset releases over a ck8 period and all eight forced divider
-       starts: 0 errors of 80 bits in every case (commit c69951f, schematic), smallest setup
-       68.6 ps and hold 50.8 ps. The lane's rows ``word_setup`` and ``word_hold`` (at least
+       starts: 0 errors of 80 bits in every case (commit 5880882, schematic), smallest setup
+       68.6 ps and hold 50.8 ps, and the ck1 phase of one forced start at ff 105 C mended in
+       commit c69951f. The lane's rows ``word_setup`` and ``word_hold`` (at least
        15 ps at tt, ss and ff): 158.4 / 78.0 ps at tt and 103.1 / 128.8 ps at ss, and 66.9 /
        160.6 ps at ss with doubled wires. The flow's four doubled-RC slack rows (flow bench
        on commit 0f4b5db: 16.5 ps of setup at slow and 2.6 ps of hold at fast, doubled). The

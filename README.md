@@ -554,8 +554,11 @@ lane also prints each word line's setup and hold against the ck4 rise that captu
 retime, kit-cell word stage behind the lane's chain, 4:2 and 2:1 muxes, with the floorplan's
 word-stage and ck4 loads) at tt, ss, ff, ss with doubled wires, ss 0 C and ff 105 C 0.665 V,
 from four reset releases over one ck8 period and from all eight forced divider starts. On
-commit c69951f (schematic) every one of the 72 cases sent 80 bits without error, with the
-capture 288.6 to 302.1 ps after the ck2w edge:
+commit 5880882 (schematic) all 72 cases sent 80 bits without error and 71 passed. The forced
+start 011 at ff 105 C 0.665 V came out with ck1 on the wrong phase, because its divider's clock
+began with both phases at 0 V; with the forced divider's outputs starting at its state
+(commit c69951f) the eight starts at that crossing passed. The capture came 288.6 to 302.1 ps
+after the ck2w edge:
 
 | Condition | ck8 I rise to ck4 at the mux | ck8 Q fall to ck2w | ck2w edge to capturing ck4 | Word lines after ck2w |
 |---|---|---|---|---|
@@ -566,8 +569,8 @@ capture 288.6 to 302.1 ps after the ck2w edge:
 | ss 0 C | 25.6 ps | 12.5 ps | 294.0 ps | 173.3 ps |
 | ff 105 C 0.665 V | 19.4 ps | 9.9 ps | 290.4 ps | 118.5 ps |
 
-The smallest setup over those runs was 68.6 ps and the smallest hold 50.8 ps. The table's
-chain counts are those of commit c69951f, one inverter pair more at each corner than the lane
+The smallest setup over those runs was 68.6 ps and the smallest hold 50.8 ps. The runs'
+chain counts are those of commit 5880882, one inverter pair more at each corner than the lane
 now takes for the arrival of the flow closed for doubled wires.
 
 ## Logic flow
