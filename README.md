@@ -369,6 +369,7 @@ miss stands in `signoff/pending` (`lane_ss_wires_doubled`).
 | Block | File | Subcircuit ports |
 |---|---|---|
 | Divider /2 | `analog/clock_divider.sp` | ck ckb rst q qb |
+| Word-stage clock retime | `analog/tx_clock_retime.sp` | ck2 ck2b ck8i ck8ib ck8q ck8qb ck2w ck2wb |
 | 4:2 latch mux | `analog/tx_mux4.sp` | d0 d1 d2 d3 ck4 ck4b q0 q1 |
 | 2:1 latch mux | `analog/tx_mux2.sp` | d0 d1 ck8 ck8b q |
 | Pre-driver | `analog/tx_predriver.sp` | a pu_n pd |
