@@ -599,3 +599,24 @@ claim needed one, and an independent NumPy calculation of the refit channel. Row
        291.1 ps after ck2w at tt and no case errs at any of the six conditions. The flow's
        timing report pairs the bytes launched on tx_ck1 with the next tx_ck2 fall (224.8 ps
        of setup at slow, 77.8 ps of hold at fast).
+   * - 44
+     - The comparator's tail is in triode: with the switch on and the inputs at 0.175 V it has
+       about 60 mV across it at tt and 50 mV at ss, four times the bench current moves its
+       current by only 24 to 36%, and tt to ss moves it by -31%. The trim's mV per code then
+       follows supply and temperature, and the trim misses its range at ss 0 C and its step at
+       ff 105 C 0.665 V.
+     - Medium
+     - A replica of the tail, switch and pair at the evaluation headroom that sets bias_cmp,
+       kept slow and decoupled, with the comparator bench printing the tail current at 10, 20
+       and 40 uA of bench current at every corner and crossing.
+     - Not built yet. Pending item ``comparator_tail_triode``; the trim rows at the crossings
+       stand as ``trim_range_ss_cold`` and ``trim_step_ff_hot_low_supply``.
+   * - 49
+     - At a fixed current the pair's I/gm still rises 1.28 to 1.39 times from 0 to 105 C,
+       while six bits of at most 2.9 mV with the recorded DNL allow about 1.25 between the
+       weakest and the strongest condition.
+     - Medium
+     - The trim DAC's upper bits thermometer-coded, so the largest step stays within about 5%
+       of the mean, and the comparator bench printing the mV per code at 0 and 105 C. The
+       re-trim in the scheduled window belongs to tracking.
+     - Not built yet. Pending item ``comparator_tail_triode``.
