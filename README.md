@@ -416,6 +416,15 @@ project's machines and is not part of this repository. `make test` also needs Yo
 OpenROAD with OpenROAD-flow-scripts and its asap7 platform in `$FLOW_HOME`, for the `flow`
 bench. `signoff run` prints its verdict on its last line, and only `SIGNOFF PASS` is signed off.
 
+`.ci/run` calls `make test`. On a clean clone of commit 9d7eff4 with an empty HOME and
+`CI=true`, pinned to two cores (`taskset -c 0,1`), it took 72.2 minutes (unit tests 2.2,
+sign-off spec 59.8, faults 10.1) and ended `SIGNOFF OPEN bhalane (not signed off): 3 passed;
+open: spec`, with the three open rows in `signoff/pending`. For its first 17 minutes a
+`make lane` and another bench ran on other cores of the machine. The lane there cost 3.28,
+2.99 and 6.30 CPU s a compared bit at tt, ss and ff. `make lane` on a clean clone with an
+empty HOME installed the Python packages, left the stamp and ran the tt lane: 0 errors of 128
+bits, pad eye 205.7 mV and 0.766 UI (schematic).
+
 | Command | What it does |
 |---|---|
 | `make lane CORNER=tt` | the whole transistor lane at one corner through `signoff sim` |
