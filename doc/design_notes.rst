@@ -380,7 +380,9 @@ Trim reach at the crossed corners
       doubled wires.
 
    A bias whose current rises at low temperature, so that the pair's current over gm stays
-   put, would be the next step; it was not built.
+   put, would be the next step; it was not built. On the slice-wired bench behind the 30-fin
+   switch (below) the range at ss and 0 C is -52.8/+47.8 mV and the largest step at ff,
+   105 C and 0.665 V is 2.87 mV, within its row.
 
 Trim search lost the planted slip
    With 0.6 mV brackets, which the trim DAC bench needs on the 8/4-fin latch, a bracket that
@@ -394,6 +396,73 @@ SR latch history in a trip search
    Trips from a search started at the operating point scattered by up to 0.6 mV at ss,
    because the output latch's state there varied from run to run. The trim DAC bench pulls
    q low until evaluation starts, so every decision follows a 0.
+
+Trim bench in front of the switch
+   The trim DAC bench drove the comparator's ``in`` straight from the pad's 25 ohm source and
+   its reference straight from vref, and read the first decision after an operating point. In
+   the slice every comparator sees the pad through ``rx_input_switch``, and there code 63
+   tripped at +58.76 mV at ss and +59.97 mV at tt (comparator B), against at least +60 mV
+   (``trim_dac`` bench in its current form on the 10-fin switch, schematic). The bench now
+   wires both comparators as ``rx_slice`` does: the pad strap, both switches in data mode,
+   the shared bias and vref, ck and ckb from ``rx_clock_buffer`` and a demux input on each
+   output. Three things in the old bench's way of reading a trip were worth up to 0.6 mV
+   each at ss, and the bench avoids them:
+
+   - The first decision after an operating point trips about 0.6 mV above one made on a
+     running clock, because the switches have no kick left to settle and the comparator bias
+     (``bias_cmp``) sits about 1 mV below its running level for the first ten cycles.
+   - The other comparator on the shared strap moves A's trip by 0.43 mV (A with B's switch
+     on a pad of its own, bisection at ss).
+   - At ss a decision near the trip is still felt two cycles later: with one clear decision
+     between measured ones, the steps scattered by about +-0.07 mV. Two clear decisions
+     (5 mV below the level measured) before each measured one leave the steps smooth to
+     about 0.01 mV.
+
+   The bench therefore runs one transient on a steady clock, measures A at every code and B
+   at codes 0 and 63, and places each trip inside its 1.2 mV bracket from the two ends' latch
+   resolve times. In a trial run a linear read of lp - ln, as the old bench made, put code 56
+   at ss 0.58 mV low, because one end lay within 0.01 mV of the trip and its latch stayed
+   small until the other's had saturated. B's DAC is A's: in runs that walked B through every code too (30-fin
+   switch, schematic), B's steps followed A's within 0.04 mV at tt and ss and 0.07 mV at ff,
+   and B's largest step lay 0.02 mV above A's at tt and below it at ss and ff. A run costs
+   160 to 240 CPU seconds.
+
+Kick through the NMOS pass gates
+   The input pair kicks ``in`` and ``ref`` at every clock edge, and each kick settles through
+   its NMOS gate in the switch while the comparator integrates. At code 63 the input sits
+   60 mV above vref, where the series gate's overdrive is smaller than the reference gate's,
+   so the two kicks settle apart and pull the trip toward vref. Taking the switch out gave
+   +62.4 mV at ss (bisection, schematic). The series, shunt and reference gates now have
+   30, 30 and 33 fins, three times as many as before, so both kicks have settled alike: code
+   63 trips at +61.8, +61.2 and +70.8 mV at tt, ss and ff and the series pole at ss moved from
+   58 to 147 GHz (``trim_dac`` and ``input_switch_tb.sp``, schematic). Tried on the way:
+
+   1. Transmission gates, a 60-fin PMOS beside each NMOS gate: +63.4 mV at ss, but the PMOS
+      sits near threshold at 0.2 V, where its conductance follows its threshold closely. With
+      12 mV of mismatch on it the offset sigma at ss rose from 21.1 to 22.9 mV and the reach
+      margin fell from 2.68 to 2.44 sigma, the mean code-32 trip reached 2.47 mV at ff, and
+      the trained instant moved from 6.57 to 7.39 ps off the eye centre at tt (offset and
+      model benches, schematic). It was left out.
+   2. 20 and 22 fins: +60.6 mV at ss, too little margin.
+
+   With the 30-fin gates the offset bench gives a reach margin of 2.71, 2.58 and 3.17 sigma
+   and a mean code-32 trip of 1.06, 0.76 and 1.78 mV at tt, ss and ff, the model bench puts
+   the trained instant 5.87, 2.46 and 5.22 ps from the eye centre, and the calibration trip
+   stays within 0.98 mV of data mode (``signoff sim`` of offset, model and calibration on the
+   same cells, schematic).
+
+Trim top with doubled wires behind the switch
+   With doubled wires the top of the trim falls short: +59.1 mV at tt and +57.7 mV at ss on
+   the 30-fin switch (+57.4 and +55.5 mV on the 10-fin one), and +59.5 mV at ss with passives
+   -15%. Doubled wires take about 6% off the DAC's reach, because every integration node
+   carries 0.15 fF more next to about 3 fF of DAC. Switch sizes tried at ss with doubled wires
+   (``trim_dac`` bench, schematic): transmission gates with 40 and 60 PMOS fins gave +59.0
+   and +59.6 mV, and 10 NMOS with 80 PMOS fins +59.96 mV, with the largest step at ff rising
+   to 2.863 mV. The DAC itself is at its limit: the reach at ss with doubled wires over the
+   largest step at ff with wires as drawn must be at least 60/2.9 = 20.7 for any scaling of
+   the DAC to meet both rows, and it is 20.4 here (57.7 mV over 2.825 mV), with steps that
+   fall from 2.8 to 2.1 mV across the codes at ff. A DAC whose steps are more even would free
+   the margin; it was not built, and the row stands in ``signoff/pending``.
 
 Offset search on a changing DAC
    A trip-curve case written while the DAC file changed kept code 10 where its own curve

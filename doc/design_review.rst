@@ -87,8 +87,9 @@ Plan review
      - Trim range shrinks below +-60 mV at ff, where the mV per code is lowest.
      - Medium
      - The DAC reaches +-60 mV at the corner where it is smallest.
-     - The ``trim_dac`` bench (``benches/blocks/trim_dac_tb.sp``) finds the trip at all 64
-       codes at every corner with wire_scale 1 and 2, held by the project rows ``trim_low``,
+     - The ``trim_dac`` bench (``benches/trim_dac.py``) finds comparator A's trip at all 64
+       codes and B's at codes 0 and 63, both behind their input switches as in the slice, at
+       every corner with wire_scale 1 and 2, held by the project rows ``trim_low``,
        ``trim_high``, ``trim_monotonic`` and ``trim_step``. The ``offset`` bench trims 40
        mismatched comparators at every corner (rows ``offset_trimmed``, ``offset_samples``,
        ``mismatch_sigma`` and ``offset_beyond_reach``). It also prints the mean and sigma of
@@ -206,14 +207,14 @@ who had no part in it. Row 24 belongs to the release work, and says so until the
        both modes at every corner, and the project row ``calibration_trip`` holds the shift
        within 2 mV: 0.78, 0.59 and 0.68 mV at tt, ss and ff (schematic).
    * - 14
-     - ``trim_dac_tb.sp`` at ff with wire_scale 2 gives -52.1/+46.5 mV against +-60 mV, because
+     - The trim DAC bench at ff with wire_scale 2 gave -52.1/+46.5 mV against +-60 mV, because
        each bit's weight rests on a floating bottom plate and its wire load.
      - High
      - Bit weights that do not rest on floating plates, or a range sized for doubled wires.
      - Each bit is now a PMOS capacitor whose plate an inverter drives to vdd or vss, 2 fins
-       a code, so no plate floats. The ``trim_dac`` bench gives -62.8/+61.6 mV at ss with
-       wire_scale 2 (the smallest range) and 2.84 mV as the largest step (ff, wire_scale 1),
-       every step positive. The offset bench at ff with wire_scale 2 trims all 40 mismatched
+       a code, so no plate floats. Behind the input switch the ``trim_dac`` bench gives
+       -62.7/+57.7 mV at ss with wire_scale 2 (the smallest range, pending row ``trim_high``)
+       and 2.83 mV as the largest step (ff, wire_scale 1), every step positive. The offset bench at ff with wire_scale 2 trims all 40 mismatched
        comparators to within 2.0 mV, where the old DAC left two beyond reach.
    * - 15
      - A data step swept against the clock shows the comparator sampling 7.5, 10.3 and 5.8 ps
@@ -603,14 +604,13 @@ claim needed one, and an independent NumPy calculation of the refit channel. Row
      - The comparator's tail is in triode: with the switch on and the inputs at 0.175 V it has
        about 60 mV across it at tt and 50 mV at ss, four times the bench current moves its
        current by only 24 to 36%, and tt to ss moves it by -31%. The trim's mV per code then
-       follows supply and temperature, and the trim misses its range at ss 0 C and its step at
-       ff 105 C 0.665 V.
+       follows supply and temperature, and the trim misses its range at ss 0 C.
      - Medium
      - A replica of the tail, switch and pair at the evaluation headroom that sets bias_cmp,
        kept slow and decoupled, with the comparator bench printing the tail current at 10, 20
        and 40 uA of bench current at every corner and crossing.
-     - Not built yet. Pending item ``comparator_tail_triode``; the trim rows at the crossings
-       stand as ``trim_range_ss_cold`` and ``trim_step_ff_hot_low_supply``.
+     - Not built yet. Pending item ``comparator_tail_triode``; the trim range at ss 0 C stands
+       as ``trim_range_ss_cold``.
    * - 49
      - At a fixed current the pair's I/gm still rises 1.28 to 1.39 times from 0 to 105 C,
        while six bits of at most 2.9 mV with the recorded DNL allow about 1.25 between the
@@ -620,3 +620,9 @@ claim needed one, and an independent NumPy calculation of the refit channel. Row
        of the mean, and the comparator bench printing the mV per code at 0 and 105 C. The
        re-trim in the scheduled window belongs to tracking.
      - Not built yet. Pending item ``comparator_tail_triode``.
+   * - 50
+     - Behind the NMOS input switch code 63 trips at +58.8 mV at ss, since the kicks on in and
+       ref settle apart.
+     - Medium
+     - 30/33-fin gates.
+     - ``trim_dac`` bench, slice wiring: +61.2 mV at ss; doubled wires pending.

@@ -250,7 +250,7 @@ the whole table to `doc/wire_sweep.md`. The run below is `make wires` on commit 
 | Eye-centre code A / B | tt | 7 / 8 | **31 / 0** | 4 to 27 |
 | Eye-centre code A / B | ss | 16 / 18 | 4 / 5 | 4 to 27 |
 | Eye-centre code A / B | ff | 24 / 25 | 15 / 17 | 4 to 27 |
-| Trim range, code 0 / 63 | ss | -67.7 / +63.9 mV | -63.9 / +60.6 mV | beyond +-60 mV |
+| Trim range, code 0 / 63 | ss | -67.1 / +61.2 mV | -62.7 / **+57.7 mV** | beyond +-60 mV |
 | Offset after trim, 40 comparators | ss | 1.50 mV | 1.75 mV | at most 10 mV |
 | Trim reach margin, 40 comparators | ss | 2.68 sigma | 2.51 sigma | at least 3.5 sigma |
 
@@ -258,8 +258,10 @@ On commit d27fe01 the lane and model benches stopped at ss with doubled wires: t
 figures found code 25 deciding 1 at -7.44 mV and 0 at -5.06 mV, because the latch kept part
 of its last decision. With 2-fin latch resets the comparator figures now run there (trip after
 a 0 less trip after a 1: -0.49 and +0.15 mV for A and B, comparator figures at ss with
-wire_scale 2, schematic), and the comparator, trim and offset rows above are runs on the
-current comparator (commit 06f7865's cells). The lane and model were not run again at ss with
+wire_scale 2, schematic), and the comparator and offset rows above are runs on commit
+06f7865's cells. The trim row is the `trim_dac` bench behind the 30-fin input switch (`signoff
+sim signoff/bhalane.toml trim_dac --at wire_scale=1,2`, schematic), which puts code 63 at
++59.1 mV at tt and +57.7 mV at ss with doubled wires; that miss stands in `signoff/pending`. The lane and model were not run again at ss with
 doubled wires. The delay line's span falls below 40 ps at ff, and at tt the sampling bench
 puts the two comparators' centres at the two ends of the line (31 and 0), so the doubled
 clock-path load moves the centre past a whole UI of the line there. Everything else holds.
@@ -306,27 +308,27 @@ Runs on commit d27fe01, schematic:
 | Delay-line step / span | 2.78 / 72.7 ps | 1.54 / 43.1 ps | 2.18 / 57.3 ps | 1.95 / 54.6 ps |
 | Calibration trip shift | 0.59 mV | 0.59 mV | 0.39 mV | 0.68 mV |
 | Comparator, 10 mV resolved | 37.9 ps | 30.8 ps | 39.4 ps | 25.8 ps |
-| Trim range, code 0 / 63 | **-52.9 / +49.5 mV** | -78.1 / +74.6 mV | -68.9 / +64.9 mV | -75.9 / +71.8 mV |
-| Trim largest step | 1.89 mV | **2.91 mV** | 2.52 mV | 2.82 mV |
+| Trim range, code 0 / 63 | **-52.8 / +47.8 mV** | -77.4 / +72.5 mV | -68.4 / +62.2 mV | -74.9 / +69.9 mV |
+| Trim largest step | 1.86 mV | 2.87 mV | 2.43 mV | 2.77 mV |
 
-The calibration, comparator and trim rows are runs on the current comparator (commit 06f7865's
-cells, with the trim_dac bench of the commit after it), through `signoff sim` at each
-crossing; the other rows are the runs on commit d27fe01. The trim DAC bench at every crossing
-with wire loads as drawn and doubled (schematic):
+The calibration and comparator rows are runs on commit 06f7865's cells through `signoff sim`
+at each crossing, and the other rows are the runs on commit d27fe01. The trim rows are the
+`trim_dac` bench behind the 30-fin input switch (`signoff sim` with `--at`, schematic), at
+every crossing with wire loads as drawn and doubled:
 
 | Crossing | Code 0 / 63, wires x1 | Largest step, x1 | Code 0 / 63, wires x2 | Largest step, x2 |
 |---|---|---|---|---|
-| ss, 0 C | **-52.9 / +49.5 mV** | 1.89 mV | **-50.0 / +46.9 mV** | 1.78 mV |
-| ff, 105 C, 0.665 V | -78.1 / +74.6 mV | **2.91 mV** | -75.6 / +72.2 mV | 2.80 mV |
-| ss, passives -15% | -68.9 / +64.9 mV | 2.52 mV | -65.9 / +62.3 mV | 2.40 mV |
-| ff, passives +15% | -75.9 / +71.8 mV | 2.82 mV | -72.5 / +68.7 mV | 2.67 mV |
+| ss, 0 C | **-52.8 / +47.8 mV** | 1.86 mV | **-49.7 / +45.1 mV** | 1.74 mV |
+| ff, 105 C, 0.665 V | -77.4 / +72.5 mV | 2.87 mV | -74.7 / +70.1 mV | 2.73 mV |
+| ss, passives -15% | -68.4 / +62.2 mV | 2.43 mV | -65.0 / **+59.5 mV** | 2.31 mV |
+| ff, passives +15% | -74.9 / +69.9 mV | 2.77 mV | -71.6 / +66.9 mV | 2.62 mV |
 
-Three rows miss at the crossings, and each stands in `signoff/pending`. The trim DAC reaches
-only -52.9/+49.5 mV at ss and 0 C, and its largest step is 2.91 mV at ff, 105 C and 0.665 V,
-against +-60 and 2.9 mV. Its mV per code follows the input pair's current over gm, which
-rises with temperature, so the two crossings lie 1.5 times apart where the rows leave about
-1.25; the three attempts are in `doc/design_notes.rst` (Trim reach at the crossed corners).
-At ss with passives -15% and doubled wires the bench now runs (-65.9/+62.3 mV). On commit
+The trim DAC reaches only -52.8/+47.8 mV at ss and 0 C, against +-60 mV, and stands in
+`signoff/pending`. Its mV per code follows the input pair's current over gm, which rises with
+temperature, so the cold and hot crossings lie about 1.5 times apart; the three attempts are
+in `doc/design_notes.rst` (Trim reach at the crossed corners). At ff, 105 C and 0.665 V the
+largest step is 2.87 mV, within the 2.9 mV row. At ss with passives -15% and doubled wires
+code 63 falls short like the locked ss corner with doubled wires. On commit
 d27fe01, before the clock tree, the eye centre moved to codes 28/29 at ss with passives -15% and
 to 13/14 at ff with passives +15%; the figures on the tree follow the table. Every block works at
 every crossing: the serializer, demux, receiver, clock path and driver benches ran at all four
@@ -650,12 +652,12 @@ project, and must turn a passing row into a failing one.
 |---|---|---|---|
 | `floorplan_slice_row.patch` | the slice on the core side of the bump field | `model_eye_width_slow` | 0 UI at ss (pad eye 9.6 mV) |
 | `predriver_pullup_fins.patch` | the pull-up branch's last PMOS at 7 fins, not 72 | `model_eye_width_slow` | 0.145 UI at ss (pad fall 68.5 ps) |
-| `trim_dac_bit4_node.patch` | bit 4's xp capacitor on xn | `trim_monotonic` | smallest step -33.1, -33.1, -37.8 mV at tt, ss, ff |
+| `trim_dac_bit4_node.patch` | bit 4's xp capacitor on xn | `trim_monotonic` | smallest step -32.7, -32.3, -37.3 mV at tt, ss, ff |
 | `prbs_checker_tap.patch` | the checker's PRBS7 tap on bit 4, not 5 | `logic_failures` | 11 of 46 cases failed |
 
 The figures are from runs of the row's bench on a patched copy (schematic, and model for the
 eye). The design notes give the arithmetic that chose each slip. The trim-DAC slip is aimed at
-the short trim_dac bench (about 4 minutes on 2 cores for its six runs) rather than the offset
+the trim_dac bench (six runs of 160 to 240 CPU seconds) rather than the offset
 bench, which it also failed on an earlier comparator (45.0, 46.3, 41.3 mV at tt, ss, ff) at six
 times the cost. Both slips that close the
 model's eye do so at ss only, where it is narrowest, so they are aimed at the project row
