@@ -114,6 +114,83 @@ Rcal cal_source cal 1k
     return text
 
 
+def read_decision(side):
+    """Control lines that set `decision` to 1 where the side's SR output holds q above qb at
+    the last point before the pause."""
+    return ["let npoints = length(time)",
+            f"let q_trace = v(q_{side})",
+            f"let qb_trace = v(qb_{side})",
+            "let decision = 0",
+            "if q_trace[npoints - 1] > qb_trace[npoints - 1]",
+            "  let decision = 1",
+            "end"]
+
+
+def take_decision(side, level):
+    """Control lines that close the side's bracket on a decision just made at `level`."""
+    return ["if decision > 0",
+            f"  let hi_{side} = {level}",
+            f"  let hashi_{side} = 1",
+            "else",
+            f"  let lo_{side} = {level}",
+            f"  let haslo_{side} = 1",
+            "end"]
+
+
+def file_trip(side, slope_limits):
+    """Control lines that file `middle` as the side's trip at its code: the step from the code
+    before, kept under the code's lowest set bit, and the mean slope since code 0, held within
+    slope_limits (V a code)."""
+    s = side
+    return [f"if code_{s} > 0",
+            f"  let j = lowest[code_{s}]",
+            f"  let steps_{s}[j] = middle - last_{s}",
+            f"  let known_{s}[j] = 1",
+            f"  let mean_{s} = (middle - first_{s})/code_{s}",
+            f"  if mean_{s} < {slope_limits[0]}",
+            f"    let mean_{s} = {slope_limits[0]}",
+            "  end",
+            f"  if mean_{s} > {slope_limits[1]}",
+            f"    let mean_{s} = {slope_limits[1]}",
+            "  end",
+            "else",
+            f"  let first_{s} = middle",
+            "end",
+            f"let last_{s} = middle"]
+
+
+def paused_search(first_pauses, stop, max_step, step_a, step_b, max_cycles, saved):
+    """Control lines of one transient that pauses once a cycle for A and then for B, runs each
+    side's step lines at its pause, and ends once both set done_a and done_b; then writes
+    trips.raw and prints search_done and unresolved."""
+    lines = [f"let pause_a = {first_pauses[0]:.6e}",
+             f"let pause_b = {first_pauses[1]:.6e}",
+             "let cycle = 0",
+             "stop when time > $&pause_a",
+             f"tran 0.5p {stop:.6e} 0 {max_step}",
+             f"while cycle < {max_cycles}"]
+    lines += ["  " + line for line in step_a]
+    lines += ["  delete all", "  stop when time > $&pause_b", "  resume"]
+    lines += ["  " + line for line in step_b]
+    lines += [f"  let pause_a = pause_a + {PERIOD:.6e}", f"  let pause_b = pause_b + {PERIOD:.6e}",
+              "  let cycle = cycle + 1",
+              "  if done_a*done_b > 0",
+              f"    let cycle = {max_cycles}",
+              "  else",
+              "    delete all",
+              "    stop when time > $&pause_a",
+              "    resume",
+              "  end",
+              "end",
+              f"write trips.raw {saved}",
+              "let search_done = done_a*done_b",
+              "let unresolved = unresolved_a + unresolved_b",
+              "print search_done unresolved",
+              "rusage totcputime",
+              ".endc"]
+    return lines
+
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 

@@ -226,21 +226,7 @@ def _side_step(side):
         "  end",
         "  if advance > 0",
         f"    let middle = (lo_{s} + hi_{s})/2",
-        f"    if code_{s} > 0",
-        f"      let j = lowest[code_{s}]",
-        f"      let steps_{s}[j] = middle - last_{s}",
-        f"      let known_{s}[j] = 1",
-        f"      let mean_{s} = (middle - first_{s})/code_{s}",
-        f"      if mean_{s} < {SLOPE_LIMITS[0]}",
-        f"        let mean_{s} = {SLOPE_LIMITS[0]}",
-        "      end",
-        f"      if mean_{s} > {SLOPE_LIMITS[1]}",
-        f"        let mean_{s} = {SLOPE_LIMITS[1]}",
-        "      end",
-        "    else",
-        f"      let first_{s} = middle",
-        "    end",
-        f"    let last_{s} = middle",
+        *["    " + line for line in bench.file_trip(s, SLOPE_LIMITS)],
         f"    if code_{s} < {CODES - 1}",
         f"      let code_{s} = code_{s} + 1",
         *bits,
@@ -293,31 +279,9 @@ def search_control():
     lines = [".control", f"save {saved_vectors()}", _lowest_bits()]
     for side in bench.SIDES:
         lines += _side_state(side) + [f"alter vshift_{side} dc = $&v_{side}"]
-    lines += [f"let pause_a = {bench.edge_time('a', 0) + PAUSE_AFTER_EDGE:.6e}",
-              f"let pause_b = {bench.edge_time('b', 0) + PAUSE_AFTER_EDGE:.6e}",
-              "let cycle = 0",
-              "stop when time > $&pause_a",
-              f"tran 0.5p {stop:.6e} 0 {MAX_STEP}"]
-    lines.append(f"while cycle < {MAX_CYCLES}")
-    lines += ["  " + line for line in _side_step("a")]
-    lines += ["  delete all", "  stop when time > $&pause_b", "  resume"]
-    lines += ["  " + line for line in _side_step("b")]
-    lines += [f"  let pause_a = pause_a + {bench.PERIOD:.6e}", f"  let pause_b = pause_b + {bench.PERIOD:.6e}",
-              "  let cycle = cycle + 1",
-              "  if done_a*done_b > 0",
-              f"    let cycle = {MAX_CYCLES}",
-              "  else",
-              "    delete all",
-              "    stop when time > $&pause_a",
-              "    resume",
-              "  end",
-              "end"]
-    lines += [f"write trips.raw {saved_vectors()}",
-              "let search_done = done_a*done_b",
-              "let unresolved = unresolved_a + unresolved_b",
-              "print search_done unresolved",
-              "rusage totcputime",
-              ".endc"]
+    pauses = [bench.edge_time(side, 0) + PAUSE_AFTER_EDGE for side in bench.SIDES]
+    lines += bench.paused_search(pauses, stop, MAX_STEP, _side_step("a"), _side_step("b"), MAX_CYCLES,
+                                 saved_vectors())
     return "\n".join(lines) + "\n"
 
 

@@ -257,13 +257,7 @@ def _search_step(s):
     """One bisection decision; on the last one, files the trip and moves to the next slot."""
     return [
         f"let cycles_{s} = cycles_{s} + 1",
-        "if decision > 0",
-        f"  let hi_{s} = v_{s}",
-        f"  let hashi_{s} = 1",
-        "else",
-        f"  let lo_{s} = v_{s}",
-        f"  let haslo_{s} = 1",
-        "end",
+        *bench.take_decision(s, f"v_{s}"),
         "let finished = 0",
         f"let closed = haslo_{s}*hashi_{s}",
         "if closed > 0",
@@ -305,13 +299,7 @@ def _side_step(s):
     """Lines run at one comparator's pause, while it is in reset after a decision."""
     return [
         f"* comparator {s.upper()}",
-        "let npoints = length(time)",
-        f"let q_trace = v(q_{s})",
-        f"let qb_trace = v(qb_{s})",
-        "let decision = 0",
-        "if q_trace[npoints - 1] > qb_trace[npoints - 1]",
-        "  let decision = 1",
-        "end",
+        *bench.read_decision(s),
         f"if phase_{s} eq 0",
         # the first decision starts from the operating point, where the SR latch may sit either way
         f"  let phase_{s} = 1",

@@ -175,13 +175,7 @@ def _search_step(s):
     last_code = {"a": f"code_a < {CODES - 1}", "b": "code_b eq 0"}[s]
     return [
         f"let measured_{s} = measured_{s} + 1",
-        "if decision > 0",
-        f"  let hi_{s} = v_{s}",
-        f"  let hashi_{s} = 1",
-        "else",
-        f"  let lo_{s} = v_{s}",
-        f"  let haslo_{s} = 1",
-        "end",
+        *bench.take_decision(s, f"v_{s}"),
         f"let closed = haslo_{s}*hashi_{s}",
         "let advance = 0",
         "if closed > 0",
@@ -200,21 +194,7 @@ def _search_step(s):
         f"    let unresolved_{s} = unresolved_{s} + 1",
         "  end",
         f"  let middle = (lo_{s} + hi_{s})/2",
-        f"  if code_{s} > 0",
-        f"    let j = lowest[code_{s}]",
-        f"    let steps_{s}[j] = middle - last_{s}",
-        f"    let known_{s}[j] = 1",
-        f"    let mean_{s} = (middle - first_{s})/code_{s}",
-        f"    if mean_{s} < {SLOPE_LIMITS[0]}",
-        f"      let mean_{s} = {SLOPE_LIMITS[0]}",
-        "    end",
-        f"    if mean_{s} > {SLOPE_LIMITS[1]}",
-        f"      let mean_{s} = {SLOPE_LIMITS[1]}",
-        "    end",
-        "  else",
-        f"    let first_{s} = middle",
-        "  end",
-        f"  let last_{s} = middle",
+        *["  " + line for line in bench.file_trip(s, SLOPE_LIMITS)],
         f"  if {last_code}",
         *["    " + line for line in (["let code_a = code_a + 1"] if s == "a" else [])],
         *["    " + line for line in _next_code(s)],
@@ -258,13 +238,7 @@ def _side_step(s):
     index = bench.SIDES.index(s)
     return [
         f"* comparator {s.upper()}",
-        "let npoints = length(time)",
-        f"let q_trace = v(q_{s})",
-        f"let qb_trace = v(qb_{s})",
-        "let decision = 0",
-        "if q_trace[npoints - 1] > qb_trace[npoints - 1]",
-        "  let decision = 1",
-        "end",
+        *bench.read_decision(s),
         f"if searching eq {index}",
         f"  if measuring_{s} > 0",
         *["    " + line for line in _search_step(s)],
@@ -298,32 +272,9 @@ def search_control():
     lines = [".control", f"save {saved_vectors()}", comparator_figures._lowest_bits()]
     lines += _side_state("a", WARM_CYCLES) + _side_state("b", 0)
     lines += ["let searching = 0", "let span_a = 0",
-              f"let level = {VREF + FIRST_LEVEL - CONDITION}", "alter vpad dc = $&level",
-              f"let pause_a = {pause_time('a', 0):.6e}",
-              f"let pause_b = {pause_time('b', 0):.6e}",
-              "let cycle = 0",
-              "stop when time > $&pause_a",
-              f"tran 0.5p {stop:.6e} 0 {MAX_STEP}"]
-    lines.append(f"while cycle < {MAX_CYCLES}")
-    lines += ["  " + line for line in _side_step("a")]
-    lines += ["  delete all", "  stop when time > $&pause_b", "  resume"]
-    lines += ["  " + line for line in _side_step("b")]
-    lines += [f"  let pause_a = pause_a + {PERIOD:.6e}", f"  let pause_b = pause_b + {PERIOD:.6e}",
-              "  let cycle = cycle + 1",
-              "  if done_a*done_b > 0",
-              f"    let cycle = {MAX_CYCLES}",
-              "  else",
-              "    delete all",
-              "    stop when time > $&pause_a",
-              "    resume",
-              "  end",
-              "end"]
-    lines += [f"write trips.raw {saved_vectors()}",
-              "let search_done = done_a*done_b",
-              "let unresolved = unresolved_a + unresolved_b",
-              "print search_done unresolved",
-              "rusage totcputime",
-              ".endc"]
+              f"let level = {VREF + FIRST_LEVEL - CONDITION}", "alter vpad dc = $&level"]
+    lines += bench.paused_search([pause_time(side, 0) for side in bench.SIDES], stop, MAX_STEP,
+                                 _side_step("a"), _side_step("b"), MAX_CYCLES, saved_vectors())
     return "\n".join(lines) + "\n"
 
 
