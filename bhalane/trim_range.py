@@ -1,14 +1,13 @@
 """Trip against trim code of both nominal comparators in data mode, wired as in rx_slice.
 
 Both comparators sit behind their input switches on the pad strap, share rx_bias and vref,
-and take ck and ckb from rx_clock_buffer. The trips of all 64 codes come from one transient
-that pauses once a cycle for each comparator, while it is in reset, and moves the pad (and
-that comparator's code) before its next clock edge. The pad is shared and a comparator
-integrates for about 40 ps at ss, so the comparators are searched one after the other: A
-while B decides on A's levels, then B. A code is left once its decisions bracket the trip
-within 0.6 mV, and the trip is placed inside the bracket from the latch's differential
-voltage, read where both bracketing cycles still regenerate linearly. A code without such a
-read fails the run rather than taking the bracket's middle.
+and take ck and ckb from rx_clock_buffer. One transient on a steady clock pauses once a cycle
+for each comparator, while it is in reset, and moves the pad (and that comparator's code)
+before its next clock edge. The pad is shared and a comparator integrates for about 40 ps at
+ss, so the comparators are searched one after the other: A at every code while B decides on
+A's levels, then B at codes 0 and 63. Each measured decision follows two clear decisions made
+below it. A code is left once its decisions bracket the trip within 1.2 mV, and the trip is
+placed inside the bracket from the times at which the two ends' latches resolve.
 
     python3 -m bhalane.trim_range --corner ss
 """

@@ -224,7 +224,7 @@ layer, or if two blocks overlap.
 | Clock tree level 4 (16) | M8/M9 shielded, 1 um | 55.0 um | 22.1 ohm | 19.1 fF |
 
 The slice is 10,051 um^2 on the TX die, of which 10,000 um^2 is the 100 pF of driver decap, and
-359 um^2 on the RX die with a 120 um^2 placeholder for the receive logic (`make floorplan`).
+362 um^2 on the RX die with a 120 um^2 placeholder for the receive logic (`make floorplan`).
 
 The planted floorplan fault (`tests/faults/floorplan_slice_row.patch`) places the slice on the
 core side of the bump field. Its pad straps grow to about 475 um (735 fF on each TX strap),
