@@ -381,7 +381,7 @@ Trim reach at the crossed corners
 
    A bias whose current rises at low temperature, so that the pair's current over gm stays
    put, would be the next step; it was not built. On the slice-wired bench behind the 30-fin
-   switch (below) the range at ss and 0 C is -52.8/+47.8 mV and the largest step at ff,
+   switch (below) the range at ss and 0 C is -52.8/+47.7 mV and the largest step at ff,
    105 C and 0.665 V is 2.87 mV, within its row.
 
 Trim search lost the planted slip
@@ -425,7 +425,7 @@ Trim bench in front of the switch
    small until the other's had saturated. B's DAC is A's: in runs that walked B through every code too (30-fin
    switch, schematic), B's steps followed A's within 0.04 mV at tt and ss and 0.07 mV at ff,
    and B's largest step lay 0.02 mV above A's at tt and below it at ss and ff. A run costs
-   160 to 240 CPU seconds.
+   130 to 240 CPU seconds.
 
 Kick through the NMOS pass gates
    The input pair kicks ``in`` and ``ref`` at every clock edge, and each kick settles through
@@ -445,24 +445,25 @@ Kick through the NMOS pass gates
       model benches, schematic). It was left out.
    2. 20 and 22 fins: +60.6 mV at ss, too little margin.
 
-   With the 30-fin gates the offset bench gives a reach margin of 2.71, 2.58 and 3.17 sigma
-   and a mean code-32 trip of 1.06, 0.76 and 1.78 mV at tt, ss and ff, the model bench puts
-   the trained instant 5.87, 2.46 and 5.22 ps from the eye centre, and the calibration trip
-   stays within 0.98 mV of data mode (``signoff sim`` of offset, model and calibration on the
-   same cells, schematic).
+   With the 30-fin gates the offset bench gives a reach margin of 2.71, 2.59 and 3.17 sigma
+   and a mean code-32 trip of 1.04, 0.70 and 1.81 mV at tt, ss and ff, the model bench puts
+   the trained instant 5.87, 3.08 and 5.21 ps from the eye centre, and the calibration trip
+   stays within 0.98 mV of data mode (``.ci/run`` on commit 4293a09, schematic). The attempts
+   above ran on the floorplan loads before the larger gates grew the slice.
 
 Trim top with doubled wires behind the switch
    With doubled wires the top of the trim falls short: +59.1 mV at tt and +57.7 mV at ss on
    the 30-fin switch (+57.4 and +55.5 mV on the 10-fin one), and +59.5 mV at ss with passives
    -15%. Doubled wires take about 6% off the DAC's reach, because every integration node
    carries 0.15 fF more next to about 3 fF of DAC. Switch sizes tried at ss with doubled wires
-   (``trim_dac`` bench, schematic): transmission gates with 40 and 60 PMOS fins gave +59.0
-   and +59.6 mV, and 10 NMOS with 80 PMOS fins +59.96 mV, with the largest step at ff rising
-   to 2.863 mV. The DAC itself is at its limit: the reach at ss with doubled wires over the
-   largest step at ff with wires as drawn must be at least 60/2.9 = 20.7 for any scaling of
-   the DAC to meet both rows, and it is 20.4 here (57.7 mV over 2.825 mV), with steps that
-   fall from 2.8 to 2.1 mV across the codes at ff. A DAC whose steps are more even would free
-   the margin; it was not built, and the row stands in ``signoff/pending``.
+   (``trim_dac`` bench on the floorplan loads of commit ead900b, schematic): transmission gates
+   with 40 and 60 PMOS fins gave +59.0 and +59.6 mV, and 10 NMOS with 80 PMOS fins +59.96 mV,
+   with the largest step at ff rising to 2.863 mV. The DAC itself is at its limit: the reach
+   at ss with doubled wires over the largest step at ff with wires as drawn must be at least
+   60/2.9 = 20.7 for any scaling of the DAC to meet both rows, and it is 20.4 here (57.7 mV
+   over 2.83 mV), with steps that fall from 2.8 to 2.1 mV across the codes at ff. A DAC whose
+   steps are more even would free the margin; it was not built, and the row stands in
+   ``signoff/pending``.
 
 Offset search on a changing DAC
    A trip-curve case written while the DAC file changed kept code 10 where its own curve

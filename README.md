@@ -38,60 +38,60 @@ mux from the kit-cell word stage delayed to the routed 8:4 stage's arrival.
 
 The table holds every row of the specification and the project's own rows at the corners
 where each applies, as `python3 -m bhalane.datasheet --table` prints them from the values of
-`.ci/run` on a clean clone of commit 934071e (empty HOME, cores 3 to 7). Its spec check ended
-`OPEN` with 56 of 59 items; the three open items are `offset_reach_sigma` (three recorded
-attempts), `centring_in_time` and `sampling_instant_lane`, each in `signoff/pending`, and
-`doc/signoff_values.csv` records the run's values for the datasheet. Rows with wire loads
-doubled are shown as drawn. With doubled wires the trim rows give -65.1 / +61.1, -63.9 / +60.6
-and -74.7 / +70.5 mV at codes 0 / 63, and the clock tree's taps swing at least 101.6% of vdd
-with duty from 49.65 to 51.49% (worst at ss).
+`.ci/run` on a clean clone of commit 4293a09 (empty HOME, `CI=true`, two cores). Its spec check
+ended `OPEN` with 61 of 65 items; the four open items are `offset_reach_sigma` (three recorded
+attempts), `centring_in_time`, `sampling_instant_lane` and `trim_high` (with doubled wires),
+each in `signoff/pending`, and `doc/signoff_values.csv` records the run's values for the
+datasheet. Rows with wire loads doubled are shown as drawn. With doubled wires the trim rows
+give -64.4 / +59.1, -62.7 / **+57.7** and -73.2 / +68.4 mV at codes 0 / 63, and the clock
+tree's taps swing at least 101.6% of vdd with duty from 49.65 to 51.49% (worst at ss).
 
 | Figure | Unit | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors with neighbours switching | bits | at most 0 | 0 | 0 | 0 | lane, schematic |
 | PRBS7 bits compared | bits | at least 127 | 128 | 128 | 128 | lane, schematic |
 | Neighbour drivers switching their own patterns |  | at least 15 | 15 | 15 | 15 | lane, schematic |
-| Eye height at the receiver pad | mV | at least 80 at ss |  | 164.3 |  | lane, schematic |
+| Eye height at the receiver pad | mV | at least 80 at ss |  | 162.6 |  | lane, schematic |
 | Eye width at the receiver pad | UI | at least 0.5 at ss |  | 0.7188 |  | lane, schematic |
-| Offset after trim, worst over the mismatch run | mV | at most 10 | 1.946 | 1.5 | 1.423 | offset, schematic |
+| Offset after trim, worst over the mismatch run | mV | at most 10 | 1.317 | 1.5 | 2 | offset, schematic |
 | Comparators trimmed in the mismatch run |  | at least 40 | 40 | 40 | 40 | offset, schematic |
 | Sigma of the threshold offsets drawn | mV | 11.5 to 12.5 | 11.8 | 11.8 | 11.8 | offset, schematic |
-| Offset before trim, worst over the mismatch run (reported) | mV | reported | 57.42 | 56.2 | 58.62 | offset, schematic |
-| Largest delay-line step | ps | at most 3 at ss |  | 2.921 |  | delay, schematic |
+| Offset before trim, worst over the mismatch run (reported) | mV | reported | 58.67 | 58.42 | 59.69 | offset, schematic |
+| Largest delay-line step | ps | at most 3 at ss |  | 2.922 |  | delay, schematic |
 | Delay-line span, code 0 to 31 | ps | at least 40 at ff |  |  | 40.88 | delay, schematic |
-| Smallest delay-line step (monotonic when not negative) | ps | at least 0 | 1.465 | 1.478 | 1.132 | delay, schematic |
-| Driver supply ripple, all neighbours switching | mV | at most 40 | 12.94 | 11.24 | 13.94 | lane, schematic |
-| Estimated eye height at 1e-12, 16 lanes, crosstalk and droop | mV | at least 30 | 158.6 | 95.42 | 169.2 | model bench, model |
-| Estimated eye width at 1e-12, 16 lanes, crosstalk and droop | UI | at least 0.4 | 0.5853 | 0.4667 | 0.5937 | model bench, model |
+| Smallest delay-line step (monotonic when not negative) | ps | at least 0 | 1.467 | 1.478 | 1.132 | delay, schematic |
+| Driver supply ripple, all neighbours switching | mV | at most 40 | 13.02 | 11.24 | 13.92 | lane, schematic |
+| Estimated eye height at 1e-12, 16 lanes, crosstalk and droop | mV | at least 30 | 158.6 | 93.84 | 170.6 | model bench, model |
+| Estimated eye width at 1e-12, 16 lanes, crosstalk and droop | UI | at least 0.4 | 0.5855 | 0.4626 | 0.5956 | model bench, model |
 | Training failures of the logic on the model |  | at most 0 | 0 | 0 | 0 | model bench, RTL on the model |
-| Model against transistors, pad eye height | % | at most 20 | 9.181 | 11.82 | 7.235 | lane, schematic |
-| Data lane and a sixteenth of the clock lane | pJ/bit | at most 0.9 at tt; at most 0.55 at tt | 0.249 |  |  | lane, schematic |
-| Time to resolve 10 mV | ps | at most 45 at ss |  | 40.56 |  | comparator, schematic |
+| Model against transistors, pad eye height | % | at most 20 | 9.457 | 11.77 | 4.769 | lane, schematic |
+| Data lane and a sixteenth of the clock lane | pJ/bit | at most 0.9 at tt; at most 0.55 at tt | 0.2494 |  |  | lane, schematic |
+| Time to resolve 10 mV | ps | at most 45 at ss |  | 40.52 |  | comparator, schematic |
 | Driver pull-up impedance (reported) | ohm | reported | 49.74 | 64.17 | 40.22 | driver, schematic |
 | Driver pull-down impedance (reported) | ohm | reported | 49.99 | 60.79 | 41.76 | driver, schematic |
 | Failed cases of the logic bench around the model |  | at most 0 at tt | 0 |  |  | logic bench, RTL in Icarus |
 | Cases run by the logic bench |  | at least 6 at tt | 93 |  |  | logic bench, RTL in Icarus |
 | Unknown outputs after reset in Icarus |  | at most 0 at tt | 0 |  |  | logic bench, RTL in Icarus |
 | Routing violations in the stock flow |  | at most 0 at tt | 0 |  |  | flow bench, routed logic in OpenROAD |
-| Setup slack, slow corner, 5% derate | ps | at least 0 at tt | 6.086 |  |  | flow bench, routed logic in OpenROAD |
-| Hold slack, slow corner, 5% derate | ps | at least 0 at tt | 41.76 |  |  | flow bench, routed logic in OpenROAD |
-| Setup slack, fast corner, 5% derate | ps | at least 0 at tt | 82.13 |  |  | flow bench, routed logic in OpenROAD |
-| Hold slack, fast corner, 5% derate | ps | at least 0 at tt | 8.738 |  |  | flow bench, routed logic in OpenROAD |
+| Setup slack, slow corner, 5% derate | ps | at least 0 at tt | 23.93 |  |  | flow bench, routed logic in OpenROAD |
+| Hold slack, slow corner, 5% derate | ps | at least 0 at tt | 39.79 |  |  | flow bench, routed logic in OpenROAD |
+| Setup slack, fast corner, 5% derate | ps | at least 0 at tt | 46.27 |  |  | flow bench, routed logic in OpenROAD |
+| Hold slack, fast corner, 5% derate | ps | at least 0 at tt | 2.809 |  |  | flow bench, routed logic in OpenROAD |
 | Timing derate applied in the flow | % | at least 5 at tt | 5 |  |  | flow bench, routed logic in OpenROAD |
-| Comparator trip in calibration mode against data mode, both comparators | mV | at most 2 | 0.586 | 0.586 | 0.781 | calibration, schematic |
+| Comparator trip in calibration mode against data mode, both comparators | mV | at most 2 | 0.488 | 0.684 | 0.977 | calibration, schematic |
 | Delay code whose sampling instant lies nearest the pad-eye centre, comparator A | code | 4 to 27 | 25 | 25 | 6 | sampling, schematic |
-| Delay code whose sampling instant lies nearest the pad-eye centre, comparator B | code | 4 to 27 | 26 | 26 | 8 | sampling, schematic |
+| Delay code whose sampling instant lies nearest the pad-eye centre, comparator B | code | 4 to 27 | 26 | 26 | 7 | sampling, schematic |
 | Eye-centre delay code of the lane nearest the clock receiver (d6), worse of A and B | code | 4 to 27 | 26 | 26 | 6 | sampling, schematic |
 | Eye-centre delay code of the lane farthest from the clock receiver (d15), worse of A and B | code | 4 to 27 | 26 | 26 | 6 | sampling, schematic |
 | Lowest clock swing at a lane's tap, share of vdd | % | at least 90 | 104.9 | 103.4 | 106.1 | tree, schematic |
 | Lowest clock duty cycle at a lane's tap | % | at least 48 | 49.73 | 49.64 | 50.24 | tree, schematic |
 | Highest clock duty cycle at a lane's tap | % | at most 52 | 49.73 | 49.64 | 50.24 | tree, schematic |
-| Lowest RX clock duty cycle over the compared bits | % | at least 48 | 50.08 | 49.29 | 49.48 | lane, schematic |
-| Highest RX clock duty cycle over the compared bits | % | at most 52 | 50.33 | 50.23 | 49.6 | lane, schematic |
-| Gap between where the lane's comparators sample and the sampling map's instant at the trained code, larger of A and B | step | at most 1 | 0.9038 | 1.449 | 1.701 | lane, schematic |
+| Lowest RX clock duty cycle over the compared bits | % | at least 48 | 50.13 | 49.41 | 49.73 | lane, schematic |
+| Highest RX clock duty cycle over the compared bits | % | at most 52 | 50.35 | 50.31 | 49.86 | lane, schematic |
+| Gap between where the lane's comparators sample and the sampling map's instant at the trained code, larger of A and B | step | at most 1 | 0.8696 | 1.424 | 1.636 | lane, schematic |
 | Driver supply ripple, the RTL's own PRBS15 stream on each of the 16 lanes, model | mV | at most 40 | 23.97 | 18.96 | 30.07 | model bench, model |
 | Driver supply ripple, every lane sending the same PRBS15 stream in phase, model (reported) | mV | reported | 41.55 | 30.45 | 56.81 | model bench, model |
-| Sampling instant at the trained code against the centre of its 1e-12 eye, worse comparator, model | ps | at most 4 | 6.566 | 3.069 | 4.832 | model bench, model |
+| Sampling instant at the trained code against the centre of its 1e-12 eye, worse comparator, model | ps | at most 4 | 5.868 | 3.075 | 5.209 | model bench, model |
 | Victim insertion loss at 8 GHz, ngspice ladder | dB | -4.2 to -3.8 | -3.999 | -3.999 | -3.999 | channel bench, model and ngspice ladder |
 | Far-end coupling from line 1 at 8 GHz, ngspice ladder | dB | -25 to -23 | -24.01 | -24.01 | -24.01 | channel bench, model and ngspice ladder |
 | Far-end coupling from line 3 at 8 GHz, ngspice ladder | dB | -25 to -23 | -24.01 | -24.01 | -24.01 | channel bench, model and ngspice ladder |
@@ -100,41 +100,44 @@ with duty from 49.65 to 51.49% (worst at ss).
 | Series inductance the skin branches add at 100 MHz, share of ch_l | % | at most 20 | 16.92 | 16.92 | 16.92 | channel bench, model and ngspice ladder |
 | Loss tangent G/(omega C) of the victim's shunt admittance per metre at 8 GHz, line table |  | at most 0.02 | 0.018 | 0.018 | 0.018 | channel bench, model and ngspice ladder |
 | Rms difference between the ngspice and model victim pulses, share of the peak | % | at most 1 | 0.0781 | 0.0781 | 0.0781 | channel bench, model and ngspice ladder |
-| Comparator trip at trim code 0 | mV | at most -60 | -68.07 | -67.75 | -77.08 | trim_dac, schematic |
-| Comparator trip at trim code 63 | mV | at least 60 | 63.71 | 63.91 | 72.68 | trim_dac, schematic |
-| Smallest trip step between neighbouring trim codes | mV | at least 0 | 1.901 | 1.9 | 2.103 | trim_dac, schematic |
-| Largest trip step between neighbouring trim codes | mV | at most 2.9 | 2.49 | 2.467 | 2.874 | trim_dac, schematic |
+| Comparator trip at trim code 0 | mV | at most -60 | -67.5 | -67.12 | -76.05 | trim_dac, schematic |
+| Comparator trip at trim code 63 | mV | at least 60 | 61.79 | 61.18 | 70.76 | trim_dac, schematic |
+| Smallest trip step between neighbouring trim codes | mV | at least 0 | 1.857 | 1.856 | 2.055 | trim_dac, schematic |
+| Largest trip step between neighbouring trim codes | mV | at most 2.9 | 2.446 | 2.404 | 2.829 | trim_dac, schematic |
 | Comparators of the mismatch run whose trim walk reaches code 0 or 63 without a flip, which fails calibration |  | at most 0 | 0 | 0 | 0 | offset, schematic |
-| Mean code-32 trip over the mismatch run, data mode | mV | -2 to 2 | 0.699 | 0.1588 | 1.616 | offset, schematic |
-| Trim reach beyond the mean code-32 trip on the nearer side, in the larger of the sample and sensitivity sigmas |  | at least 3.5 | 2.722 | 2.678 | 3.181 | offset, schematic |
-| Largest gap between the routed word lines' latest arrival and the lane's table, over the three Liberty corners | ps | at most 5 at tt | 0.786 |  |  | flow bench, routed logic in OpenROAD |
-| Gap between the word lines' latest arrival in the lane and the routed stage's | ps | at most 10 | 0.2861 | 0.3761 | 3.549 | lane, schematic |
+| Mean code-32 trip over the mismatch run, data mode | mV | -2 to 2 | 1.038 | 0.7006 | 1.812 | offset, schematic |
+| Trim reach beyond the mean code-32 trip on the nearer side, in the larger of the sample and sensitivity sigmas |  | at least 3.5 | 2.707 | 2.594 | 3.166 | offset, schematic |
+| Setup slack, slow corner, 5% derate, routed wire resistance and capacitance doubled | ps | at least 0 at tt | 16.48 |  |  | flow bench, routed logic in OpenROAD |
+| Hold slack, slow corner, 5% derate, routed wire resistance and capacitance doubled | ps | at least 0 at tt | 42.21 |  |  | flow bench, routed logic in OpenROAD |
+| Setup slack, fast corner, 5% derate, routed wire resistance and capacitance doubled | ps | at least 0 at tt | 42.42 |  |  | flow bench, routed logic in OpenROAD |
+| Hold slack, fast corner, 5% derate, routed wire resistance and capacitance doubled | ps | at least 0 at tt | 2.57 |  |  | flow bench, routed logic in OpenROAD |
+| Largest gap between the routed word lines' latest arrival and the lane's table, over the three Liberty corners | ps | at most 5 at tt | 0.044 |  |  | flow bench, routed logic in OpenROAD |
+| Gap between the word lines' latest arrival in the lane and the routed stage's | ps | at most 10 | 0.5523 | 3.463 | 0.7535 | lane, schematic |
+| Smallest time from a word line's change to the next ck4 rise at the 4:2 mux, over the compared bits | ps | at least 15 | 164.2 | 110.7 | 193.1 | lane, schematic |
+| Smallest time from a ck4 rise at the 4:2 mux to the next change of a word line, over the compared bits | ps | at least 15 | 72.28 | 121.3 | 45.9 | lane, schematic |
 
 | Other figures | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Trained delay code, trims A and B | 24; 21, 23 | 25; 21, 23 | 12; 22, 23 | model bench, logic on the model |
-| Early / late margin to each comparator's 1e-12 eye at that code, A and B (`margin_*_ps`) | 13.3 / 23.5, 11.7 / 24.9 ps | 13.5 / 15.8, 11.5 / 17.7 ps | 23.4 / 13.8, 22.1 / 15.0 ps | model bench, model |
-| The model's own centre code, and its worse centring error | 27; 1.10 ps | 26; 0.70 ps | 9; 0.88 ps | model bench, model |
-| The map's sampling instant at that code on the lane's clock pad, after the pad-eye centre (A, B; `map_instant_*_ps`) | -5.9, -5.1 ps | -4.5, -4.6 ps | 4.0, 5.2 ps | lane and sampling map, schematic |
-| Where A and B sample in the lane at that code, after the pad-eye centre (`sampling_instant_*_ps`) | -4.3, -6.7 ps | -1.1, -4.2 ps | 5.5, 2.9 ps | lane, schematic |
-| Eye at 1e-12 at ss with the copper at 105 C (`eye_*_hot_copper_*`) |  | 84.1 mV, 0.439 UI |  | model bench, model |
+| Trained delay code, trims A and B | 24; 21, 22 | 25; 21, 23 | 13; 21, 23 | model bench, logic on the model |
+| Early / late margin to each comparator's 1e-12 eye at that code, A and B (`margin_*_ps`) | 13.3 / 23.3, 12.6 / 24.3 ps | 13.7 / 15.3, 11.4 / 17.5 ps | 23.9 / 13.5, 22.8 / 14.4 ps | model bench, model |
+| The model's own centre code, and its worse centring error | 27; 0.53 ps | 26; 0.70 ps | 9; 1.27 ps | model bench, model |
+| The map's sampling instant at that code on the lane's clock pad, after the pad-eye centre (A, B; `map_instant_*_ps`) | -5.6, -4.4 ps | -4.0, -4.5 ps | 5.2, 6.7 ps | lane and sampling map, schematic |
+| Where A and B sample in the lane at that code, after the pad-eye centre (`sampling_instant_*_ps`) | -4.1, -5.9 ps | -0.7, -4.0 ps | 6.8, 4.6 ps | lane, schematic |
+| Eye at 1e-12 at ss with the copper at 105 C (`eye_*_hot_copper_*`) |  | 82.6 mV, 0.434 UI |  | model bench, model |
 | Clock tree delay from the receiver's output to every tap, wires as drawn / doubled | 30.2 / 45.8 ps | 45.4 / 66.6 ps | 21.8 / 32.6 ps | tree, schematic |
 | Lowest leaf swing ahead of the local buffers, wires as drawn / doubled | 102 / 98% | 100 / 82% | 103 / 101% | tree, schematic |
-| Word lines' latest arrival after ck2, lane / routed | 132.4 / 131.4 ps | 192.1 / 190.9 ps | 102.7 / 98.6 ps | lane, schematic; flow bench |
+| Word lines' latest arrival after ck2, lane / routed | 126.1 / 125.5 ps | 183.7 / 180.2 ps | 94.8 / 95.5 ps | lane, schematic; flow bench |
 | Energy, data lane plus a sixteenth of the clock lane and tree | 0.249 pJ/bit | 0.203 pJ/bit | 0.305 pJ/bit | lane, schematic |
-| Lane CPU time per compared bit, under the tool on 5 cores | 6.13 s | 5.96 s | 6.97 s | lane, same run |
+| Lane CPU time per compared bit, under the tool on 2 cores | 3.23 s | 3.09 s | 5.64 s | lane, same run |
 
-The run above (`.ci/run` with CI=true and an empty HOME on a clean clone of commit 934071e,
-under `taskset -c 3-7` while two other runs used three of the machine's cores) ended `SIGNOFF
-OPEN` with 56 of 59 spec items (3,264 s) and 4 of 4 faults (726 s), and took 73.1 minutes of
-wall time and 18,080 CPU s, about 150 minutes of a 2-core machine. The largest CPU costs printed
-by the benches of that run are the flow (1,969 s), the sampling map (2,456 s over the three
-corners), the offset bench (2,411 s), the lane's transients (2,438 s) and the delay bench
-(813 s); the lane's and the model's own block benches come on top. A run on 2 cores (`taskset
--c 0,1`) of the same commit was started beside it and, after 105 minutes, had finished the lane,
-offset, delay, model and calibration benches and one corner of the sampling map, with the rest
-of the sampling map, the flow, the shorter benches and the faults still to run; it was
-stopped there. The single-ended configuration is therefore far over the 65 minutes it must
+The run above (`.ci/run` with `CI=true` and an empty HOME on a clean clone of commit 4293a09,
+pinned to two cores with `taskset -c 0,1` while nothing else ran) ended `SIGNOFF OPEN` with 61
+of 65 spec items (3,634 s) and 4 of 4 faults (1,242 s), and took 83.6 minutes of wall time.
+The largest CPU costs printed by its benches are the lane's transients (1,532 s over the three
+corners), the offset bench (1,004 s), the trim DAC bench (911 s over its six runs), the
+sampling map (901 s), the flow (740 s) and the delay bench (302 s); the lane's and the model's
+own block benches come on top. The trim DAC bench runs again under its planted fault, which
+takes most of the faults' time. The single-ended configuration is over the 65 minutes it must
 come down to, which stands in `signoff/pending` (`ci_budget_single_ended`).
 
 The clock tree is balanced in its netlist, so the nearest and farthest lanes (d6 and d15) map
@@ -162,25 +165,25 @@ fixed seeds, A and B, 12 mV of threshold sigma on every comparator, trim DAC and
 and prints the figures below. The sigma is taken twice: over the 40 code-32 trips, and from
 each device's sensitivity (one 2 mV threshold shift at a time, combined at 12 mV a device). The
 margin uses the larger of the two and the smallest reach over the run, and the die yield is an
-estimate from a Gaussian fit, for the 32 comparators of a 16-lane die. Runs of the offset bench
-on commit 06f7865's cells at each corner (schematic):
+estimate from a Gaussian fit, for the 32 comparators of a 16-lane die. The offset bench of the
+run above (commit 4293a09, schematic) at each corner:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Mean code-32 trip, data mode | 0.70 mV | 0.16 mV | 1.62 mV | within 2 mV |
-| Sigma of the 40 code-32 trips | 20.83 mV | 21.09 mV | 20.78 mV | |
-| Sigma from device sensitivities | 17.73 mV | 18.16 mV | 17.73 mV | |
-| of which the input pair, and the latch, DAC and switch | 16.46, 6.58 mV | 16.14, 8.33 mV | 16.65, 6.11 mV | |
-| Smallest reach above and below code 32 | 56.0, 62.1 mV | 56.5, 56.7 mV | 64.5, 69.5 mV | |
-| Reach margin on the nearer side | 2.72 sigma | 2.68 sigma | 3.18 sigma | at least 3.5 |
-| Estimated 32-comparator dies with every comparator in reach | 85.6% | 79.0% | 96.0% | about 98.5% |
-| Comparators beyond reach, worst residual after trim | 0, 1.95 mV | 0, 1.50 mV | 0, 1.42 mV | 0, 10 mV |
+| Mean code-32 trip, data mode | 1.04 mV | 0.70 mV | 1.81 mV | within 2 mV |
+| Sigma of the 40 code-32 trips | 21.07 mV | 21.57 mV | 21.04 mV | |
+| Sigma from device sensitivities | 17.93 mV | 18.45 mV | 17.88 mV | |
+| of which the input pair, and the latch, DAC and switch | 16.68, 6.57 mV | 16.42, 8.40 mV | 16.82, 6.07 mV | |
+| Smallest reach above and below code 32 | 56.0, 62.1 mV | 56.6, 56.7 mV | 64.9, 68.4 mV | |
+| Reach margin on the nearer side | 2.71 sigma | 2.59 sigma | 3.17 sigma | at least 3.5 |
+| Estimated 32-comparator dies with every comparator in reach | 84.4% | 75.7% | 95.2% | about 98.5% |
+| Comparators beyond reach, worst residual after trim | 0, 1.32 mV | 0, 1.50 mV | 0, 2.00 mV | 0, 10 mV |
 
 The margin row misses and stands in `signoff/pending` with three recorded attempts. The 20
 seeds draw high: their input pairs alone give 18.9 mV at ss where 12 mV a device predicts
 16.1 mV. And a comparator far from zero trims where the input's common mode has moved the
-tail's current, so its reach is shorter than the trim_dac bench's 62 and 69 mV from code 32 at
-ss. `doc/design_notes.rst` (Calibration yield) gives the attempts and the arithmetic.
+tail's current, so its reach is shorter than the trim_dac bench's 60.0 and 68.6 mV from code 32
+at ss (comparator A). `doc/design_notes.rst` (Calibration yield) gives the attempts and the arithmetic.
 
 ## Floorplan
 
@@ -259,9 +262,9 @@ figures found code 25 deciding 1 at -7.44 mV and 0 at -5.06 mV, because the latc
 of its last decision. With 2-fin latch resets the comparator figures now run there (trip after
 a 0 less trip after a 1: -0.49 and +0.15 mV for A and B, comparator figures at ss with
 wire_scale 2, schematic), and the comparator and offset rows above are runs on commit
-06f7865's cells. The trim row is the `trim_dac` bench behind the 30-fin input switch (`signoff
-sim signoff/bhalane.toml trim_dac --at wire_scale=1,2`, schematic), which puts code 63 at
-+59.1 mV at tt and +57.7 mV at ss with doubled wires; that miss stands in `signoff/pending`. The lane and model were not run again at ss with
+06f7865's cells. The trim row is the `trim_dac` bench behind the 30-fin input switch in the
+`.ci/run` of commit 4293a09 (schematic), which puts code 63 at +59.1 mV at tt and +57.7 mV at
+ss with doubled wires; that miss stands in `signoff/pending`. The lane and model were not run again at ss with
 doubled wires. The delay line's span falls below 40 ps at ff, and at tt the sampling bench
 puts the two comparators' centres at the two ends of the line (31 and 0), so the doubled
 clock-path load moves the centre past a whole UI of the line there. Everything else holds.
@@ -308,22 +311,22 @@ Runs on commit d27fe01, schematic:
 | Delay-line step / span | 2.78 / 72.7 ps | 1.54 / 43.1 ps | 2.18 / 57.3 ps | 1.95 / 54.6 ps |
 | Calibration trip shift | 0.59 mV | 0.59 mV | 0.39 mV | 0.68 mV |
 | Comparator, 10 mV resolved | 37.9 ps | 30.8 ps | 39.4 ps | 25.8 ps |
-| Trim range, code 0 / 63 | **-52.8 / +47.8 mV** | -77.4 / +72.5 mV | -68.4 / +62.2 mV | -74.9 / +69.9 mV |
-| Trim largest step | 1.86 mV | 2.87 mV | 2.43 mV | 2.77 mV |
+| Trim range, code 0 / 63 | **-52.8 / +47.7 mV** | -77.3 / +72.5 mV | -68.4 / +62.2 mV | -74.8 / +69.9 mV |
+| Trim largest step | 1.87 mV | 2.87 mV | 2.43 mV | 2.77 mV |
 
 The calibration and comparator rows are runs on commit 06f7865's cells through `signoff sim`
 at each crossing, and the other rows are the runs on commit d27fe01. The trim rows are the
-`trim_dac` bench behind the 30-fin input switch (`signoff sim` with `--at`, schematic), at
-every crossing with wire loads as drawn and doubled:
+`trim_dac` bench behind the 30-fin input switch on commit 4293a09 (`signoff sim` with `--at`,
+schematic), at every crossing with wire loads as drawn and doubled:
 
 | Crossing | Code 0 / 63, wires x1 | Largest step, x1 | Code 0 / 63, wires x2 | Largest step, x2 |
 |---|---|---|---|---|
-| ss, 0 C | **-52.8 / +47.8 mV** | 1.86 mV | **-49.7 / +45.1 mV** | 1.74 mV |
-| ff, 105 C, 0.665 V | -77.4 / +72.5 mV | 2.87 mV | -74.7 / +70.1 mV | 2.73 mV |
-| ss, passives -15% | -68.4 / +62.2 mV | 2.43 mV | -65.0 / **+59.5 mV** | 2.31 mV |
-| ff, passives +15% | -74.9 / +69.9 mV | 2.77 mV | -71.6 / +66.9 mV | 2.62 mV |
+| ss, 0 C | **-52.8 / +47.7 mV** | 1.87 mV | **-49.7 / +45.1 mV** | 1.74 mV |
+| ff, 105 C, 0.665 V | -77.3 / +72.5 mV | 2.87 mV | -74.7 / +70.1 mV | 2.73 mV |
+| ss, passives -15% | -68.4 / +62.2 mV | 2.43 mV | -65.0 / **+59.5 mV** | 2.32 mV |
+| ff, passives +15% | -74.8 / +69.9 mV | 2.77 mV | -71.6 / +67.0 mV | 2.62 mV |
 
-The trim DAC reaches only -52.8/+47.8 mV at ss and 0 C, against +-60 mV, and stands in
+The trim DAC reaches only -52.8/+47.7 mV at ss and 0 C, against +-60 mV, and stands in
 `signoff/pending`. Its mV per code follows the input pair's current over gm, which rises with
 temperature, so the cold and hot crossings lie about 1.5 times apart; the three attempts are
 in `doc/design_notes.rst` (Trim reach at the crossed corners). At ff, 105 C and 0.665 V the
@@ -418,14 +421,13 @@ project's machines and is not part of this repository. `make test` also needs Yo
 OpenROAD with OpenROAD-flow-scripts and its asap7 platform in `$FLOW_HOME`, for the `flow`
 bench. `signoff run` prints its verdict on its last line, and only `SIGNOFF PASS` is signed off.
 
-`.ci/run` calls `make test`. On a clean clone of commit 9d7eff4 with an empty HOME and
-`CI=true`, pinned to two cores (`taskset -c 0,1`), it took 72.2 minutes (unit tests 2.2,
-sign-off spec 59.8, faults 10.1) and ended `SIGNOFF OPEN bhalane (not signed off): 3 passed;
-open: spec`, with the three open rows in `signoff/pending`. For its first 17 minutes a
-`make lane` and another bench ran on other cores of the machine. The lane there cost 3.28,
-2.99 and 6.30 CPU s a compared bit at tt, ss and ff. `make lane` on a clean clone with an
-empty HOME installed the Python packages, left the stamp and ran the tt lane: 0 errors of 128
-bits, pad eye 205.7 mV and 0.766 UI (schematic).
+`.ci/run` calls `make test`. On a clean clone of commit 4293a09 with an empty HOME and
+`CI=true`, pinned to two cores (`taskset -c 0,1`) with nothing else running, it took 83.6
+minutes (unit tests 2.1, sign-off spec 60.6, faults 20.7) and ended `SIGNOFF OPEN bhalane (not
+signed off): 3 passed; open: spec`, with the four open rows in `signoff/pending`. The lane there
+cost 3.23, 3.09 and 5.64 CPU s a compared bit at tt, ss and ff. On commit 9d7eff4, `make lane`
+on a clean clone with an empty HOME installed the Python packages, left the stamp and ran the
+tt lane: 0 errors of 128 bits, pad eye 205.7 mV and 0.766 UI (schematic).
 
 | Command | What it does |
 |---|---|
@@ -443,6 +445,7 @@ bits, pad eye 205.7 mV and 0.766 UI (schematic).
 | `python3 benches/blocks/clock_pad_shape_tb.py --corner tt --lane FOLDER --codes D A B` | the slice's clock path with its pad forced to a lane run's averaged far clock pad wave |
 | `signoff sim signoff/bhalane.toml tree --corner ss --at wire_scale=2` | the clock tree bench at one corner and wire scale |
 | `python3 -m bhalane.offset_sensitivity --corner ss` | the offset sigma from each device's threshold sensitivity, each device's share listed on stderr |
+| `signoff sim signoff/bhalane.toml trim_dac --corner ss --at wire_scale=2` | both comparators' trip against trim code behind their input switches at one corner and wire scale, comparator A's curve on stderr |
 
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -650,13 +653,13 @@ project, and must turn a passing row into a failing one.
 
 | Fault | Slip | Row that catches it | Figure on the patched copy |
 |---|---|---|---|
-| `floorplan_slice_row.patch` | the slice on the core side of the bump field | `model_eye_width_slow` | 0 UI at ss (pad eye 9.6 mV) |
-| `predriver_pullup_fins.patch` | the pull-up branch's last PMOS at 7 fins, not 72 | `model_eye_width_slow` | 0.145 UI at ss (pad fall 68.5 ps) |
-| `trim_dac_bit4_node.patch` | bit 4's xp capacitor on xn | `trim_monotonic` | smallest step -32.7, -32.3, -37.3 mV at tt, ss, ff |
-| `prbs_checker_tap.patch` | the checker's PRBS7 tap on bit 4, not 5 | `logic_failures` | 11 of 46 cases failed |
+| `floorplan_slice_row.patch` | the slice on the core side of the bump field | `model_eye_width_slow` | 0 UI at ss (pad eye 13.5 mV) |
+| `predriver_pullup_fins.patch` | the pull-up branch's last PMOS at 7 fins, not 72 | `model_eye_width_slow` | 0.120 UI at ss (pad eye 72.1 mV) |
+| `trim_dac_bit4_node.patch` | bit 4's xp capacitor on xn | `trim_monotonic` | smallest step -32.6, -32.3, -37.3 mV at tt, ss, ff |
+| `prbs_checker_tap.patch` | the checker's PRBS7 tap on bit 4, not 5 | `logic_failures` | 21 of 93 cases failed |
 
-The figures are from runs of the row's bench on a patched copy (schematic, and model for the
-eye). The design notes give the arithmetic that chose each slip. The trim-DAC slip is aimed at
+The figures are from the faults check of the run above (commit 4293a09; schematic, and model
+for the eye). The design notes give the arithmetic that chose each slip. The trim-DAC slip is aimed at
 the trim_dac bench (six runs of 160 to 240 CPU seconds) rather than the offset
 bench, which it also failed on an earlier comparator (45.0, 46.3, 41.3 mV at tt, ss, ff) at six
 times the cost. Both slips that close the
