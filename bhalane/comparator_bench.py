@@ -114,6 +114,12 @@ Rcal cal_source cal 1k
     return text
 
 
+def lowest_bits(codes=64):
+    """Control line with the lowest set bit of every code (0 for code 0), read by index."""
+    values = [0] + [(code & -code).bit_length() - 1 for code in range(1, codes)]
+    return "compose lowest values " + " ".join(str(value) for value in values)
+
+
 def read_decision(side):
     """Control lines that set `decision` to 1 where the side's SR output holds q above qb at
     the last point before the pause."""

@@ -77,12 +77,6 @@ def _side_state(side):
             f"let careful_{s} = 0", f"let tolerance_{s} = {BRACKET * 1.001}", f"let warm_{s} = 1"]
 
 
-def _lowest_bits():
-    """Control line with the lowest set bit of every code (0 for code 0), read by index."""
-    values = [0] + [(code & -code).bit_length() - 1 for code in range(1, CODES)]
-    return "compose lowest values " + " ".join(str(value) for value in values)
-
-
 def _pattern_choice(s):
     """Next input of the history pattern, for the group named by the decision just made (now).
 
@@ -276,7 +270,7 @@ def search_control():
     # iterations without convergence" at the first pause. The transient goes on from there,
     # and search_done shows whether the search finished.
     stop = bench.edge_time("b", MAX_CYCLES + 1)
-    lines = [".control", f"save {saved_vectors()}", _lowest_bits()]
+    lines = [".control", f"save {saved_vectors()}", bench.lowest_bits(CODES)]
     for side in bench.SIDES:
         lines += _side_state(side) + [f"alter vshift_{side} dc = $&v_{side}"]
     pauses = [bench.edge_time(side, 0) + PAUSE_AFTER_EDGE for side in bench.SIDES]

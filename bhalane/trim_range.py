@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bhalane import comparator_bench as bench, comparator_figures, floorplan_loads, spice
+from bhalane import comparator_bench as bench, floorplan_loads, spice
 from bhalane.measure import crossings
 
 CELLS = ["rx_bias", "rx_trim_dac", "rx_comparator", "rx_input_switch", "rx_clock_buffer", "pad"]
@@ -268,7 +268,7 @@ def saved_vectors():
 
 def search_control():
     stop = edge_time("b", MAX_CYCLES + 1)
-    lines = [".control", f"save {saved_vectors()}", comparator_figures._lowest_bits()]
+    lines = [".control", f"save {saved_vectors()}", bench.lowest_bits(CODES)]
     lines += _side_state("a", WARM_CYCLES) + _side_state("b", 0)
     lines += ["let searching = 0", "let span_a = 0",
               f"let level = {VREF + FIRST_LEVEL - CONDITION}", "alter vpad dc = $&level"]
